@@ -1,0 +1,25 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+set tests_dir [file dirname [file normalize [info script]]]
+set auto_path [linsert $auto_path 0 [file join [file dirname $tests_dir] tcl]]
+package require jadel
+
+# Tests write under build/test so that they never touch the main job's results.
+set jadel::build [file join [file dirname $tests_dir] build test]
+set jadel::verbose 0
+
+proc fixture {args} {
+    return [file join $::tests_dir fixtures {*}$args]
+}
+
+proc scratch {name} {
+    set folder [file join $jadel::build scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
