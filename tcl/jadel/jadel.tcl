@@ -56,7 +56,7 @@ proc jadel::require_tool {tool} {
     return [lindex [auto_execok $tool] 0]
 }
 
-foreach part {kit table spice extract logic deck characterise liberty grid} {
+foreach part {kit table spice extract logic deck characterise liberty grid gate} {
     if {[file exists [file join $jadel::here $part.tcl]]} {
         source [file join $jadel::here $part.tcl]
     }

@@ -1,0 +1,309 @@
+namespace eval jadel::characterise {
+    # Each retry doubles the settle tail of a deck whose outputs did not settle.
+    variable settle_retries 2
+    variable grids [dict create]
+}
+
+# Grids
+
+proc jadel::characterise::load_grid {corner} {
+    variable grids
+    set grids [dict create]
+    set file [jadel::path grids $corner.tcl]
+    if {[file exists $file]} {
+        namespace eval ::jadel::grid [list source $file]
+    }
+    return $grids
+}
+
+proc jadel::characterise::added_points {cell} {
+    variable grids
+    set cell [jadel::kit::cell_name $cell]
+    if {[dict exists $grids $cell]} {
+        return [dict get $grids $cell]
+    }
+    return {slew {} load {}}
+}
+
+# The kit's index values for one arc, with the cell's added points.
+proc jadel::characterise::grid_for {corner cell arc {with_added 1}} {
+    set groups [jadel::kit::timing_indices $corner $cell]
+    set match {}
+    foreach group $groups {
+        if {[dict get $group pin] eq [dict get $arc pin]
+            && [dict get $group related_pin] eq [dict get $arc related_pin]
+            && [dict get $group timing_type] eq [dict get $arc timing_type]
+            && [dict exists $group tables cell_rise]} {
+            lappend match $group
+        }
+    }
+    if {![llength $match]} {
+        jadel::fail "shipped $cell has no [dict get $arc timing_type] table from [dict get $arc related_pin] to [dict get $arc pin] to take the index from"
+    }
+    lassign [dict get [lindex $match 0] tables cell_rise] slews loads
+    if {!$with_added} {
+        return [list $slews $loads]
+    }
+    set added [added_points $cell]
+    return [list [jadel::grid::merge $slews [dict get $added slew]] [jadel::grid::merge $loads [dict get $added load]]]
+}
+
+# Main job
+
+proc jadel::characterise::options {arguments} {
+    set options [dict create -corner typical -jobs "" -out "" -cells {}]
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            jadel::fail "characterise: unknown option $key"
+        }
+        dict set options $key $value
+    }
+    if {![llength [dict get $options -cells]]} {
+        jadel::fail "characterise: no cells given"
+    }
+    return $options
+}
+
+proc jadel::characterise {args} {
+    set options [characterise::options $args]
+    set corner [dict get $options -corner]
+    jadel::kit::corner $corner
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out [jadel::build_path lib $corner]
+    }
+    set jobs [dict get $options -jobs]
+    set pool [expr {$jobs eq "" ? {} : [list -jobs $jobs]}]
+    set cells [lmap cell [dict get $options -cells] {jadel::kit::cell_name $cell}]
+    characterise::load_grid $corner
+
+    # Netlists and logic
+    set plans {}
+    foreach cell $cells {
+        set netlist [jadel::build_path extract $cell.spice]
+        if {![file exists $netlist]} {
+            jadel::extract -cell $cell
+        }
+        set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist {*}$pool]
+        lappend plans [characterise::plan $corner $cell $netlist $logic]
+    }
+
+    # Decks
+    set tails [dict create]
+    set attempt 0
+    while 1 {
+        set decks {}
+        foreach plan $plans {
+            foreach deck [dict get $plan decks] {
+                set name [dict get $deck name]
+                if {[dict exists $tails $name]} {
+                    dict set deck arguments -settle [dict get $tails $name]
+                }
+                lappend decks $deck
+            }
+        }
+        set built [characterise::build_decks $decks]
+        set runs [jadel::spice::run_decks [lmap deck $built {dict create name [dict get $deck name] text [dict get $deck text]}] {*}$pool]
+        set unsettled {}
+        set results [dict create]
+        foreach deck $built {
+            set name [dict get $deck name]
+            set log [dict get $runs $name log]
+            if {[catch {characterise::results $deck $log} result options]} {
+                if {[dict get $options -errorcode] eq {JADEL UNSETTLED}} {
+                    lappend unsettled $name
+                    dict set tails $name [expr {2.0 * [dict get $deck settle]}]
+                    continue
+                }
+                return -options $options "$result (deck $name, log in [dict get $runs $name folder])"
+            }
+            dict set results $name $result
+        }
+        if {![llength $unsettled]} {
+            break
+        }
+        variable characterise::settle_retries
+        if {[incr attempt] > $characterise::settle_retries} {
+            jadel::fail "outputs still not settled after $characterise::settle_retries longer runs: [join $unsettled {, }]"
+        }
+        jadel::note "rerunning [llength $unsettled] deck(s) with a longer settle tail: [join $unsettled {, }]"
+    }
+
+    # Liberty
+    set models {}
+    set written {}
+    foreach plan $plans {
+        set model [characterise::model $corner $plan $results]
+        lappend models $model
+        set short [jadel::kit::short_name [dict get $model name]]
+        lappend written [jadel::liberty::write [file join $out [dict get $model name].lib] \
+            jadel_${corner}_$short $corner [list $model]]
+    }
+    lappend written [jadel::liberty::write [file join $out jadel_$corner.lib] jadel_$corner $corner $models]
+    return $written
+}
+
+# Plan of one cell: every arc deck and every input capacitance deck.
+proc jadel::characterise::plan {corner cell netlist logic} {
+    set ports [jadel::kit::cdl_ports $cell]
+    set header [jadel::kit::header_text $corner]
+    set decks {}
+    set arcs {}
+    foreach arc [dict get $logic arcs] {
+        if {[dict get $arc timing_type] ne "combinational"} {
+            jadel::fail "$cell: [dict get $arc timing_type] arcs are not characterised yet"
+        }
+        lassign [grid_for $corner $cell $arc] slews loads
+        set points {}
+        foreach slew $slews {
+            foreach load $loads {
+                lappend points [list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
+            }
+        }
+        set name arc/$corner/$cell/[arc_name $arc]
+        lappend decks [dict create name $name kind arc arc $arc slews $slews loads $loads arguments [dict create \
+            -cell $cell -netlist $netlist -ports $ports -corner $corner -arc $arc -points $points]]
+        lappend arcs $arc
+    }
+    foreach pin [dict get $logic inputs] {
+        set side [dict create]
+        foreach other [dict get $logic inputs] {
+            if {$other ne $pin} {
+                dict set side $other 0
+            }
+        }
+        foreach arc $arcs {
+            if {[dict get $arc related_pin] eq $pin} {
+                set side [dict get $arc side]
+                break
+            }
+        }
+        lappend decks [dict create name capacitance/$corner/$cell/$pin kind capacitance pin $pin arguments [dict create \
+            -cell $cell -netlist $netlist -ports $ports -corner $corner -pin $pin -side $side]]
+    }
+    return [dict create cell $cell corner $corner logic $logic decks $decks]
+}
+
+proc jadel::characterise::arc_name {arc} {
+    set state [join [lmap {pin value} [dict get $arc side] {string cat $pin $value}] _]
+    set name [dict get $arc related_pin]_[dict get $arc pin]
+    if {$state ne ""} {
+        append name _$state
+    }
+    return $name
+}
+
+proc jadel::characterise::waveform {corner} {
+    set header [jadel::kit::header_text $corner]
+    set waveform [jadel::kit::driver_waveform $header]
+    set unit [dict get [jadel::kit::header_parts $header] time_unit]
+    if {![regexp {^([0-9.]+)(ns|ps)$} $unit - scale suffix]} {
+        jadel::fail "Liberty time_unit '$unit' is not one jadel reads"
+    }
+    dict set waveform time_unit [expr {$scale * ($suffix eq "ns" ? 1e-9 : 1e-12)}]
+    return $waveform
+}
+
+proc jadel::characterise::build_decks {decks} {
+    set built {}
+    foreach deck $decks {
+        set arguments [dict get $deck arguments]
+        set corner [dict get $arguments -corner]
+        dict set arguments -waveform [waveform $corner]
+        switch -- [dict get $deck kind] {
+            arc {
+                dict set arguments -thresholds [jadel::kit::thresholds [jadel::kit::header_text $corner]]
+                set made [jadel::deck::arc {*}$arguments]
+            }
+            capacitance {
+                set made [jadel::deck::capacitance {*}$arguments]
+            }
+        }
+        lappend built [dict merge $deck $made]
+    }
+    return $built
+}
+
+proc jadel::characterise::results {deck log} {
+    switch -- [dict get $deck kind] {
+        arc {
+            set corner [dict get $deck arguments -corner]
+            set thresholds [jadel::kit::thresholds [jadel::kit::header_text $corner]]
+            return [jadel::deck::arc_results $deck $log $thresholds]
+        }
+        capacitance {
+            return [jadel::deck::capacitance_results $deck $log]
+        }
+    }
+}
+
+# Cell model for the Liberty writer, in ns and pF.
+proc jadel::characterise::model {corner plan results} {
+    set cell [dict get $plan cell]
+    set logic [dict get $plan logic]
+    set lef [jadel::kit::lef_cell $cell]
+    set pg_pins [dict create]
+    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        if {[dict exists $lef pins $pin]} {
+            dict set pg_pins $pin [dict create pg_type $type voltage_name $pin]
+        }
+    }
+    set pins [dict create]
+    set timing {}
+    foreach deck [dict get $plan decks] {
+        set result [dict get $results [dict get $deck name]]
+        switch -- [dict get $deck kind] {
+            capacitance {
+                set rise [expr {[dict get $result rise] * 1e12}]
+                set fall [expr {[dict get $result fall] * 1e12}]
+                dict set pins [dict get $deck pin] [dict create direction input \
+                    capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall]
+            }
+            arc {
+                set arc [dict get $deck arc]
+                set slews [dict get $deck slews]
+                set loads [dict get $deck loads]
+                set group [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
+                    timing_sense [dict get $arc sense] timing_type [dict get $arc timing_type] \
+                    when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] index_1 $slews index_2 $loads]
+                foreach table {cell_rise cell_fall rise_transition fall_transition} {
+                    set rows {}
+                    set k 0
+                    foreach slew $slews {
+                        set row {}
+                        foreach load $loads {
+                            lappend row [expr {[dict get [lindex $result $k] $table] * 1e9}]
+                            incr k
+                        }
+                        lappend rows $row
+                    }
+                    dict set group $table $rows
+                }
+                lappend timing $group
+            }
+        }
+    }
+    foreach pin [dict get $logic outputs] {
+        set loads {}
+        foreach group $timing {
+            if {[dict get $group pin] eq $pin} {
+                lappend loads {*}[dict get $group index_2]
+            }
+        }
+        set entry [dict create direction output function [dict get $logic function $pin]]
+        if {[dict exists $logic three_state $pin] && [dict get $logic three_state $pin] ne ""} {
+            dict set entry three_state [dict get $logic three_state $pin]
+        }
+        if {[llength $loads]} {
+            dict set entry max_capacitance [tcl::mathfunc::max {*}$loads]
+        }
+        dict set pins $pin $entry
+    }
+    set ordered [dict create]
+    foreach port [jadel::kit::cdl_ports $cell] {
+        if {[dict exists $pins $port]} {
+            dict set ordered $port [dict get $pins $port]
+        }
+    }
+    return [dict create name $cell area [jadel::kit::area $cell] pg_pins $pg_pins pins $ordered timing $timing]
+}

@@ -1,0 +1,299 @@
+namespace eval jadel::deck {
+    # Print step, bounds of the internal step, and the default half-period tail after the slowest input ramp.
+    variable step 10e-12
+    variable tmax ""
+    variable tmax_bounds {1e-12 10e-12}
+    variable settle 8e-9
+    variable start 0.1e-9
+}
+
+# Templates
+
+proc jadel::deck::template {name} {
+    return [jadel::read_file [jadel::path templates $name.sp]]
+}
+
+# A block between "*@begin NAME" and "*@end NAME" lines, and the template with the block replaced by @NAME@.
+proc jadel::deck::block {text name} {
+    set pattern "\n\\*@begin $name\n(.*?)\n\\*@end $name\n"
+    if {![regexp $pattern $text - body]} {
+        jadel::fail "template has no $name block"
+    }
+    regsub $pattern $text "\n@[string toupper $name]S@\n" rest
+    return [list $body $rest]
+}
+
+proc jadel::deck::fill {text mapping} {
+    set pairs {}
+    dict for {key value} $mapping {
+        lappend pairs @$key@ $value
+    }
+    set result [string map $pairs $text]
+    if {[regexp {@[A-Z0-9_]+@} $result left]} {
+        jadel::fail "template placeholder $left was not filled"
+    }
+    return $result
+}
+
+proc jadel::deck::number {value} {
+    return [format %.6g $value]
+}
+
+# Input waveform
+
+# Times of the normalized driver waveform at one slew, interpolated in slew and
+# extrapolated linearly past the table.
+proc jadel::deck::waveform_times {waveform slew} {
+    set slews [dict get $waveform slews]
+    set rows [dict get $waveform times]
+    set count [llength $slews]
+    if {$count == 1} {
+        set scale [expr {$slew / [lindex $slews 0]}]
+        return [lmap time [lindex $rows 0] {expr {$time * $scale}}]
+    }
+    set i 0
+    while {$i < $count - 2 && $slew > [lindex $slews [expr {$i + 1}]]} {
+        incr i
+    }
+    set s0 [lindex $slews $i]
+    set s1 [lindex $slews [expr {$i + 1}]]
+    set weight [expr {($slew - $s0) / ($s1 - $s0)}]
+    set result {}
+    foreach t0 [lindex $rows $i] t1 [lindex $rows [expr {$i + 1}]] {
+        lappend result [expr {$t0 + $weight * ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# PWL pairs for one edge starting at time start, in seconds and volts, from and to a rail.
+proc jadel::deck::edge {waveform slew start vdd rising} {
+    set unit [dict get $waveform time_unit]
+    set times [waveform_times $waveform [expr {$slew / $unit}]]
+    set pairs {}
+    foreach level [dict get $waveform voltages] time $times {
+        set voltage [expr {$rising ? $level * $vdd : (1.0 - $level) * $vdd}]
+        lappend pairs [expr {$start + $time * $unit}] $voltage
+    }
+    return $pairs
+}
+
+proc jadel::deck::ramp_length {waveform slew} {
+    set unit [dict get $waveform time_unit]
+    set times [waveform_times $waveform [expr {$slew / $unit}]]
+    return [expr {([lindex $times end] - [lindex $times 0]) * $unit}]
+}
+
+# Input rises at first, then falls at second (or the reverse when first_rising is 0).
+proc jadel::deck::pulse {waveform slew first second vdd first_rising} {
+    set initial [expr {$first_rising ? 0.0 : $vdd}]
+    set pairs [list 0 $initial]
+    lappend pairs {*}[edge $waveform $slew $first $vdd $first_rising]
+    lappend pairs {*}[edge $waveform $slew $second $vdd [expr {!$first_rising}]]
+    return [join [lmap value $pairs {number $value}] " "]
+}
+
+# Ports
+
+# Subcircuit connections for one copy: supplies to the rails, side inputs to their
+# state, the driven pin to its source and other pins to nodes of their own.
+proc jadel::deck::ports {ports mapping suffix} {
+    set nodes {}
+    foreach port $ports {
+        if {$port in {VPWR VPB}} {
+            lappend nodes high
+        } elseif {$port in {VGND VNB}} {
+            lappend nodes low
+        } elseif {[dict exists $mapping $port]} {
+            lappend nodes [dict get $mapping $port]
+        } else {
+            lappend nodes open${suffix}_[string tolower $port]
+        }
+    }
+    return [join $nodes " "]
+}
+
+proc jadel::deck::side_nodes {side} {
+    set mapping [dict create]
+    dict for {pin value} $side {
+        dict set mapping $pin [expr {$value ? "high" : "low"}]
+    }
+    return $mapping
+}
+
+# Arc deck
+
+# One deck for one arc and side state; the copies are the (slew, load) points in seconds and farads.
+proc jadel::deck::arc {args} {
+    variable step
+    variable tmax
+    variable settle
+    variable start
+    set options [dict merge [dict create -extra {} -settle $settle] $args]
+    foreach key {-cell -netlist -ports -corner -arc -points -waveform -thresholds} {
+        if {![dict exists $options $key]} {
+            jadel::fail "deck::arc needs $key"
+        }
+    }
+    dict with options {}
+    set vdd [dict get [jadel::kit::corner ${-corner}] vdd]
+    set related [dict get ${-arc} related_pin]
+    set pin [dict get ${-arc} pin]
+    set negative [expr {[dict get ${-arc} sense] eq "negative_unate"}]
+    set levels ${-thresholds}
+
+    # Edge 1 is the rising input, edge 2 the falling one.
+    set out1 [expr {$negative ? "fall" : "rise"}]
+    set out2 [expr {$negative ? "rise" : "fall"}]
+    set all [concat ${-points} ${-extra}]
+    set longest 0.0
+    set shortest Inf
+    foreach point $all {
+        set length [ramp_length ${-waveform} [lindex $point 0]]
+        set longest [expr {max($longest, $length)}]
+        set shortest [expr {min($shortest, $length)}]
+    }
+    set half [expr {$longest + ${-settle}}]
+    set t1 $start
+    set t2 [expr {$start + $half}]
+    set end1 [expr {$t2}]
+    set end2 [expr {$t2 + $half}]
+
+    set text [template arc]
+    lassign [block $text copy] copy text
+    lassign [block $text measure] measure text
+    set copies {}
+    set measures {}
+    set saves {}
+    set mapping [side_nodes [dict get ${-arc} side]]
+    set k 0
+    foreach point $all {
+        lassign $point slew load
+        dict set mapping $related in$k
+        dict set mapping $pin out$k
+        lappend copies [fill $copy [dict create K $k \
+            RAMP [pulse ${-waveform} $slew $t1 $t2 $vdd 1] \
+            PORTS [ports ${-ports} $mapping $k] CELL ${-cell} LOAD [number $load]]]
+        lappend measures [fill $measure [dict create K $k \
+            IN1 [number [expr {[dict get $levels input_threshold_pct_rise] / 100.0 * $vdd}]] \
+            IN2 [number [expr {[dict get $levels input_threshold_pct_fall] / 100.0 * $vdd}]] \
+            OUT1 [number [expr {[dict get $levels output_threshold_pct_$out1] / 100.0 * $vdd}]] \
+            OUT2 [number [expr {[dict get $levels output_threshold_pct_$out2] / 100.0 * $vdd}]] \
+            SA1 [number [slew_level $levels $out1 first $vdd]] SB1 [number [slew_level $levels $out1 second $vdd]] \
+            SA2 [number [slew_level $levels $out2 first $vdd]] SB2 [number [slew_level $levels $out2 second $vdd]] \
+            INEDGE1 rise INEDGE2 fall OUTEDGE1 $out1 OUTEDGE2 $out2 \
+            T1 [number $t1] T2 [number $t2] END1 [number $end1] END2 [number $end2]]]
+        lappend saves v(in$k) v(out$k)
+        incr k
+    }
+    set deck [fill $text [dict create \
+        CELL ${-cell} RELATED $related PIN $pin WHEN [expr {[dict get ${-arc} when] eq "" ? "always" : [dict get ${-arc} when]}] \
+        POINTS [llength $all] HEADER [jadel::spice::header ${-corner}] NETLIST ${-netlist} \
+        COPYS [join $copies \n] MEASURES [join $measures \n] SAVES [join $saves " "] \
+        STEP [number $step] STOP [number $end2] TMAX [number [internal_step $shortest]]]]
+    return [dict create text $deck count [llength $all] grid [llength ${-points}] \
+        out1 $out1 out2 $out2 vdd $vdd settle ${-settle}]
+}
+
+# A 10 ps internal step on a 17 ps input ramp left the fastest output slews 2.7 ps off a
+# 1 ps run; a third of the shortest ramp keeps them within 1 ps.
+proc jadel::deck::internal_step {shortest} {
+    variable tmax
+    variable tmax_bounds
+    if {$tmax ne ""} {
+        return $tmax
+    }
+    lassign $tmax_bounds least most
+    return [expr {min($most, max($least, $shortest / 3.0))}]
+}
+
+# Output level where the slew measure starts (first) or stops (second) for an output edge.
+proc jadel::deck::slew_level {levels edge which vdd} {
+    set lower [expr {[dict get $levels slew_lower_threshold_pct_$edge] / 100.0 * $vdd}]
+    set upper [expr {[dict get $levels slew_upper_threshold_pct_$edge] / 100.0 * $vdd}]
+    if {$edge eq "rise"} {
+        return [expr {$which eq "first" ? $lower : $upper}]
+    }
+    return [expr {$which eq "first" ? $upper : $lower}]
+}
+
+# Results of an arc deck: per copy, delay and transition of each output edge in seconds.
+# A copy that has not settled within 1% of the rail fails the deck.
+proc jadel::deck::arc_results {deck log thresholds} {
+    set vdd [dict get $deck vdd]
+    set derate [dict get $thresholds slew_derate_from_library]
+    set names {}
+    for {set k 0} {$k < [dict get $deck count]} {incr k} {
+        lappend names d1_$k s1_$k e1_$k d2_$k s2_$k e2_$k
+    }
+    set values [jadel::spice::values $log $names]
+    set results {}
+    set unsettled {}
+    for {set k 0} {$k < [dict get $deck count]} {incr k} {
+        set row [dict create]
+        foreach half {1 2} {
+            set edge [dict get $deck out$half]
+            set final [dict get $values e${half}_$k]
+            set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+            if {abs($final - $rail) > 0.01 * $vdd} {
+                lappend unsettled "copy $k $edge at [format %.3f $final] V"
+            }
+            set transition [expr {[dict get $values s${half}_$k] / $derate}]
+            if {$transition <= 0} {
+                jadel::fail "copy $k $edge transition is not positive"
+            }
+            dict set row cell_$edge [dict get $values d${half}_$k]
+            dict set row ${edge}_transition $transition
+        }
+        lappend results $row
+    }
+    if {[llength $unsettled]} {
+        return -code error -errorcode {JADEL UNSETTLED} \
+            "jadel: output not settled: [join [lrange $unsettled 0 3] {; }]"
+    }
+    return $results
+}
+
+# Capacitance deck
+
+proc jadel::deck::capacitance {args} {
+    variable step
+    variable tmax
+    variable start
+    set options [dict merge [dict create -slew 0.1e-9 -settle 2e-9] $args]
+    foreach key {-cell -netlist -ports -corner -pin -side -waveform} {
+        if {![dict exists $options $key]} {
+            jadel::fail "deck::capacitance needs $key"
+        }
+    }
+    dict with options {}
+    set vdd [dict get [jadel::kit::corner ${-corner}] vdd]
+    set half [expr {[ramp_length ${-waveform} ${-slew}] + ${-settle}}]
+    set t1 $start
+    set t2 [expr {$start + $half}]
+    set end1 $t2
+    set end2 [expr {$t2 + $half}]
+    set mapping [side_nodes ${-side}]
+    dict set mapping ${-pin} in
+    set text [fill [template capacitance] [dict create \
+        CELL ${-cell} RELATED ${-pin} WHEN [expr {[llength ${-side}] ? ${-side} : "always"}] \
+        HEADER [jadel::spice::header ${-corner}] NETLIST ${-netlist} \
+        RAMP [pulse ${-waveform} ${-slew} $t1 $t2 $vdd 1] PORTS [ports ${-ports} $mapping ""] LOADS "" \
+        T1 [number $t1] T2 [number $t2] END1 [number $end1] END2 [number $end2] \
+        STEP [number $step] STOP [number $end2] TMAX [number [internal_step [ramp_length ${-waveform} ${-slew}]]]]]
+    return [dict create text $text vdd $vdd]
+}
+
+# Rise and fall capacitance in farads from the charge over the swing.
+proc jadel::deck::capacitance_results {deck log} {
+    set vdd [dict get $deck vdd]
+    set values [jadel::spice::values $log {q1 q2 e1 e2}]
+    if {abs([dict get $values e1] - $vdd) > 0.01 * $vdd || abs([dict get $values e2]) > 0.01 * $vdd} {
+        jadel::fail "capacitance deck input did not reach the rails"
+    }
+    set rise [expr {-[dict get $values q1] / $vdd}]
+    set fall [expr {[dict get $values q2] / $vdd}]
+    if {$rise <= 0 || $fall <= 0} {
+        jadel::fail "pin charge has the wrong sign: rise [format %.3g $rise] F, fall [format %.3g $fall] F"
+    }
+    return [dict create rise $rise fall $fall]
+}
