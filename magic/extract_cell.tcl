@@ -1,0 +1,30 @@
+# Run by jadel::extract, which sets jadel_mag and jadel_folder first.
+
+cd $jadel_folder
+load $jadel_mag
+
+# extresist finds its cell from the selection. Without one it stops with
+# "Couldn't find def corresponding to box" and writes no .res.ext.
+select top cell
+extract path $jadel_folder
+extract all
+
+# Plain netlist
+ext2spice lvs
+ext2spice -o plain.spice
+puts "jadel: plain netlist written"
+
+# Resistance
+ext2sim labels on
+ext2sim
+extresist all
+puts "jadel: resistance extracted"
+
+# RC netlist
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o rc.spice
+puts "jadel: rc netlist written"
+quit -noprompt

@@ -1,0 +1,345 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set supplies {VPWR VGND VPB VNB}
+
+proc fixture_netlist {name} {
+    return [jadel::read_file [fixture extract $name]]
+}
+
+# Text with the first line that matches pattern taken out or replaced.
+proc edit_line {text pattern {replacement ""}} {
+    set lines [split $text \n]
+    set index [lsearch -regexp $lines $pattern]
+    if {$index < 0} {
+        error "no line matches $pattern"
+    }
+    if {$replacement eq ""} {
+        set lines [lreplace $lines $index $index]
+    } else {
+        set lines [lreplace $lines $index $index $replacement]
+    }
+    return [join $lines \n]
+}
+
+# A copy of the kit layout, under its own name so that Magic names the cell alike.
+proc layout_copy {folder cell edits} {
+    set cell [jadel::kit::cell_name $cell]
+    set text [jadel::read_file [jadel::kit::path mag $cell]]
+    set copy [file join [scratch $folder] $cell.mag]
+    jadel::write_file $copy [string map $edits $text]
+    return $copy
+}
+
+proc connectivity {text} {
+    jadel::extract::check_connectivity nor3_1 [jadel::extract::read_netlist $text] $::supplies
+}
+
+proc devices {plain rc} {
+    jadel::extract::check_devices nor3_1 [jadel::extract::read_netlist $plain] \
+        [jadel::extract::read_netlist $rc] $::supplies
+}
+
+# Whole extraction
+
+test extract-1 {nor3_1 extracts, passes LVS, and its RC netlist holds the matched devices, joined} -body {
+    set result [jadel::extract -cell nor3_1]
+    set plain [jadel::extract::read_netlist [jadel::read_file [dict get $result plain]]]
+    set text [jadel::read_file [dict get $result netlist]]
+    set rc [jadel::extract::read_netlist $text]
+    set log [jadel::read_file [dict get $result lvs_log]]
+    set kit [glob -nocomplain -directory [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag] \
+        *.ext *.sim *.nodes]
+    list [dict get $result devices] [expr {[dict get $result resistors] > 10}] \
+        [expr {[dict get $result capacitors] > 40}] \
+        [regexp -line {^Final result: Circuits match uniquely\.$} $log] \
+        [jadel::extract::check_devices nor3_1 $plain $rc $supplies] \
+        [expr {[jadel::extract::check_connectivity nor3_1 $rc $supplies] > 8}] \
+        [lsearch -all -inline -regexp [split $text \n] {^\.subckt}] \
+        [regexp {VPWR\.|VGND\.|VPB\.|VNB\.} $text] $kit \
+        [jadel::extract::check_ports nor3_1 [dict create CDL [jadel::kit::cdl_ports nor3_1] \
+            LEF [dict keys [dict get [jadel::kit::lef_cell nor3_1] pins]] \
+            layout [jadel::extract::mag_ports [jadel::read_file [jadel::kit::path mag sky130_fd_sc_hd__nor3_1]]]]]
+} -result {6 1 1 1 6 1 {{.subckt sky130_fd_sc_hd__nor3_1 A B C VGND VNB VPB VPWR Y}} 0 {} {A B C VGND VNB VPB VPWR Y}}
+
+test extract-2 {nor3_1 with its A and B labels swapped fails LVS with netgen's mismatch lines} -body {
+    set copy [layout_copy swapped nor3_1 {
+        "FreeSans 400 0 0 0 A\n" "FreeSans 400 0 0 0 B\n"
+        "FreeSans 400 0 0 0 B\n" "FreeSans 400 0 0 0 A\n"
+    }]
+    jadel::extract -cell nor3_1 -mag $copy
+} -returnCodes error -match glob -result {*nor3_1: LVS against the kit CDL failed: Final result: Top level cell failed pin matching.*A **Mismatch***}
+
+test extract-3 {a renamed port label fails the port check naming both names} -body {
+    set copy [layout_copy renamed nor3_1 {"FreeSans 400 0 0 0 A\n" "FreeSans 400 0 0 0 AA\n"}]
+    jadel::extract -cell sky130_fd_sc_hd__nor3_1 -mag $copy
+} -returnCodes error -result {jadel: port check of nor3_1: A is in CDL, LEF but not in layout; AA is in layout but not in CDL, LEF}
+
+test extract-4 {a layout with labels but no geometry fails with Magic's complaint} -body {
+    set text [jadel::read_file [jadel::kit::path mag sky130_fd_sc_hd__nor3_1]]
+    set copy [file join [scratch empty_layout] sky130_fd_sc_hd__nor3_1.mag]
+    set geometry [string first "<< nwell >>" $text]
+    set labels [string first "<< labels >>" $text]
+    jadel::write_file $copy [string range $text 0 $geometry-1][string range $text $labels end]
+    jadel::extract -cell nor3_1 -mag $copy
+} -returnCodes error -match glob -result {jadel: extract nor3_1: magic reported: Warning:  There is nothing here to extract.*}
+
+test extract-5 {magic missing from PATH fails} -setup {
+    set saved $env(PATH)
+    set env(PATH) [scratch empty_path]
+    unset -nocomplain ::auto_execs(magic)
+} -body {
+    jadel::extract -cell nor3_1
+} -cleanup {
+    set env(PATH) $saved
+    unset -nocomplain ::auto_execs(magic)
+} -returnCodes error -result {jadel: magic is not on PATH}
+
+test extract-6 {netgen missing from PATH fails} -setup {
+    set saved $env(PATH)
+    set folder [scratch magic_only_path]
+    file link -symbolic [file join $folder magic] [auto_execok magic]
+    set env(PATH) $folder
+    unset -nocomplain ::auto_execs(magic) ::auto_execs(netgen)
+} -body {
+    jadel::extract -cell nor3_1
+} -cleanup {
+    set env(PATH) $saved
+    unset -nocomplain ::auto_execs(magic) ::auto_execs(netgen)
+} -returnCodes error -result {jadel: netgen is not on PATH}
+
+test extract-7 {unknown option and missing cell fail} -body {
+    list [catch {jadel::extract -cel nor3_1} first] $first [catch {jadel::extract} second] $second
+} -result {1 {jadel: extract: unknown option '-cel'; use -cell C and optionally -mag FILE} 1 {jadel: extract: -cell is required}}
+
+# Units and simulation under the sign-off header
+
+proc kit_spice_subckt {cell} {
+    set text [jadel::read_file [jadel::kit::path spice]]
+    set start [string first ".subckt $cell " $text]
+    set end [string first ".ends" $text $start]
+    return [string range $text $start [expr {$end + 4}]]
+}
+
+test extract-8 {extracted inv_1 matches the kit netlist's units, and its RC netlist simulates} -body {
+    set result [jadel::extract -cell inv_1]
+    set cell sky130_fd_sc_hd__inv_1
+    set plain [jadel::read_file [dict get $result plain]]
+    set folder [scratch units]
+    jadel::write_file [file join $folder .spiceinit] \
+        [join [lmap line [split [string trim $jadel::spice::init_lines] \n] {string trim $line}] \n]\n
+    set deck [list [jadel::spice::header typical] [kit_spice_subckt $cell] \
+        [string map [list $cell bare] [regsub -all {\s(ad|as|pd|ps)=\S+} $plain ""]] \
+        [string map [list $cell plain] $plain] \
+        [string map [list $cell rc] [jadel::read_file [dict get $result netlist]]] \
+        {VDD vdd 0 {vdd}} {VIN in 0 pulse(0 {vdd} 100p 40p 40p 1n 2.2n)}]
+    foreach copy {kit bare plain rc} {
+        set subckt [expr {$copy eq "kit" ? $cell : $copy}]
+        lappend deck "X$copy in 0 0 vdd vdd out_$copy $subckt" "C$copy out_$copy 0 5f" \
+            ".measure tran fall_$copy trig v(in) val=0.9 rise=1 targ v(out_$copy) val=0.9 fall=1" \
+            ".measure tran rise_$copy trig v(in) val=0.9 fall=1 targ v(out_$copy) val=0.9 rise=1"
+    }
+    lappend deck {.tran 1p 2.5n} .end
+    jadel::write_file [file join $folder units.sp] "* inv_1 units\n[join $deck \n]\n"
+    set here [pwd]
+    cd $folder
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b units.sp 2>@1} log
+    cd $here
+    set delays [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.e]+)} $log] {
+        dict set delays $name $value
+    }
+    set checks {}
+    foreach edge {fall rise} {
+        set kit [dict get $delays ${edge}_kit]
+        # Magic adds junction area and perimeter, which the kit netlist leaves out; about 6% slower.
+        lappend checks [expr {abs([dict get $delays ${edge}_bare] / $kit - 1) < 0.001}] \
+            [expr {abs([dict get $delays ${edge}_plain] / $kit - 1) < 0.10}] \
+            [expr {[dict get $delays ${edge}_rc] > [dict get $delays ${edge}_plain]}] \
+            [expr {[dict get $delays ${edge}_rc] < 1.5 * [dict get $delays ${edge}_plain]}]
+    }
+    set checks
+} -result {1 1 1 1 1 1 1 1}
+
+# Connectivity
+
+test extract-9 {the committed nor3_1 RC fixture is connected} -body {
+    connectivity [fixture_netlist nor3_1.rc.spice]
+} -result 10
+
+test extract-10 {a deleted resistor leaves one finger of Y loose} -body {
+    connectivity [edit_line [fixture_netlist nor3_1.rc.spice] {^R7 Y.n2 Y.t3 }]
+} -returnCodes error -result {jadel: connectivity of nor3_1: net Y has fragment Y.t3 (terminal of X4) with no resistor path to Y}
+
+test extract-11 {a deleted resistor splits an inner net} -body {
+    connectivity [edit_line [fixture_netlist nor3_1.rc.spice] {^R28 }]
+} -returnCodes error -match glob -result {*net a_193_297 has fragment a_193_297.t* (terminal of X*) with no resistor path to a_193_297.t*}
+
+test extract-12 {a drain fragment with no resistor at all is loose, though its name looks right} -body {
+    connectivity [edit_line [fixture_netlist nor3_1.rc.spice] {^X4 } \
+        {X4 a_109_297.t0 C.t1 Y.n9 VPB.t1 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15}]
+} -returnCodes error -result {jadel: connectivity of nor3_1: net Y has fragment Y.n9 (terminal of X4) with no resistor path to Y}
+
+test extract-13 {a resistor joining two signal nets fails} -body {
+    connectivity [edit_line [fixture_netlist nor3_1.rc.spice] {^R13 } {R13 A.n0 B.t1 229.001}]
+} -returnCodes error -result {jadel: connectivity of nor3_1: resistor R13 joins net A (A.n0) to net B (B.t1)}
+
+test extract-14 {a resistor joining a supply to a signal fails} -body {
+    connectivity [edit_line [fixture_netlist nor3_1.rc.spice] {^R5 } {R5 VPWR Y.n2 345.317}]
+} -returnCodes error -result {jadel: connectivity of nor3_1: resistor R5 joins net VPWR (VPWR) to net Y (Y.n2)}
+
+test extract-15 {a signal port that reaches no device fails} -body {
+    set text [fixture_netlist nor3_1.rc.spice]
+    foreach pattern {{^R19 } {^R20 } {^R21 }} {
+        set text [edit_line $text $pattern]
+    }
+    connectivity [string map {" C.t1 " " n_c1 " " C.t0 " " n_c0 "} $text]
+} -returnCodes error -match glob -result {*port C reaches no device}
+
+# Devices against the LVS netlist
+
+test extract-16 {the fixture RC devices equal the plain devices} -body {
+    devices [fixture_netlist nor3_1.plain.spice] [fixture_netlist nor3_1.rc.spice]
+} -result 6
+
+test extract-17 {a width that differs fails naming the device} -body {
+    set rc [edit_line [fixture_netlist nor3_1.rc.spice] {^X2 } \
+        {X2 Y.t1 B.t0 VGND.t1 VNB.t2 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.42 l=0.15}]
+    devices [fixture_netlist nor3_1.plain.spice] $rc
+} -returnCodes error -result {jadel: device check of nor3_1: X2 has w=0.42 in the RC netlist and w=0.65 in the LVS netlist}
+
+test extract-18 {a terminal on another net fails naming the device} -body {
+    set rc [edit_line [fixture_netlist nor3_1.rc.spice] {^X3 } \
+        {X3 VGND.t0 B.t0 Y.t0 VNB.t0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15}]
+    devices [fixture_netlist nor3_1.plain.spice] $rc
+} -returnCodes error -result {jadel: device check of nor3_1: X3 connects VGND B Y VNB in the RC netlist and VGND A Y VNB in the LVS netlist}
+
+test extract-19 {a missing device fails on the count, in both orders} -body {
+    set plain [fixture_netlist nor3_1.plain.spice]
+    set rc [fixture_netlist nor3_1.rc.spice]
+    list [catch {devices $plain [edit_line $rc {^X5 }]} first] $first \
+        [catch {devices [edit_line $plain {^X5 }] $rc} second] $second
+} -result {1 {jadel: device check of nor3_1: the RC netlist holds 5 devices, LVS matched 6} 1 {jadel: device check of nor3_1: the RC netlist holds 6 devices, LVS matched 5}}
+
+test extract-20 {a model that differs fails naming the device} -body {
+    set rc [string map {"X1 a_193_297.t1 B.t1 a_109_297.t1 VPB.t2 sky130_fd_pr__pfet_01v8_hvt"
+        "X1 a_193_297.t1 B.t1 a_109_297.t1 VPB.t2 sky130_fd_pr__pfet_01v8"} [fixture_netlist nor3_1.rc.spice]]
+    devices [fixture_netlist nor3_1.plain.spice] $rc
+} -returnCodes error -result {jadel: device check of nor3_1: X1 is sky130_fd_pr__pfet_01v8 in the RC netlist and sky130_fd_pr__pfet_01v8_hvt in the LVS netlist}
+
+# Supply merge
+
+test extract-21 {supply fragments merge to the port and signal elements stay} -body {
+    set netlist [jadel::extract::merge_supplies \
+        [jadel::extract::read_netlist [fixture_netlist nor3_1.rc.spice]] $supplies]
+    set nodes {}
+    foreach element [concat [dict get $netlist resistors] [dict get $netlist capacitors]] {
+        lappend nodes {*}[lrange $element 1 2]
+    }
+    dict for {name device} [dict get $netlist devices] {
+        lappend nodes {*}[dict get $device terminals]
+    }
+    list [llength [dict get $netlist resistors]] [llength [dict get $netlist capacitors]] \
+        [lsort -unique [lsearch -all -inline -regexp $nodes {^(VPWR|VGND|VPB|VNB)}]] \
+        [lsearch -inline [dict get $netlist capacitors] C31*]
+} -result {18 56 {VGND VNB VPB VPWR} {C31 VPB VNB 0.07556f}}
+
+test extract-22 {capacitors come out in one order whatever order and orientation Magic used} -body {
+    set first [dict create capacitors {{C0 VNB Y.t0 1f} {C1 B A 2f} {C2 VPB VNB 3f} {C3 VPB VNB 4f}}]
+    set second [dict create capacitors {{C9 VNB VPB 4f} {C8 A B 2f} {C7 Y.t0 VNB 1f} {C6 VNB VPB 3f}}]
+    set one [jadel::extract::order_capacitors $first $supplies]
+    set two [jadel::extract::order_capacitors $second $supplies]
+    list [expr {$one eq $two}] [dict get $one capacitors]
+} -result {1 {{C0 A B 2f} {C1 VNB VPB 3f} {C2 VNB VPB 4f} {C3 Y.t0 VNB 1f}}}
+
+# Netlist reading
+
+test extract-23 {garbled netlist lines fail} -body {
+    set text [fixture_netlist nor3_1.rc.spice]
+    set results {}
+    foreach {pattern replacement} {
+        {^R7 } {R7 Y.n2 Y.t3 fast}
+        {^R7 } {R7 Y.n2 Y.t3 0}
+        {^R7 } {Q7 Y.n2 Y.t3 Y.n1 npn}
+        {^C43 } {C43 Y.t3 VNB}
+        {^X4 } {X4 a_109_297.t0 C.t1 Y.t3 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15}
+        {^\.ends} {* no end}
+    } {
+        catch {jadel::extract::read_netlist [edit_line $text $pattern $replacement]} message
+        lappend results $message
+    }
+    set results
+} -result {{jadel: netlist element is not 'name node node value': R7 Y.n2 Y.t3 fast} {jadel: netlist resistor R7 has value 0} {jadel: netlist line not understood: Q7 Y.n2 Y.t3 Y.n1 npn} {jadel: netlist element is not 'name node node value': C43 Y.t3 VNB} {jadel: netlist device is not a sky130_fd_pr__ transistor: X4 a_109_297.t0 C.t1 Y.t3 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15} {jadel: netlist subcircuit sky130_fd_sc_hd__nor3_1 has no .ends}}
+
+test extract-24 {fragment names map to their net} -body {
+    lmap node {Y Y.t3 Y.n12 a_27_47# a_27_47.t0 A1_N.n2 Y.p1} {jadel::extract::net_of $node}
+} -result {Y Y Y a_27_47 a_27_47 A1_N Y.p1}
+
+# Ports
+
+test extract-25 {port sets that differ fail naming each port and source, in both orders} -body {
+    set results {}
+    foreach sources {
+        {CDL {A B Y} LEF {A B Y VPWR} layout {A B Y}}
+        {CDL {A B Y VPWR} LEF {A B Y} layout {A B Y VPWR}}
+        {CDL {A B Y} LEF {A B Y} layout {}}
+    } {
+        catch {jadel::extract::check_ports nand2_1 $sources} message
+        lappend results $message
+    }
+    lappend results [jadel::extract::check_ports nand2_1 {CDL {A B Y} LEF {Y B A} layout {B A Y}}]
+} -result {{jadel: port check of nand2_1: VPWR is in LEF but not in CDL, layout} {jadel: port check of nand2_1: VPWR is in CDL, layout but not in LEF} {jadel: port check of nand2_1: layout has no ports} {A B Y}}
+
+test extract-26 {port labels of the kit nor3_1 layout} -body {
+    lsort [jadel::extract::mag_ports [jadel::read_file [jadel::kit::path mag sky130_fd_sc_hd__nor3_1]]]
+} -result {A B C VGND VNB VPB VPWR Y}
+
+# LVS
+
+test extract-27 {CDL devices become sky130_fd_pr__ X-cards with their multiplier} -body {
+    jadel::extract::cdl_as_subcircuits [jadel::kit::cdl_subckt buf_8]
+} -result {.subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X
+XMMIN1 Ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=3
+XMMIN2 X Ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=8
+XMMIP1 Ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=3
+XMMIP2 X Ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=8
+.ends
+}
+
+test extract-28 {CDL cards that are not transistors fail} -body {
+    list [catch {jadel::extract::cdl_as_subcircuits ".SUBCKT c A B\nR1 A B 10\n.ENDS"} first] $first \
+        [catch {jadel::extract::cdl_as_subcircuits ".SUBCKT c A B\nM1 A B A B nfet_01v8 l=0.15\n.ENDS"} second] $second
+} -result {1 {jadel: CDL card not understood: R1 A B 10} 1 {jadel: CDL device M1 has no w}}
+
+test extract-29 {netgen reports other than a unique match give their own lines} -body {
+    set unique "Netlists match uniquely.\nFinal result: Circuits match uniquely.\n"
+    set property [join {
+        {Netlists match uniquely with property errors.}
+        {sky130_fd_pr__nfet_01v8:2 vs. sky130_fd_pr__nfet_01v8:MN1:}
+        { w circuit1: 0.65   circuit2: 0.42   (delta=43%, cutoff=1%)}
+        {Final result: Circuits match uniquely.}
+        {Property errors were found.}
+    } \n]
+    set different "Netlists do not match.\nFinal result: Netlists do not match.\n"
+    list [jadel::extract::lvs_problems $unique] [jadel::extract::lvs_problems $property] \
+        [jadel::extract::lvs_problems $different] [jadel::extract::lvs_problems "LVS Done.\n"]
+} -result {{} {{Final result: Circuits match uniquely.} {Netlists match uniquely with property errors.} {sky130_fd_pr__nfet_01v8:2 vs. sky130_fd_pr__nfet_01v8:MN1:} {w circuit1: 0.65 circuit2: 0.42 (delta=43%, cutoff=1%)} {Property errors were found.}} {{Final result: Netlists do not match.} {Netlists do not match.}} {{netgen report has no final result}}}
+
+# Kit folder
+
+test extract-30 {an extraction file in the kit layout folder fails} -setup {
+    set saved $env(PDK_ROOT)
+    set root [scratch fake_kit]
+    set folder [file join $root sky130A libs.ref sky130_fd_sc_hd mag]
+    file mkdir $folder
+    jadel::write_file [file join $folder sky130_fd_sc_hd__nor3_1.mag] "magic\n"
+    jadel::write_file [file join $folder sky130_fd_sc_hd__nor3_1.ext] "tech sky130A\n"
+    set env(PDK_ROOT) $root
+    jadel::kit::select sky130A
+} -body {
+    jadel::extract::check_kit_folder
+} -cleanup {
+    set env(PDK_ROOT) $saved
+    jadel::kit::select sky130A
+} -returnCodes error -match glob -result {*extraction files appeared in the kit folder *: sky130_fd_sc_hd__nor3_1.ext}
+
+cleanupTests
