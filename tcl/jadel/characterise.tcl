@@ -84,7 +84,7 @@ proc jadel::characterise {args} {
         if {![file exists $netlist]} {
             jadel::extract -cell $cell
         }
-        set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist {*}$pool]
+        set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist]
         lappend plans [characterise::plan $corner $cell $netlist $logic]
     }
 

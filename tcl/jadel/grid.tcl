@@ -159,7 +159,7 @@ proc jadel::grid::study {args} {
         if {![file exists $netlist]} {
             jadel::extract -cell $cell
         }
-        set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist {*}$pool]
+        set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist]
         set plan [jadel::characterise::plan $corner $cell $netlist $logic]
         foreach deck [dict get $plan decks] {
             if {[dict get $deck kind] ne "arc"} {

@@ -50,6 +50,7 @@ proc jadel::write_file {name text} {
 }
 
 proc jadel::require_tool {tool} {
+    unset -nocomplain ::auto_execs($tool)
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on PATH"
     }
