@@ -130,17 +130,47 @@ proc jadel::characterise {args} {
     }
 
     # Liberty
+    set left [characterise::left_out $corner]
     set models {}
+    set outside {}
     set written {}
     foreach plan $plans {
         set model [characterise::model $corner $plan $results]
-        lappend models $model
-        set short [jadel::kit::short_name [dict get $model name]]
-        lappend written [jadel::liberty::write [file join $out [dict get $model name].lib] \
-            jadel_${corner}_$short $corner [list $model]]
+        set name [dict get $model name]
+        set short [jadel::kit::short_name $name]
+        set folder $out
+        if {$name in $left} {
+            lappend outside $model
+            set folder [file join $out left_out]
+        } else {
+            lappend models $model
+        }
+        lappend written [jadel::liberty::write [file join $folder $name.lib] jadel_${corner}_$short $corner [list $model]]
     }
-    lappend written [jadel::liberty::write [file join $out jadel_$corner.lib] jadel_$corner $corner $models]
+    if {[llength $models]} {
+        lappend written [jadel::liberty::write [file join $out jadel_$corner.lib] jadel_$corner $corner $models]
+    }
+    if {[llength $outside]} {
+        lappend written [jadel::liberty::write [file join $out left_out jadel_${corner}_left_out.lib] \
+            jadel_${corner}_left_out $corner $outside]
+    }
     return $written
+}
+
+# Cells whose model misses stand on the pending list as NAME:liberty:CELL/CORNER/present.
+# They are characterised all the same, but written apart from the library.
+proc jadel::characterise::left_out {corner} {
+    set file [jadel::path signoff pending]
+    if {![file exists $file]} {
+        return {}
+    }
+    set cells {}
+    foreach row [jadel::gate::pending_rows $file] {
+        if {[regexp "^\[^:\]+:liberty:(\[^/\]+)/$corner/present\$" [dict get $row key] - cell]} {
+            lappend cells [jadel::kit::cell_name $cell]
+        }
+    }
+    return $cells
 }
 
 # Plan of one cell: every arc deck and every input capacitance deck.

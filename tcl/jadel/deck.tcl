@@ -221,15 +221,14 @@ proc jadel::deck::slew_level {levels edge which vdd} {
 proc jadel::deck::arc_results {deck log thresholds} {
     set vdd [dict get $deck vdd]
     set derate [dict get $thresholds slew_derate_from_library]
-    set names {}
+    # Settling is judged first, because an output that has not settled also fails its measures.
+    set finals {}
     for {set k 0} {$k < [dict get $deck count]} {incr k} {
-        lappend names d1_$k s1_$k e1_$k d2_$k s2_$k e2_$k
+        lappend finals e1_$k e2_$k
     }
-    set values [jadel::spice::values $log $names]
-    set results {}
+    set values [jadel::spice::values $log $finals]
     set unsettled {}
     for {set k 0} {$k < [dict get $deck count]} {incr k} {
-        set row [dict create]
         foreach half {1 2} {
             set edge [dict get $deck out$half]
             set final [dict get $values e${half}_$k]
@@ -237,6 +236,23 @@ proc jadel::deck::arc_results {deck log thresholds} {
             if {abs($final - $rail) > 0.01 * $vdd} {
                 lappend unsettled "copy $k $edge at [format %.3f $final] V"
             }
+        }
+    }
+    if {[llength $unsettled]} {
+        return -code error -errorcode {JADEL UNSETTLED} \
+            "jadel: output not settled: [join [lrange $unsettled 0 3] {; }]"
+    }
+
+    set names {}
+    for {set k 0} {$k < [dict get $deck count]} {incr k} {
+        lappend names d1_$k s1_$k d2_$k s2_$k
+    }
+    set values [jadel::spice::values $log $names]
+    set results {}
+    for {set k 0} {$k < [dict get $deck count]} {incr k} {
+        set row [dict create]
+        foreach half {1 2} {
+            set edge [dict get $deck out$half]
             set transition [expr {[dict get $values s${half}_$k] / $derate}]
             if {$transition <= 0} {
                 jadel::fail "copy $k $edge transition is not positive"
@@ -245,10 +261,6 @@ proc jadel::deck::arc_results {deck log thresholds} {
             dict set row ${edge}_transition $transition
         }
         lappend results $row
-    }
-    if {[llength $unsettled]} {
-        return -code error -errorcode {JADEL UNSETTLED} \
-            "jadel: output not settled: [join [lrange $unsettled 0 3] {; }]"
     }
     return $results
 }

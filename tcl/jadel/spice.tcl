@@ -168,13 +168,22 @@ proc jadel::spice::run_decks {jobs args} {
 
     set results [dict create]
     set queue {}
+    set seen {}
+    set broken {}
     foreach job $jobs {
         set name [dict get $job name]
-        if {[dict exists $results $name] || $name in [lmap item $queue {dict get $item name}]} {
+        if {$name in $seen} {
             jadel::fail "run_decks: deck name $name given twice"
         }
+        lappend seen $name
+    }
+    foreach job $jobs {
+        set name [dict get $job name]
         set text [dict get $job text]
-        set key [cache_key $text]
+        if {[catch {cache_key $text} key]} {
+            lappend broken "$name ($key)"
+            continue
+        }
         set cached [file join [cache_folder $key] ngspice.log]
         if {[file exists $cached]} {
             dict set results $name [dict create log [jadel::read_file $cached] \
@@ -190,7 +199,7 @@ proc jadel::spice::run_decks {jobs args} {
     set pool(running) 0
     set pool(total) [llength $queue]
     set pool(finished) 0
-    set pool(failed) {}
+    set pool(failed) $broken
     set pool(results) $results
     set pool(limit) $limit
     set pool(start) [clock milliseconds]
@@ -283,7 +292,7 @@ proc jadel::spice::values {log {names {}}} {
         }
         if {[regexp {^\s*([A-Za-z_][\w.]*(?:\([^)]*\))?)\s*=\s*(\S+)} $line - name value]} {
             set name [string tolower $name]
-            if {[string is double -strict $value]} {
+            if {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
                 dict set result $name [expr {double($value)}]
             } elseif {$name in $names} {
                 jadel::fail "garbled value for $name: [string trim $line]"
