@@ -7,7 +7,7 @@ proc pending_file {text} {
 test gate-1 {build rows and a tool: reference row pass} -body {
     set rows [jadel::gate::pending [pending_file [join {
         "# comment"
-        "jadel:build:reduce     not built yet"
+        "build:reduce     not built yet"
         "jadel:reference:ebufn_4   tool: signoff places the index as external load; own check stands in"
     } \n]]]
     llength $rows
@@ -20,7 +20,7 @@ test gate-2 {an accuracy gate without a tool: reason fails} -body {
 test gate-3 {each accuracy gate is caught} -body {
     set caught {}
     foreach check {unseen stages paths} {
-        if {[catch {jadel::gate::pending [pending_file "jadel:$check:straight_m2  not met\n"]}]} {
+        if {[catch {jadel::gate::pending [pending_file "$check:straight_m2  not met\n"]}]} {
             lappend caught $check
         }
     }
@@ -28,8 +28,12 @@ test gate-3 {each accuracy gate is caught} -body {
 } -result {unseen stages paths}
 
 test gate-4 {a row with no reason fails} -body {
-    jadel::gate::pending [pending_file "jadel:build:sdf\n"]
+    jadel::gate::pending [pending_file "build:sdf\n"]
 } -returnCodes error -match glob -result {*line 1 has no reason*}
+
+test gate-11 {a not-built row whose part is named like a gate passes} -body {
+    llength [jadel::gate::pending [pending_file "build:stages   stage command not built yet\n"]]
+} -result 1
 
 test gate-5 {a key without a check fails} -body {
     jadel::gate::pending [pending_file "jadel   no check named\n"]

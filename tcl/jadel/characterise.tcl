@@ -89,48 +89,18 @@ proc jadel::characterise {args} {
     }
 
     # Decks
-    set tails [dict create]
-    set attempt 0
-    while 1 {
-        set decks {}
-        foreach plan $plans {
-            foreach deck [dict get $plan decks] {
-                set name [dict get $deck name]
-                if {[dict exists $tails $name]} {
-                    dict set deck arguments -settle [dict get $tails $name]
-                }
-                lappend decks $deck
-            }
-        }
-        set built [characterise::build_decks $decks]
-        set runs [jadel::spice::run_decks [lmap deck $built {dict create name [dict get $deck name] text [dict get $deck text]}] {*}$pool]
-        set unsettled {}
-        set results [dict create]
-        foreach deck $built {
-            set name [dict get $deck name]
-            set log [dict get $runs $name log]
-            if {[catch {characterise::results $deck $log} result options]} {
-                if {[dict get $options -errorcode] eq {JADEL UNSETTLED}} {
-                    lappend unsettled $name
-                    dict set tails $name [expr {2.0 * [dict get $deck settle]}]
-                    continue
-                }
-                return -options $options "$result (deck $name, log in [dict get $runs $name folder])"
-            }
-            dict set results $name $result
-        }
-        if {![llength $unsettled]} {
-            break
-        }
-        variable characterise::settle_retries
-        if {[incr attempt] > $characterise::settle_retries} {
-            jadel::fail "outputs still not settled after $characterise::settle_retries longer runs: [join $unsettled {, }]"
-        }
-        jadel::note "rerunning [llength $unsettled] deck(s) with a longer settle tail: [join $unsettled {, }]"
+    set decks {}
+    foreach plan $plans {
+        lappend decks {*}[dict get $plan decks]
     }
+    set results [dict get [characterise::run $decks $pool] results]
 
     # Liberty
     set left [characterise::left_out $corner]
+    foreach plan $plans {
+        file delete [file join $out [dict get $plan cell].lib] [file join $out left_out [dict get $plan cell].lib]
+    }
+    file delete [file join $out jadel_$corner.lib] [file join $out left_out jadel_${corner}_left_out.lib]
     set models {}
     set outside {}
     set written {}
@@ -173,6 +143,47 @@ proc jadel::characterise::left_out {corner} {
     return $cells
 }
 
+# Builds and runs decks, doubling the settle tail of a deck whose outputs did not settle.
+proc jadel::characterise::run {decks pool} {
+    variable settle_retries
+    set tails [dict create]
+    set attempt 0
+    while 1 {
+        set current {}
+        foreach deck $decks {
+            set name [dict get $deck name]
+            if {[dict exists $tails $name]} {
+                dict set deck arguments -settle [dict get $tails $name]
+            }
+            lappend current $deck
+        }
+        set built [build_decks $current]
+        set runs [jadel::spice::run_decks [lmap deck $built {dict create name [dict get $deck name] text [dict get $deck text]}] {*}$pool]
+        set unsettled {}
+        set results [dict create]
+        foreach deck $built {
+            set name [dict get $deck name]
+            set log [dict get $runs $name log]
+            if {[catch {results $deck $log} result options]} {
+                if {[dict get $options -errorcode] eq {JADEL UNSETTLED}} {
+                    lappend unsettled $name
+                    dict set tails $name [expr {2.0 * [dict get $deck settle]}]
+                    continue
+                }
+                return -options $options "$result (deck $name, log in [dict get $runs $name folder])"
+            }
+            dict set results $name $result
+        }
+        if {![llength $unsettled]} {
+            return [dict create built $built results $results]
+        }
+        if {[incr attempt] > $settle_retries} {
+            jadel::fail "outputs still not settled after $settle_retries longer runs: [join $unsettled {, }]"
+        }
+        jadel::note "rerunning [llength $unsettled] deck(s) with a longer settle tail: [join $unsettled {, }]"
+    }
+}
+
 # Plan of one cell: every arc deck and every input capacitance deck.
 proc jadel::characterise::plan {corner cell netlist logic} {
     set ports [jadel::kit::cdl_ports $cell]
@@ -184,15 +195,15 @@ proc jadel::characterise::plan {corner cell netlist logic} {
             jadel::fail "$cell: [dict get $arc timing_type] arcs are not characterised yet"
         }
         lassign [grid_for $corner $cell $arc] slews loads
-        set points {}
+        set row 0
         foreach slew $slews {
-            foreach load $loads {
-                lappend points [list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-            }
+            set points [lmap load $loads {list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]}]
+            set name arc/$corner/$cell/[arc_name $arc]/slew$row
+            lappend decks [dict create name $name kind arc arc $arc slews $slews loads $loads row $row \
+                arguments [dict create -cell $cell -netlist $netlist -ports $ports -corner $corner \
+                -arc $arc -points $points]]
+            incr row
         }
-        set name arc/$corner/$cell/[arc_name $arc]
-        lappend decks [dict create name $name kind arc arc $arc slews $slews loads $loads arguments [dict create \
-            -cell $cell -netlist $netlist -ports $ports -corner $corner -arc $arc -points $points]]
         lappend arcs $arc
     }
     foreach pin [dict get $logic inputs] {
@@ -280,6 +291,8 @@ proc jadel::characterise::model {corner plan results} {
     }
     set pins [dict create]
     set timing {}
+    set rows [dict create]
+    set arcs {}
     foreach deck [dict get $plan decks] {
         set result [dict get $results [dict get $deck name]]
         switch -- [dict get $deck kind] {
@@ -290,28 +303,29 @@ proc jadel::characterise::model {corner plan results} {
                     capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall]
             }
             arc {
-                set arc [dict get $deck arc]
-                set slews [dict get $deck slews]
-                set loads [dict get $deck loads]
-                set group [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
-                    timing_sense [dict get $arc sense] timing_type [dict get $arc timing_type] \
-                    when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] index_1 $slews index_2 $loads]
-                foreach table {cell_rise cell_fall rise_transition fall_transition} {
-                    set rows {}
-                    set k 0
-                    foreach slew $slews {
-                        set row {}
-                        foreach load $loads {
-                            lappend row [expr {[dict get [lindex $result $k] $table] * 1e9}]
-                            incr k
-                        }
-                        lappend rows $row
-                    }
-                    dict set group $table $rows
+                set key [arc_name [dict get $deck arc]]
+                if {![dict exists $rows $key]} {
+                    lappend arcs $key [dict get $deck arc] [dict get $deck slews] [dict get $deck loads]
                 }
-                lappend timing $group
+                dict set rows $key [dict get $deck row] $result
             }
         }
+    }
+    foreach {key arc slews loads} $arcs {
+        set group [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
+            timing_sense [dict get $arc sense] timing_type [dict get $arc timing_type] \
+            when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] index_1 $slews index_2 $loads]
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            set values {}
+            for {set row 0} {$row < [llength $slews]} {incr row} {
+                if {![dict exists $rows $key $row]} {
+                    jadel::fail "$cell $key has no results for slew row $row"
+                }
+                lappend values [lmap point [dict get $rows $key $row] {expr {[dict get $point $table] * 1e9}}]
+            }
+            dict set group $table $values
+        }
+        lappend timing $group
     }
     foreach pin [dict get $logic outputs] {
         set loads {}

@@ -189,7 +189,7 @@ proc jadel::deck::arc {args} {
         CELL ${-cell} RELATED $related PIN $pin WHEN [expr {[dict get ${-arc} when] eq "" ? "always" : [dict get ${-arc} when]}] \
         POINTS [llength $all] HEADER [jadel::spice::header ${-corner}] NETLIST ${-netlist} \
         COPYS [join $copies \n] MEASURES [join $measures \n] SAVES [join $saves " "] \
-        STEP [number $step] STOP [number $end2] TMAX [number [internal_step $shortest]]]]
+        STEP [number $step] STOP [number [expr {$end2 + 5 * $step}]] TMAX [number [internal_step $shortest]]]]
     return [dict create text $deck count [llength $all] grid [llength ${-points}] \
         out1 $out1 out2 $out2 vdd $vdd settle ${-settle}]
 }
@@ -291,7 +291,7 @@ proc jadel::deck::capacitance {args} {
         HEADER [jadel::spice::header ${-corner}] NETLIST ${-netlist} \
         RAMP [pulse ${-waveform} ${-slew} $t1 $t2 $vdd 1] PORTS [ports ${-ports} $mapping ""] LOADS "" \
         T1 [number $t1] T2 [number $t2] END1 [number $end1] END2 [number $end2] \
-        STEP [number $step] STOP [number $end2] TMAX [number [internal_step [ramp_length ${-waveform} ${-slew}]]]]]
+        STEP [number $step] STOP [number [expr {$end2 + 5 * $step}]] TMAX [number [internal_step [ramp_length ${-waveform} ${-slew}]]]]]
     return [dict create text $text vdd $vdd]
 }
 

@@ -1,6 +1,8 @@
 namespace eval jadel::gate {
-    # Pending rows whose check is one of these name an accuracy gate.
-    variable accuracy_checks {reference unseen stages paths}
+    # Pending rows naming an accuracy gate: signoff's kit median, and our own
+    # gates, whose rows are keyed by the gate's name.
+    variable signoff_gates {reference}
+    variable own_gates {unseen stages paths}
 }
 
 # Liberty reading
@@ -67,7 +69,7 @@ proc jadel::gate::pending_rows {file} {
         if {[llength $parts] < 2 || [lindex $parts 0] eq "" || [lindex $parts 1] eq ""} {
             jadel::fail "pending line $number key is not NAME:CHECK or NAME:CHECK:ITEM: $key"
         }
-        lappend rows [dict create key $key check [lindex $parts 1] reason $reason line $number]
+        lappend rows [dict create key $key name [lindex $parts 0] check [lindex $parts 1] reason $reason line $number]
     }
     return $rows
 }
@@ -75,11 +77,13 @@ proc jadel::gate::pending_rows {file} {
 # An accuracy gate may stand on the list only when signoff itself can't judge it
 # and an own check stands in, which its reason says with 'tool:'.
 proc jadel::gate::pending {file} {
-    variable accuracy_checks
+    variable signoff_gates
+    variable own_gates
     set rows [pending_rows $file]
     set wrong {}
     foreach row $rows {
-        if {[dict get $row check] in $accuracy_checks && ![string match tool:* [dict get $row reason]]} {
+        set gate [expr {[dict get $row check] in $signoff_gates || [dict get $row name] in $own_gates}]
+        if {$gate && ![string match tool:* [dict get $row reason]]} {
             lappend wrong "line [dict get $row line]: [dict get $row key]"
         }
     }

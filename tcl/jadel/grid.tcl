@@ -153,6 +153,8 @@ proc jadel::grid::study {args} {
     }
     set entries [jadel::characterise::load_grid $corner]
 
+    # One deck per arc and slew row: each grid row also holds the load midpoints,
+    # and each slew midpoint has a row of its own on the grid loads.
     set decks {}
     foreach cell $cells {
         set netlist [jadel::build_path extract $cell.spice]
@@ -160,66 +162,64 @@ proc jadel::grid::study {args} {
             jadel::extract -cell $cell
         }
         set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist]
-        set plan [jadel::characterise::plan $corner $cell $netlist $logic]
-        foreach deck [dict get $plan decks] {
-            if {[dict get $deck kind] ne "arc"} {
-                continue
+        set ports [jadel::kit::cdl_ports $cell]
+        foreach arc [dict get $logic arcs] {
+            if {[dict get $arc timing_type] ne "combinational"} {
+                jadel::fail "$cell: [dict get $arc timing_type] arcs are not characterised yet"
             }
-            lassign [jadel::characterise::grid_for $corner $cell [dict get $deck arc] 0] slews loads
-            set points {}
+            lassign [jadel::characterise::grid_for $corner $cell $arc 0] slews loads
+            set name grid/$corner/$cell/[jadel::characterise::arc_name $arc]
+            set rows {}
             foreach slew $slews {
-                foreach load $loads {
-                    lappend points [list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-                }
+                lappend rows [list grid $slew [concat $loads [midpoints $loads]]]
             }
-            set extra {}
-            set labels {}
             foreach slew [midpoints $slews] {
-                foreach load $loads {
-                    lappend extra [list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-                    lappend labels [list slew $slew $slew $load]
-                }
+                lappend rows [list slew $slew $loads]
             }
-            foreach slew $slews {
-                foreach load [midpoints $loads] {
-                    lappend extra [list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-                    lappend labels [list load $load $slew $load]
-                }
+            set row 0
+            foreach entry $rows {
+                lassign $entry kind slew row_loads
+                lappend decks [dict create name $name/row$row kind arc cell $cell arc $name \
+                    row_kind $kind slew $slew row_loads $row_loads slews $slews loads $loads \
+                    arguments [dict create -cell $cell -netlist $netlist -ports $ports -corner $corner -arc $arc \
+                    -points [lmap load $row_loads {list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]}]]]
+                incr row
             }
-            dict set deck name grid/$corner/$cell/[jadel::characterise::arc_name [dict get $deck arc]]
-            dict set deck arguments -points $points
-            dict set deck arguments -extra $extra
-            dict set deck slews $slews
-            dict set deck loads $loads
-            dict set deck labels $labels
-            dict set deck cell $cell
-            lappend decks $deck
         }
     }
 
-    set built [jadel::characterise::build_decks $decks]
-    set runs [jadel::spice::run_decks [lmap deck $built {dict create name [dict get $deck name] text [dict get $deck text]}] {*}$pool]
-    set samples [dict create]
-    foreach deck $built {
-        set results [jadel::characterise::results $deck [dict get $runs [dict get $deck name] log]]
-        set slews [dict get $deck slews]
-        set loads [dict get $deck loads]
-        set grid_count [expr {[llength $slews] * [llength $loads]}]
-        foreach table {cell_rise cell_fall rise_transition fall_transition} {
-            set rows {}
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                set row {}
-                for {set j 0} {$j < [llength $loads]} {incr j} {
-                    lappend row [expr {[dict get [lindex $results [expr {$i * [llength $loads] + $j}]] $table] * 1e9}]
-                }
-                lappend rows $row
+    set done [jadel::characterise::run $decks $pool]
+
+    # Grid tables per arc, then every midpoint against them
+    set grids [dict create]
+    set midpoints [dict create]
+    foreach deck [dict get $done built] {
+        set results [dict get $done results [dict get $deck name]]
+        set arc [dict get $deck arc]
+        set count [llength [dict get $deck loads]]
+        if {[dict get $deck row_kind] eq "grid"} {
+            dict set grids $arc [dict get $deck slew] [lrange $results 0 $count-1]
+            foreach load [lrange [dict get $deck row_loads] $count end] result [lrange $results $count end] {
+                dict lappend midpoints $arc [list load $load [dict get $deck slew] $load $result [dict get $deck cell]]
             }
-            foreach label [dict get $deck labels] result [lrange $results $grid_count end] {
-                lassign $label axis midpoint slew load
-                set interpolated [dict get [jadel::table::lookup $slews $loads $rows $slew $load] value]
-                dict lappend samples [dict get $deck cell] [dict create axis $axis midpoint $midpoint \
+        } else {
+            foreach load [dict get $deck row_loads] result $results {
+                dict lappend midpoints $arc [list slew [dict get $deck slew] [dict get $deck slew] $load $result [dict get $deck cell]]
+            }
+        }
+        dict set grids $arc axes [list [dict get $deck slews] [dict get $deck loads]]
+    }
+    set samples [dict create]
+    dict for {arc points} $midpoints {
+        lassign [dict get $grids $arc axes] slews loads
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            set values [lmap slew $slews {lmap result [dict get $grids $arc $slew] {expr {[dict get $result $table] * 1e9}}}]
+            foreach point $points {
+                lassign $point axis midpoint slew load result cell
+                set interpolated [dict get [jadel::table::lookup $slews $loads $values $slew $load] value]
+                dict lappend samples $cell [dict create axis $axis midpoint $midpoint \
                     simulated [expr {[dict get $result $table] * 1e9}] interpolated $interpolated \
-                    table $table arc [dict get $deck name]]
+                    table $table arc $arc]
             }
         }
     }

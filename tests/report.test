@@ -1,0 +1,65 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+proc reference_csv {text} {
+    set folder [scratch report]
+    set lines [lmap line [split [string trim $text] \n] {string trim $line}]
+    jadel::write_file [file join $folder reference.csv] [join $lines \n]\n
+    return [file join $folder reference.csv]
+}
+
+test report-1 {median of an odd and an even count, in both orders} -body {
+    list [jadel::report::median {3 1 2}] [jadel::report::median {1 2 3}] \
+        [jadel::report::median {4 1 3 2}] [jadel::report::median {1 2 3 4}]
+} -result {2 2 2.5 2.5}
+
+test report-2 {relative error of own against kit, own above and below} -body {
+    set entries [jadel::report::reference_entries [reference_csv {
+        cell,arc,timing_type,table,index,own_ps,kit_ps
+        c,A-X,combinational,cell_rise,0 0,110,100
+        c,A-X,combinational,cell_fall,0 0,90,100
+    }]]
+    lmap entry $entries {format %.1f [dict get $entry error]}
+} -result {10.0 10.0}
+
+test report-3 {medians per cell and table kind} -body {
+    set entries [jadel::report::reference_entries [reference_csv {
+        cell,arc,timing_type,table,index,own_ps,kit_ps
+        a,A-X,combinational,cell_rise,0 0,105,100
+        a,A-X,combinational,cell_rise,0 1,120,100
+        a,A-X,combinational,cell_fall,0 0,80,100
+        b,A-Y,combinational,cell_rise,0 0,101,100
+    }]]
+    lmap row [jadel::report::medians $entries] {lmap value $row {
+        expr {[string is double -strict $value] && $value ne "" ? [format %.1f $value] : $value}
+    }}
+} -result {{a 20.0 3.0 12.5 20.0 {} {}} {b 1.0 1.0 1.0 {} {} {}}}
+
+test report-4 {a garbled value fails} -body {
+    jadel::report::reference_entries [reference_csv {
+        cell,arc,timing_type,table,index,own_ps,kit_ps
+        a,A-X,combinational,cell_rise,0 0,abc,100
+    }]
+} -returnCodes error -match glob -result {*own_ps is not a number*}
+
+test report-5 {a missing column fails} -body {
+    jadel::report::reference_entries [reference_csv {
+        cell,arc,timing_type,table,index,own_ps
+        a,A-X,combinational,cell_rise,0 0,100
+    }]
+} -returnCodes error -match glob -result {*has no column kit_ps*}
+
+test report-6 {a CSV with no entries fails} -body {
+    jadel::report::reference_entries [reference_csv {cell,arc,timing_type,table,index,own_ps,kit_ps}]
+} -returnCodes error -match glob -result {*has no entries*}
+
+test report-7 {a report without the figure fails} -body {
+    set file [jadel::write_file [file join [scratch report_json] report.json] {{"figures": {"other": 1.0}}}]
+    jadel::report::figure $file kit_median_error_typical_extracted_pct
+} -returnCodes error -match glob -result {*has no figure kit_median_error_typical_extracted_pct*}
+
+test report-8 {a missing run folder fails} -body {
+    jadel::report::kit_median -library [file join $jadel::build no_such_run] -out [file join $jadel::build out.md] \
+        -command x -date y
+} -returnCodes error -match glob -result {*cannot read*report.json*}
+
+cleanupTests
