@@ -62,4 +62,38 @@ test report-8 {a missing run folder fails} -body {
         -command x -date y
 } -returnCodes error -match glob -result {*cannot read*report.json*}
 
+
+proc run_folder {name figure csv} {
+    set folder [scratch $name]
+    jadel::write_file [file join $folder report.json] "{\"figures\": {\"kit_median_error_typical_extracted_pct\": $figure}}"
+    set lines [lmap line [split [string trim $csv] \n] {string trim $line}]
+    jadel::write_file [file join $folder models reference.typical.csv] [join $lines \n]\n
+    return $folder
+}
+
+set three_entries {
+    cell,arc,timing_type,table,index,own_ps,kit_ps
+    a,A-X,combinational,cell_rise,0 0,105,100
+    a,A-X,combinational,cell_fall,0 0,90,100
+    b,A-Y,combinational,cell_rise,0 0,120,100
+}
+
+test report-9 {a figure that agrees with the CSV median gives the report} -body {
+    set out [file join $jadel::build report_out kit.md]
+    jadel::report::kit_median -library [run_folder run_good 10.0 $three_entries] -out $out \
+        -command "signoff run signoff/jadel.toml" -date 2026-01-01
+    set text [jadel::read_file $out]
+    list [string match "*is 10.00% (bound 10%), over 3 entries*" $text] [string match "*| a | 7.5% | 2 |*" $text]
+} -result {1 1}
+
+test report-10 {a figure just past 0.05 points from the CSV median fails} -body {
+    jadel::report::kit_median -library [run_folder run_off 10.06 $three_entries] \
+        -out [file join $jadel::build report_out off.md] -command x -date y
+} -returnCodes error -match glob -result {*median of the CSV entries is 10.000%, signoff's figure is 10.060%*}
+
+test report-11 {swapped own and kit columns are caught by the figure} -body {
+    set swapped [string map {own_ps,kit_ps kit_ps,own_ps} $three_entries]
+    jadel::report::kit_median -library [run_folder run_swapped 10.0 $swapped] \
+        -out [file join $jadel::build report_out swapped.md] -command x -date y
+} -returnCodes error -match glob -result {*signoff's figure is 10.000%*}
 cleanupTests

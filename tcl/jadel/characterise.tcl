@@ -80,11 +80,7 @@ proc jadel::characterise {args} {
     # Netlists and logic
     set plans {}
     foreach cell $cells {
-        set netlist [jadel::build_path extract $cell.spice]
-        if {![file exists $netlist]} {
-            jadel::extract -cell $cell
-        }
-        set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist]
+        lassign [characterise::netlist_and_logic $cell $corner] netlist logic
         lappend plans [characterise::plan $corner $cell $netlist $logic]
     }
 
@@ -141,6 +137,15 @@ proc jadel::characterise::left_out {corner} {
         }
     }
     return $cells
+}
+
+# The extracted netlist, extracting the cell first when it has none, and its logic.
+proc jadel::characterise::netlist_and_logic {cell corner} {
+    set netlist [jadel::build_path extract $cell.spice]
+    if {![file exists $netlist]} {
+        jadel::extract -cell $cell
+    }
+    return [list $netlist [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist]]
 }
 
 # Builds and runs decks, doubling the settle tail of a deck whose outputs did not settle.

@@ -1,9 +1,13 @@
 namespace eval jadel::deck {
-    # Print step, bounds of the internal step, and the default half-period tail after the slowest input ramp.
+    # Print step, bounds of the internal step, and the half-period tail after the slowest input ramp.
     variable step 10e-12
     variable tmax ""
     variable tmax_bounds {1e-12 10e-12}
     variable settle 8e-9
+
+    # The tail grows by 5 ns per pF of the largest load, the 1% settling time of a
+    # 1 kOhm drive; buf_8 at 5 pF otherwise needs two longer reruns.
+    variable settle_per_farad 5e3
     variable start 0.1e-9
 }
 
@@ -127,8 +131,9 @@ proc jadel::deck::arc {args} {
     variable step
     variable tmax
     variable settle
+    variable settle_per_farad
     variable start
-    set options [dict merge [dict create -extra {} -settle $settle] $args]
+    set options [dict merge [dict create -extra {} -settle ""] $args]
     foreach key {-cell -netlist -ports -corner -arc -points -waveform -thresholds} {
         if {![dict exists $options $key]} {
             jadel::fail "deck::arc needs $key"
@@ -151,6 +156,10 @@ proc jadel::deck::arc {args} {
         set length [ramp_length ${-waveform} [lindex $point 0]]
         set longest [expr {max($longest, $length)}]
         set shortest [expr {min($shortest, $length)}]
+    }
+    if {${-settle} eq ""} {
+        set heaviest [tcl::mathfunc::max {*}[lmap point $all {lindex $point 1}]]
+        set -settle [expr {$settle + $settle_per_farad * $heaviest}]
     }
     set half [expr {$longest + ${-settle}}]
     set t1 $start

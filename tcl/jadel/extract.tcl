@@ -248,9 +248,8 @@ proc jadel::extract::number {text} {
     return ""
 }
 
-# A flat subcircuit as a dict: name, ports, devices (name -> model, terminals,
-# parameters), resistors and capacitors (lists of name, node, node, value).
-proc jadel::extract::read_netlist {text} {
+# Netlist lines with "+" continuations joined to the line they continue.
+proc jadel::extract::joined_lines {text} {
     set lines {}
     foreach line [split [string map {\r ""} $text] \n] {
         if {[string match +* $line] && [llength $lines]} {
@@ -259,6 +258,13 @@ proc jadel::extract::read_netlist {text} {
             lappend lines $line
         }
     }
+    return $lines
+}
+
+# A flat subcircuit as a dict: name, ports, devices (name -> model, terminals,
+# parameters), resistors and capacitors (lists of name, node, node, value).
+proc jadel::extract::read_netlist {text} {
+    set lines [joined_lines $text]
     set netlist [dict create name "" ports {} devices [dict create] resistors {} capacitors {}]
     set inside 0
     foreach line $lines {
@@ -553,14 +559,7 @@ proc jadel::extract::check_connectivity {cell netlist supplies} {
 # Rewrites the kit CDL's M-cards with bare model names as X-cards of the
 # sky130_fd_pr__ subcircuits that Magic writes, so that netgen pairs them.
 proc jadel::extract::cdl_as_subcircuits {text} {
-    set lines {}
-    foreach line [split [string map {\r ""} $text] \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [joined_lines $text]
     set result {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]

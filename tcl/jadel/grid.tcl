@@ -157,11 +157,7 @@ proc jadel::grid::study {args} {
     # and each slew midpoint has a row of its own on the grid loads.
     set decks {}
     foreach cell $cells {
-        set netlist [jadel::build_path extract $cell.spice]
-        if {![file exists $netlist]} {
-            jadel::extract -cell $cell
-        }
-        set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist]
+        lassign [jadel::characterise::netlist_and_logic $cell $corner] netlist logic
         set ports [jadel::kit::cdl_ports $cell]
         foreach arc [dict get $logic arcs] {
             if {[dict get $arc timing_type] ne "combinational"} {

@@ -1,0 +1,90 @@
+# jadel design
+
+jadel turns the kit's layout of a sky130_fd_sc_hd cell into NLDM Liberty whose every number comes from our own ngspice runs. A cell goes through four steps. Magic extracts it with R and C, netgen checks the extraction against the kit CDL, one ngspice deck finds its logic and arcs, and one deck per arc, side state and input slew measures delay and transition over the load axis. The Liberty writer repeats the shipped corner's header as read and fills the tables. The sign-off command `signoff` then simulates the same extracted netlist again and judges the result.
+
+This page describes what is built. The parts that are not built yet stand on `signoff/pending`, and the rules they must follow are given at the end.
+
+## Corners
+
+| Corner | Shipped header | Models | VDD | Temperature |
+|---|---|---|---|---|
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | section tt of `libs.tech/combined/sky130.lib.spice` | 1.80 V | 25 C |
+
+The header gives units, thresholds, `slew_derate_from_library`, operating conditions, `voltage_map` and the normalized driver waveform. From each cell of the shipped Liberty we read only the index values of its delay tables and no table value. An unknown kit or corner name fails with a message that lists the known ones.
+
+## Extraction
+
+`magic/extract_cell.tcl` loads the kit's `.mag` with `extract path` under `build/extract/CELL/`, so that Magic never writes into the kit's folder. From one `.ext` it writes a plain netlist (`ext2spice lvs`) and an RC netlist (`extresist` with `cthresh 0` and `rthresh 0`). In the RC netlist the supply nets VPWR, VGND, VPB and VNB are ideal: their fragments are merged into the port, because rail drop belongs to power-grid analysis. Signal nets keep every R and C, coupling included.
+
+netgen compares the plain netlist with the kit CDL after each CDL M-card is rewritten as an X-card of its `sky130_fd_pr__` subcircuit, since netgen treats bare model names as black boxes. The extraction of a cell stops with a message naming the fault when any of these checks fails.
+
+| Check | Passes when |
+|---|---|
+| LVS | netgen reports a unique match, with no property or pin error |
+| devices | the RC netlist holds exactly the LVS-matched devices, with the same model, sizes and terminal nets once `.tN` and `.nN` suffixes are removed |
+| connectivity | every fragment of a signal net reaches its port through resistors, and no resistor joins two nets |
+| ports | the CDL subcircuit, the LEF `PIN` statements and the `.mag` port labels name the same ports |
+
+The connectivity check exists because the suffix rule alone would accept a drain fragment that no resistor joins to its net. The truth table would still be right, one finger of the output stage would be lost, and the arc would be slower than the layout.
+
+Magic writes widths in micrometres (`w=0.65`), which the models read through the `.option scale=1.0u` in `models_global.spice`, as they read the kit netlist's `w=650000u`. Magic writes coupling capacitors in a different order on each run, so we sort and renumber them, and the RC netlist is the same byte for byte between runs.
+
+## Logic and arcs
+
+The truth-table deck holds two copies of the cell for every input vector and reads each output with `op`. In the first copy the output goes to ground through 1 GOhm, and in the second it is pulled to VDD/2 through 1 MOhm. An output is 1 when both copies are above 90% of VDD and 0 when both are below 10%. It is high impedance when the first copy sits at a rail and the second stays at VDD/2. Anything else fails and names the vector.
+
+From the table we derive the minimised `function`, `three_state` from the vectors that float the output, one arc for each (input, output, side state) in which the input moves the output, with that state's sense, and `when` and `sdf_cond` from the side state. Each arc becomes one timing group.
+
+## Decks
+
+A deck is a filled template from `templates/`. An arc deck covers one arc, one side state and one input slew, with both edges: the input rises, the output settles, the input falls and the output settles again. It holds one independent copy of the cell for every load of the grid. The input source follows the header's normalized driver waveform at the index slew, extended linearly past the waveform's last slew for buf_8's 5 ns.
+
+| Quantity | Measured as |
+|---|---|
+| delay | input crossing `input_threshold_pct_*` to output crossing `output_threshold_pct_*` |
+| transition | output between `slew_lower_threshold_pct_*` and `slew_upper_threshold_pct_*`, divided by `slew_derate_from_library` |
+| pin capacitance | charge into the pin over the swing divided by VDD, rising and falling edges apart, with the pin's first arc's side state on the other inputs; `capacitance` is their mean |
+| settling | output within 1% of the rail at the end of each half |
+
+Each half lasts the longest input ramp of the deck plus a settle tail of 8 ns and 5 ns for each pF of the deck's largest load, which is the 1% settling time of a 1 kOhm drive. buf_8 drives up to 5 pF with a 7 ns output transition, and with a flat 8 ns tail its rows needed two longer reruns. A deck whose outputs have not settled runs again with the tail doubled, at most twice, and then fails. Any failed measure fails the deck, and nothing gets a default. The print step is 10 ps and the internal step is a third of the deck's shortest input ramp, kept between 1 ps and 10 ps. On a 49-copy nor3_1 deck a 10 ps internal step left the fastest output slews 2.7 ps from a 1 ps run, and 5.6 ps left them 0.84 ps away with delays within 0.16 ps.
+
+We first ran one deck per arc with a copy for every (slew, load) point. buf_8's 49-copy deck took 370 s and then failed to settle, because the 5 ns input slew and 5 pF load set the length of the run while the 10 ps input slew set its step for every copy. Splitting the deck by input slew gives each row its own length and step. The seven rows of buf_8 took 8 to 15 s each, and the rows run in parallel. These times are from `bin/jadel characterise -cells {buf_8 nor3_1} -jobs 8` on 2026-12-19.
+
+## Runs and cache
+
+`jadel::spice::run_decks` runs decks in a pool of `-jobs` ngspice processes (default: the core count). Each run has its own folder under `build/runs/` with a `.spiceinit` holding the sign-off command's settings (`num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`, `ngbehavior=hsa`) and `OMP_NUM_THREADS=1`. A run fails on a non-zero exit, an ngspice error line or a time-step failure. When one deck fails, the others still finish and are cached, and the call then fails naming the failed deck. A progress line is printed for each finished deck.
+
+The cache key is the SHA-256 of the deck text, the text of every netlist it includes, the model files it loads (hashed once per corner), the ngspice version and the `.spiceinit`. Only successful runs are cached, under `build/cache/`.
+
+## Grids
+
+Both axes start from the shipped cell's index values. The kit's 7 by 7 grid can be too coarse for 5% between points, so `bin/jadel grid` decides once per cell and corner which values to add. It simulates every arc at the geometric midpoint of every interval of each axis and compares the result with bilinear interpolation of the grid. A midpoint misses when its error is over both 2.5% and 1 ps. Each missed midpoint's value is added to its axis for every arc of the cell, at most four per axis, the worst first. The result is `grids/typical.tcl`, committed with its generator. Characterisation is then a single pass.
+
+## Liberty
+
+`bin/jadel characterise` writes one file per cell, each a whole library named `jadel_typical_CELL`, and `jadel_typical.lib` with all the cells. The header repeats the shipped corner's. A cell has `area` from the LEF, `pg_pin` groups, pins with `direction`, `related_power_pin`, `related_ground_pin` and the three capacitances, outputs with `function`, `three_state` and `max_capacitance` (the largest load index), and a timing group per arc with `related_pin`, `timing_sense`, `timing_type`, `when`, `sdf_cond` and the four tables. The writer prints fixed decimals and sorts cells, pins and groups, so the same numbers always give the same bytes.
+
+A cell whose model misses a gate is characterised all the same but written apart, under `left_out/` of the output folder. It stands on `signoff/pending` as `jadel:liberty:CELL/typical/present` with its measured error, and `bin/jadel characterise` reads that list to decide where to write it.
+
+## Sign-off
+
+`signoff/jadel.toml` includes the locked `signoff/jadel.limits.toml`, reads `build/lib/typical/jadel_typical.lib`, and sets `netlist = "build/extract/{cell}.spice"`, so signoff simulates the netlist we characterised. We write none of the checks signoff makes. CI runs it whole on the library it has just built, and `[[rebuilt]]` compares that library with `liberty/typical/`. CI then runs signoff's `reference` check alone on the cells left out, to keep their measured error current in `build/reports/kit-median-typical.md`.
+
+Our own gates for CI are small. Every written Liberty must be read by OpenSTA and by Yosys without a warning, and no pending row may name an accuracy gate (signoff's `reference`, or our own `unseen`, `stages` and `paths`) unless its reason starts with `tool:`.
+
+## Budgets
+
+| Step | Figure | Run |
+|---|---|---|
+| extraction, eight cells | about 7 s | `jadel::extract` on each cell, 2026-12-19 |
+| grid study, buf_8 and nor3_1 | 2 min 50 s on 8 jobs, 17 core-minutes | `bin/jadel grid -cells {buf_8 nor3_1} -jobs 8`, 2026-12-19 |
+| characterisation, buf_8 and nor3_1 on the refined grids | 1 min 22 s on 8 jobs, 7.4 core-minutes | `make library JOBS=8`, 2026-12-19 |
+| signoff run, one cell in the library | about 4 s | `signoff run signoff/jadel.toml`, 2026-12-19 |
+
+## Rules for the parts not built yet
+
+These rules come from cases found by reading the design. They bind the stage command when it is built.
+
+- A stage arc names its side state as a `-when` and its edge as the output edge. `stage`, the ngspice replay and the OpenSTA comparison all use that one timing group and tie the side inputs to that state's values, so that a difference between states or between opposite edges is never reported as delay-model error.
+- `stage` attaches the receiver pin capacitances first and only then computes the poles and residues of each sink and checks the node eliminations. It never reuses those of the bare SPEF net, whose Elmore delay leaves the receivers out.
+- `stage` attaches the Liberty capacitance of every three-state output on the net at its pin node, the active driver's included, since the load index of a three-state output is the total net capacitance. A stage with two ebufn_4 drivers on one net tests this.
