@@ -225,4 +225,16 @@ test deck-12 {a garbled or missing q1 fails} -body {
         [catch {jadel::deck::capacitance_results $deck [results_log $rest]} missing] $missing
 } -result {1 {jadel: garbled value for q1: q1                  =  -4.5e-15x} 1 {jadel: no value for q1 in the ngspice log}}
 
+
+# Driver waveform interpolation in slew, on a table whose corners all differ
+set made_up_waveform [dict create slews {1.0 2.0 4.0} voltages {0.0 0.5 1.0} time_unit 1e-9 \
+    times {{0.05 0.3 0.9} {0.1 0.7 1.5} {0.2 1.6 3.3}}]
+
+test deck-13 {waveform times between slews, in the first and the last interval} -body {
+    lmap slew {1.5 3.0} {lmap time [jadel::deck::waveform_times $made_up_waveform $slew] {format %.4f $time}}
+} -result {{0.0750 0.5000 1.2000} {0.1500 1.1500 2.4000}}
+
+test deck-14 {waveform times on a slew of the table and beyond both ends} -body {
+    lmap slew {2.0 5.0 0.5} {lmap time [jadel::deck::waveform_times $made_up_waveform $slew] {format %.4f $time}}
+} -result {{0.1000 0.7000 1.5000} {0.2500 2.0500 4.2000} {0.0250 0.1000 0.6000}}
 cleanupTests
