@@ -80,6 +80,7 @@ Our own gates for CI are small. Every written Liberty must be read by OpenSTA an
 | grid study, buf_8 and nor3_1 | 2 min 50 s on 8 jobs, 17 core-minutes | `bin/jadel grid -cells {buf_8 nor3_1} -jobs 8`, 2026-12-19 |
 | characterisation, buf_8 and nor3_1 on the refined grids | 1 min 22 s on 8 jobs, 7.4 core-minutes | `make library JOBS=8`, 2026-12-19 |
 | signoff run, one cell in the library | about 4 s | `signoff run signoff/jadel.toml`, 2026-12-19 |
+| CI, whole | 202 s on 2 cores, of which characterisation 175 s | `.ci/run` on a clean clone held to 2 cores with `taskset`, 2026-12-19 |
 
 ## Rules for the parts not built yet
 
