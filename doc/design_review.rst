@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-One row for each finding of the design review, and one for each case of the second reading of the plan that held. "Covered by" names the test or run that shows the fix. A row whose part is not built yet says so and points at its row in ``signoff/pending``.
+One row for each finding of the design review, and one for each case of a second reading of the design that held. "Covered by" names the test or run that shows the fix. A row whose part is not built yet says so and points at its row in ``signoff/pending``.
 
 Findings
 --------
@@ -86,7 +86,7 @@ Findings
      - No change to a bound. Not built yet: the stage report prints each sink's reduction error.
      - ``build:stage`` in ``signoff/pending``.
 
-Cases from the second reading of the plan
+Cases from a second reading of the design
 -----------------------------------------
 
 .. list-table::

@@ -125,8 +125,10 @@ proc jadel::characterise {args} {
 
 # Cells whose model misses stand on the pending list as NAME:liberty:CELL/CORNER/present.
 # They are characterised all the same, but written apart from the library.
-proc jadel::characterise::left_out {corner} {
-    set file [jadel::path signoff pending]
+proc jadel::characterise::left_out {corner {file ""}} {
+    if {$file eq ""} {
+        set file [jadel::path signoff pending]
+    }
     if {![file exists $file]} {
         return {}
     }

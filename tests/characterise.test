@@ -1,0 +1,66 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+proc pending_with {text} {
+    return [jadel::write_file [file join [scratch characterise_pending] pending] $text]
+}
+
+test characterise-1 {a cell on the pending list as not present is left out at its corner only} -body {
+    set file [pending_with [join {
+        "jadel:liberty:sky130_fd_sc_hd__nor3_1/typical/present  misses the kit median"
+        "jadel:liberty:sky130_fd_sc_hd__fa_1/slow/present        slow corner not built"
+        "build:stage                                             not built yet"
+    } \n]]
+    jadel::characterise::left_out typical $file
+} -result sky130_fd_sc_hd__nor3_1
+
+test characterise-2 {a garbled pending row fails} -body {
+    jadel::characterise::left_out typical [pending_with "jadel:liberty:sky130_fd_sc_hd__nor3_1/typical/present\n"]
+} -returnCodes error -match glob -result {*has no reason*}
+
+test characterise-3 {the kit index of an arc, with and without the added points} -setup {
+    set saved $jadel::characterise::grids
+    set jadel::characterise::grids [dict create sky130_fd_sc_hd__nor3_1 {slew {0.5} load {0.001 0.002}}]
+} -body {
+    set arc {pin Y related_pin A timing_type combinational}
+    lassign [jadel::characterise::grid_for typical nor3_1 $arc 0] slews loads
+    lassign [jadel::characterise::grid_for typical nor3_1 $arc] more_slews more_loads
+    list [llength $slews] [llength $loads] [llength $more_slews] [llength $more_loads] \
+        [expr {0.5 in $more_slews}] [lindex $more_loads 1] [expr {[lsort -real $more_slews] eq $more_slews}]
+} -cleanup {
+    set jadel::characterise::grids $saved
+} -result {7 7 8 9 1 0.001 1}
+
+test characterise-4 {an arc the kit has no table for fails} -body {
+    jadel::characterise::grid_for typical nor3_1 {pin Y related_pin D timing_type combinational}
+} -returnCodes error -match glob -result {*has no combinational table from D to Y*}
+
+# Tables keep slews on rows and loads on columns, whatever order the rows finish in.
+test characterise-5 {row results land in index_1 order and load order} -body {
+    set arc {related_pin A pin Y sense negative_unate timing_type combinational side {B 0} when !B sdf_cond {B == 1'b0}}
+    set slews {0.01 0.1}
+    set loads {0.001 0.002 0.004}
+    set decks {}
+    set results [dict create]
+    foreach row {1 0} {
+        set name arc/$row
+        lappend decks [dict create name $name kind arc arc $arc slews $slews loads $loads row $row]
+        set points {}
+        foreach load $loads {
+            set value [expr {([lindex $slews $row] * 1000 + $load * 1000) * 1e-9}]
+            lappend points [dict create cell_rise $value cell_fall $value rise_transition $value fall_transition $value]
+        }
+        dict set results $name $points
+    }
+    foreach pin {A B} {
+        lappend decks [dict create name capacitance/$pin kind capacitance pin $pin]
+        dict set results capacitance/$pin {rise 2e-15 fall 1e-15}
+    }
+    set logic {inputs {A B} outputs Y function {Y (!A&!B)} three_state {Y {}}}
+    set plan [dict create cell sky130_fd_sc_hd__nor2_1 logic $logic decks $decks]
+    set model [jadel::characterise::model typical $plan $results]
+    set group [lindex [dict get $model timing] 0]
+    list [lmap row [dict get $group cell_rise] {lmap value $row {format %.1f $value}}] \
+        [format %.4f [dict get $model pins A capacitance]] [dict get $model pins Y max_capacitance]
+} -result {{{11.0 12.0 14.0} {101.0 102.0 104.0}} 0.0015 0.004}
+
+cleanupTests
