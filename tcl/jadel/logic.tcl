@@ -175,14 +175,9 @@ proc jadel::logic::truth_deck {cell netlist inputs outputs corner} {
         lappend prints "print [join $names " "]"
     }
 
-    set text [jadel::read_file [jadel::path templates truth.sp]]
-    set deck [string map [list @CELL@ $cell @VECTORS@ [expr {1 << $count}] \
-        @HEADER@ [string trimright [jadel::spice::header $corner] \n] @NETLIST@ $netlist \
-        @COPIES@ [join $copies \n] @PRINTS@ [join $prints \n]] $text]
-    if {[regexp {@[A-Z_]+@} $deck left]} {
-        jadel::fail "truth template placeholder $left was not filled"
-    }
-    return $deck
+    return [jadel::deck::fill [jadel::deck::template truth] [dict create CELL $cell VECTORS [expr {1 << $count}] \
+        HEADER [string trimright [jadel::spice::header $corner] \n] NETLIST $netlist \
+        COPIES [join $copies \n] PRINTS [join $prints \n]]]
 }
 
 # Decoding
