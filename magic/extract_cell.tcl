@@ -14,6 +14,12 @@ ext2spice lvs
 ext2spice -o plain.spice
 puts "jadel: plain netlist written"
 
+# Capacitance only, the reference for the RC netlist's totals
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o c.spice
+puts "jadel: capacitance netlist written"
+
 # Resistance
 ext2sim labels on
 ext2sim

@@ -152,9 +152,11 @@ test extract-8 {extracted inv_1 matches the kit netlist's units, and its RC netl
     foreach edge {fall rise} {
         set kit [dict get $delays ${edge}_kit]
         # Magic adds junction area and perimeter, which the kit netlist leaves out; about 6% slower.
+        # The RC netlist adds wiring but also the layout's nrd, nrs, sa and sb, so it
+        # may come out either side of the plain one.
         lappend checks [expr {abs([dict get $delays ${edge}_bare] / $kit - 1) < 0.001}] \
             [expr {abs([dict get $delays ${edge}_plain] / $kit - 1) < 0.10}] \
-            [expr {[dict get $delays ${edge}_rc] > [dict get $delays ${edge}_plain]}] \
+            [expr {[dict get $delays ${edge}_rc] > 0.75 * [dict get $delays ${edge}_plain]}] \
             [expr {[dict get $delays ${edge}_rc] < 1.5 * [dict get $delays ${edge}_plain]}]
     }
     set checks

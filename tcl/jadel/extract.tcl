@@ -1,5 +1,5 @@
 namespace eval jadel::extract {
-    variable steps {"plain netlist written" "resistance extracted" "rc netlist written"}
+    variable steps {"plain netlist written" "capacitance netlist written" "resistance extracted" "rc netlist written"}
 }
 
 proc jadel::extract {args} {
@@ -78,7 +78,27 @@ proc jadel::extract {args} {
     set supplies [jadel::kit::supply_ports]
     jadel::extract::check_devices $short $plain $raw $supplies
     jadel::extract::check_connectivity $short $raw $supplies
-    set merged [jadel::extract::order_capacitors [jadel::extract::merge_supplies $raw $supplies] $supplies]
+
+    # Terminals and capacitance
+    set root [file rootname [file tail $mag]]
+    set resistance [jadel::extract::read_res_ext [jadel::read_file [file join $folder $root.res.ext]]]
+    set ext [jadel::extract::read_ext [jadel::read_file [file join $folder $root.ext]]]
+    set unit [expr {[lindex [dict get $ext scale] 2] * 1e-8}]
+    set layers [jadel::extract::diffusion_layers [jadel::extract::mag_rects [jadel::read_file $mag]]]
+    set technology [jadel::extract::diffusion_resistance [jadel::read_file [jadel::kit::path tech]] [dict get $ext variant]]
+    set rule [jadel::extract::apply_terminal_rule $short $raw $resistance $layers $unit $technology]
+    set edges {}
+    foreach device [dict get $resistance devices] {
+        lappend edges {*}[dict get $device terminals]
+    }
+    set rewritten [jadel::extract::assemble_capacitors $short [dict get $rule netlist] $ext $resistance \
+        [dict get $rule moves]]
+    jadel::extract::check_connectivity $short $rewritten $supplies
+    jadel::extract::check_terminal_resistance $short $rewritten $edges
+    set conly [jadel::extract::read_netlist [jadel::read_file [file join $folder c.spice]]]
+    jadel::extract::check_capacitance $short $rewritten $conly
+    jadel::write_file [file join $folder terminals.txt] [jadel::extract::terminal_report $rewritten [dict get $rule records] [jadel::kit::cdl_subckt $cell]]
+    set merged [jadel::extract::order_capacitors [jadel::extract::merge_supplies $rewritten $supplies] $supplies]
     dict set merged name $cell
     dict set merged ports $ports
     set netlist [jadel::build_path extract $cell.spice]
@@ -349,7 +369,7 @@ proc jadel::extract::read_netlist {text} {
 # Magic names extresist fragments NET.tN (device terminals) and NET.nN (inner
 # nodes), and drops the '#' of generated names such as a_27_47#.
 proc jadel::extract::net_of {node} {
-    regsub {\.[tn][0-9]+$} $node "" net
+    regsub {\.[tnc][0-9]+$} $node "" net
     return [string trimright $net #]
 }
 
@@ -441,7 +461,7 @@ proc jadel::extract::order_capacitors {netlist supplies} {
 
 # The RC netlist must hold the devices of the netlist that LVS matched, name by
 # name, with equal model and parameters and the same nets once fragments are named
-# by their net.
+# by their net. The terminal rule's nrd, nrs, sa, sb and sd are the only additions.
 proc jadel::extract::check_devices {cell plain rc supplies} {
     set matched [dict get $plain devices]
     set extracted [dict get $rc devices]
@@ -459,6 +479,9 @@ proc jadel::extract::check_devices {cell plain rc supplies} {
         set ours [dict get $device parameters]
         set theirs [dict get $reference parameters]
         foreach key [lsort -unique [concat [dict keys $ours] [dict keys $theirs]]] {
+            if {$key in {nrd nrs sa sb sd} && ![dict exists $theirs $key]} {
+                continue
+            }
             set left [expr {[dict exists $ours $key] ? [dict get $ours $key] : "none"}]
             set right [expr {[dict exists $theirs $key] ? [dict get $theirs $key] : "none"}]
             if {[number $left] eq "" || [number $right] eq "" || [number $left] != [number $right]} {

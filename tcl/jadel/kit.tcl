@@ -82,6 +82,7 @@ proc jadel::kit::path {what args} {
         }
         magicrc {set path [file join $root libs.tech magic [name].magicrc]}
         netgen {set path [file join $root libs.tech netgen [name]_setup.tcl]}
+        tech {set path [file join $root libs.tech magic [name].tech]}
         default {jadel::fail "no kit file of kind '$what'"}
     }
     if {![file exists $path]} {

@@ -1,0 +1,221 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set supplies {VPWR VGND VPB VNB}
+
+# The committed nor3_1 extraction, assembled as jadel::extract does it.
+proc nor3_1_parts {} {
+    set mag [jadel::kit::path mag sky130_fd_sc_hd__nor3_1]
+    set raw [jadel::extract::read_netlist [jadel::read_file [fixture extract nor3_1.rc.spice]]]
+    set resistance [jadel::extract::read_res_ext [jadel::read_file [fixture extract nor3_1.res.ext]]]
+    set ext [jadel::extract::read_ext [jadel::read_file [fixture extract nor3_1.ext]]]
+    set unit [expr {[lindex [dict get $ext scale] 2] * 1e-8}]
+    set layers [jadel::extract::diffusion_layers [jadel::extract::mag_rects [jadel::read_file $mag]]]
+    set technology [jadel::extract::diffusion_resistance [jadel::read_file [jadel::kit::path tech]] \
+        [dict get $ext variant]]
+    return [dict create raw $raw resistance $resistance ext $ext unit $unit layers $layers technology $technology]
+}
+
+proc nor3_1_assembled {} {
+    set parts [nor3_1_parts]
+    dict with parts {
+        set rule [jadel::extract::apply_terminal_rule nor3_1 $raw $resistance $layers $unit $technology]
+        return [jadel::extract::assemble_capacitors nor3_1 [dict get $rule netlist] $ext $resistance \
+            [dict get $rule moves]]
+    }
+}
+
+proc conly {} {
+    jadel::extract::read_netlist [jadel::read_file [fixture extract nor3_1.c.spice]]
+}
+
+# A netlist dict of capacitors alone, from lines "name node node value".
+proc capacitors {lines} {
+    dict create name t ports {} devices {} resistors {} capacitors [lmap line [split [string trim $lines] \n] {string trim $line}]
+}
+
+proc edit_capacitor {netlist pattern change} {
+    set capacitors {}
+    set found 0
+    foreach element [dict get $netlist capacitors] {
+        if {!$found && [regexp $pattern [join $element]]} {
+            set value [jadel::extract::number [lindex $element 3]]
+            lset element 3 [expr {[apply [list value $change] $value]}]
+            set found 1
+        }
+        lappend capacitors $element
+    }
+    if {!$found} {
+        error "no capacitor matches $pattern"
+    }
+    dict set netlist capacitors $capacitors
+    return $netlist
+}
+
+# Capacitance conservation
+
+test terminals-1 {the assembled nor3_1 carries the C-only capacitance of every net} -body {
+    jadel::extract::check_capacitance nor3_1 [nor3_1_assembled] [conly]
+} -result 10
+
+test terminals-2 {Magic's own RC netlist fails the capacitance check on a signal net} -body {
+    set raw [jadel::extract::read_netlist [jadel::read_file [fixture extract nor3_1.rc.spice]]]
+    jadel::extract::check_capacitance nor3_1 $raw [conly]
+} -returnCodes error -match glob -result {jadel: capacitance check of nor3_1: net * carries * fF * in the RC netlist against * fF in Magic's C-only extraction}
+
+test terminals-3 {one fragment capacitor doubled fails, naming its net} -body {
+    set netlist [edit_capacitor [nor3_1_assembled] {Y\.n1 VNB|VNB Y\.n1} {expr {2 * $value}}]
+    jadel::extract::check_capacitance nor3_1 $netlist [conly]
+} -returnCodes error -match glob -result {jadel: capacitance check of nor3_1: net VNB carries * fF to Y in the RC netlist against 0.0756 fF in Magic's C-only extraction}
+
+test terminals-4 {a fragment capacitor 0.0099 fF larger passes and 0.0101 fF larger fails} -body {
+    set inside [edit_capacitor [nor3_1_assembled] {Y\.n1 VNB|VNB Y\.n1} {expr {$value + 0.0099e-15}}]
+    set outside [edit_capacitor [nor3_1_assembled] {Y\.n1 VNB|VNB Y\.n1} {expr {$value + 0.0101e-15}}]
+    list [jadel::extract::check_capacitance nor3_1 $inside [conly]] \
+        [catch {jadel::extract::check_capacitance nor3_1 $outside [conly]}]
+} -result {10 1}
+
+test terminals-5 {above 1 fF the bound is 1%, in both directions} -body {
+    set reference [capacitors {
+        C0 a b 2f
+        C1 a 0 1f
+    }]
+    set results {}
+    foreach value {2.019f 2.021f 1.981f 1.979f} {
+        lappend results [catch {jadel::extract::check_capacitance t [capacitors "C0 a.n1 b $value\nC1 a 0 1f"] $reference}]
+    }
+    set results
+} -result {0 1 0 1}
+
+test terminals-6 {capacitance moved from a coupling to ground keeps the total but fails} -body {
+    jadel::extract::check_capacitance t [capacitors {
+        C0 a b 1f
+        C1 a 0 1.5f
+    }] [capacitors {
+        C0 a b 1.5f
+        C1 a 0 1f
+    }]
+} -returnCodes error -result {jadel: capacitance check of t: net 0 carries 1.5000 fF to a in the RC netlist against 1.0000 fF in Magic's C-only extraction}
+
+test terminals-7 {a net that the C-only extraction holds and the RC netlist lacks fails} -body {
+    jadel::extract::check_capacitance t [capacitors {C0 a 0 1f}] [capacitors "C0 a 0 1f\nC1 b 0 0.5f"]
+} -returnCodes error -match glob -result {*net 0 carries 0.0000 fF to b in the RC netlist against 0.5000 fF*}
+
+test terminals-8 {port shares that Magic writes more than once add up, negative ones too} -body {
+    set resistance [jadel::extract::read_res_ext {rnode "A" 0 10.5 1 2 0
+rnode "A" 0 -2.5 3 4 0
+rnode "A.t0" 0 4 5 6 0}]
+    list [dict get $resistance nodes A capacitance] [dict get $resistance nodes A.t0 capacitance]
+} -result {8.0 4}
+
+test terminals-9 {garbled or incomplete extraction files fail} -body {
+    set results {}
+    foreach text {
+        {rnode "A" 0 ten 1 2 0}
+        {resist "A" "B"}
+        {device msubckt m 1 2}
+        {wire "A"}
+    } {
+        lappend results [catch {jadel::extract::read_res_ext $text}]
+    }
+    foreach text {
+        "scale 1000 1 500000\nstyle ngspice()\nnode \"A\" 1 x 0 0 li"
+        "scale 1000 1 500000\nstyle ngspice()\nnode \"A\" 1 2 0 0 li"
+        "scale 1000 10 500000\nstyle ngspice()\nsubstrate \"VNB\" 0 0 0 0 pw"
+        "scale 1000 1 500000\nsubstrate \"VNB\" 0 0 0 0 pw"
+        "scale 1000 1 500000\nstyle ngspice()\nsubstrate \"VNB\" 0 0 0 0 pw\ncap \"A\" \"B\""
+        "scale 1000 1 500000\nstyle ngspice()\nsubstrate \"VNB\" 0 0 0 0 pw\nuse sub u1 1 0 0 0 1 0"
+    } {
+        lappend results [catch {jadel::extract::read_ext $text}]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# Source and drain resistance
+
+test terminals-10 {X4 and X5 of nor3_1 carry the values worked from the layout} -body {
+    # X4 is the pfet of C, gate x 79 to 109 in 0.005 um units, width 1 um. Its
+    # source Y has three pdiffc cuts at x 35 to 69, middle 52: (79 - 52) * 0.005 / 1 = 0.135.
+    # Its drain a_109_297 is the uncontacted stack diffusion: 0. The p diffusion runs
+    # from x 27 to 329: sa = (79 - 27) * 0.005 = 0.26, sb = (329 - 109) * 0.005 = 1.1, and
+    # the next gate starts at 163: sd = (163 - 109) * 0.005 = 0.27. X5 is the nfet of C,
+    # width 0.65, with one ndiffc at x 35 to 69 on Y: 0.135 / 0.65 = 0.207692.
+    set devices [dict get [nor3_1_assembled] devices]
+    set results {}
+    foreach name {X4 X5} {
+        set parameters [dict get $devices $name parameters]
+        lappend results [lmap key {nrd nrs sa sb sd} {dict get $parameters $key}]
+    }
+    set results
+} -result {{0 0.135 0.26 1.1 0.27} {0.207692 0.207692 0.26 1.1 0.27}}
+
+test terminals-11 {contacted terminals move to their contact and keep only Magic's interconnect} -body {
+    # Y's contact on X4 is 223.29 Ohm in Magic: three pdc cuts at 585 Ohm give 195 and
+    # 0.135 um of p diffusion at 197 Ohm per square gives 26.6, so 1.7 Ohm of
+    # local interconnect stays. The nfets of A and B meet on one contact cut (185 Ohm)
+    # behind 24.9 Ohm branches, and the 192.9 Ohm link keeps 7.9 Ohm.
+    set netlist [nor3_1_assembled]
+    set resistors [dict create]
+    foreach element [dict get $netlist resistors] {
+        dict set resistors [lsort [lrange $element 1 2]] [format %.1f [lindex $element 3]]
+    }
+    set terminals [lmap name {X2 X3 X4} {lindex [dict get $netlist devices $name terminals] 2}]
+    list $terminals [dict get $resistors {Y.c3 Y.n2}] [dict get $resistors {Y.n0 Y.n1}] \
+        [dict exists $resistors {Y.n0 Y.t0}]
+} -result {{VGND.n0 Y.n0 Y.c3} 1.7 7.9 0}
+
+test terminals-12 {a terminal given nrd on Magic's gate-edge node with its resistor fails} -body {
+    set parts [nor3_1_parts]
+    set netlist [nor3_1_assembled]
+    dict set netlist devices X1 parameters nrd 0.135
+    set edges {}
+    foreach device [dict get $parts resistance devices] {
+        lappend edges {*}[dict get $device terminals]
+    }
+    list [jadel::extract::check_terminal_resistance nor3_1 [nor3_1_assembled] $edges] \
+        [catch {jadel::extract::check_terminal_resistance nor3_1 $netlist $edges} message] $message
+} -result {6 1 {jadel: terminal check of nor3_1: X1 carries nrd=0.135 on a_193_297.t1 and Magic's diffusion resistor R28 as well}}
+
+test terminals-13 {a terminal without nrs, or with a garbled one, fails} -body {
+    set netlist [nor3_1_assembled]
+    set missing $netlist
+    dict set missing devices X0 parameters [dict remove [dict get $netlist devices X0 parameters] nrs]
+    set garbled $netlist
+    dict set garbled devices X0 parameters nrs -0.1
+    list [catch {jadel::extract::check_terminal_resistance nor3_1 $missing {}} one] $one \
+        [catch {jadel::extract::check_terminal_resistance nor3_1 $garbled {}} two] $two
+} -result {1 {jadel: terminal check of nor3_1: X0 has no nrs} 1 {jadel: terminal check of nor3_1: X0 has nrs=-0.1}}
+
+test terminals-14 {a gate rectangle that is not l by w fails} -body {
+    set layers [dict create n [dict create gates {{0 0 30 130}} od {{-50 0 80 130}} contacts {}]]
+    list [dict get [jadel::extract::gate_geometry $layers n {0 0 30 130} 30 130] sa] \
+        [catch {jadel::extract::gate_geometry $layers n {0 0 30 130} 30 100} message] $message
+} -result {50 1 {gate rectangle 0 0 30 130 is not 30 by 100}}
+
+test terminals-15 {contacts count by the output style's cut rule} -body {
+    # 0.17 um cuts at 0.17 um spacing: 0.51 um holds two a side, 0.34 um holds one.
+    lmap rect {{0 0 34 34} {0 0 102 102} {0 0 68 34} {0 0 34 170}} {
+        jadel::extract::cut_count $rect {0 170 170} 0.005
+    }
+} -result {1 4 1 3}
+
+test terminals-16 {the kit's technology file gives Magic's diffusion values for style ngspice()} -body {
+    set values [jadel::extract::diffusion_resistance [jadel::read_file [jadel::kit::path tech]] ()]
+    list [dict get $values n] [dict get $values p] [dict get $values cuts]
+} -result {{sheet 120.0 contact 185.0} {sheet 197.0 contact 585.0} {0 170 170}}
+
+test terminals-17 {a technology file without diffusion contacts fails} -body {
+    jadel::extract::diffusion_resistance "types\n active ndiffc,ndc\n active pdiffc,pdc\nend\nextract\n resist (*ndiff)/active 120000\nend\n" ()
+} -returnCodes error -result {jadel: the technology file gives no contact cut size}
+
+test terminals-18 {a terminal that Magic joins to another terminal across a contact fails} -body {
+    set parts [nor3_1_parts]
+    dict with parts {}
+    # Join Y's contacted X4 terminal straight to X2's terminal.
+    set resistors [lmap element [dict get $raw resistors] {
+        expr {[lindex $element 0] eq "R7" ? {R7 Y.t1 Y.t3 223.29} : $element}
+    }]
+    dict set raw resistors $resistors
+    jadel::extract::apply_terminal_rule nor3_1 $raw $resistance $layers $unit $technology
+} -returnCodes error -match glob -result {jadel: terminal rule of nor3_1: the layout contacts terminal * but Magic joins it straight to terminal *}
+
+cleanupTests

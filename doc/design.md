@@ -14,20 +14,38 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 ## Extraction
 
-`magic/extract_cell.tcl` loads the kit's `.mag` with `extract path` under `build/extract/CELL/`, so that Magic never writes into the kit's folder. From one `.ext` it writes a plain netlist (`ext2spice lvs`) and an RC netlist (`extresist` with `cthresh 0` and `rthresh 0`). In the RC netlist the supply nets VPWR, VGND, VPB and VNB are ideal: their fragments are merged into the port, because rail drop belongs to power-grid analysis. Signal nets keep every R and C, coupling included.
+`magic/extract_cell.tcl` loads the kit's `.mag` with `extract path` under `build/extract/CELL/`, so that Magic never writes into the kit's folder. From one `.ext` it writes three netlists: a plain one for LVS (`ext2spice lvs`), a C-only one (`cthresh 0`) that serves as the reference for capacitance, and Magic's RC netlist (`extresist` with `cthresh 0` and `rthresh 0`). We take the devices and resistors of the RC netlist, rebuild its capacitors and source and drain terminals by the two rules below, and write the result to `build/extract/CELL.spice`. The supply nets VPWR, VGND, VPB and VNB are ideal: their fragments are merged into the port, because rail drop belongs to power-grid analysis. Signal nets keep every R and C, coupling included.
 
-netgen compares the plain netlist with the kit CDL after each CDL M-card is rewritten as an X-card of its `sky130_fd_pr__` subcircuit, since netgen treats bare model names as black boxes. The extraction of a cell stops with a message naming the fault when any of these checks fails.
+### Capacitance
+
+Magic's RC netlist carries far more capacitance than its C-only extraction of the same `.ext` (nor3_1's Y 1.57 fF against 0.83 fF). The cause is in `extresist`, which adds each coupling capacitor's value to both of its nets as capacitance to the substrate and spreads that over the net's fragments, while `ext2spice` writes the coupling capacitors as well. The fragments thus carry the coupling a second time, and the net's own substrate capacitance sits once on its port node. We drop every capacitor of Magic's RC netlist and take the `.ext` values once. A net's substrate capacitance is spread over its fragments in the proportions `extresist` gave them, and a coupling capacitor joins the two nets' anchor nodes, which are the node named after the net or else its largest fragment. Magic writes a port node once for each of its labels, some with a negative share, so the shares of one node are summed and a negative total counts as zero weight.
+
+The capacitance check then requires each net's capacitance to every other net and to the substrate, and its total, to equal the C-only netlist's within 1% or 0.01 fF, whichever is larger.
+
+### Source and drain resistance
+
+The combined models add `rsh` times `nrd` (or `nrs`) in series with each diffusion terminal, where `nrd` is the distance from the middle of the contact to the gate over the width. `extresist` draws the same stretch of diffusion, with the contact's resistance, as resistors. Counting both would count that resistance twice, and leaving `nrd` unset would give every terminal the models' default of 0.14/w, about 259 Ohm at w = 1 um on a pfet, stack diffusions included. One rule serves every terminal, supply or signal. A contacted terminal moves to its contact node and gets `nrd` or `nrs` by the models' definition, measured on the layout from the gate edge to the middle of the nearest contact on that side. An uncontacted stack diffusion keeps Magic's resistor with `nrd = nrs = 0`, since the definition gives it no value.
+
+Magic merges resistors in series, so the contact node is often gone from its network. In nor3_1, Y's branch to X4 is one 223.3 Ohm resistor, which holds three pdc cuts at 585 Ohm each (195 Ohm), 0.135 um of p-diffusion at 197 Ohm per square (26.6 Ohm) and 1.7 Ohm of local interconnect. We therefore take out of each resistor the diffusion and contact resistance that Magic drew into it, by Magic's own sheet and contact values from the technology file, and keep what is left as interconnect from the contact node on. A contact counts one cut for each 0.17 um square that the output style's cut rule fits. A branch between a terminal and a node that several terminals of one contact share is diffusion alone and goes whole, and the resistor on from that node holds the contact. A remainder below zero by more than 5 Ohm and 10% stops the cell. `build/extract/CELL/terminals.txt` lists each terminal with its contact node, cut count, `nrd` or `nrs`, the resistance Magic had on it and the interconnect kept.
+
+`sa`, `sb` and `sd` come from the layout as BSIM4 defines them. `sa` and `sb` are the distances from the gate's edges to the ends of its diffusion, across any other gates in it, and `sd` is the distance to the nearest neighbouring gate in the same diffusion, or 0. The kit CDL gives sa = sb = 0.265 and sd = 0.28 on every device of the eight cells, where the layout gives, for instance, 0.26, 1.1 and 0.27 for nor3_1's X4. `terminals.txt` lists both. We choose every value by these definitions and never because it moves the kit median. `doc/reports/extraction-study-typical.md` records the kit median after each rule.
+
+### Checks
+
+The extraction of a cell stops with a message naming the fault when any of these checks fails.
 
 | Check | Passes when |
 |---|---|
 | LVS | netgen reports a unique match, with no property or pin error |
-| devices | the RC netlist holds exactly the LVS-matched devices, with the same model, sizes and terminal nets once `.tN` and `.nN` suffixes are removed |
-| connectivity | every fragment of a signal net reaches its port through resistors, and no resistor joins two nets |
+| devices | Magic's RC netlist holds exactly the LVS-matched devices, with the same model, sizes and terminal nets once `.tN` and `.nN` suffixes are removed |
+| connectivity | every fragment of a signal net reaches its port through resistors, and no resistor joins two nets, before and after the terminal rule |
+| capacitance | each net's capacitance to every other net and to the substrate equals the C-only extraction's within 1% or 0.01 fF |
+| terminals | no terminal with `nrd` or `nrs` above zero sits on Magic's gate-edge node with a resistor still attached, and the layout and Magic's network agree on which terminals are contacted |
 | ports | the CDL subcircuit, the LEF `PIN` statements and the `.mag` port labels name the same ports |
 
-The connectivity check exists because the suffix rule alone would accept a drain fragment that no resistor joins to its net. The truth table would still be right, one finger of the output stage would be lost, and the arc would be slower than the layout.
+netgen compares the plain netlist with the kit CDL after each CDL M-card is rewritten as an X-card of its `sky130_fd_pr__` subcircuit, since netgen treats bare model names as black boxes. The connectivity check exists because the suffix rule alone would accept a drain fragment that no resistor joins to its net. The truth table would still be right, one finger of the output stage would be lost, and the arc would be slower than the layout.
 
-Magic writes widths in micrometres (`w=0.65`), which the models read through the `.option scale=1.0u` in `models_global.spice`, as they read the kit netlist's `w=650000u`. Magic writes coupling capacitors in a different order on each run, so we sort and renumber them, and the RC netlist is the same byte for byte between runs.
+Magic writes widths in micrometres (`w=0.65`), which the models read through the `.option scale=1.0u` in `models_global.spice`, as they read the kit netlist's `w=650000u`. Capacitors are sorted and renumbered, so the netlist is the same byte for byte between runs.
 
 ## Logic and arcs
 
