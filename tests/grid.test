@@ -148,4 +148,112 @@ test grid-21 {merged midpoints of the kit index keep seven plus the added values
     list [llength $merged] [expr {[lindex $merged end-1] == [lindex $middle end]}]
 } -result {9 1}
 
+# Unseen points
+
+test grid-22 {unseen values lie halfway along the first, middle and last intervals} -body {
+    jadel::grid::unseen_axis {0.01 0.02 0.04 0.08 0.16 0.32 0.64}
+} -result {0.015 0.06 0.48}
+
+test grid-23 {short axes give one value per interval} -body {
+    list [jadel::grid::unseen_axis {0.1 0.3}] [jadel::grid::unseen_axis {0.1 0.3 0.7}] [jadel::grid::unseen_axis {0.1 0.3 0.7 1.5}]
+} -result {0.2 {0.2 0.5} {0.2 0.5 1.1}}
+
+test grid-24 {an interval too narrow for six digits fails} -body {
+    jadel::grid::unseen_axis {1.0 1.0000001 2.0}
+} -returnCodes error -result {jadel: interval 1.0 to 1.0000001 is too narrow for an unseen point}
+
+test grid-25 {an axis of one value has no unseen value} -body {
+    jadel::grid::unseen_axis {0.1}
+} -returnCodes error -result {jadel: an index of one value has no interval for unseen points}
+
+set locked {a2bb2o_1 mux2i_2 fa_1 ebufn_4 nor3_1 buf_8 inv_1 nand2_1}
+
+test grid-26 {the committed lists are the rule's output from the kit index and the added values} -setup {
+    set saved [list $jadel::characterise::grids $jadel::grid::unseen_lists]
+} -body {
+    lassign [jadel::grid::load typical] entries unseen
+    set differ {}
+    foreach cell $locked {
+        set cell [jadel::kit::cell_name $cell]
+        if {![dict exists $unseen $cell] || [dict get $unseen $cell] ne [jadel::grid::unseen_for typical $cell]} {
+            lappend differ $cell
+        }
+    }
+    set differ
+} -cleanup {
+    lassign $saved jadel::characterise::grids jadel::grid::unseen_lists
+} -result {}
+
+# The simulated loads of a three-state output are its index less the kit's own pin capacitance.
+proc simulated_grid {cell key} {
+    lassign $key related pin type
+    lassign [jadel::characterise::grid_for typical $cell [dict create related_pin $related pin $pin timing_type $type]] slews loads
+    return [list $slews [jadel::grid::external_loads typical $cell $pin $loads]]
+}
+
+test grid-27 {every unseen point is off the grid and the last intervals of both axes are covered} -setup {
+    set saved [list $jadel::characterise::grids $jadel::grid::unseen_lists]
+} -body {
+    lassign [jadel::grid::load typical] entries unseen
+    set wrong {}
+    foreach cell $locked {
+        set cell [jadel::kit::cell_name $cell]
+        dict for {key points} [dict get $unseen $cell] {
+            lassign [simulated_grid $cell $key] slews loads
+            set corner 0
+            foreach point $points {
+                lassign $point slew load
+                if {$slew in $slews || $load in $loads || $slew <= [lindex $slews 0] || $slew >= [lindex $slews end]
+                    || $load <= [lindex $loads 0] || $load >= [lindex $loads end]} {
+                    lappend wrong "$cell $key $point"
+                }
+                if {$slew > [lindex $slews end-1] && $load > [lindex $loads end-1]} {
+                    incr corner
+                }
+            }
+            if {$corner != 1} {
+                lappend wrong "$cell $key has $corner points in the last intervals"
+            }
+        }
+    }
+    set wrong
+} -cleanup {
+    lassign $saved jadel::characterise::grids jadel::grid::unseen_lists
+} -result {}
+
+test grid-28 {ebufn_4 simulates its Z index less 5.204 fF, every load positive and increasing} -body {
+    set loads [jadel::grid::external_loads typical ebufn_4 Z {0.0057039 0.00658256 0.00900533 0.22494}]
+    set plain [jadel::grid::external_loads typical inv_1 Y {0.0005 0.0013}]
+    list $loads $plain
+} -result {{0.0004999 0.00137856 0.00380133 0.219736} {0.0005 0.0013}}
+
+test grid-29 {the grid file reads back as written} -setup {
+    set saved [list $jadel::characterise::grids $jadel::grid::unseen_lists]
+} -body {
+    set entries {sky130_fd_sc_hd__buf_8 {slew {0.1332205313 2.978900804} load {}}}
+    set unseen [dict create \
+        sky130_fd_sc_hd__buf_8 [dict create {A X combinational} {{0.0190863 0.0014104} {3.98945 3.03861}}] \
+        sky130_fd_sc_hd__inv_1 [dict create {A Y combinational} {{0.0165253 0.000917585}}]]
+    set file [jadel::write_file [file join [scratch grid_file] typical.tcl] [jadel::grid::file_text typical $entries $unseen]]
+    set jadel::characterise::grids [dict create]
+    set jadel::grid::unseen_lists [dict create]
+    namespace eval ::jadel::grid [list source $file]
+    list [expr {$jadel::characterise::grids eq $entries}] [expr {$jadel::grid::unseen_lists eq $unseen}] \
+        [lindex [split [jadel::read_file $file] \n] 2]
+} -cleanup {
+    lassign $saved jadel::characterise::grids jadel::grid::unseen_lists
+} -result {1 1 {# `bin/jadel grid -cells {buf_8 inv_1} -corner typical -points unseen`; rerun them rather than editing this file.}}
+
+test grid-30 {garbled unseen points fail} -body {
+    lmap points {{} {{0.02}} {{0.02 -0.001}} {{0.02 0.001x}}} {
+        catch {jadel::grid::unseen inv_1 A Y combinational $points} message
+        set message
+    }
+} -result {{jadel: unseen list of inv_1 A -> Y is empty} {jadel: unseen point of inv_1 A -> Y is not a slew and a load: 0.02} {jadel: unseen point of inv_1 A -> Y is not two positive numbers: 0.02 -0.001} {jadel: unseen point of inv_1 A -> Y is not two positive numbers: 0.02 0.001x}}
+
+test grid-31 {grid refuses an unknown -points value and an unknown option} -body {
+    list [catch {jadel::grid::study -cells inv_1 -points some} first] $first \
+        [catch {jadel::grid::study -cells inv_1 -point unseen} second] $second
+} -result {1 {jadel: grid: -points must be all or unseen, not 'some'} 1 {jadel: grid: unknown option -point}}
+
 cleanupTests
