@@ -107,4 +107,96 @@ test table-18 {an empty index fails} -body {
     jadel::table::lookup {} $loads {} 0.2 0.02
 } -returnCodes error -result {jadel: index_1 is empty}
 
+test table-19 {first interval of one axis with the last interval of the other} -body {
+    # t = 0.25, u = 0.75 over corners 2, 4, 5, 9; t = 0.75, u = 0.5 over corners 3, 5, 4, 8
+    list [looked_up 0.15 0.11] [looked_up 0.6 0.03]
+} -result {{4.625 0} {5.5 0}}
+
+test table-20 {on the last grid slew and off the grid in the last load interval} -body {
+    # u = 0.75 between 8 and 16
+    looked_up 0.7 0.11
+} -result {14 0}
+
+# OpenSTA's report_dcalc prints the value it looks up; without parasitics the load is
+# the set_load value alone.
+proc opensta_values {points} {
+    global slews loads values
+    jadel::require_tool sta
+    set folder [scratch table_opensta]
+    set text [lmap row $values {join $row ", "}]
+    set table "index_1 (\"[join $slews {, }]\"); index_2 (\"[join $loads {, }]\");\
+        values (\"[join $text {", "}]\");"
+    set tables {}
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        append tables "$kind (delay_3x3) \{ $table \}\n"
+    }
+    jadel::write_file [file join $folder made_up.lib] [string map [list @TABLES@ $tables] {library (made_up) {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    capacitive_load_unit (1, pf);
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    lu_table_template (delay_3x3) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
+    cell (made_up_inverter) {
+        area : 1;
+        pin (A) { direction : input; capacitance : 0.002; }
+        pin (Y) {
+            direction : output;
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                @TABLES@
+            }
+        }
+    }
+}
+}]
+    jadel::write_file [file join $folder top.v] "module top (a, y);\n  input a;\n  output y;\n  made_up_inverter u1 (.A(a), .Y(y));\nendmodule\n"
+    set script "read_liberty made_up.lib\nread_verilog top.v\nlink_design top\n"
+    foreach point $points {
+        lassign $point x y
+        append script "set_input_transition $x \[get_ports a\]\nset_load $y \[get_ports y\]\n"
+        append script "report_dcalc -from u1/A -to u1/Y -digits 6\n"
+    }
+    jadel::write_file [file join $folder lookup.tcl] $script
+    set output [exec sh -c {cd "$1" && sta -no_init -no_splash -exit lookup.tcl 2>&1} sh $folder]
+    set found {}
+    set wanted 0
+    foreach line [split $output \n] {
+        if {[string trim $line] eq "A ^ -> Y v"} {
+            set wanted 1
+        } elseif {$wanted && [regexp {^Table value = (\S+)$} $line - value]} {
+            lappend found $value
+            set wanted 0
+        }
+    }
+    return $found
+}
+
+test table-21 {lookups agree with OpenSTA inside, in the last intervals and beyond the grid} -body {
+    set points {{0.15 0.02} {0.6 0.11} {0.15 0.11} {0.6 0.03} {0.9 0.17} {0.05 0.005} {0.9 0.03}}
+    set theirs [opensta_values $points]
+    if {[llength $theirs] != [llength $points]} {
+        error "OpenSTA gave [llength $theirs] values for [llength $points] points"
+    }
+    set result {}
+    foreach point $points value $theirs {
+        set ours [dict get [jadel::table::lookup $slews $loads $values {*}$point] value]
+        lappend result [expr {abs($ours - $value) <= 1e-5 * max(1.0, abs($ours)) ? "same" : "$ours against $value"}]
+    }
+    set result
+} -result {same same same same same same same}
+
 cleanupTests
