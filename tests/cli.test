@@ -38,4 +38,12 @@ test cli-6 {ngspice missing from PATH fails the runner} -setup {
     set ::env(PATH) $saved
 } -returnCodes error -result {jadel: ngspice is not on PATH}
 
+test cli-7 {a check that cannot run exits 1 with a message} -body {
+    run_front_end check -against spice -points unseen -corner typical -liberty /nonexistent
+} -result {1 {jadel: no written per-cell Liberty in /nonexistent to check}}
+
+test cli-8 {a check of a kind not built exits 1} -body {
+    run_front_end check -against sta -corner typical
+} -result {1 {jadel: check: only -against spice -points unseen is built}}
+
 cleanupTests
