@@ -2,7 +2,7 @@ namespace eval jadel::deck {
     # Print step, bounds of the internal step, and the half-period tail after the slowest input ramp.
     variable step 10e-12
     variable tmax ""
-    variable tmax_bounds {1e-12 10e-12}
+    variable tmax_bounds {1e-12 5e-12}
     variable settle 8e-9
 
     # The tail grows by 5 ns per pF of the largest load, the 1% settling time of a
@@ -204,7 +204,9 @@ proc jadel::deck::arc {args} {
 }
 
 # A 10 ps internal step on a 17 ps input ramp left the fastest output slews 2.7 ps off a
-# 1 ps run; a third of the shortest ramp keeps them within 1 ps.
+# 1 ps run; a third of the shortest ramp keeps them within 1 ps. The step stops at 5 ps,
+# because slower rows still give fast output edges at their smallest loads, and a 10 ps
+# ceiling left inv_1's transitions 1.7 ps off a 1 ps run (0.65 ps with 5 ps).
 proc jadel::deck::internal_step {shortest} {
     variable tmax
     variable tmax_bounds
