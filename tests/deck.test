@@ -237,4 +237,44 @@ test deck-13 {waveform times between slews, in the first and the last interval} 
 test deck-14 {waveform times on a slew of the table and beyond both ends} -body {
     lmap slew {2.0 5.0 0.5} {lmap time [jadel::deck::waveform_times $made_up_waveform $slew] {format %.4f $time}}
 } -result {{0.1000 0.7000 1.5000} {0.2500 2.0500 4.2000} {0.0250 0.1000 0.6000}}
+# Whole-arc deck
+
+# One deck holding every (slew, load) point of inv_1's kit grid, the form the
+# requirement names, against the row decks we run. The copies are independent, so
+# only the time steps differ between the two.
+test deck-15 {inv_1's whole-arc deck agrees with its row decks within 0.5 ps} -body {
+    set arc [cell_arc A Y negative_unate]
+    lassign [jadel::characterise::grid_for $corner inv_1 {pin Y related_pin A timing_type combinational} 0] slews loads
+    set points {}
+    set jobs {}
+    set rows {}
+    set row 0
+    foreach slew $slews {
+        set row_points [lmap load $loads {list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]}]
+        lappend points {*}$row_points
+        set deck [arc_deck inv_1 $arc $row_points $kit_thresholds]
+        lappend rows $deck
+        lappend jobs [dict create name deck/rows/slew$row text [dict get $deck text]]
+        incr row
+    }
+    set whole [arc_deck inv_1 $arc $points $kit_thresholds]
+    lappend jobs [dict create name deck/whole text [dict get $whole text]]
+    set runs [jadel::spice::run_decks $jobs -jobs [expr {min(3, [jadel::spice::core_count])}]]
+
+    set row_results {}
+    set row 0
+    foreach deck $rows {
+        lappend row_results {*}[jadel::deck::arc_results $deck [dict get $runs deck/rows/slew$row log] $kit_thresholds]
+        incr row
+    }
+    set whole_results [jadel::deck::arc_results $whole [dict get $runs deck/whole log] $kit_thresholds]
+    set worst 0.0
+    foreach one $row_results other $whole_results {
+        foreach key {cell_rise cell_fall rise_transition fall_transition} {
+            set worst [expr {max($worst, abs([dict get $one $key] - [dict get $other $key]))}]
+        }
+    }
+    list [dict get $whole count] [llength $row_results] \
+        [expr {$worst <= 0.5e-12 ? "within 0.5 ps" : [format "off by %.3f ps" [expr {$worst * 1e12}]]}]
+} -result {49 49 {within 0.5 ps}}
 cleanupTests
