@@ -48,18 +48,23 @@ Findings
    * - R7
      - Refining the grid inside every run triples the cost.
      - serious
-     - ``bin/jadel grid`` decides the added points once per cell and corner into ``grids/typical.tcl``, committed with its generator.
-     - ``grid-*`` tests of the add-or-not rule just past 2.5% and 1 ps each way, and of the four-point limit in both input orders.
+     - ``bin/jadel grid`` decides the added points once per cell and corner into ``grids/typical.tcl``, committed with its generator. Fixed unseen points in every arc, simulated in row decks of their own, catch a grid that has become too coarse.
+     - ``grid-*`` tests of the add-or-not rule just past 2.5% and 1 ps each way, and of the four-point limit in both input orders. ``grid-22`` to ``grid-31`` for the unseen rule and the committed lists, ``check-*`` for the unseen check, and ``bin/jadel check -against spice -points unseen``.
    * - R8
      - Fault copies and extra runs were not budgeted.
      - serious
-     - Not built yet: the planted faults and the unseen points.
-     - ``build:fault_*`` and ``build:unseen_points`` in ``signoff/pending``.
+     - Not built yet: the planted faults. The unseen points run as row decks of their own, 12 decks of three copies for buf_8 and nor3_1.
+     - ``build:fault_*`` in ``signoff/pending``. The unseen decks' time is in the budget table of ``doc/design.md``.
    * - R9
      - One Ceff and a ramp miss the stage bound on a resistive net.
      - serious
      - Not built yet: the Thevenin driver of the stage command.
      - ``build:stage`` in ``signoff/pending``.
+   * - S5
+     - Row decks departed from the requirement's one deck per arc.
+     - serious
+     - None, for a measured reason: on nor3_1's A arc the eleven row decks took 14.6 s together against 42 to 83 s for the whole-arc deck, all within 0.7 ps. The README states it.
+     - ``deck-15`` runs inv_1's whole-arc deck beside its row decks and requires every value within 0.5 ps.
    * - M1
      - Every written library kept the kit's library name, and OpenSTA warns when a second one is read.
      - minor

@@ -46,9 +46,11 @@ A deck is a filled template from `templates/`. An arc deck covers one arc, one s
 | pin capacitance | charge into the pin over the swing divided by VDD, rising and falling edges apart, with the pin's first arc's side state on the other inputs; `capacitance` is their mean |
 | settling | output within 1% of the rail at the end of each half |
 
-Each half lasts the longest input ramp of the deck plus a settle tail of 8 ns and 5 ns for each pF of the deck's largest load, which is the 1% settling time of a 1 kOhm drive. buf_8 drives up to 5 pF with a 7 ns output transition (its rise_transition table in `liberty/typical/`, from `make library JOBS=8` on 2026-12-19), and with a flat 8 ns tail its rows needed two longer reruns in the CI run of the same day. A deck whose outputs have not settled runs again with the tail doubled, at most twice, and then fails. Any failed measure fails the deck, and nothing gets a default. The print step is 10 ps and the internal step is a third of the deck's shortest input ramp, kept between 1 ps and 10 ps. We chose the step from a probe on 2026-12-19, one 49-copy deck of nor3_1's A arc on the kit's own netlist run at each internal step against a 1 ps run. A 10 ps internal step left the fastest output slews 2.7 ps off, and 5.6 ps left them 0.84 ps off with delays within 0.16 ps. The probe script is not kept. The test `deck-10` repeats the comparison on four points of inv_1 in every CI run, and requires every delay within 0.5 ps.
+Each half lasts the longest input ramp of the deck plus a settle tail of 8 ns and 5 ns for each pF of the deck's largest load, which is the 1% settling time of a 1 kOhm drive. buf_8 drives up to 5 pF with a 7 ns output transition (its rise_transition table in `liberty/typical/`, from `make library JOBS=8` on 2026-12-19), and with a flat 8 ns tail its rows needed two longer reruns in the CI run of the same day. A deck whose outputs have not settled runs again with the tail doubled, at most twice, and then fails. Any failed measure fails the deck, and nothing gets a default. The print step is 10 ps and the internal step is a third of the deck's shortest input ramp, kept between 1 ps and 5 ps. We chose the step from a probe on 2026-12-19, one 49-copy deck of nor3_1's A arc on the kit's own netlist run at each internal step against a 1 ps run. A 10 ps internal step left the fastest output slews 2.7 ps off, and 5.6 ps left them 0.84 ps off with delays within 0.16 ps. The probe script is not kept. The test `deck-10` repeats the comparison on four points of inv_1 in every CI run, and requires every delay within 0.5 ps. The ceiling was 10 ps at first. A second probe on the same day ran inv_1's seven row decks on the kit grid and the kit's netlist against a 1 ps run. The rows above the fastest slew ran at the 10 ps ceiling, and their transitions at the smallest loads came out up to 1.71 ps off (delays 0.30 ps). With a 5 ps ceiling they were 0.65 ps off (delays 0.09 ps).
 
 We first ran one deck per arc with a copy for every (slew, load) point. With `bin/jadel characterise -cells buf_8 -jobs 4` on 2026-12-19, buf_8's 49-copy deck took 370 s and then failed to settle, because the 5 ns input slew and 5 pF load set the length of the run while the 10 ps input slew set its step for every copy. Splitting the deck by input slew gives each row its own length and step. With `bin/jadel characterise -cells {buf_8 nor3_1} -jobs 8` on the same day, the seven rows of buf_8 took 8 to 15 s each, and the rows run in parallel.
+
+The requirement asks for one deck per arc so that the models load once, and we depart from it for a measured reason. On nor3_1's A arc (77 points, one core each, 2026-12-19) the eleven row decks took 14.6 s together, and the whole-arc deck 42 s with ngspice's own step control, 47 s with every edge aligned and 83 s with a deck-wide maximum step, all within 0.7 ps of each other. Loading the models costs about 0.4 s a deck, while in a whole-arc deck every copy takes the time steps of every row. The deck code builds a whole-arc deck from the same `jadel::deck::arc` by passing it every (slew, load) point. The test `deck-15` runs inv_1's whole-arc deck on the kit grid beside its seven row decks and requires every delay and transition within 0.5 ps. With the 10 ps ceiling the test missed by 1.22 ps on a transition, and with 5 ps the worst difference in the same decks was 0.48 ps, both on 2026-12-19.
 
 ## Runs and cache
 
@@ -59,6 +61,12 @@ The cache key is the SHA-256 of the deck text, the text of every netlist it incl
 ## Grids
 
 Both axes start from the shipped cell's index values. The kit's 7 by 7 grid can be too coarse for 5% between points, so `bin/jadel grid` decides once per cell and corner which values to add. It simulates every arc at the geometric midpoint of every interval of each axis and compares the result with bilinear interpolation of the grid. A midpoint misses when its error is over both 2.5% and 1 ps. Each missed midpoint's value is added to its axis for every arc of the cell, at most four per axis, the worst first. The result is `grids/typical.tcl`, committed with its generator. Characterisation is then a single pass.
+
+## Unseen points
+
+The grid study decides the grid once, so a separate check must show that the tables hold between their points in every run. Every arc gets a fixed list of nine off-grid points. On each axis of the arc's characterised grid (the kit index merged with the cell's added values) we take the value halfway along the first, the middle and the last interval, rounded to the six significant digits a deck prints, and pair every slew with every load. The rule reads only the kit index and the added values, never a simulation result, so `bin/jadel grid -points unseen` writes the lists without rerunning the study, and the study writes them again for the cells it changes. The lists stand in `grids/typical.tcl` as `unseen CELL RELATED PIN TYPE POINTS` lines, for all eight cells. The load index of a three-state output is the total net capacitance, so for ebufn_4's Z the points are external loads, the kit index less the kit's Z capacitance of 5.204 fF, as its decks simulate them.
+
+`jadel::check -against spice -points unseen` plans each cell as characterisation does and copies each arc's first row deck once per unseen slew, with one copy of the cell per unseen load. The copies run in the same pool and cache, and their results go to `build/check/unseen-typical-spice.csv`, never to a table. The check then reads each cell's written Liberty, in the library or under `left_out/`, and looks each table up as OpenSTA's `Table2::findValue` does. That is bilinear inside the grid and linear extrapolation from the end interval outside it. The load it looks up is the external load plus the output pin's `rise_capacitance` or `fall_capacitance` for the output edge, or its `capacitance` when the edge has none, as OpenSTA counts the driver's own pin in the net. The test `table-21` compares our lookup with OpenSTA's `report_dcalc` inside the grid, in the last intervals and beyond both ends. A value misses when its error is over 5% of the simulated value or 2 ps, whichever is larger, and the check fails on the worst miss. The worst value is the one with the largest share of its allowance, and a tie goes to the first in sorted order.
 
 ## Liberty
 
@@ -79,6 +87,9 @@ Our own gates for CI are small. Every written Liberty must be read by OpenSTA an
 | extraction, eight cells | about 7 s | `jadel::extract` on each cell, 2026-12-19 |
 | grid study, buf_8 and nor3_1 | 2 min 50 s on 8 jobs, 17 core-minutes | `bin/jadel grid -cells {buf_8 nor3_1} -jobs 8`, 2026-12-19 |
 | characterisation, buf_8 and nor3_1 on the refined grids | 1 min 22 s on 8 jobs, 7.4 core-minutes | `make library JOBS=8`, 2026-12-19 |
+| characterisation, buf_8 and nor3_1, 5 ps step ceiling | 5 min 58 s on 3 jobs, 16.4 min of user CPU time | `bin/jadel characterise -cells {buf_8 nor3_1} -corner typical -jobs 3`, 2026-12-19, on a machine shared with other runs |
+| the same with the 10 ps ceiling, after extracting buf_8, nor3_1 and inv_1 | 3 min 42 s on 3 jobs, 10.1 min of user CPU time | the same command, just before it |
+| unseen points, buf_8 and nor3_1, 12 decks | 23 s on 3 jobs, 50 s of user CPU time | `bin/jadel check -against spice -points unseen -corner typical -cells {buf_8 nor3_1} -jobs 3`, 2026-12-19, same machine |
 | signoff run, one cell in the library | about 4 s | `signoff run signoff/jadel.toml`, 2026-12-19 |
 | CI, whole | 202 s on 2 cores, of which characterisation 175 s | `.ci/run` on a clean clone held to 2 cores with `taskset`, 2026-12-19 |
 
