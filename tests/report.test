@@ -96,4 +96,27 @@ test report-11 {swapped own and kit columns are caught by the figure} -body {
     jadel::report::kit_median -library [run_folder run_swapped 10.0 $swapped] \
         -out [file join $jadel::build report_out swapped.md] -command x -date y
 } -returnCodes error -match glob -result {*signoff's figure is 10.000%*}
+test report-12 {the extraction study puts each step in its own column, per cell and table kind} -body {
+    set later {
+        cell,arc,timing_type,table,index,own_ps,kit_ps
+        a,A-X,combinational,cell_rise,0 0,102,100
+        a,A-X,combinational,cell_fall,0 0,96,100
+        b,A-Y,combinational,cell_rise,0 0,110,100
+    }
+    set out [file join $jadel::build report_out study.md]
+    jadel::report::extraction_study -runs [list first [run_folder study_first 10.0 $three_entries] "run one" \
+        second [run_folder study_second 4.0 $later] "run two"] -out $out -date 2026-01-01
+    set text [jadel::read_file $out]
+    list [string match "*| first | `run one` | 10.00% | 3 |*" $text] \
+        [string match "*| second | `run two` | 4.00% | 3 |*" $text] \
+        [string match "*| a | all | 7.5% | 3.0% |*" $text] \
+        [string match "*| a | cell_fall | 10.0% | 4.0% |*" $text] \
+        [string match "*| b | rise_transition | none | none |*" $text]
+} -result {1 1 1 1 1}
+
+test report-13 {a study step whose figure disagrees with its CSV fails, naming the step} -body {
+    jadel::report::extraction_study -runs [list first [run_folder study_bad 9.0 $three_entries] x] \
+        -out [file join $jadel::build report_out bad.md] -date y
+} -returnCodes error -match glob -result {*step first: the median of the CSV entries is 10.000%*}
+
 cleanupTests

@@ -2,13 +2,34 @@ set home [file dirname [file dirname [file dirname [file normalize [info script]
 set auto_path [linsert $auto_path 0 [file join $home tcl]]
 package require jadel
 
+set stages {before capacitance resistance stress}
+
+# Report from the signoff runs of each step, kept in build/signoff-study/STEP
+if {[lindex $argv 0] eq "report"} {
+    lassign $argv - out date
+    if {[llength $argv] != 3} {
+        puts stderr "usage: extraction_study.tcl report OUT DATE"
+        exit 2
+    }
+    set runs {}
+    foreach stage $stages {
+        lappend runs $stage [file join $home build signoff-study $stage] \
+            "tclsh tests/tools/extraction_study.tcl $stage CELLS, then signoff run signoff/jadel.toml -D library=study/$stage/jadel_typical --only reference"
+    }
+    if {[catch {jadel::report::extraction_study -runs $runs -date $date -out $out} message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts "wrote $message"
+    exit 0
+}
+
 if {[llength $argv] < 2} {
-    puts stderr "usage: extraction_study.tcl STAGE CELLS ?JOBS?"
+    puts stderr "usage: extraction_study.tcl STAGE CELLS ?JOBS? | report OUT DATE"
     puts stderr "STAGE is before, capacitance, resistance or stress"
     exit 2
 }
 lassign $argv stage cells jobs
-set stages {before capacitance resistance stress}
 if {$stage ni $stages} {
     puts stderr "unknown stage $stage; use one of $stages"
     exit 2
