@@ -63,4 +63,77 @@ test characterise-5 {row results land in index_1 order and load order} -body {
         [format %.4f [dict get $model pins A capacitance]] [dict get $model pins Y max_capacitance]
 } -result {{{11.0 12.0 14.0} {101.0 102.0 104.0}} 0.0015 0.004}
 
+# Per-cell and merged files
+
+source [fixture liberty cells.tcl]
+
+proc library_cells {file} {
+    if {![file exists $file]} {
+        return missing
+    }
+    return [regexp -all -inline {cell \("[^"]+"\)} [jadel::read_file $file]]
+}
+
+proc placed {out} {
+    list [lsort [lmap file [glob -nocomplain -directory $out *.lib] {file tail $file}]] \
+        [lsort [lmap file [glob -nocomplain -directory [file join $out left_out] *.lib] {file tail $file}]] \
+        [library_cells [file join $out jadel_typical.lib]] \
+        [library_cells [file join $out left_out jadel_typical_left_out.lib]]
+}
+
+set nor3 [liberty_fixture::nor3]
+set ebufn [liberty_fixture::ebufn]
+
+test characterise-6 {characterising one cell keeps the others in the merged file} -body {
+    set out [scratch characterise_merge]
+    jadel::characterise::write_library $out typical [list $nor3 $ebufn] {}
+    set changed $nor3
+    dict set changed area 6.0
+    jadel::characterise::write_library $out typical [list $changed] {}
+    list [placed $out] [expr {[jadel::read_file [file join $out jadel_typical.lib]]
+        eq [jadel::liberty::text jadel_typical typical [list $changed $ebufn]]}]
+} -result {{{jadel_test_ebufn.lib jadel_test_nor3.lib jadel_typical.lib} {} {{cell ("jadel_test_ebufn")} {cell ("jadel_test_nor3")}} missing} 1}
+
+test characterise-7 {a cell characterised again while left out leaves the library} -body {
+    set out [scratch characterise_merge]
+    jadel::characterise::write_library $out typical [list $nor3 $ebufn] {}
+    jadel::characterise::write_library $out typical [list $nor3] jadel_test_nor3
+    placed $out
+} -result {{jadel_test_ebufn.lib jadel_typical.lib} {jadel_test_nor3.lib jadel_typical_left_out.lib} {{cell ("jadel_test_ebufn")}} {{cell ("jadel_test_nor3")}}}
+
+test characterise-8 {a left-out cell characterised again while no longer listed joins the library} -body {
+    set out [scratch characterise_merge]
+    jadel::characterise::write_library $out typical [list $nor3 $ebufn] jadel_test_nor3
+    jadel::characterise::write_library $out typical [list $nor3] {}
+    placed $out
+} -result {{jadel_test_ebufn.lib jadel_test_nor3.lib jadel_typical.lib} {} {{cell ("jadel_test_ebufn")} {cell ("jadel_test_nor3")}} missing}
+
+test characterise-9 {a cell from an earlier run follows the pending list both ways} -body {
+    set out [scratch characterise_merge]
+    jadel::characterise::write_library $out typical [list $nor3 $ebufn] jadel_test_nor3
+    set before [placed $out]
+    jadel::characterise::write_library $out typical [list $ebufn] {}
+    set back [placed $out]
+    jadel::characterise::write_library $out typical [list $nor3] jadel_test_ebufn
+    list $before $back [placed $out]
+} -result [list \
+    {{jadel_test_ebufn.lib jadel_typical.lib} {jadel_test_nor3.lib jadel_typical_left_out.lib} {{cell ("jadel_test_ebufn")}} {{cell ("jadel_test_nor3")}}} \
+    {{jadel_test_ebufn.lib jadel_test_nor3.lib jadel_typical.lib} {} {{cell ("jadel_test_ebufn")} {cell ("jadel_test_nor3")}} missing} \
+    {{jadel_test_nor3.lib jadel_typical.lib} {jadel_test_ebufn.lib jadel_typical_left_out.lib} {{cell ("jadel_test_nor3")}} {{cell ("jadel_test_ebufn")}}}]
+
+test characterise-10 {with every cell left out no merged library is left behind} -body {
+    set out [scratch characterise_merge]
+    jadel::characterise::write_library $out typical [list $nor3] {}
+    jadel::characterise::write_library $out typical [list $nor3] jadel_test_nor3
+    placed $out
+} -result {{} {jadel_test_nor3.lib jadel_typical_left_out.lib} missing {{cell ("jadel_test_nor3")}}}
+
+test characterise-11 {a cell with a file in both places fails} -body {
+    set out [scratch characterise_merge]
+    jadel::characterise::write_library $out typical [list $nor3 $ebufn] {}
+    file mkdir [file join $out left_out]
+    file copy [file join $out jadel_test_nor3.lib] [file join $out left_out jadel_test_nor3.lib]
+    jadel::characterise::write_library $out typical [list $ebufn] {}
+} -returnCodes error -match glob -result {*jadel_test_nor3 has a Liberty file in both*}
+
 cleanupTests

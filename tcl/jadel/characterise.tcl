@@ -92,35 +92,71 @@ proc jadel::characterise {args} {
     set results [dict get [characterise::run $decks $pool] results]
 
     # Liberty
-    set left [characterise::left_out $corner]
-    foreach plan $plans {
-        file delete [file join $out [dict get $plan cell].lib] [file join $out left_out [dict get $plan cell].lib]
-    }
-    file delete [file join $out jadel_$corner.lib] [file join $out left_out jadel_${corner}_left_out.lib]
-    set models {}
-    set outside {}
-    set written {}
-    foreach plan $plans {
-        set model [characterise::model $corner $plan $results]
+    set models [lmap plan $plans {characterise::model $corner $plan $results}]
+    return [characterise::write_library $out $corner $models [characterise::left_out $corner]]
+}
+
+# Per-cell files of this run, then both merged files from every per-cell file in
+# their folder, so that a run on some cells never drops the others.
+proc jadel::characterise::write_library {out corner models left} {
+    set outside [file join $out left_out]
+    foreach model $models {
         set name [dict get $model name]
-        set short [jadel::kit::short_name $name]
-        set folder $out
-        if {$name in $left} {
-            lappend outside $model
-            set folder [file join $out left_out]
-        } else {
-            lappend models $model
+        file delete [file join $out $name.lib] [file join $outside $name.lib]
+    }
+    set written {}
+    foreach model $models {
+        set name [dict get $model name]
+        set folder [expr {$name in $left ? $outside : $out}]
+        lappend written [jadel::liberty::write [file join $folder $name.lib] \
+            jadel_${corner}_[jadel::kit::short_name $name] $corner [list $model]]
+    }
+    place $out $corner $left
+
+    foreach {folder library} [list $out jadel_$corner $outside jadel_${corner}_left_out] {
+        set merged [file join $folder $library.lib]
+        file delete $merged
+        set sources [cell_files $folder $library.lib]
+        if {[llength $sources]} {
+            lappend written [jadel::liberty::merge $merged $library $corner $sources]
         }
-        lappend written [jadel::liberty::write [file join $folder $name.lib] jadel_${corner}_$short $corner [list $model]]
-    }
-    if {[llength $models]} {
-        lappend written [jadel::liberty::write [file join $out jadel_$corner.lib] jadel_$corner $corner $models]
-    }
-    if {[llength $outside]} {
-        lappend written [jadel::liberty::write [file join $out left_out jadel_${corner}_left_out.lib] \
-            jadel_${corner}_left_out $corner $outside]
     }
     return $written
+}
+
+proc jadel::characterise::cell_files {folder merged} {
+    set files {}
+    foreach file [lsort [glob -nocomplain -types f -directory $folder *.lib]] {
+        if {[file tail $file] ne $merged} {
+            lappend files $file
+        }
+    }
+    return $files
+}
+
+# A per-cell file from an earlier run moves when its cell has joined or left the
+# pending list since, so that no cell stands in both places.
+proc jadel::characterise::place {out corner left} {
+    set outside [file join $out left_out]
+    set moves {}
+    foreach file [cell_files $out jadel_$corner.lib] {
+        if {[file rootname [file tail $file]] in $left} {
+            lappend moves $file [file join $outside [file tail $file]]
+        }
+    }
+    foreach file [cell_files $outside jadel_${corner}_left_out.lib] {
+        if {[file rootname [file tail $file]] ni $left} {
+            lappend moves $file [file join $out [file tail $file]]
+        }
+    }
+    foreach {from to} $moves {
+        if {[file exists $to]} {
+            jadel::fail "[file rootname [file tail $from]] has a Liberty file in both $out and $outside; remove the stale one"
+        }
+        file mkdir [file dirname $to]
+        file rename $from $to
+        jadel::note "moved [file tail $from] to [file dirname $to], following the pending list"
+    }
 }
 
 # Cells whose model misses stand on the pending list as NAME:liberty:CELL/CORNER/present.

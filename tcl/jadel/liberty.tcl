@@ -517,3 +517,85 @@ proc jadel::liberty::text {library corner cells} {
 proc jadel::liberty::write {file library corner cells} {
     return [jadel::write_file $file [text $library $corner $cells]]
 }
+
+# Merging
+
+# The cell group of a one-cell library written by jadel::liberty::text, with its
+# template sizes. The header must be the one this corner writes today, so that a
+# file left by an older writer is never merged unnoticed.
+proc jadel::liberty::cell_block {file corner} {
+    set text [jadel::read_file $file]
+    set lines [split [string trimright $text \n] \n]
+    set library ""
+    foreach line [lrange $lines 0 5] {
+        if {[regexp {^library \("([^"]+)"\) \{$} $line - library]} {
+            break
+        }
+    }
+    if {$library eq ""} {
+        jadel::fail "$file is not a library written by jadel"
+    }
+    set header [jadel::kit::header_text $corner]
+    set expected [header_lines $library $corner [jadel::kit::header_parts $header] [jadel::kit::thresholds $header]]
+    if {[lrange $lines 0 [llength $expected]-1] ne $expected} {
+        jadel::fail "$file does not hold the $corner header jadel writes now; characterise its cell again"
+    }
+    if {[lindex $lines end] ne "\}"} {
+        jadel::fail "$file does not end its library group"
+    }
+
+    set body [lrange $lines [llength $expected] end-1]
+    set first [lsearch -regexp $body {^    cell \(}]
+    if {$first < 0} {
+        jadel::fail "$file holds no cell"
+    }
+    set cells [lsearch -all -regexp $body {^    cell \(}]
+    if {[llength $cells] != 1} {
+        jadel::fail "$file holds [llength $cells] cells, not one"
+    }
+    regexp {^    cell \("([^"]+)"\) \{$} [lindex $body $first] - name
+    if {$name ne [file rootname [file tail $file]]} {
+        jadel::fail "$file holds cell $name"
+    }
+    set sizes {}
+    foreach line [lrange $body 0 $first-1] {
+        if {[regexp {^    lu_table_template \("delay_([0-9]+x[0-9]+)"\) \{$} $line - size]} {
+            lappend sizes $size
+        }
+    }
+    if {[lrange $body 0 $first-1] ne [template_lines $sizes]} {
+        jadel::fail "$file has table templates that jadel does not write"
+    }
+    return [dict create name $name sizes $sizes lines [lrange $body $first end]]
+}
+
+# One library from per-cell files, the same bytes that jadel::liberty::text gives for their models.
+proc jadel::liberty::merge {file library corner sources} {
+    check_name $library "library name"
+    if {![llength $sources]} {
+        jadel::fail "library $library has no cell files to merge"
+    }
+    set blocks [dict create]
+    set sizes {}
+    foreach source $sources {
+        set block [cell_block $source $corner]
+        set name [dict get $block name]
+        if {[dict exists $blocks $name]} {
+            jadel::fail "library $library holds cell $name twice"
+        }
+        dict set blocks $name [dict get $block lines]
+        foreach size [dict get $block sizes] {
+            if {$size ni $sizes} {
+                lappend sizes $size
+            }
+        }
+    }
+    set header [jadel::kit::header_text $corner]
+    set lines [header_lines $library $corner [jadel::kit::header_parts $header] [jadel::kit::thresholds $header]]
+    lappend lines {*}[template_lines $sizes]
+    foreach name [lsort -dictionary [dict keys $blocks]] {
+        lappend lines {*}[dict get $blocks $name]
+    }
+    lappend lines "\}"
+    return [jadel::write_file $file "[join $lines \n]\n"]
+}
