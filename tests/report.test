@@ -96,4 +96,115 @@ test report-11 {swapped own and kit columns are caught by the figure} -body {
     jadel::report::kit_median -library [run_folder run_swapped 10.0 $swapped] \
         -out [file join $jadel::build report_out swapped.md] -command x -date y
 } -returnCodes error -match glob -result {*signoff's figure is 10.000%*}
+# Kit median per cell
+
+proc liberty_with {name cells} {
+    set text "library (x) \{\n"
+    foreach cell $cells {
+        append text "    cell (\"$cell\") \{\n    \}\n"
+    }
+    return [jadel::write_file [file join [scratch $name] $name.lib] "$text\}\n"]
+}
+
+# One entry per cell with the given error in percent, and signoff's figure as their median.
+proc run_with {name errors} {
+    set lines {cell,arc,timing_type,table,index,own_ps,kit_ps}
+    set values {}
+    foreach {cell error} $errors {
+        lappend lines "$cell,A-X,combinational,cell_rise,0 0,[expr {100.0 + $error}],100"
+        lappend values $error
+    }
+    return [run_folder $name [jadel::report::median $values] [join $lines \n]]
+}
+
+proc gate_pending {rows} {
+    return [jadel::write_file [file join [scratch gate_pending] pending] [join $rows \n]\n]
+}
+
+set no_rows [list "build:sdf  not built yet"]
+
+proc left_row {cell error} {
+    return "jadel:liberty:sky130_fd_sc_hd__$cell/typical/present  characterised, but signoff measures its kit median error at $error% against the 10% bound"
+}
+
+test report-12 {a library cell just past 10% fails and one just inside passes} -body {
+    set result [jadel::report::cell_gate -library [run_with lib_run {a 10.1 b 9.9}] \
+        -liberty [liberty_with lib {a b}] -pending [gate_pending $no_rows]]
+    list [lmap row [dict get $result rows] {format "%s %s %.1f" {*}[lrange $row 0 2]}] [dict get $result problems]
+} -result {{{a library 10.1} {b library 9.9}} {{a misses the kit median on its own: 10.10% against 10.0%}}}
+
+test report-13 {a left-out cell whose listed error is 0.6 points off fails, either way} -body {
+    set problems {}
+    foreach measured {18.3 17.1} {
+        set result [jadel::report::cell_gate -library [run_with lib_run {a 5.0}] -liberty [liberty_with lib a] \
+            -left_out [run_with left_run [list sky130_fd_sc_hd__nor3_1 $measured]] \
+            -left_liberty [liberty_with left sky130_fd_sc_hd__nor3_1] -pending [gate_pending [list [left_row nor3_1 17.7]]]]
+        lappend problems {*}[dict get $result problems]
+    }
+    set problems
+} -result {{sky130_fd_sc_hd__nor3_1: the pending list gives 17.7%, signoff measures 18.30%} {sky130_fd_sc_hd__nor3_1: the pending list gives 17.7%, signoff measures 17.10%}}
+
+test report-14 {a left-out cell whose listed error is 0.4 points off passes, either way} -body {
+    set problems {}
+    foreach measured {18.1 17.3} {
+        set result [jadel::report::cell_gate -library [run_with lib_run {a 5.0}] -liberty [liberty_with lib a] \
+            -left_out [run_with left_run [list sky130_fd_sc_hd__nor3_1 $measured]] \
+            -left_liberty [liberty_with left sky130_fd_sc_hd__nor3_1] -pending [gate_pending [list [left_row nor3_1 17.7]]]]
+        lappend problems {*}[dict get $result problems]
+    }
+    set problems
+} -result {}
+
+test report-15 {a left-out cell that meets 10% fails} -body {
+    set result [jadel::report::cell_gate -library [run_with lib_run {a 5.0}] -liberty [liberty_with lib a] \
+        -left_out [run_with left_run {sky130_fd_sc_hd__inv_1 9.9}] \
+        -left_liberty [liberty_with left sky130_fd_sc_hd__inv_1] -pending [gate_pending [list [left_row inv_1 9.9]]]]
+    dict get $result problems
+} -result {{sky130_fd_sc_hd__inv_1 is left out but meets the kit median: 9.90%; take its row off the pending list}}
+
+test report-16 {a left-out cell whose row gives no error fails} -body {
+    set result [jadel::report::cell_gate -library [run_with lib_run {a 5.0}] -liberty [liberty_with lib a] \
+        -left_out [run_with left_run {sky130_fd_sc_hd__inv_1 15.0}] -left_liberty [liberty_with left sky130_fd_sc_hd__inv_1] \
+        -pending [gate_pending {"jadel:liberty:sky130_fd_sc_hd__inv_1/typical/present  not characterised yet"}]]
+    dict get $result problems
+} -result {{sky130_fd_sc_hd__inv_1: its pending row gives no 'measures its kit median error at N%'}}
+
+test report-17 {an error listed for a cell this run did not characterise fails} -body {
+    set result [jadel::report::cell_gate -library [run_with lib_run {a 5.0}] -liberty [liberty_with lib a] \
+        -pending [gate_pending [list [left_row nand2_1 17.0]]]]
+    dict get $result problems
+} -result {{sky130_fd_sc_hd__nand2_1: the pending list gives an error, but the cell was not characterised in this run}}
+
+test report-18 {a library cell without entries and an entry without a library cell fail} -body {
+    set result [jadel::report::cell_gate -library [run_with lib_run {a 5.0 c 4.0}] -liberty [liberty_with lib {a b}] \
+        -pending [gate_pending $no_rows]]
+    dict get $result problems
+} -result {{c is in the library run's CSV but not in */lib.lib} {b has no entries in the library run's CSV}} -match glob
+
+test report-19 {a garbled CSV fails} -body {
+    set run [run_folder lib_garbled 5.0 "cell,arc,timing_type,table,index,own_ps,kit_ps\na,A-X,combinational,cell_rise,0 0,1O5,100"]
+    jadel::report::cell_gate -library $run -liberty [liberty_with lib a] -pending [gate_pending $no_rows]
+} -returnCodes error -match glob -result {*own_ps is not a number*}
+
+test report-20 {a missing CSV fails} -body {
+    set run [run_with lib_missing {a 5.0}]
+    file delete [file join $run models reference.typical.csv]
+    jadel::report::cell_gate -library $run -liberty [liberty_with lib a] -pending [gate_pending $no_rows]
+} -returnCodes error -match glob -result {*cannot read*reference.typical.csv}
+
+test report-21 {left-out cells without a run on them fail} -body {
+    jadel::report::cell_gate -library [run_with lib_run {a 5.0}] -liberty [liberty_with lib a] \
+        -left_liberty [liberty_with left sky130_fd_sc_hd__inv_1] -pending [gate_pending [list [left_row inv_1 15.0]]]
+} -returnCodes error -result {jadel: cells are left out but no signoff run on them is given}
+
+test report-22 {a CSV that disagrees with signoff's figure fails} -body {
+    set run [run_with lib_disagree {a 5.0}]
+    jadel::write_file [file join $run report.json] {{"figures": {"kit_median_error_typical_extracted_pct": 6.0}}}
+    jadel::report::cell_gate -library $run -liberty [liberty_with lib a] -pending [gate_pending $no_rows]
+} -returnCodes error -match glob -result {*library: the median of the CSV entries is 5.000%, signoff's figure is 6.000%}
+
+test report-23 {an empty library fails} -body {
+    jadel::report::cell_gate -library [run_with lib_run {a 5.0}] -liberty [liberty_with lib {}] -pending [gate_pending $no_rows]
+} -returnCodes error -match glob -result {*no library cells in*}
+
 cleanupTests

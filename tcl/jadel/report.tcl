@@ -139,3 +139,129 @@ proc jadel::report::kit_median {args} {
     }
     return [jadel::write_file [dict get $options -out] [join $lines \n]\n]
 }
+
+# Kit median per cell
+
+namespace eval jadel::report {
+    variable bound 10.0
+    variable listed_tolerance 0.5
+}
+
+# Cell names in a Liberty file, or none when the file is absent.
+proc jadel::report::liberty_cells {file} {
+    if {$file eq "" || ![file exists $file]} {
+        return {}
+    }
+    set cells {}
+    foreach {- name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} [jadel::read_file $file]] {
+        lappend cells $name
+    }
+    return $cells
+}
+
+# The error a pending row gives for a left-out cell, or "" when it gives none.
+proc jadel::report::listed_error {reason} {
+    if {[regexp {measures its kit median error at ([0-9]+(?:\.[0-9]+)?)%} $reason - value]} {
+        return $value
+    }
+    return ""
+}
+
+# Median error of each cell of one signoff run, after checking the CSV against
+# signoff's own figure for the run.
+proc jadel::report::run_medians {run corner what} {
+    set headline [figure [file join $run report.json] kit_median_error_${corner}_extracted_pct]
+    set entries [reference_entries [file join $run models reference.$corner.csv]]
+    agree $entries $headline $what
+    set medians [dict create]
+    foreach row [medians $entries] {
+        dict set medians [lindex $row 0] [lindex $row 1]
+    }
+    return $medians
+}
+
+# Every cell of the library meets the bound on its own, every left-out cell still
+# misses it, and the pending list gives each left-out cell's error within 0.5 points.
+# Returns the rows {cell place median listed} and the problems found.
+proc jadel::report::cell_gate {args} {
+    variable bound
+    variable listed_tolerance
+    set options [dict merge [dict create -corner typical -left_out "" -left_liberty ""] $args]
+    foreach key {-library -liberty -pending} {
+        if {![dict exists $options $key]} {
+            jadel::fail "cell_gate needs $key"
+        }
+    }
+    set corner [dict get $options -corner]
+    set problems {}
+    set rows {}
+
+    # Library
+    set library [liberty_cells [dict get $options -liberty]]
+    if {![llength $library]} {
+        jadel::fail "no library cells in [dict get $options -liberty]"
+    }
+    set medians [run_medians [dict get $options -library] $corner library]
+    foreach cell [dict keys $medians] {
+        if {$cell ni $library} {
+            lappend problems "$cell is in the library run's CSV but not in [dict get $options -liberty]"
+        }
+    }
+    foreach cell $library {
+        if {![dict exists $medians $cell]} {
+            lappend problems "$cell has no entries in the library run's CSV"
+            continue
+        }
+        set median [dict get $medians $cell]
+        lappend rows [list $cell library $median ""]
+        if {$median > $bound} {
+            lappend problems "$cell misses the kit median on its own: [format %.2f $median]% against $bound%"
+        }
+    }
+
+    # Cells left out
+    set pending [dict create]
+    foreach row [jadel::gate::pending_rows [dict get $options -pending]] {
+        if {[regexp "^\[^:\]+:liberty:(\[^/\]+)/$corner/present\$" [dict get $row key] - cell]} {
+            dict set pending [jadel::kit::cell_name $cell] [dict get $row reason]
+        }
+    }
+    set outside [liberty_cells [dict get $options -left_liberty]]
+    set medians [dict create]
+    if {[llength $outside]} {
+        if {[dict get $options -left_out] eq ""} {
+            jadel::fail "cells are left out but no signoff run on them is given"
+        }
+        set medians [run_medians [dict get $options -left_out] $corner "cells left out"]
+    }
+    foreach cell [dict keys $medians] {
+        if {$cell ni $outside} {
+            lappend problems "$cell is in the left-out run's CSV but not in [dict get $options -left_liberty]"
+        }
+    }
+    foreach cell $outside {
+        set listed [expr {[dict exists $pending $cell] ? [listed_error [dict get $pending $cell]] : ""}]
+        if {![dict exists $medians $cell]} {
+            lappend problems "$cell has no entries in the left-out run's CSV"
+            continue
+        }
+        set median [dict get $medians $cell]
+        lappend rows [list $cell left_out $median $listed]
+        if {$median <= $bound} {
+            lappend problems "$cell is left out but meets the kit median: [format %.2f $median]%; take its row off the pending list"
+        }
+        if {![dict exists $pending $cell]} {
+            lappend problems "$cell is left out but has no liberty row on the pending list"
+        } elseif {$listed eq ""} {
+            lappend problems "$cell: its pending row gives no 'measures its kit median error at N%'"
+        } elseif {abs($listed - $median) > $listed_tolerance + 1e-9} {
+            lappend problems "$cell: the pending list gives $listed%, signoff measures [format %.2f $median]%"
+        }
+    }
+    dict for {cell reason} $pending {
+        if {$cell ni $outside && [listed_error $reason] ne ""} {
+            lappend problems "$cell: the pending list gives an error, but the cell was not characterised in this run"
+        }
+    }
+    return [dict create rows $rows problems $problems]
+}
