@@ -33,8 +33,8 @@ Findings
    * - R4
      - ABC cannot map without an inverter and a two-input gate.
      - serious
-     - inv_1 and nand2_1 are on the cell list. They are extracted but not characterised yet, so mapping is not built.
-     - ``build:yosys_mapping`` in ``signoff/pending``. Yosys reads every written Liberty in CI.
+     - inv_1 and nand2_1 are on the cell list and characterised in CI. ``tests/tools/map.tcl`` maps ``tests/cases/adder4.v`` on the merged library and on each per-cell file with theirs, and OpenSTA times each result. Both miss the kit median today and are left out, so the merged case stands on the pending list.
+     - ``mapping-*`` tests (the cases, the pending row both ways, a missing library, a Liberty without an inverter, an OpenSTA warning, no path), and the CI step. ``build:yosys_mapping_merged`` in ``signoff/pending``.
    * - R5
      - Sink responses left out the receivers' pin capacitance.
      - serious
@@ -53,8 +53,8 @@ Findings
    * - R8
      - Fault copies and extra runs were not budgeted.
      - serious
-     - Not built yet: the planted faults and the unseen points.
-     - ``build:fault_*`` and ``build:unseen_points`` in ``signoff/pending``.
+     - The slew-threshold fault's build characterises buf_8 alone, and the merged library keeps the other cells. The other planted faults and the unseen points are not built yet.
+     - signoff's ``faults`` check, and ``doc/design.md`` for its time. ``build:fault_*`` and ``build:unseen_points`` in ``signoff/pending``.
    * - R9
      - One Ceff and a ramp miss the stage bound on a resistive net.
      - serious

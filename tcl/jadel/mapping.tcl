@@ -15,7 +15,7 @@ proc jadel::mapping::per_cell_files {folder corner} {
         [jadel::characterise::cell_files [file join $folder left_out] jadel_${corner}_left_out.lib]]
 }
 
-# Where each basic cell's per-cell file was written: the library folder or left_out/.
+# Basic cells in the library folder or left_out/
 proc jadel::mapping::basic_files {folder corner basics} {
     set found [dict create]
     foreach name $basics {
@@ -124,9 +124,8 @@ proc jadel::mapping::synthesise {design top libraries corner folder} {
     set status [catch {exec yosys -q -l [file join $folder yosys.log] -s $script 2>@1} output]
     set log [jadel::read_file [file join $folder yosys.log]]
 
-    # ABC's own remarks (the network is combinational, no buffer gate) are not Yosys
-    # warnings. Without an inverter map still succeeds with a warning, building one
-    # from a NAND or NOR with tied inputs, which is not a library we meant to map on.
+    # ABC's own remarks (a combinational network, no buffer gate) are no Yosys
+    # warnings. Its missing-inverter warning fails, because map goes on without one.
     set problems {}
     foreach line [split $log \n] {
         if {[regexp {^(?:Warning|ERROR)|^ABC: Error|^ABC: .*cannot detect the invertor gate} $line]} {
@@ -162,8 +161,7 @@ proc jadel::mapping::sta_script {top netlist libraries inverter} {
     return "[join $lines \n]\n"
 }
 
-# Longest path of the mapped netlist, each input driven by an inverter and each
-# output loaded by one, against a virtual clock.
+# Longest path against a virtual clock
 proc jadel::mapping::longest_path {top netlist libraries inverter folder} {
     jadel::require_tool sta
     set script [jadel::write_file [file join $folder path.tcl] [sta_script $top $netlist $libraries $inverter]]

@@ -62,15 +62,23 @@ Both axes start from the shipped cell's index values. The kit's 7 by 7 grid can 
 
 ## Liberty
 
-`bin/jadel characterise` writes one file per cell, each a whole library named `jadel_typical_CELL`, and `jadel_typical.lib` with all the cells. The header repeats the shipped corner's. A cell has `area` from the LEF, `pg_pin` groups, pins with `direction`, `related_power_pin`, `related_ground_pin` and the three capacitances, outputs with `function`, `three_state` and `max_capacitance` (the largest load index), and a timing group per arc with `related_pin`, `timing_sense`, `timing_type`, `when`, `sdf_cond` and the four tables. The writer prints fixed decimals and sorts cells, pins and groups, so the same numbers always give the same bytes.
+`bin/jadel characterise` writes one file per cell, each a whole library named `jadel_typical_CELL`, and then `jadel_typical.lib` merged from every per-cell file in the output folder, so a run on some cells never drops the others. The merge takes each cell group as written and fails on a per-cell file whose header is not the one the writer gives today. The header repeats the shipped corner's. A cell has `area` from the LEF, `pg_pin` groups, pins with `direction`, `related_power_pin`, `related_ground_pin` and the three capacitances, outputs with `function`, `three_state` and `max_capacitance` (the largest load index), and a timing group per arc with `related_pin`, `timing_sense`, `timing_type`, `when`, `sdf_cond` and the four tables. The writer prints fixed decimals and sorts cells, pins and groups, so the same numbers always give the same bytes.
 
-A cell whose model misses a gate is characterised all the same but written apart, under `left_out/` of the output folder. It stands on `signoff/pending` as `jadel:liberty:CELL/typical/present` with its measured error, and `bin/jadel characterise` reads that list to decide where to write it.
+A cell whose model misses a gate is characterised all the same but written apart, under `left_out/` of the output folder, where `jadel_typical_left_out.lib` gathers every left-out per-cell file. It stands on `signoff/pending` as `jadel:liberty:CELL/typical/present` with its measured error, and `bin/jadel characterise` reads that list to decide where to write it. Per-cell files from earlier runs follow the list too: a cell that has joined or left it since is moved to the other folder before both merged files are made, so no cell stands in both.
 
 ## Sign-off
 
 `signoff/jadel.toml` includes the locked `signoff/jadel.limits.toml`, reads `build/lib/typical/jadel_typical.lib`, and sets `netlist = "build/extract/{cell}.spice"`, so signoff simulates the netlist we characterised. We write none of the checks signoff makes. CI runs it whole on the library it has just built, and `[[rebuilt]]` compares that library with `liberty/typical/`. CI then runs signoff's `reference` check alone on the cells left out, to keep their measured error current in `build/reports/kit-median-typical.md`.
 
+The slew-threshold fault, `tests/faults/slew_levels.patch`, measures each output transition from the 50% delay threshold instead of the 20% slew threshold. Its build characterises buf_8 alone, and the merged file keeps the other cells. In the signoff run of 2026-12-19 listed under Budgets, signoff caught it at `arcs:sky130_fd_sc_hd__buf_8/typical/slew/A-X/rise`, where the faulty table gave 49.06 ps against 85.61 ps from ngspice.
+
 Our own gates for CI are small. Every written Liberty must be read by OpenSTA and by Yosys without a warning, and no pending row may name an accuracy gate (signoff's `reference`, or our own `unseen`, `stages` and `paths`) unless its reason starts with `tool:`.
+
+From signoff's `reference.typical.csv`, `tests/tools/cell_median.tcl` takes the median error of each cell with the same median that reproduces signoff's pooled figure. It fails when a library cell misses 10% on its own, when a left-out cell meets it, and when a left-out cell's pending row gives an error ('measures its kit median error at N%') more than 0.5 points from the measured one.
+
+`tests/tools/map.tcl` maps `tests/cases/adder4.v` with Yosys (`synth`, then `abc -liberty`) on the merged library and on each per-cell file together with inv_1's and nand2_1's, wherever they were written. OpenSTA then reads the netlist with the same files, drives each input from inv_1, loads each output with inv_1's input, and reports the longest path against a virtual clock. A Yosys or OpenSTA warning, a failed run or a missing path fails the case. While inv_1 or nand2_1 is left out, the merged case is skipped under the pending row `build:yosys_mapping_merged`, which must name the cell, and that row must go once both are in.
+
+Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty` files to ABC one by one, and ABC refuses a library of one cell, so ABC reads one file merged from the case's per-cell files while Yosys and OpenSTA read the files themselves. ABC's default mapper `&nf` crashes on a library without a buffer (nor3_1 with inv_1 and nand2_1 is one), so our script ends with `map` instead. ABC refuses inv_1 with nand2_1 alone, as one gate class besides the inverter, so those two make no case of their own and are in every other one. Finally, `map` still maps a library that has no inverter and only warns, so that warning fails the case.
 
 ## Budgets
 
@@ -80,6 +88,8 @@ Our own gates for CI are small. Every written Liberty must be read by OpenSTA an
 | grid study, buf_8 and nor3_1 | 2 min 50 s on 8 jobs, 17 core-minutes | `bin/jadel grid -cells {buf_8 nor3_1} -jobs 8`, 2026-12-19 |
 | characterisation, buf_8 and nor3_1 on the refined grids | 1 min 22 s on 8 jobs, 7.4 core-minutes | `make library JOBS=8`, 2026-12-19 |
 | signoff run, one cell in the library | about 4 s | `signoff run signoff/jadel.toml`, 2026-12-19 |
+| characterisation, buf_8, nor3_1, inv_1 and nand2_1 | 4 min 1 s on 3 jobs, 11.5 core-minutes, on a machine shared with other runs | `bin/jadel characterise -cells {buf_8 nor3_1 inv_1 nand2_1} -jobs 3`, 2026-12-19 |
+| signoff run with the slew-threshold fault | 2 min 50 s, of which the fault 166 s with its build on 3 jobs | `signoff run signoff/jadel.toml`, 2026-12-19 |
 | CI, whole | 202 s on 2 cores, of which characterisation 175 s | `.ci/run` on a clean clone held to 2 cores with `taskset`, 2026-12-19 |
 
 ## Rules for the parts not built yet
