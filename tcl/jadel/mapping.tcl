@@ -1,5 +1,5 @@
 namespace eval jadel::mapping {
-    # ABC maps only with an inverter and a two-input gate, so every case holds these.
+    # Every case holds these, so that ABC has an inverter and a two-input gate.
     variable basics {inv_1 nand2_1}
     variable pending_key build:yosys_mapping_merged
 
