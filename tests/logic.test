@@ -244,7 +244,9 @@ test logic-24 {OpenSTA reads our when and sdf_cond strings without a warning} -b
     set cells [list \
         mux2i $mux2i_inputs Y [dict create Y $mux2i] \
         ebufn {A TE_B} Z [dict create Z $ebufn] \
-        a2bb2o $a2bb2o_inputs X [dict create X [truth_column $a2bb2o_inputs {($B1 && $B2) || (!$A1_N && !$A2_N)}]]]
+        a2bb2o $a2bb2o_inputs X [dict create X [truth_column $a2bb2o_inputs {($B1 && $B2) || (!$A1_N && !$A2_N)}]] \
+        fa {A B CIN} {COUT SUM} [dict create COUT [truth_column {A B CIN} {($A + $B + $CIN) >= 2}] \
+            SUM [truth_column {A B CIN} {($A + $B + $CIN) % 2}]]]
     set library "library (logic_test) {\n  delay_model : table_lookup;\n  time_unit : \"1ns\";\n"
     append library "  voltage_unit : \"1V\";\n  current_unit : \"1mA\";\n  capacitive_load_unit (1, pf);\n"
     append library "  pulling_resistance_unit : \"1kohm\";\n  leakage_power_unit : \"1nW\";\n"
@@ -330,7 +332,7 @@ test logic-24 {OpenSTA reads our when and sdf_cond strings without a warning} -b
         }
     }
     list [regexp -nocase {warning|error} $output] [llength $expected] [llength $printed] $problems
-} -result {0 23 23 {}}
+} -result {0 41 41 {}}
 
 # Decks
 
@@ -380,5 +382,26 @@ test logic-30 {ebufn_4 truth table from ngspice} -body {
     list [dict get $result table] [dict get $result function] [dict get $result three_state] \
         [lmap arc [dict get $result arcs] {dict get $arc timing_type}]
 } -result {{Z {0 Z 1 Z}} {Z (A)} {Z (TE_B)} {combinational three_state_enable three_state_enable three_state_disable three_state_disable}}
+
+test logic-31 {the truth tables of the new cells from ngspice follow their functions} -body {
+    set expected {
+        inv_1 {A} {Y {!$A}}
+        nand2_1 {A B} {Y {!($A && $B)}}
+        a2bb2o_1 {A1_N A2_N B1 B2} {X {($B1 && $B2) || (!$A1_N && !$A2_N)}}
+        mux2i_2 {A0 A1 S} {Y {$S ? !$A1 : !$A0}}
+        fa_1 {A B CIN} {COUT {($A + $B + $CIN) >= 2} SUM {($A + $B + $CIN) % 2}}
+    }
+    set problems {}
+    foreach {cell inputs outputs} $expected {
+        set result [jadel::logic::truth_table -cell $cell -corner typical -netlist [cell_netlist $cell]]
+        foreach {output body} $outputs {
+            set column [truth_column $inputs $body]
+            if {[dict get $result table $output] ne $column} {
+                lappend problems "$cell $output: [dict get $result table $output] for $column"
+            }
+        }
+    }
+    set problems
+} -result {}
 
 cleanupTests
