@@ -8,7 +8,7 @@ It is a Tcl package. `package require jadel` works in tclsh and inside OpenSTA's
 
 | Command | Does |
 |---|---|
-| `make library` | the main job: extracts all eight cells and characterises the default cell set at the typical corner into `liberty/typical/` |
+| `make library` | the main job: extracts the eight cells of the locked list and characterises them at the typical corner into `liberty/typical/` |
 | `make test` | runs the test suite (`tests/all.tcl`), which ends with a line `N passed, N failed, N skipped` |
 
 Both need magic, netgen, ngspice, OpenSTA (`sta`), yosys, tclsh 8.6 with tcllib, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs Debian's tcllib when it is missing and fails early when a tool is not on the path.
@@ -25,7 +25,7 @@ The project also needs `signoff`, the sign-off command installed on this machine
 | `bin/jadel grid -cells {buf_8 nor3_1} -corner typical -points unseen` | the unseen points alone, from the kit index and the added values, with no simulation |
 | `bin/jadel check -against spice -points unseen -corner typical ?-cells {buf_8 nor3_1}? ?-jobs N?` | `build/check/unseen-typical.csv`, `doc/reports/unseen-typical.md`; exits 1 when a point misses |
 
-`make library CELLS="buf_8 nor3_1" JOBS=8` sets the cell set and the number of ngspice processes; the default is the core count. Runs are cached under `build/cache/`, so a second run of an unchanged deck is free.
+`make library CELLS="buf_8 nor3_1" JOBS=8` sets the cell set (default: all eight) and the number of ngspice processes (default: the core count). Runs are cached under `build/cache/`, so a second run of an unchanged deck is free.
 
 ## Decks
 
