@@ -60,11 +60,46 @@ Findings
      - serious
      - Not built yet: the Thevenin driver of the stage command.
      - ``build:stage`` in ``signoff/pending``.
+   * - S1
+     - ebufn_4's load axis gave negative external loads, because our Z capacitance (8.3 to 10.5 fF) is larger than the kit's 5.204 fF.
+     - serious
+     - We simulate the kit's external loads (index less 5.204 fF) and write our index as those loads plus our Z capacitance, measured with the driver off in both states of A, the larger one used.
+     - @S1@
+   * - S2
+     - Contact-to-gate resistance was counted twice, once by ``extresist`` and once by the models' ``rsh`` times ``nrd``, and Magic's RC netlist carried each net's coupling capacitance a second time as capacitance to the substrate.
+     - serious
+     - Capacitors are taken once from the ``.ext`` and checked against the C-only extraction. Contacted terminals move to their contact node with ``nrd`` or ``nrs`` by the models' definition, Magic's diffusion and contact resistance is taken out of its resistors, and ``sa``, ``sb`` and ``sd`` come from the layout.
+     - ``terminals-1`` to ``terminals-7`` (capacitance, a doubled fragment capacitor, 0.0099 against 0.0101 fF, 1% above 1 fF), ``terminals-10`` and ``terminals-11`` (nor3_1's X4 and X5 worked by hand from the layout), ``terminals-12`` (a terminal given both fails), all eight cells in every CI run, and ``doc/reports/extraction-study-typical.md``.
+   * - S3
+     - Characterising only left-out cells deleted the merged library, so ABC had no two-input gate and the slew fault's copy had no library.
+     - serious
+     - The merged file is made from every per-cell file present. Mapping the merged library stands on ``signoff/pending`` as a project row naming the missing cell while inv_1 or nand2_1 is left out, and the slew fault characterises buf_8, which is in the library.
+     - ``characterise-6`` to ``characterise-11``, ``mapping-*``, and the CI step that maps ``tests/cases/adder4.v``.
+   * - S4
+     - A replay of the raw flat extraction would report the cells' own extraction differences as delay-model error.
+     - serious
+     - Not built yet. The replay will join each cell's characterised netlist with the SPEF's unreduced RC.
+     - ``build:check`` in ``signoff/pending``.
    * - S5
      - Row decks departed from the requirement's one deck per arc.
      - serious
-     - None, for a measured reason: on nor3_1's A arc the eleven row decks took 14.6 s together against 42 to 83 s for the whole-arc deck, all within 0.7 ps. The README states it.
+     - None, for a measured reason: on nor3_1's A arc the eleven row decks took 14.6 s together against 42 to 83 s for the whole-arc deck, all within 0.7 ps. The README states it. The internal step is at most 5 ps, since at 10 ps the two differed by 1.22 ps on a transition.
      - ``deck-15`` runs inv_1's whole-arc deck beside its row decks and requires every value within 0.5 ps.
+   * - S6
+     - Junction capacitance counted twice could not explain the extra capacitance, since the gate-only net A had three times its C-only value too.
+     - minor
+     - The cause was found in ``extresist``, which moves every coupling capacitor to the substrate on both of its nets while ``ext2spice`` keeps it, and is described in ``doc/design.md``.
+     - ``terminals-2`` (Magic's own RC netlist fails the capacitance check).
+   * - S7
+     - The shared stage rules would have added receiver and Z capacitance a second time to the transistor-level replay.
+     - minor
+     - Not built yet. Only the ``-when`` and edge rule is shared; capacitances are added in the stage alone.
+     - ``build:stage`` and ``build:stage_three_state_load`` in ``signoff/pending``.
+   * - S8
+     - The rule on a left-out cell's listed error had no tolerance.
+     - minor
+     - 0.5 points.
+     - ``report-12`` to ``report-23``, and the CI step "kit median per cell".
    * - M1
      - Every written library kept the kit's library name, and OpenSTA warns when a second one is read.
      - minor
