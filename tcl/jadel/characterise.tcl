@@ -191,24 +191,20 @@ proc jadel::characterise::run {decks pool} {
     }
 }
 
-# Plan of one cell: every arc deck and every input capacitance deck.
+# Plan of one cell: every arc deck, every input capacitance deck, and the
+# capacitance of each three-state output with its driver off.
 proc jadel::characterise::plan {corner cell netlist logic} {
     set ports [jadel::kit::cdl_ports $cell]
-    set header [jadel::kit::header_text $corner]
     set decks {}
     set arcs {}
     foreach arc [dict get $logic arcs] {
-        if {[dict get $arc timing_type] ne "combinational"} {
-            jadel::fail "$cell: [dict get $arc timing_type] arcs are not characterised yet"
-        }
-        lassign [grid_for $corner $cell $arc] slews loads
+        lassign [grid_for $corner $cell $arc] slews index
+        set loads [jadel::three_state::simulated_loads $corner $cell $logic $arc $index]
         set row 0
         foreach slew $slews {
             set points [lmap load $loads {list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]}]
-            set name arc/$corner/$cell/[arc_name $arc]/slew$row
-            lappend decks [dict create name $name kind arc arc $arc slews $slews loads $loads row $row \
-                arguments [dict create -cell $cell -netlist $netlist -ports $ports -corner $corner \
-                -arc $arc -points $points]]
+            set deck [row_deck arc/$corner/$cell/[arc_name $arc]/slew$row $corner $cell $netlist $ports $arc $points]
+            lappend decks [dict merge $deck [dict create slews $slews loads $loads row $row]]
             incr row
         }
         lappend arcs $arc
@@ -229,7 +225,40 @@ proc jadel::characterise::plan {corner cell netlist logic} {
         lappend decks [dict create name capacitance/$corner/$cell/$pin kind capacitance pin $pin arguments [dict create \
             -cell $cell -netlist $netlist -ports $ports -corner $corner -pin $pin -side $side]]
     }
+    lappend decks {*}[jadel::three_state::capacitance_decks $corner $cell $netlist $ports $logic]
     return [dict create cell $cell corner $corner logic $logic decks $decks]
+}
+
+# One deck of an arc over (slew, load) points in seconds and farads, of the kind its timing type needs.
+proc jadel::characterise::row_deck {name corner cell netlist ports arc points} {
+    set kinds {combinational arc three_state_enable enable three_state_disable disable}
+    set type [dict get $arc timing_type]
+    if {![dict exists $kinds $type]} {
+        jadel::fail "$cell: $type arcs are not characterised yet"
+    }
+    return [dict create name $name kind [dict get $kinds $type] arc $arc arguments [dict create \
+        -cell $cell -netlist $netlist -ports $ports -corner $corner -arc $arc -points $points]]
+}
+
+# Tables each arc fills over its grid, and those written as one scalar. A
+# three-state arc drives one edge. A disabled output has no edge of its own, and
+# STA takes the disable transition as Z's slew beside the driven ones, so we
+# write the driver's turn-off time at its fastest, the least over the grid.
+proc jadel::characterise::arc_tables {arc} {
+    switch -- [dict get $arc timing_type] {
+        combinational {
+            return {{cell_rise cell_fall rise_transition fall_transition} {}}
+        }
+        three_state_enable {
+            set edge [dict get $arc edge]
+            return [list [list cell_$edge ${edge}_transition] {}]
+        }
+        three_state_disable {
+            set edge [dict get $arc edge]
+            return [list [list cell_$edge] [list ${edge}_transition]]
+        }
+    }
+    jadel::fail "no tables for [dict get $arc timing_type] arcs"
 }
 
 proc jadel::characterise::arc_name {arc} {
@@ -237,6 +266,10 @@ proc jadel::characterise::arc_name {arc} {
     set name [dict get $arc related_pin]_[dict get $arc pin]
     if {$state ne ""} {
         append name _$state
+    }
+    switch -- [dict get $arc timing_type] {
+        three_state_enable {append name _enable}
+        three_state_disable {append name _disable}
     }
     return $name
 }
@@ -263,7 +296,11 @@ proc jadel::characterise::build_decks {decks} {
                 dict set arguments -thresholds [jadel::kit::thresholds [jadel::kit::header_text $corner]]
                 set made [jadel::deck::arc {*}$arguments]
             }
-            capacitance {
+            enable - disable {
+                dict set arguments -thresholds [jadel::kit::thresholds [jadel::kit::header_text $corner]]
+                set made [jadel::three_state::[dict get $deck kind]_deck {*}$arguments]
+            }
+            capacitance - off_capacitance {
                 set made [jadel::deck::capacitance {*}$arguments]
             }
         }
@@ -273,13 +310,17 @@ proc jadel::characterise::build_decks {decks} {
 }
 
 proc jadel::characterise::results {deck log} {
-    switch -- [dict get $deck kind] {
-        arc {
+    set kind [dict get $deck kind]
+    switch -- $kind {
+        arc - enable - disable {
             set corner [dict get $deck arguments -corner]
             set thresholds [jadel::kit::thresholds [jadel::kit::header_text $corner]]
-            return [jadel::deck::arc_results $deck $log $thresholds]
+            if {$kind eq "arc"} {
+                return [jadel::deck::arc_results $deck $log $thresholds]
+            }
+            return [jadel::three_state::${kind}_results $deck $log $thresholds]
         }
-        capacitance {
+        capacitance - off_capacitance {
             return [jadel::deck::capacitance_results $deck $log]
         }
     }
@@ -300,16 +341,20 @@ proc jadel::characterise::model {corner plan results} {
     set timing {}
     set rows [dict create]
     set arcs {}
+    set off [dict create]
     foreach deck [dict get $plan decks] {
         set result [dict get $results [dict get $deck name]]
         switch -- [dict get $deck kind] {
+            off_capacitance {
+                dict lappend off [dict get $deck pin] $result
+            }
             capacitance {
                 set rise [expr {[dict get $result rise] * 1e12}]
                 set fall [expr {[dict get $result fall] * 1e12}]
                 dict set pins [dict get $deck pin] [dict create direction input \
                     capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall]
             }
-            arc {
+            arc - enable - disable {
                 set key [arc_name [dict get $deck arc]]
                 if {![dict exists $rows $key]} {
                     lappend arcs $key [dict get $deck arc] [dict get $deck slews] [dict get $deck loads]
@@ -318,17 +363,32 @@ proc jadel::characterise::model {corner plan results} {
             }
         }
     }
+    set own [dict create]
+    dict for {pin measured} $off {
+        dict set own $pin [expr {[jadel::three_state::pin_capacitance $measured] * 1e12}]
+    }
     foreach {key arc slews loads} $arcs {
+        set index $loads
+        if {[jadel::three_state::floats $logic [dict get $arc pin]]} {
+            if {![dict exists $own [dict get $arc pin]]} {
+                jadel::fail "$cell [dict get $arc pin] has no off-state capacitance for its load index"
+            }
+            set index [jadel::three_state::written_index $loads [dict get $own [dict get $arc pin]]]
+        }
         set group [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
             timing_sense [dict get $arc sense] timing_type [dict get $arc timing_type] \
-            when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] index_1 $slews index_2 $loads]
-        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] index_1 $slews index_2 $index]
+        lassign [arc_tables $arc] tables scalars
+        foreach table [concat $tables $scalars] {
             set values {}
             for {set row 0} {$row < [llength $slews]} {incr row} {
                 if {![dict exists $rows $key $row]} {
                     jadel::fail "$cell $key has no results for slew row $row"
                 }
                 lappend values [lmap point [dict get $rows $key $row] {expr {[dict get $point $table] * 1e9}}]
+            }
+            if {$table in $scalars} {
+                set values [list [list [tcl::mathfunc::min {*}[concat {*}$values]]]]
             }
             dict set group $table $values
         }
@@ -344,6 +404,9 @@ proc jadel::characterise::model {corner plan results} {
         set entry [dict create direction output function [dict get $logic function $pin]]
         if {[dict exists $logic three_state $pin] && [dict get $logic three_state $pin] ne ""} {
             dict set entry three_state [dict get $logic three_state $pin]
+        }
+        if {[dict exists $own $pin]} {
+            dict set entry capacitance [dict get $own $pin]
         }
         if {[llength $loads]} {
             dict set entry max_capacitance [tcl::mathfunc::max {*}$loads]

@@ -166,6 +166,10 @@ proc jadel::liberty::check_cell {cell voltages} {
         if {[dict exists $attributes function] && [dict get $attributes function] eq ""} {
             jadel::fail "$what has an empty function"
         }
+        if {[dict exists $attributes three_state] && [dict get $attributes three_state] ne ""
+            && ![dict exists $attributes capacitance]} {
+            jadel::fail "$what floats but has no capacitance"
+        }
     }
 
     set seen [dict create]

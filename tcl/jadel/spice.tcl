@@ -155,9 +155,11 @@ proc jadel::spice::error_lines {log} {
 proc jadel::spice::run_decks {jobs args} {
     variable jobs_default
     set limit [expr {$jobs_default ne "" ? $jobs_default : [core_count]}]
+    set fresh 0
     foreach {option value} $args {
         switch -- $option {
             -jobs {set limit $value}
+            -fresh {set fresh $value}
             default {jadel::fail "run_decks: unknown option $option"}
         }
     }
@@ -185,7 +187,7 @@ proc jadel::spice::run_decks {jobs args} {
             continue
         }
         set cached [file join [cache_folder $key] ngspice.log]
-        if {[file exists $cached]} {
+        if {!$fresh && [file exists $cached]} {
             dict set results $name [dict create log [jadel::read_file $cached] \
                 folder [cache_folder $key] cached 1]
             continue
