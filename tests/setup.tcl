@@ -9,6 +9,11 @@ package require jadel
 set jadel::build [file join [file dirname $tests_dir] build test]
 set jadel::verbose 0
 
+# A shared machine can hold the tests' ngspice runs to fewer processes than cores.
+if {[info exists env(JADEL_JOBS)] && $env(JADEL_JOBS) ne ""} {
+    set jadel::spice::jobs_default $env(JADEL_JOBS)
+}
+
 proc fixture {args} {
     return [file join $::tests_dir fixtures {*}$args]
 }

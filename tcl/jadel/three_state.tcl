@@ -373,7 +373,6 @@ proc jadel::three_state::disable_results {deck log thresholds} {
 # Pins and timing groups of one cell of a Liberty file that jadel wrote. Tables
 # come as {index_1 index_2 values}, scalars as their one value.
 proc jadel::three_state::liberty_cell {file cell} {
-    set cell [jadel::kit::cell_name $cell]
     set text [jadel::read_file $file]
     set start [string first "cell (\"$cell\")" $text]
     if {$start < 0} {
@@ -522,12 +521,12 @@ proc jadel::three_state::check {args} {
     set decks {}
     set sampled {}
     foreach cell [lmap cell [dict get $options -cells] {jadel::kit::cell_name $cell}] {
+        set pins [liberty_cell $file $cell]
         set netlist [jadel::build_path extract $cell.spice]
         if {![file exists $netlist]} {
             jadel::fail "no extracted netlist $netlist to check $cell against"
         }
         set logic [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist]
-        set pins [liberty_cell $file $cell]
         set ports [jadel::kit::cdl_ports $cell]
         set outputs [lmap pin [dict get $logic outputs] {expr {[floats $logic $pin] ? $pin : [continue]}}]
         if {![llength $outputs]} {
