@@ -1,4 +1,4 @@
-CELLS ?= buf_8 nor3_1
+CELLS ?= buf_8 nor3_1 ebufn_4
 ALL_CELLS = a2bb2o_1 mux2i_2 fa_1 ebufn_4 nor3_1 buf_8 inv_1 nand2_1
 CORNER ?= typical
 JOBS ?=

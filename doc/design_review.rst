@@ -23,13 +23,13 @@ Findings
    * - R2
      - ebufn_4's load index already holds Z's own 5.2 fF, so simulating the index as external load counts it twice.
      - serious
-     - Not built yet: ebufn_4 is not characterised. The rule is that the external load is the index less our measured Z capacitance, and signoff's Z-table items become 'tool:' rows with our own check standing in.
-     - ``build:ebufn_4_z_tables`` in ``signoff/pending``.
+     - Z's tables are simulated at the kit's external loads (its index less the kit's own 5.204 fF) and written with our Z capacitance added, as S1 of the second round requires. signoff's ``arcs`` items on Z's tables are 'tool:' rows, and ``jadel::three_state::check`` stands in.
+     - ``three_state-2`` and ``three_state-3`` (load axis), ``three_state-25`` (OpenSTA's ``report_dcalc`` at ``set_load 0.0005`` against ngspice within 2 ps), ``three_state-18`` to ``three_state-24`` (the stand-in check), and ``tests/tools/three_state_check.tcl`` in CI.
    * - R3
      - One deck cannot hold both three-state edges, since a weak pull lets the floating output drift.
      - serious
-     - Not built yet: separate enable and disable decks.
-     - ``build:three_state_decks`` in ``signoff/pending``. The truth table already tells Z apart (``logic-30``).
+     - Separate enable and disable decks (``templates/enable.sp``, ``templates/disable.sp``). The enable deck holds Z at the opposite rail through a switch that opens before the edge; the disable delay ends when the driver's current into a mid-rail source falls to 10%.
+     - ``three_state-9`` to ``three_state-15`` (both decks, and a disable that never falls failing), ``three_state-16`` (one disable point within 25% of a hand estimate). The truth table tells Z apart (``logic-30``).
    * - R4
      - ABC cannot map without an inverter and a two-input gate.
      - serious

@@ -27,6 +27,12 @@ test gate-3 {each accuracy gate is caught} -body {
     set caught
 } -result {unseen stages paths}
 
+test gate-12 {an arcs item stands only with a tool: reason} -body {
+    set item "jadel:arcs:sky130_fd_sc_hd__ebufn_4/typical/delay/TE_B-Z@A/*"
+    list [llength [jadel::gate::pending [pending_file "$item   tool: signoff counts Z twice; jadel::three_state::check stands in\n"]]] \
+        [catch {jadel::gate::pending [pending_file "$item   misses by 17%\n"]}]
+} -result {1 1}
+
 test gate-4 {a row with no reason fails} -body {
     jadel::gate::pending [pending_file "build:sdf\n"]
 } -returnCodes error -match glob -result {*line 1 has no reason*}

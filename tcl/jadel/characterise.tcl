@@ -195,6 +195,7 @@ proc jadel::characterise::run {decks pool} {
 # capacitance of each three-state output with its driver off.
 proc jadel::characterise::plan {corner cell netlist logic} {
     set ports [jadel::kit::cdl_ports $cell]
+    set header [jadel::kit::header_text $corner]
     set decks {}
     set arcs {}
     foreach arc [dict get $logic arcs] {

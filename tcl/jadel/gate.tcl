@@ -1,7 +1,7 @@
 namespace eval jadel::gate {
-    # Pending rows naming an accuracy gate: signoff's kit median, and our own
-    # gates, whose rows are keyed by the gate's name.
-    variable signoff_gates {reference}
+    # Pending rows naming an accuracy gate: signoff's tables against ngspice and
+    # kit median, and our own gates, whose rows are keyed by the gate's name.
+    variable signoff_gates {arcs reference}
     variable own_gates {unseen stages paths}
 }
 

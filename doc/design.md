@@ -50,6 +50,33 @@ Each half lasts the longest input ramp of the deck plus a settle tail of 8 ns an
 
 We first ran one deck per arc with a copy for every (slew, load) point. With `bin/jadel characterise -cells buf_8 -jobs 4` on 2026-12-19, buf_8's 49-copy deck took 370 s and then failed to settle, because the 5 ns input slew and 5 pF load set the length of the run while the 10 ps input slew set its step for every copy. Splitting the deck by input slew gives each row its own length and step. With `bin/jadel characterise -cells {buf_8 nor3_1} -jobs 8` on the same day, the seven rows of buf_8 took 8 to 15 s each, and the rows run in parallel.
 
+## Three-state outputs
+
+The truth table finds the vectors that float an output, and the arcs from the enable pin become `three_state_enable` and `three_state_disable` groups, one per state of the other inputs. ebufn_4 thus has one combinational group from A (when `!TE_B`) and two enable and two disable groups from TE_B (when `A` and when `!A`). Each group drives one output edge, so it has one delay table. An enable group also has its transition table.
+
+| Deck | Output | Delay ends | Transition |
+|---|---|---|---|
+| `templates/enable.sp` | loaded as in an arc deck, and held at the rail opposite to its new level through a switch that opens 100 ps before the enable edge | output crossing `output_threshold_pct_*` | output between the slew thresholds, as for any edge |
+| `templates/disable.sp` | held at VDD/2 by an ideal source | the driver's current into that source falling to 10% of its enabled value | the same current falling between the slew thresholds' shares |
+
+An enable copy that does not start at the opposite rail fails, and so does one that has not settled. A disabled output has no rail to settle to and is exempt from the settle rule. A disable whose current never falls to 10% fails, as does a driver that pushes less than 1 uA into the source. The source fixes the output's voltage, so the load cannot change a disable, and a disable deck holds one copy for each slew and fills the row with its value. We do not scale the disable with a pull resistance times the load, which would give the floating output's decay rather than the driver's turn-off. A disabled output has no edge of its own, but STA takes a disable group's transition as the pin's slew beside the driven ones. The writer therefore gives each disable group a scalar transition, the least over the grid, which is the driver's turn-off at the fastest input.
+
+### Load axis
+
+Liberty and OpenSTA take a three-state output's load index as the total net capacitance, the pin's own capacitance included. The kit's ebufn_4 index follows this, being its external loads plus its own Z capacitance of 5.204 fF, which we read from the kit's pin attribute. Our Z capacitance is larger, so the kit index less ours would give negative loads. We simulate the kit's external loads (its index less 5.204 fF, 0.5 to 219.7 fF) and write our index as those loads plus our own Z capacitance, which keeps the axis increasing. Z's capacitance is measured as for an input, with the driver off, in every state that floats it (A low and A high), and the larger value is written as Z's `capacitance` and used in the index. A grid point added by `bin/jadel grid` is a value of the kit's index and moves with it.
+
+signoff's `arcs` check places the index itself on Z as external load, so it counts Z's capacitance twice and its items on Z's tables stand on `signoff/pending` as 'tool:' rows. `jadel::three_state::check`, run in CI as `tclsh tests/tools/three_state_check.tcl LIBERTY ebufn_4`, stands in. It reads Z's capacitance and tables from the written Liberty, simulates every group afresh (the cache is not read) at every grid point and at the geometric midpoints of both axes, with the external load taken as the index less the written capacitance, and fails when any table value is off by more than both 5% and 2 ps. Scalar disable transitions are a chosen value and are not compared.
+
+signoff's `reference` check interpolates the kit's tables at our index values. On Z that sets our value at one external load against the kit's at 4.9 fF more, the difference of the two Z capacitances. With `signoff run signoff/jadel.toml --only reference` on 2026-12-19, ebufn_4's median error was 14.9% against the 10% bound, while the same entries compared at equal external load gave 5.4% (a probe script over signoff's `reference.typical.csv`, not kept). Until that is settled ebufn_4 is written under `left_out/` and stands on `signoff/pending` with its measured error.
+
+| Figure | Value | Run |
+|---|---|---|
+| Z capacitance, driver off | 8.71 fF with A low, 10.13 fF with A high, so the written index runs from 10.63 to 229.86 fF | `bin/jadel characterise -cells ebufn_4 -corner typical -jobs 3` on 2026-12-19 |
+| grid study | 29 midpoints missed, slews 0.035, 0.186 and 0.988 ns added | `bin/jadel grid -cells ebufn_4 -corner typical -jobs 3` on 2026-12-19 |
+| stand-in check | 2470 samples over the five groups, none missed; the worst, TE_B enable with A low, fall_transition at 0.043 ns and 10.63 fF, is 1.04 ps off against 2 ps allowed; 5 min 16 s on 3 jobs, 15.3 core-minutes, on a machine shared with other runs | `tclsh tests/tools/three_state_check.tcl build/lib/typical/left_out/sky130_fd_sc_hd__ebufn_4.lib ebufn_4 3` on 2026-12-19 |
+| OpenSTA `report_dcalc`, slew 0.1225 ns, `set_load 0.0005` | within 0.001 ps of ngspice in delay and slew, both edges (kit netlist) | test `three_state-25` |
+| disable with A low at 0.01 ns, against a hand estimate | 32.4 ps against 28.5 ps (kit netlist) | test `three_state-16`, whose comments give the arithmetic |
+
 ## Runs and cache
 
 `jadel::spice::run_decks` runs decks in a pool of `-jobs` ngspice processes (default: the core count). Each run has its own folder under `build/runs/` with a `.spiceinit` holding the sign-off command's settings (`num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`, `ngbehavior=hsa`) and `OMP_NUM_THREADS=1`. A run fails on a non-zero exit, an ngspice error line or a time-step failure. When one deck fails, the others still finish and are cached, and the call then fails naming the failed deck. A progress line is printed for each finished deck.
@@ -62,7 +89,7 @@ Both axes start from the shipped cell's index values. The kit's 7 by 7 grid can 
 
 ## Liberty
 
-`bin/jadel characterise` writes one file per cell, each a whole library named `jadel_typical_CELL`, and `jadel_typical.lib` with all the cells. The header repeats the shipped corner's. A cell has `area` from the LEF, `pg_pin` groups, pins with `direction`, `related_power_pin`, `related_ground_pin` and the three capacitances, outputs with `function`, `three_state` and `max_capacitance` (the largest load index), and a timing group per arc with `related_pin`, `timing_sense`, `timing_type`, `when`, `sdf_cond` and the four tables. The writer prints fixed decimals and sorts cells, pins and groups, so the same numbers always give the same bytes.
+`bin/jadel characterise` writes one file per cell, each a whole library named `jadel_typical_CELL`, and `jadel_typical.lib` with all the cells. The header repeats the shipped corner's. A cell has `area` from the LEF, `pg_pin` groups, pins with `direction`, `related_power_pin`, `related_ground_pin` and the three capacitances, outputs with `function`, `three_state` and `max_capacitance` (the largest load index), a three-state output also with its `capacitance`, and a timing group per arc with `related_pin`, `timing_sense`, `timing_type`, `when`, `sdf_cond` and its tables (four for a combinational arc). The writer prints fixed decimals and sorts cells, pins and groups, so the same numbers always give the same bytes.
 
 A cell whose model misses a gate is characterised all the same but written apart, under `left_out/` of the output folder. It stands on `signoff/pending` as `jadel:liberty:CELL/typical/present` with its measured error, and `bin/jadel characterise` reads that list to decide where to write it.
 
@@ -70,7 +97,7 @@ A cell whose model misses a gate is characterised all the same but written apart
 
 `signoff/jadel.toml` includes the locked `signoff/jadel.limits.toml`, reads `build/lib/typical/jadel_typical.lib`, and sets `netlist = "build/extract/{cell}.spice"`, so signoff simulates the netlist we characterised. We write none of the checks signoff makes. CI runs it whole on the library it has just built, and `[[rebuilt]]` compares that library with `liberty/typical/`. CI then runs signoff's `reference` check alone on the cells left out, to keep their measured error current in `build/reports/kit-median-typical.md`.
 
-Our own gates for CI are small. Every written Liberty must be read by OpenSTA and by Yosys without a warning, and no pending row may name an accuracy gate (signoff's `reference`, or our own `unseen`, `stages` and `paths`) unless its reason starts with `tool:`.
+Our own gates for CI are small. Every written Liberty must be read by OpenSTA and by Yosys without a warning, and no pending row may name an accuracy gate (signoff's `arcs` and `reference`, or our own `unseen`, `stages` and `paths`) unless its reason starts with `tool:`.
 
 ## Budgets
 
