@@ -74,6 +74,7 @@ signoff's `reference` check interpolates the kit's tables at our index values. O
 | Z capacitance, driver off | 8.71 fF with A low, 10.13 fF with A high, so the written index runs from 10.63 to 229.86 fF | `bin/jadel characterise -cells ebufn_4 -corner typical -jobs 3` on 2026-12-19 |
 | grid study | 29 midpoints missed, slews 0.035, 0.186 and 0.988 ns added | `bin/jadel grid -cells ebufn_4 -corner typical -jobs 3` on 2026-12-19 |
 | stand-in check | 2470 samples over the five groups, none missed; the worst, TE_B enable with A low, fall_transition at 0.043 ns and 10.63 fF, is 1.04 ps off against 2 ps allowed; 5 min 16 s on 3 jobs, 15.3 core-minutes, on a machine shared with other runs | `tclsh tests/tools/three_state_check.tcl build/lib/typical/left_out/sky130_fd_sc_hd__ebufn_4.lib ebufn_4 3` on 2026-12-19 |
+| the same check with Z's written capacitance replaced by the kit's 5.204 fF | fails, 1409 of 2470 samples missed, the worst A to Z rise_transition at 0.01 ns and 10.63 fF, 30.5 ps off | `tclsh tests/tools/three_state_check.tcl` on that edited copy, 2026-12-19 |
 | OpenSTA `report_dcalc`, slew 0.1225 ns, `set_load 0.0005` | within 0.001 ps of ngspice in delay and slew, both edges (kit netlist) | test `three_state-25` |
 | disable with A low at 0.01 ns, against a hand estimate | 32.4 ps against 28.5 ps (kit netlist) | test `three_state-16`, whose comments give the arithmetic |
 
@@ -106,6 +107,9 @@ Our own gates for CI are small. Every written Liberty must be read by OpenSTA an
 | extraction, eight cells | about 7 s | `jadel::extract` on each cell, 2026-12-19 |
 | grid study, buf_8 and nor3_1 | 2 min 50 s on 8 jobs, 17 core-minutes | `bin/jadel grid -cells {buf_8 nor3_1} -jobs 8`, 2026-12-19 |
 | characterisation, buf_8 and nor3_1 on the refined grids | 1 min 22 s on 8 jobs, 7.4 core-minutes | `make library JOBS=8`, 2026-12-19 |
+| grid study, ebufn_4 | 3 min 4 s on 3 jobs, 8.5 core-minutes | `bin/jadel grid -cells ebufn_4 -corner typical -jobs 3`, 2026-12-19 |
+| characterisation, ebufn_4 on its refined grid | 48 s on 3 jobs, 2.0 core-minutes | `bin/jadel characterise -cells {buf_8 ebufn_4} -corner typical -jobs 3` with buf_8 cached, 2026-12-19 |
+| ebufn_4 Z table check | 5 min 16 s on 3 jobs, 15.3 core-minutes | `tclsh tests/tools/three_state_check.tcl`, 2026-12-19 |
 | signoff run, one cell in the library | about 4 s | `signoff run signoff/jadel.toml`, 2026-12-19 |
 | CI, whole | 202 s on 2 cores, of which characterisation 175 s | `.ci/run` on a clean clone held to 2 cores with `taskset`, 2026-12-19 |
 
