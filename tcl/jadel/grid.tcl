@@ -303,31 +303,32 @@ proc jadel::grid::study {args} {
     }
 
     # One deck per arc and slew row: each grid row also holds the load midpoints,
-    # and each slew midpoint has a row of its own on the grid loads.
+    # and each slew midpoint has a row of its own on the grid loads. Loads are
+    # simulated as the index less a three-state output's kit capacitance, and
+    # midpoints are taken and added on the kit's index.
     set decks {}
     foreach cell $cells {
         lassign [jadel::characterise::netlist_and_logic $cell $corner] netlist logic
         set ports [jadel::kit::cdl_ports $cell]
         foreach arc [dict get $logic arcs] {
-            if {[dict get $arc timing_type] ne "combinational"} {
-                jadel::fail "$cell: [dict get $arc timing_type] arcs are not characterised yet"
-            }
-            lassign [jadel::characterise::grid_for $corner $cell $arc 0] slews loads
+            lassign [jadel::characterise::grid_for $corner $cell $arc 0] slews index
+            set loads [jadel::three_state::simulated_loads $corner $cell $logic $arc $index]
+            set middle [jadel::three_state::simulated_loads $corner $cell $logic $arc [midpoints $index]]
             set name grid/$corner/$cell/[jadel::characterise::arc_name $arc]
             set rows {}
             foreach slew $slews {
-                lappend rows [list grid $slew [concat $loads [midpoints $loads]]]
+                lappend rows [list grid $slew [concat $loads $middle] [concat $index [midpoints $index]]]
             }
             foreach slew [midpoints $slews] {
-                lappend rows [list slew $slew $loads]
+                lappend rows [list slew $slew $loads $index]
             }
             set row 0
             foreach entry $rows {
-                lassign $entry kind slew row_loads
-                lappend decks [dict create name $name/row$row kind arc cell $cell arc $name \
-                    row_kind $kind slew $slew row_loads $row_loads slews $slews loads $loads \
-                    arguments [dict create -cell $cell -netlist $netlist -ports $ports -corner $corner -arc $arc \
-                    -points [lmap load $row_loads {list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]}]]]
+                lassign $entry kind slew row_loads row_index
+                set points [lmap load $row_loads {list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]}]
+                set deck [jadel::characterise::row_deck $name/row$row $corner $cell $netlist $ports $arc $points]
+                lappend decks [dict merge $deck [dict create cell $cell arc $name tables [lindex [jadel::characterise::arc_tables $arc] 0] \
+                    row_kind $kind slew $slew row_loads $row_loads row_index $row_index slews $slews loads $loads]]
                 incr row
             }
         }
@@ -344,8 +345,9 @@ proc jadel::grid::study {args} {
         set count [llength [dict get $deck loads]]
         if {[dict get $deck row_kind] eq "grid"} {
             dict set grids $arc [dict get $deck slew] [lrange $results 0 $count-1]
-            foreach load [lrange [dict get $deck row_loads] $count end] result [lrange $results $count end] {
-                dict lappend midpoints $arc [list load $load [dict get $deck slew] $load $result [dict get $deck cell]]
+            foreach load [lrange [dict get $deck row_loads] $count end] result [lrange $results $count end] \
+                at [lrange [dict get $deck row_index] $count end] {
+                dict lappend midpoints $arc [list load $at [dict get $deck slew] $load $result [dict get $deck cell]]
             }
         } else {
             foreach load [dict get $deck row_loads] result $results {
@@ -353,11 +355,12 @@ proc jadel::grid::study {args} {
             }
         }
         dict set grids $arc axes [list [dict get $deck slews] [dict get $deck loads]]
+        dict set grids $arc tables [dict get $deck tables]
     }
     set samples [dict create]
     dict for {arc points} $midpoints {
         lassign [dict get $grids $arc axes] slews loads
-        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        foreach table [dict get $grids $arc tables] {
             set values [lmap slew $slews {lmap result [dict get $grids $arc $slew] {expr {[dict get $result $table] * 1e9}}}]
             foreach point $points {
                 lassign $point axis midpoint slew load result cell

@@ -70,6 +70,34 @@ We first ran one deck per arc with a copy for every (slew, load) point. With `bi
 
 The requirement asks for one deck per arc so that the models load once, and we depart from it for a measured reason. On nor3_1's A arc (77 points, one core each, 2026-12-19) the eleven row decks took 14.6 s together, and the whole-arc deck 42 s with ngspice's own step control, 47 s with every edge aligned and 83 s with a deck-wide maximum step, all within 0.7 ps of each other. Loading the models costs about 0.4 s a deck, while in a whole-arc deck every copy takes the time steps of every row. The deck code builds a whole-arc deck from the same `jadel::deck::arc` by passing it every (slew, load) point. The test `deck-15` runs inv_1's whole-arc deck on the kit grid beside its seven row decks and requires every delay and transition within 0.5 ps. With the 10 ps ceiling the test missed by 1.22 ps on a transition, and with 5 ps the worst difference in the same decks was 0.48 ps, both on 2026-12-19.
 
+## Three-state outputs
+
+The truth table finds the vectors that float an output, and the arcs from the enable pin become `three_state_enable` and `three_state_disable` groups, one per state of the other inputs. ebufn_4 thus has one combinational group from A (when `!TE_B`) and two enable and two disable groups from TE_B (when `A` and when `!A`). Each group drives one output edge, so it has one delay table. An enable group also has its transition table.
+
+| Deck | Output | Delay ends | Transition |
+|---|---|---|---|
+| `templates/enable.sp` | loaded as in an arc deck, and held at the rail opposite to its new level through a switch that opens 100 ps before the enable edge | output crossing `output_threshold_pct_*` | output between the slew thresholds, as for any edge |
+| `templates/disable.sp` | held at VDD/2 by an ideal source | the driver's current into that source falling to 10% of its enabled value | the same current falling between the slew thresholds' shares |
+
+An enable copy that does not start at the opposite rail fails, and so does one that has not settled. A disabled output has no rail to settle to and is exempt from the settle rule. A disable whose current never falls to 10% fails, as does a driver that pushes less than 1 uA into the source. The source fixes the output's voltage, so the load cannot change a disable, and a disable deck holds one copy for each slew and fills the row with its value. We do not scale the disable with a pull resistance times the load, which would give the floating output's decay rather than the driver's turn-off. A disabled output has no edge of its own, but STA takes a disable group's transition as the pin's slew beside the driven ones. The writer therefore gives each disable group a scalar transition, the least over the grid, which is the driver's turn-off at the fastest input.
+
+### Load axis
+
+Liberty and OpenSTA take a three-state output's load index as the total net capacitance, the pin's own capacitance included. The kit's ebufn_4 index follows this, being its external loads plus its own Z capacitance of 5.204 fF, which we read from the kit's pin attribute. Our Z capacitance is larger, so the kit index less ours would give negative loads. We simulate the kit's external loads (its index less 5.204 fF, 0.5 to 219.7 fF) and write our index as those loads plus our own Z capacitance, which keeps the axis increasing. Z's capacitance is measured as for an input, with the driver off, in every state that floats it (A low and A high), and the larger value is written as Z's `capacitance` and used in the index. A grid point added by `bin/jadel grid` is a value of the kit's index and moves with it.
+
+signoff's `arcs` check places the index itself on Z as external load, so it counts Z's capacitance twice and its items on Z's tables stand on `signoff/pending` as 'tool:' rows. `jadel::three_state::check`, run in CI as `tclsh tests/tools/three_state_check.tcl LIBERTY ebufn_4`, stands in. It reads Z's capacitance and tables from the written Liberty, simulates every group afresh (the cache is not read) at every grid point and at the geometric midpoints of both axes, with the external load taken as the index less the written capacitance, and fails when any table value is off by more than both 5% and 2 ps. Scalar disable transitions are a chosen value and are not compared.
+
+signoff's `reference` check interpolates the kit's tables at our index values. On Z that sets our value at one external load against the kit's at 4.9 fF more, the difference of the two Z capacitances. With `signoff run signoff/jadel.toml --only reference` on 2026-12-19, ebufn_4's median error was 14.9% against the 10% bound, while the same entries compared at equal external load gave 5.4% (a probe script over signoff's `reference.typical.csv`, not kept). Until that is settled ebufn_4 is written under `left_out/` and stands on `signoff/pending` with its measured error.
+
+| Figure | Value | Run |
+|---|---|---|
+| Z capacitance, driver off | 8.71 fF with A low, 10.13 fF with A high, so the written index runs from 10.63 to 229.86 fF | `bin/jadel characterise -cells ebufn_4 -corner typical -jobs 3` on 2026-12-19 |
+| grid study | 29 midpoints missed, slews 0.035, 0.186 and 0.988 ns added | `bin/jadel grid -cells ebufn_4 -corner typical -jobs 3` on 2026-12-19 |
+| stand-in check | 2470 samples over the five groups, none missed; the worst, TE_B enable with A low, fall_transition at 0.043 ns and 10.63 fF, is 1.04 ps off against 2 ps allowed; 5 min 16 s on 3 jobs, 15.3 core-minutes, on a machine shared with other runs | `tclsh tests/tools/three_state_check.tcl build/lib/typical/left_out/sky130_fd_sc_hd__ebufn_4.lib ebufn_4 3` on 2026-12-19 |
+| the same check with Z's written capacitance replaced by the kit's 5.204 fF | fails, 1409 of 2470 samples missed, the worst A to Z rise_transition at 0.01 ns and 10.63 fF, 30.5 ps off | `tclsh tests/tools/three_state_check.tcl` on that edited copy, 2026-12-19 |
+| OpenSTA `report_dcalc`, slew 0.1225 ns, `set_load 0.0005` | within 0.001 ps of ngspice in delay and slew, both edges (kit netlist) | test `three_state-25` |
+| disable with A low at 0.01 ns, against a hand estimate | 32.4 ps against 28.5 ps (kit netlist) | test `three_state-16`, whose comments give the arithmetic |
+
 ## Runs and cache
 
 `jadel::spice::run_decks` runs decks in a pool of `-jobs` ngspice processes (default: the core count). Each run has its own folder under `build/runs/` with a `.spiceinit` holding the sign-off command's settings (`num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`, `ngbehavior=hsa`) and `OMP_NUM_THREADS=1`. A run fails on a non-zero exit, an ngspice error line or a time-step failure. When one deck fails, the others still finish and are cached, and the call then fails naming the failed deck. A progress line is printed for each finished deck.
@@ -88,7 +116,7 @@ The grid study decides the grid once, so a separate check must show that the tab
 
 ## Liberty
 
-`bin/jadel characterise` writes one file per cell, each a whole library named `jadel_typical_CELL`, and then `jadel_typical.lib` merged from every per-cell file in the output folder, so a run on some cells never drops the others. The merge takes each cell group as written and fails on a per-cell file whose header is not the one the writer gives today. The header repeats the shipped corner's. A cell has `area` from the LEF, `pg_pin` groups, pins with `direction`, `related_power_pin`, `related_ground_pin` and the three capacitances, outputs with `function`, `three_state` and `max_capacitance` (the largest load index), and a timing group per arc with `related_pin`, `timing_sense`, `timing_type`, `when`, `sdf_cond` and the four tables. The writer prints fixed decimals and sorts cells, pins and groups, so the same numbers always give the same bytes.
+`bin/jadel characterise` writes one file per cell, each a whole library named `jadel_typical_CELL`, and then `jadel_typical.lib` merged from every per-cell file in the output folder, so a run on some cells never drops the others. The merge takes each cell group as written and fails on a per-cell file whose header is not the one the writer gives today. The header repeats the shipped corner's. A cell has `area` from the LEF, `pg_pin` groups, pins with `direction`, `related_power_pin`, `related_ground_pin` and the three capacitances, outputs with `function`, `three_state` and `max_capacitance` (the largest load index), a three-state output also with its `capacitance`, and a timing group per arc with `related_pin`, `timing_sense`, `timing_type`, `when`, `sdf_cond` and its tables (four for a combinational arc). The writer prints fixed decimals and sorts cells, pins and groups, so the same numbers always give the same bytes.
 
 A cell whose model misses a gate is characterised all the same but written apart, under `left_out/` of the output folder, where `jadel_typical_left_out.lib` gathers every left-out per-cell file. It stands on `signoff/pending` as `jadel:liberty:CELL/typical/present` with its measured error, and `bin/jadel characterise` reads that list to decide where to write it. Per-cell files from earlier runs follow the list too: a cell that has joined or left it since is moved to the other folder before both merged files are made, so no cell stands in both.
 
@@ -98,7 +126,7 @@ A cell whose model misses a gate is characterised all the same but written apart
 
 The slew-threshold fault, `tests/faults/slew_levels.patch`, measures each output transition from the 50% delay threshold instead of the 20% slew threshold. Its build characterises buf_8 alone, and the merged file keeps the other cells. In the signoff run of 2026-12-19 listed under Budgets, signoff caught it at `arcs:sky130_fd_sc_hd__buf_8/typical/slew/A-X/rise`, where the faulty table gave 49.06 ps against 85.61 ps from ngspice.
 
-Our own gates for CI are small. Every written Liberty must be read by OpenSTA and by Yosys without a warning, and no pending row may name an accuracy gate (signoff's `reference`, or our own `unseen`, `stages` and `paths`) unless its reason starts with `tool:`.
+Our own gates for CI are small. Every written Liberty must be read by OpenSTA and by Yosys without a warning, and no pending row may name an accuracy gate (signoff's `arcs` and `reference`, or our own `unseen`, `stages` and `paths`) unless its reason starts with `tool:`.
 
 From signoff's `reference.typical.csv`, `tests/tools/cell_median.tcl` takes the median error of each cell with the same median that reproduces signoff's pooled figure. It fails when a library cell misses 10% on its own, when a left-out cell meets it, and when a left-out cell's pending row gives an error ('measures its kit median error at N%') more than 0.5 points from the measured one.
 
@@ -116,6 +144,9 @@ Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty`
 | characterisation, buf_8 and nor3_1, 5 ps step ceiling | 5 min 58 s on 3 jobs, 16.4 min of user CPU time | `bin/jadel characterise -cells {buf_8 nor3_1} -corner typical -jobs 3`, 2026-12-19, on a machine shared with other runs |
 | the same with the 10 ps ceiling, after extracting buf_8, nor3_1 and inv_1 | 3 min 42 s on 3 jobs, 10.1 min of user CPU time | the same command, just before it |
 | unseen points, buf_8 and nor3_1, 12 decks | 23 s on 3 jobs, 50 s of user CPU time | `bin/jadel check -against spice -points unseen -corner typical -cells {buf_8 nor3_1} -jobs 3`, 2026-12-19, same machine |
+| grid study, ebufn_4 | 3 min 4 s on 3 jobs, 8.5 core-minutes | `bin/jadel grid -cells ebufn_4 -corner typical -jobs 3`, 2026-12-19 |
+| characterisation, ebufn_4 on its refined grid | 48 s on 3 jobs, 2.0 core-minutes | `bin/jadel characterise -cells {buf_8 ebufn_4} -corner typical -jobs 3` with buf_8 cached, 2026-12-19 |
+| ebufn_4 Z table check | 5 min 16 s on 3 jobs, 15.3 core-minutes | `tclsh tests/tools/three_state_check.tcl`, 2026-12-19 |
 | signoff run, one cell in the library | about 4 s | `signoff run signoff/jadel.toml`, 2026-12-19 |
 | characterisation, buf_8, nor3_1, inv_1 and nand2_1 | 4 min 1 s on 3 jobs, 11.5 core-minutes, on a machine shared with other runs | `bin/jadel characterise -cells {buf_8 nor3_1 inv_1 nand2_1} -jobs 3`, 2026-12-19 |
 | signoff run with the slew-threshold fault | 2 min 50 s, of which the fault 166 s with its build on 3 jobs | `signoff run signoff/jadel.toml`, 2026-12-19 |
