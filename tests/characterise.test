@@ -136,4 +136,18 @@ test characterise-11 {a cell with a file in both places fails} -body {
     jadel::characterise::write_library $out typical [list $ebufn] {}
 } -returnCodes error -match glob -result {*jadel_test_nor3 has a Liberty file in both*}
 
+test characterise-12 {the settle tail follows the slowest copy of a first row, within its bounds} -body {
+    set row [list [dict create cell_rise 0.2e-9 cell_fall 0.1e-9 rise_transition 0.3e-9 fall_transition 0.1e-9] \
+        [dict create cell_rise 0.1e-9 cell_fall 0.4e-9 rise_transition 0.2e-9 fall_transition 0.5e-9]]
+    set reversed [lreverse $row]
+    # slowest copy: 0.4 ns + 2 * 0.5 ns = 1.4 ns, times 1.25 = 1.75 ns
+    list [jadel::characterise::settle_from $row 8e-9] [jadel::characterise::settle_from $reversed 8e-9] \
+        [jadel::characterise::settle_from $row 1.5e-9] \
+        [jadel::characterise::settle_from [list [dict create cell_rise 1e-11 rise_transition 1e-11]] 8e-9]
+} -result {1.75e-09 1.75e-09 1.5e-09 1e-09}
+
+test characterise-13 {a first row without delays or transitions fails} -body {
+    jadel::characterise::settle_from [list [dict create capacitance 1e-15]] 8e-9
+} -returnCodes error -result {jadel: settle tail from a first row without delays or transitions}
+
 cleanupTests

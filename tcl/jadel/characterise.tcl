@@ -186,8 +186,85 @@ proc jadel::characterise::netlist_and_logic {cell corner} {
     return [list $netlist [jadel::logic::truth_table -cell $cell -corner $corner -netlist $netlist]]
 }
 
-# Builds and runs decks, doubling the settle tail of a deck whose outputs did not settle.
+# Runs decks, the first row of each arc ahead of the others. The default settle
+# tail is sized for a weak driver at the largest load, and most of a deck's run
+# time is spent in it at the largest internal step. Once an arc's first row has
+# run, its slowest delay and transition give the tail that the arc's other rows
+# need, which is never longer than the default.
 proc jadel::characterise::run {decks pool} {
+    set pilots {}
+    set groups [dict create]
+    foreach deck $decks {
+        if {[dict get $deck kind] eq "arc" && ![dict exists $deck arguments -settle]} {
+            set group [file dirname [dict get $deck name]]
+            if {![dict exists $groups $group]} {
+                dict set groups $group [dict get $deck name]
+                lappend pilots $deck
+            }
+        }
+    }
+    if {[llength $pilots] == [llength $decks] || ![llength $pilots]} {
+        return [settled_run $decks $pool]
+    }
+    set first [settled_run $pilots $pool]
+    set tails [dict create]
+    foreach deck [dict get $first built] {
+        dict set tails [file dirname [dict get $deck name]] \
+            [settle_from [dict get $first results [dict get $deck name]] [dict get $deck settle]]
+    }
+    set rest {}
+    set pilot_names [dict values $groups]
+    foreach deck $decks {
+        if {[dict get $deck name] in $pilot_names} {
+            continue
+        }
+        set group [file dirname [dict get $deck name]]
+        if {[dict get $deck kind] eq "arc" && [dict exists $tails $group] && ![dict exists $deck arguments -settle]} {
+            dict set deck arguments -settle [dict get $tails $group]
+        }
+        lappend rest $deck
+    }
+    set second [settled_run $rest $pool]
+    set built {}
+    set results [dict merge [dict get $first results] [dict get $second results]]
+    set by_name [dict create]
+    foreach deck [concat [dict get $first built] [dict get $second built]] {
+        dict set by_name [dict get $deck name] $deck
+    }
+    foreach deck $decks {
+        lappend built [dict get $by_name [dict get $deck name]]
+    }
+    return [dict create built $built results $results]
+}
+
+# Settle tail from a first row's results: 1.25 times the slowest delay plus two
+# of the slowest transitions (a 1% settle from the 50% point of an RC edge takes
+# 1.8 of its 10-90% transitions), at least 1 ns and at most the tail it ran with.
+proc jadel::characterise::settle_from {results tail} {
+    set slowest 0.0
+    foreach result $results {
+        set delay 0.0
+        set transition 0.0
+        foreach table {cell_rise cell_fall} {
+            if {[dict exists $result $table]} {
+                set delay [expr {max($delay, [dict get $result $table])}]
+            }
+        }
+        foreach table {rise_transition fall_transition} {
+            if {[dict exists $result $table]} {
+                set transition [expr {max($transition, [dict get $result $table])}]
+            }
+        }
+        set slowest [expr {max($slowest, $delay + 2.0 * $transition)}]
+    }
+    if {$slowest <= 0} {
+        jadel::fail "settle tail from a first row without delays or transitions"
+    }
+    return [format %.4g [expr {min($tail, max(1e-9, 1.25 * $slowest))}]]
+}
+
+# Builds and runs decks, doubling the settle tail of a deck whose outputs did not settle.
+proc jadel::characterise::settled_run {decks pool} {
     variable settle_retries
     set tails [dict create]
     set attempt 0
