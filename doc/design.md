@@ -64,7 +64,7 @@ A deck is a filled template from `templates/`. An arc deck covers one arc, one s
 | pin capacitance | charge into the pin over the swing divided by VDD, rising and falling edges apart, with the pin's first arc's side state on the other inputs; `capacitance` is their mean |
 | settling | output within 1% of the rail at the end of each half |
 
-Each half lasts the longest input ramp of the deck plus a settle tail of 8 ns and 5 ns for each pF of the deck's largest load, which is the 1% settling time of a 1 kOhm drive. buf_8 drives up to 5 pF with a 7 ns output transition (its rise_transition table in `liberty/typical/`, from `make library JOBS=8` on 2026-12-19), and with a flat 8 ns tail its rows needed two longer reruns in the CI run of the same day. The first row of each arc runs with that tail. Most of a deck's run time goes into the tail at the largest internal step, so the arc's other rows then take 1.25 times the first row's slowest delay plus two of its slowest transitions, at least 1 ns and never more than the first row had. On inv_1 and nand2_1 at the kit grid this took the user time of `bin/jadel characterise -cells {inv_1 nand2_1} -jobs 2` from 55 s to 19 s, with every table value within 0.09 ps of the fixed tail's (both on 2026-12-19, the fixed tail's from the extraction study's last step). A deck whose outputs have not settled runs again with the tail doubled, at most twice, and then fails. Any failed measure fails the deck, and nothing gets a default. The print step is 10 ps and the internal step is a third of the deck's shortest input ramp, kept between 1 ps and 5 ps. We chose the step from a probe on 2026-12-19, one 49-copy deck of nor3_1's A arc on the kit's own netlist run at each internal step against a 1 ps run. A 10 ps internal step left the fastest output slews 2.7 ps off, and 5.6 ps left them 0.84 ps off with delays within 0.16 ps. The probe script is not kept. The test `deck-10` repeats the comparison on four points of inv_1 in every CI run, and requires every delay within 0.5 ps. The ceiling was 10 ps at first. A second probe on the same day ran inv_1's seven row decks on the kit grid and the kit's netlist against a 1 ps run. The rows above the fastest slew ran at the 10 ps ceiling, and their transitions at the smallest loads came out up to 1.71 ps off (delays 0.30 ps). With a 5 ps ceiling they were 0.65 ps off (delays 0.09 ps).
+Each half lasts the longest input ramp of the deck plus a settle tail of 8 ns and 5 ns for each pF of the deck's largest load, which is the 1% settling time of a 1 kOhm drive. buf_8 drives up to 5 pF with a 7 ns output transition (its rise_transition table in `liberty/typical/`, from `make library JOBS=8` on 2026-12-19), and with a flat 8 ns tail its rows needed two longer reruns in the CI run of the same day. The first row of each arc runs with that tail. Most of a deck's run time goes into the tail at the largest internal step, so the arc's other rows then take 1.25 times the first row's slowest delay plus two of its slowest transitions, at least 1 ns and never more than the first row had. On inv_1 and nand2_1 at the kit grid, the decks took 55 s together with the fixed tail (the extraction study's last step, on a loaded machine) and `bin/jadel characterise -cells {inv_1 nand2_1} -jobs 2` then took 19 s of user time, with every table value within 0.09 ps of the fixed tail's, both on 2026-12-19. A deck whose outputs have not settled runs again with the tail doubled, at most twice, and then fails. Any failed measure fails the deck, and nothing gets a default. The print step is 10 ps and the internal step is a third of the deck's shortest input ramp, kept between 1 ps and 5 ps. We chose the step from a probe on 2026-12-19, one 49-copy deck of nor3_1's A arc on the kit's own netlist run at each internal step against a 1 ps run. A 10 ps internal step left the fastest output slews 2.7 ps off, and 5.6 ps left them 0.84 ps off with delays within 0.16 ps. The probe script is not kept. The test `deck-10` repeats the comparison on four points of inv_1 in every CI run, and requires every delay within 0.5 ps. The ceiling was 10 ps at first. A second probe on the same day ran inv_1's seven row decks on the kit grid and the kit's netlist against a 1 ps run. The rows above the fastest slew ran at the 10 ps ceiling, and their transitions at the smallest loads came out up to 1.71 ps off (delays 0.30 ps). With a 5 ps ceiling they were 0.65 ps off (delays 0.09 ps).
 
 We first ran one deck per arc with a copy for every (slew, load) point. With `bin/jadel characterise -cells buf_8 -jobs 4` on 2026-12-19, buf_8's 49-copy deck took 370 s and then failed to settle, because the 5 ns input slew and 5 pF load set the length of the run while the 10 ps input slew set its step for every copy. Splitting the deck by input slew gives each row its own length and step. With `bin/jadel characterise -cells {buf_8 nor3_1} -jobs 8` on the same day, the seven rows of buf_8 took 8 to 15 s each, and the rows run in parallel.
 
