@@ -69,7 +69,7 @@ Findings
      - Contact-to-gate resistance was counted twice, once by ``extresist`` and once by the models' ``rsh`` times ``nrd``, and Magic's RC netlist carried each net's coupling capacitance a second time as capacitance to the substrate.
      - serious
      - Capacitors are taken once from the ``.ext`` and checked against the C-only extraction. Contacted terminals move to their contact node with ``nrd`` or ``nrs`` by the models' definition, Magic's diffusion and contact resistance is taken out of its resistors, and ``sa``, ``sb`` and ``sd`` come from the layout.
-     - ``terminals-1`` to ``terminals-7`` (capacitance, a doubled fragment capacitor, 0.0099 against 0.0101 fF, 1% above 1 fF), ``terminals-10`` and ``terminals-11`` (nor3_1's X4 and X5 worked by hand from the layout), ``terminals-12`` (a terminal given both fails), all eight cells in every CI run, and ``doc/reports/extraction-study-typical.md``.
+     - ``terminals-1`` to ``terminals-7`` (capacitance, a doubled fragment capacitor, 0.0099 against 0.0101 fF, 1% above 1 fF), ``terminals-10`` and ``terminals-11`` (nor3_1's X4 and X5 against values computed in the test's comments from the layout's rectangles), ``terminals-12`` (a terminal given both fails), all eight cells in every CI run, and ``doc/reports/extraction-study-typical.md``.
    * - S3
      - Characterising only left-out cells deleted the merged library, so ABC had no two-input gate and the slew fault's copy had no library.
      - serious
