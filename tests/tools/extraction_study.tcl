@@ -6,17 +6,24 @@ set stages {before capacitance resistance stress}
 
 # Report from the signoff runs of each step, kept in build/signoff-study/STEP
 if {[lindex $argv 0] eq "report"} {
-    lassign $argv - out date
-    if {[llength $argv] != 3} {
-        puts stderr "usage: extraction_study.tcl report OUT DATE"
+    lassign $argv - out date cells
+    if {[llength $argv] < 4} {
+        puts stderr "usage: extraction_study.tcl report OUT DATE CELLS ?NOTE ...?"
         exit 2
     }
     set runs {}
     foreach stage $stages {
         lappend runs $stage [file join $home build signoff-study $stage] \
-            "tclsh tests/tools/extraction_study.tcl $stage CELLS, then signoff run signoff/jadel.toml -D library=study/$stage/jadel_typical --only reference"
+            "tclsh tests/tools/extraction_study.tcl $stage {$cells}, then signoff run signoff/jadel.toml -D library=study/$stage/jadel_typical --only reference"
     }
-    if {[catch {jadel::report::extraction_study -runs $runs -date $date -out $out} message]} {
+    set notes [list "| step | netlist |" "|---|---|" \
+        "| before | Magic's RC netlist with supplies merged, as extracted before the two rules: coupling capacitance counted twice, no nrd, nrs, sa, sb or sd |" \
+        "| capacitance | the .ext capacitance taken once; nrd and nrs left to the models' default of 0.14/w |" \
+        "| resistance | contacted terminals at their contact with nrd and nrs by the models' definition, Magic's diffusion and contact resistance taken out; no sa, sb or sd |" \
+        "| stress | sa, sb and sd from the layout as well, which is the netlist jadel extracts |"]
+    set notes [list [join $notes \n]]
+    lappend notes {*}[lrange $argv 4 end]
+    if {[catch {jadel::report::extraction_study -runs $runs -date $date -out $out -notes $notes} message]} {
         puts stderr $message
         exit 1
     }
