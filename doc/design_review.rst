@@ -83,7 +83,7 @@ Findings
    * - S5
      - Row decks departed from the requirement's one deck per arc.
      - serious
-     - None, for a measured reason: on nor3_1's A arc the eleven row decks took 14.6 s together against 42 to 83 s for the whole-arc deck, all within 0.7 ps. The README states it. The internal step is at most 5 ps, since at 10 ps the two differed by 1.22 ps on a transition.
+     - None, for a measured reason: on nor3_1's A arc the eleven row decks took 14.6 s together against 42 to 83 s for the whole-arc deck, all within 0.7 ps. The README states it. With a 10 ps ceiling and ngspice's default tolerances the two differed by 1.22 ps on a transition, so the templates tighten ``trtol`` to 0.1 and ``reltol`` to 1e-4.
      - ``deck-15`` runs inv_1's whole-arc deck beside its row decks and requires every value within 0.5 ps.
    * - S6
      - Junction capacitance counted twice could not explain the extra capacitance, since the gate-only net A had three times its C-only value too.

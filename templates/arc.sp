@@ -21,5 +21,6 @@ cload@K@ out@K@ 0 @LOAD@
 *@end measure
 
 .save @SAVES@
+.options trtol=0.1 reltol=1e-4
 .tran @STEP@ @STOP@ 0 @TMAX@
 .end

@@ -15,5 +15,6 @@ xdut @PORTS@ @CELL@
 .measure tran e2 find v(in) at=@END2@
 
 .save v(in) i(vin)
+.options trtol=0.1 reltol=1e-4
 .tran @STEP@ @STOP@ 0 @TMAX@
 .end

@@ -12,6 +12,7 @@ vmid@K@ out@K@ 0 {vdd/2}
 *@end copy
 
 .save @SAVES@
+.options trtol=0.1 reltol=1e-4
 .tran @STEP@ @STOP@ 0 @TMAX@
 
 * The levels are shares of each copy's enabled current, which is known only

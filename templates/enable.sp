@@ -25,5 +25,6 @@ shold@K@ out@K@ @RAIL@ hold 0 holdswitch
 *@end measure
 
 .save @SAVES@
+.options trtol=0.1 reltol=1e-4
 .tran @STEP@ @STOP@ 0 @TMAX@
 .end

@@ -136,18 +136,28 @@ test characterise-11 {a cell with a file in both places fails} -body {
     jadel::characterise::write_library $out typical [list $ebufn] {}
 } -returnCodes error -match glob -result {*jadel_test_nor3 has a Liberty file in both*}
 
-test characterise-12 {the settle tail follows the slowest copy of a first row, within its bounds} -body {
+test characterise-12 {each first-row copy gives the tail its load needs, within its bounds} -body {
     set row [list [dict create cell_rise 0.2e-9 cell_fall 0.1e-9 rise_transition 0.3e-9 fall_transition 0.1e-9] \
-        [dict create cell_rise 0.1e-9 cell_fall 0.4e-9 rise_transition 0.2e-9 fall_transition 0.5e-9]]
-    set reversed [lreverse $row]
-    # slowest copy: 0.4 ns + 2 * 0.5 ns = 1.4 ns, times 1.25 = 1.75 ns
-    list [jadel::characterise::settle_from $row 8e-9] [jadel::characterise::settle_from $reversed 8e-9] \
-        [jadel::characterise::settle_from $row 1.5e-9] \
-        [jadel::characterise::settle_from [list [dict create cell_rise 1e-11 rise_transition 1e-11]] 8e-9]
-} -result {1.75e-09 1.75e-09 1.5e-09 1e-09}
+        [dict create cell_rise 0.1e-9 cell_fall 0.4e-9 rise_transition 0.2e-9 fall_transition 2.5e-9] \
+        [dict create cell_rise 1e-11 cell_fall 1e-11 rise_transition 1e-11 fall_transition 1e-11]]
+    # 1.25 * (0.2 + 2 * 0.3) = 1.0 ns; 1.25 * (0.4 + 2 * 2.5) = 6.75 ns, capped at 6 ns; 10 ps copies get 1 ns
+    list [jadel::characterise::settle_needs $row {2e-15 9e-15 1e-15} 6e-9] \
+        [jadel::characterise::settle_needs [lreverse $row] {1e-15 9e-15 2e-15} 6e-9]
+} -result {{{1e-15 1e-09} {2e-15 1e-09} {9e-15 6e-09}} {{1e-15 1e-09} {2e-15 1e-09} {9e-15 6e-09}}}
 
 test characterise-13 {a first row without delays or transitions fails} -body {
-    jadel::characterise::settle_from [list [dict create capacitance 1e-15]] 8e-9
+    jadel::characterise::settle_needs [list [dict create capacitance 1e-15]] {1e-15} 8e-9
 } -returnCodes error -result {jadel: settle tail from a first row without delays or transitions}
+
+test characterise-14 {a load between first-row loads takes the heavier one's tail, one beyond them the longest} -body {
+    set needs {{1e-15 1e-09} {4e-15 2e-09} {9e-15 6e-09}}
+    lmap load {1e-15 2e-15 4e-15 5e-15 9e-15 2e-14} {jadel::characterise::tail_for_load $needs $load}
+} -result {1e-09 2e-09 2e-09 6e-09 6e-09 6e-09}
+
+test characterise-15 {a row splits when that saves a quarter of its run, and only then} -body {
+    list [jadel::characterise::split_points {1 1 1 1 10}] [jadel::characterise::split_points {10 1 1 1 1}] \
+        [jadel::characterise::split_points {2 2 2 3}] [jadel::characterise::split_points {2.01 2.01 2.01 3}] \
+        [jadel::characterise::split_points {5 5 5}]
+} -result {{{0 1 2 3} 4} {{1 2 3 4} 0} {{0 1 2} 3} {{0 1 2 3} {}} {{0 1 2} {}}}
 
 cleanupTests

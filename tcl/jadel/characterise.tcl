@@ -188,9 +188,10 @@ proc jadel::characterise::netlist_and_logic {cell corner} {
 
 # Runs decks, the first row of each arc ahead of the others. The default settle
 # tail is sized for a weak driver at the largest load, and most of a deck's run
-# time is spent in it at the largest internal step. Once an arc's first row has
-# run, its slowest delay and transition give the tail that the arc's other rows
-# need, which is never longer than the default.
+# time goes into it at the largest internal step. Once an arc's first row has
+# run, each of its copies tells the tail that its load needs, and each later
+# row of the arc runs as one deck or, where that saves a quarter of the copies'
+# run, as a light and a heavy deck with a tail each.
 proc jadel::characterise::run {decks pool} {
     set pilots {}
     set groups [dict create]
@@ -207,42 +208,80 @@ proc jadel::characterise::run {decks pool} {
         return [settled_run $decks $pool]
     }
     set first [settled_run $pilots $pool]
-    set tails [dict create]
+    set needs [dict create]
     foreach deck [dict get $first built] {
-        dict set tails [file dirname [dict get $deck name]] \
-            [settle_from [dict get $first results [dict get $deck name]] [dict get $deck settle]]
+        set loads [lmap point [dict get $deck arguments -points] {lindex $point 1}]
+        dict set needs [file dirname [dict get $deck name]] \
+            [settle_needs [dict get $first results [dict get $deck name]] $loads [dict get $deck settle]]
     }
+
+    # Later rows, split where it pays
     set rest {}
+    set parts [dict create]
     set pilot_names [dict values $groups]
     foreach deck $decks {
-        if {[dict get $deck name] in $pilot_names} {
+        set name [dict get $deck name]
+        if {$name in $pilot_names} {
             continue
         }
-        set group [file dirname [dict get $deck name]]
-        if {[dict get $deck kind] eq "arc" && [dict exists $tails $group] && ![dict exists $deck arguments -settle]} {
-            dict set deck arguments -settle [dict get $tails $group]
+        set group [file dirname $name]
+        if {[dict get $deck kind] ne "arc" || ![dict exists $needs $group] || [dict exists $deck arguments -settle]} {
+            lappend rest $deck
+            continue
         }
-        lappend rest $deck
+        set points [dict get $deck arguments -points]
+        set tails [lmap point $points {tail_for_load [dict get $needs $group] [lindex $point 1]}]
+        set split [split_points $tails]
+        dict set parts $name {}
+        foreach part {light heavy} indices $split {
+            if {![llength $indices]} {
+                continue
+            }
+            set copy $deck
+            set part_name [expr {[llength [lindex $split 1]] ? "$name/$part" : $name}]
+            dict set copy name $part_name
+            dict set copy arguments -points [lmap index $indices {lindex $points $index}]
+            dict set copy arguments -settle [tcl::mathfunc::max {*}[lmap index $indices {lindex $tails $index}]]
+            dict lappend parts $name [list $part_name $indices]
+            lappend rest $copy
+        }
     }
     set second [settled_run $rest $pool]
-    set built {}
+
+    # Parts back into their rows
     set results [dict merge [dict get $first results] [dict get $second results]]
     set by_name [dict create]
     foreach deck [concat [dict get $first built] [dict get $second built]] {
         dict set by_name [dict get $deck name] $deck
     }
+    set built {}
     foreach deck $decks {
-        lappend built [dict get $by_name [dict get $deck name]]
+        set name [dict get $deck name]
+        if {![dict exists $parts $name] || [llength [dict get $parts $name]] == 1} {
+            lappend built [dict get $by_name $name]
+            continue
+        }
+        set row [lrepeat [llength [dict get $deck arguments -points]] {}]
+        foreach part [dict get $parts $name] {
+            lassign $part part_name indices
+            foreach index $indices result [dict get $results $part_name] {
+                lset row $index $result
+            }
+            dict unset results $part_name
+        }
+        dict set results $name $row
+        lappend built $deck
     }
     return [dict create built $built results $results]
 }
 
-# Settle tail from a first row's results: 1.25 times the slowest delay plus two
-# of the slowest transitions (a 1% settle from the 50% point of an RC edge takes
-# 1.8 of its 10-90% transitions), at least 1 ns and at most the tail it ran with.
-proc jadel::characterise::settle_from {results tail} {
-    set slowest 0.0
-    foreach result $results {
+# Settle tail each copy of a first row needs, as pairs of load and tail: 1.25
+# times its slower delay plus two of its slower transitions (a 1% settle from
+# the 50% point of an RC edge takes 1.8 of its 10-90% transitions), at least
+# 1 ns and at most the tail the row ran with.
+proc jadel::characterise::settle_needs {results loads tail} {
+    set needs {}
+    foreach result $results load $loads {
         set delay 0.0
         set transition 0.0
         foreach table {cell_rise cell_fall} {
@@ -255,12 +294,47 @@ proc jadel::characterise::settle_from {results tail} {
                 set transition [expr {max($transition, [dict get $result $table])}]
             }
         }
-        set slowest [expr {max($slowest, $delay + 2.0 * $transition)}]
+        if {$delay + $transition <= 0 || $load eq ""} {
+            jadel::fail "settle tail from a first row without delays or transitions"
+        }
+        lappend needs [list $load [format %.4g [expr {min($tail, max(1e-9, 1.25 * ($delay + 2.0 * $transition)))}]]]
     }
-    if {$slowest <= 0} {
-        jadel::fail "settle tail from a first row without delays or transitions"
+    return [lsort -real -index 0 $needs]
+}
+
+# The tail of the lightest first-row load at or above load, or a lighter one's
+# if that is longer, and the longest tail for a load above them all.
+proc jadel::characterise::tail_for_load {needs load} {
+    foreach need $needs {
+        if {[lindex $need 0] >= $load * (1 - 1e-9)} {
+            return [lindex [lsort -real -index 1 [lrange $needs 0 [lsearch -exact $needs $need]]] end 1]
+        }
     }
-    return [format %.4g [expr {min($tail, max(1e-9, 1.25 * $slowest))}]]
+    return [lindex [lsort -real -index 1 $needs] end 1]
+}
+
+# Indices of a row's copies in a light and a heavy group, by their tails. The
+# split is the one that makes copies times tails least, and none is made unless
+# it saves a quarter.
+proc jadel::characterise::split_points {tails} {
+    set order [lsort -real -indices $tails]
+    set count [llength $order]
+    set whole [expr {$count * [tcl::mathfunc::max {*}$tails]}]
+    set best $whole
+    set cut $count
+    for {set k 1} {$k < $count} {incr k} {
+        set light [lindex $tails [lindex $order $k-1]]
+        set heavy [lindex $tails [lindex $order end]]
+        set cost [expr {$k * $light + ($count - $k) * $heavy}]
+        if {$cost < $best} {
+            set best $cost
+            set cut $k
+        }
+    }
+    if {$best > 0.75 * $whole} {
+        set cut $count
+    }
+    return [list [lsort -integer [lrange $order 0 $cut-1]] [lsort -integer [lrange $order $cut end]]]
 }
 
 # Builds and runs decks, doubling the settle tail of a deck whose outputs did not settle.

@@ -1,8 +1,10 @@
 namespace eval jadel::deck {
     # Print step, bounds of the internal step, and the half-period tail after the slowest input ramp.
+    # A 5 ps ceiling made the flat tails cost most of a run, so the ceiling is 10 ps
+    # and the templates tighten ngspice's truncation and relative tolerances instead.
     variable step 10e-12
     variable tmax ""
-    variable tmax_bounds {1e-12 5e-12}
+    variable tmax_bounds {1e-12 10e-12}
     variable settle 8e-9
 
     # The tail grows by 5 ns per pF of the largest load, the 1% settling time of a

@@ -64,7 +64,11 @@ A deck is a filled template from `templates/`. An arc deck covers one arc, one s
 | pin capacitance | charge into the pin over the swing divided by VDD, rising and falling edges apart, with the pin's first arc's side state on the other inputs; `capacitance` is their mean |
 | settling | output within 1% of the rail at the end of each half |
 
-Each half lasts the longest input ramp of the deck plus a settle tail of 8 ns and 5 ns for each pF of the deck's largest load, which is the 1% settling time of a 1 kOhm drive. buf_8 drives up to 5 pF with a 7 ns output transition (its rise_transition table in `liberty/typical/`, from `make library JOBS=8` on 2026-12-19), and with a flat 8 ns tail its rows needed two longer reruns in the CI run of the same day. The first row of each arc runs with that tail. Most of a deck's run time goes into the tail at the largest internal step, so the arc's other rows then take 1.25 times the first row's slowest delay plus two of its slowest transitions, at least 1 ns and never more than the first row had. On inv_1 and nand2_1 at the kit grid, the decks took 55 s together with the fixed tail (the extraction study's last step, on a loaded machine) and `bin/jadel characterise -cells {inv_1 nand2_1} -jobs 2` then took 19 s of user time, with every table value within 0.09 ps of the fixed tail's, both on 2026-12-19. A deck whose outputs have not settled runs again with the tail doubled, at most twice, and then fails. Any failed measure fails the deck, and nothing gets a default. The print step is 10 ps and the internal step is a third of the deck's shortest input ramp, kept between 1 ps and 5 ps. We chose the step from a probe on 2026-12-19, one 49-copy deck of nor3_1's A arc on the kit's own netlist run at each internal step against a 1 ps run. A 10 ps internal step left the fastest output slews 2.7 ps off, and 5.6 ps left them 0.84 ps off with delays within 0.16 ps. The probe script is not kept. The test `deck-10` repeats the comparison on four points of inv_1 in every CI run, and requires every delay within 0.5 ps. The ceiling was 10 ps at first. A second probe on the same day ran inv_1's seven row decks on the kit grid and the kit's netlist against a 1 ps run. The rows above the fastest slew ran at the 10 ps ceiling, and their transitions at the smallest loads came out up to 1.71 ps off (delays 0.30 ps). With a 5 ps ceiling they were 0.65 ps off (delays 0.09 ps).
+Each half lasts the longest input ramp of the deck plus a settle tail of 8 ns and 5 ns for each pF of the deck's largest load, which is the 1% settling time of a 1 kOhm drive. buf_8 drives up to 5 pF with a 7 ns output transition (its rise_transition table in `liberty/typical/`, from `make library JOBS=8` on 2026-12-19), and with a flat 8 ns tail its rows needed two longer reruns in the CI run of the same day.
+
+The first row of each arc runs with that tail. Most of a deck's run time goes into the tail at the largest internal step, while only the heaviest copies need it. Each copy of the first row therefore gives the tail its load needs, 1.25 times its slower delay plus two of its slower transitions, at least 1 ns and never more than the row had (a 1% settle from the 50% point of an RC edge takes 1.8 of its 10-90% transitions). Each later row of the arc then runs as one deck with the tail of its heaviest copy or, where that saves a quarter of the copies' run, as a light and a heavy deck with a tail each. A load between the first row's loads takes the tail of the next heavier one. In `make library JOBS=8` on 2026-12-19 buf_8's twelve decks ran 433 s together with one tail a row. With the split, `bin/jadel characterise -cells buf_8 -jobs 8` on the same day took 99 s of user time for all but the first row, which came from the cache, and every table value stayed within 0.54 ps. A deck whose outputs have not settled runs again with the tail doubled, at most twice, and then fails. Any failed measure fails the deck, and nothing gets a default.
+
+The print step is 10 ps and the internal step is a third of the deck's shortest input ramp, kept between 1 ps and 10 ps, with ngspice's `trtol` at 0.1 and `reltol` at 1e-4 in every template. The step came from three probes on 2026-12-19, each against the same deck run with a 1 ps ceiling. The probe scripts are not kept. The first, one 49-copy deck of nor3_1's A arc on the kit's own netlist, found a 10 ps step 2.7 ps off on the fastest output slews and 5.6 ps 0.84 ps off. The second ran inv_1's seven row decks with the default tolerances and found transitions at the smallest loads 1.71 ps off at a 10 ps ceiling and 0.65 ps off at 5 ps. With the 5 ps ceiling, though, most of a deck's run went into its flat settle tail, and the eight cells took 85 core-minutes (`make library JOBS=8`). The third probe ran row decks of inv_1, nand2_1 and fa_1 from that library with the tightened tolerances. At a 10 ps ceiling every delay came within 0.16 ps and every transition within 0.47 ps of the 1 ps run, and fa_1's deck took 10.7 s against 21.8 s with the 5 ps ceiling and the default tolerances. The test `deck-10` repeats the first comparison on four points of inv_1, and `deck-15` the agreement of whole-arc and row decks, in every test run.
 
 We first ran one deck per arc with a copy for every (slew, load) point. With `bin/jadel characterise -cells buf_8 -jobs 4` on 2026-12-19, buf_8's 49-copy deck took 370 s and then failed to settle, because the 5 ns input slew and 5 pF load set the length of the run while the 10 ps input slew set its step for every copy. Splitting the deck by input slew gives each row its own length and step. With `bin/jadel characterise -cells {buf_8 nor3_1} -jobs 8` on the same day, the seven rows of buf_8 took 8 to 15 s each, and the rows run in parallel.
 
