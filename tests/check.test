@@ -226,6 +226,14 @@ test check-16 {the reader returns the written tables} -body {
         [dict get $cells sky130_fd_sc_hd__inv_1 pins A fall_capacitance]
 } -result {A Y combinational {0.1 0.3 0.7} {{1.0 2.0 4.0} {3.0 5.0 9.0} {4.0 8.0 16.0}} 0.0019000000}
 
+test check-20 {a disable group's scalar transition is no table to look up, and its delay table is read} -body {
+    source [fixture liberty cells.tcl]
+    set folder [scratch check_scalar]
+    set file [jadel::liberty::write [file join $folder ebufn.lib] jadel_test typical [list [liberty_fixture::ebufn]]]
+    set groups [dict get [jadel::check::read_liberty $file] jadel_test_ebufn timing]
+    lmap group $groups {list [dict get $group timing_type] [dict get $group when] [lsort [dict keys [dict get $group tables]]]}
+} -result {{combinational {} {cell_fall cell_rise fall_transition rise_transition}} {three_state_disable !A cell_rise} {three_state_disable A cell_fall} {three_state_enable !A {cell_fall fall_transition}} {three_state_enable A {cell_rise rise_transition}}}
+
 # Unseen decks
 
 test check-17 {each arc and side state gets one deck per unseen slew with a copy per unseen load} -setup {

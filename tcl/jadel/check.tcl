@@ -265,8 +265,12 @@ proc jadel::check::read_liberty {file} {
                     }
                 }
                 set what "$name [dict get $group related_pin] -> $pin"
+                # A disable group's transition is one chosen value, not a table to look up.
                 foreach kind $tables {
-                    foreach {- table_body} [concat {*}[groups $timing_body $kind]] {
+                    foreach {arguments table_body} [concat {*}[groups $timing_body $kind]] {
+                        if {[string trim $arguments {" }] eq "scalar"} {
+                            continue
+                        }
                         dict set group tables $kind [table $file $table_body "$what $kind"]
                     }
                 }
@@ -465,7 +469,6 @@ proc jadel::check::unseen_decks {plan} {
 # Runs the unseen decks of the cells through the characterisation pool and writes
 # their results, in ns and pF, to file. The results never reach a table.
 proc jadel::check::simulate_unseen {corner cells pool file} {
-    variable tables
     jadel::grid::load $corner
     set decks {}
     foreach cell $cells {
@@ -477,8 +480,10 @@ proc jadel::check::simulate_unseen {corner cells pool file} {
     foreach deck [dict get $done built] {
         set arc [dict get $deck arc]
         set slew [dict get $deck unseen slew]
+        # Only the arc's lookup tables; a disable transition is written as one chosen value.
+        set looked_up [lindex [jadel::characterise::arc_tables $arc] 0]
         foreach load [dict get $deck unseen loads] copy [dict get $done results [dict get $deck name]] {
-            foreach table $tables {
+            foreach table $looked_up {
                 if {![dict exists $copy $table]} {
                     continue
                 }
