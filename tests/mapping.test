@@ -97,4 +97,26 @@ test mapping-13 {a per-cell case's mapped netlist uses only cells of its files} 
     lsort -unique [regexp -all -inline {jadel_test_\w+} [jadel::read_file $netlist]]
 } -match regexp -result {^(jadel_test_(inv|nand2|nor3) ?)+$}
 
+test mapping-14 {a failing per-cell case listed on the pending list is a listed miss} -body {
+    set out [folder_with {} {}]
+    jadel::write_file [file join $out pending] "build:yosys_mapping_jadel_test_nor3  the case fails in ABC\n"
+    set statuses [dict create]
+    foreach result [jadel::mapping::listed_misses [list [dict create name jadel_test_nor3 files {} status fail detail x] \
+        [dict create name jadel_test_buf files {} status ok detail y]] [file join $out pending]] {
+        dict set statuses [dict get $result name] [dict get $result status]
+    }
+    set statuses
+} -result {jadel_test_nor3 miss jadel_test_buf ok}
+
+test mapping-15 {a listed case that maps, or a row naming no case, fails} -body {
+    set out [folder_with {} {}]
+    jadel::write_file [file join $out pending] "build:yosys_mapping_jadel_test_nor3  listed\n"
+    set result [lindex [jadel::mapping::listed_misses [list [dict create name jadel_test_nor3 files {} status ok detail x]] \
+        [file join $out pending]] 0]
+    jadel::write_file [file join $out other] "build:yosys_mapping_jadel_test_xor2  listed\n"
+    list [dict get $result status] [dict get $result detail] \
+        [catch {jadel::mapping::listed_misses [list [dict create name jadel_test_nor3 files {} status ok detail x]] \
+            [file join $out other]} message] $message
+} -match glob -result {fail {maps, but * lists build:yosys_mapping_jadel_test_nor3; remove the row} 1 {*build:yosys_mapping_jadel_test_xor2 names no mapping case}}
+
 cleanupTests

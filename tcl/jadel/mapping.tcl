@@ -228,5 +228,36 @@ proc jadel::mapping::run {args} {
         lappend results [dict create name $name files $files status ok \
             detail "[dict get $path from] to [dict get $path to], [dict get $path arrival] ns"]
     }
-    return $results
+    return [listed_misses $results ${-pending}]
+}
+
+# A per-cell case that stands on the pending list as build:yosys_mapping_CELL
+# still runs. Its failure is a listed miss, and its success means the row must go.
+proc jadel::mapping::listed_misses {results pending} {
+    set rows [dict create]
+    foreach entry [jadel::gate::pending_rows $pending] {
+        if {[regexp {^build:yosys_mapping_(.+)$} [dict get $entry key] - name] && $name ne "merged"} {
+            dict set rows $name $entry
+        }
+    }
+    set names [lmap result $results {dict get $result name}]
+    dict for {name entry} $rows {
+        if {$name ni $names} {
+            jadel::fail "$pending line [dict get $entry line]: build:yosys_mapping_$name names no mapping case"
+        }
+    }
+    set listed {}
+    foreach result $results {
+        set name [dict get $result name]
+        if {[dict exists $rows $name]} {
+            if {[dict get $result status] eq "fail"} {
+                dict set result status miss
+            } elseif {[dict get $result status] eq "ok"} {
+                dict set result status fail
+                dict set result detail "maps, but $pending lists build:yosys_mapping_$name; remove the row"
+            }
+        }
+        lappend listed $result
+    }
+    return $listed
 }

@@ -19,6 +19,7 @@ foreach result $results {
     switch -- [dict get $result status] {
         ok {puts "ok   [dict get $result name] ($files): longest path [dict get $result detail]"}
         skip {puts "skip [dict get $result name] ($files): [dict get $result detail]"}
+        miss {puts "miss [dict get $result name] ($files), listed on the pending list: [dict get $result detail]"}
         fail {
             puts "FAIL [dict get $result name] ($files): [dict get $result detail]"
             set failed 1
