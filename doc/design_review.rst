@@ -33,8 +33,8 @@ Findings
    * - R4
      - ABC cannot map without an inverter and a two-input gate.
      - serious
-     - inv_1 and nand2_1 are on the cell list and characterised in CI. ``tests/tools/map.tcl`` maps ``tests/cases/adder4.v`` on the merged library and on each per-cell file with theirs, and OpenSTA times each result. Both miss the kit median today and are left out, so the merged case stands on the pending list.
-     - ``mapping-*`` tests (the cases, the pending row both ways, a missing library, a Liberty without an inverter, an OpenSTA warning, no path), and the CI step. ``build:yosys_mapping_merged`` in ``signoff/pending``.
+     - inv_1 and nand2_1 are on the cell list, characterised in CI and in the library. ``tests/tools/map.tcl`` maps ``tests/cases/adder4.v`` on the merged library and on each per-cell file with theirs, and OpenSTA times each result. ABC skips three-state cells, so ebufn_4's case is inv_1 with nand2_1 alone, which ABC refuses; that case runs as a listed miss.
+     - ``mapping-*`` tests (the cases, the pending rows both ways, a missing library, a Liberty without an inverter, an OpenSTA warning, no path, a listed miss), and the CI step. ``build:yosys_mapping_ebufn_4`` in ``signoff/pending``.
    * - R5
      - Sink responses left out the receivers' pin capacitance.
      - serious
@@ -43,7 +43,7 @@ Findings
    * - R6
      - The full grid does not fit CI.
      - serious
-     - Arc decks are split by input slew, so each row has its own run length and internal step and the rows run in parallel. CI characterises every cell of the written library afresh and signoff runs on what CI has just built.
+     - Arc decks are split by input slew, so each row has its own run length and internal step and the rows run in parallel. Each arc's later rows take the settle tail their loads need from its first row, split into a light and a heavy deck where that pays. CI characterises all eight cells afresh and signoff runs on what CI has just built, in about 30 minutes on 2 cores.
      - CI prints each step's time. ``doc/design.md`` gives the budget with the runs that made it.
    * - R7
      - Refining the grid inside every run triples the cost.
@@ -53,7 +53,7 @@ Findings
    * - R8
      - Fault copies and extra runs were not budgeted.
      - serious
-     - The slew-threshold fault's build characterises buf_8 alone, and the merged library keeps the other cells. The unseen points run as row decks of their own, 12 decks of three copies for buf_8 and nor3_1. The other planted faults are not built yet.
+     - The slew-threshold fault's build characterises buf_8 alone, and the merged library keeps the other cells. The unseen points run as row decks of their own. The other planted faults are not built yet.
      - signoff's ``faults`` check, and the budget table of ``doc/design.md``. ``build:fault_elmore_total`` and ``build:fault_coupling_lost`` in ``signoff/pending``.
    * - R9
      - One Ceff and a ramp miss the stage bound on a resistive net.

@@ -72,7 +72,7 @@ The print step is 10 ps and the internal step is a third of the deck's shortest 
 
 We first ran one deck per arc with a copy for every (slew, load) point. With `bin/jadel characterise -cells buf_8 -jobs 4` on 2026-12-19, buf_8's 49-copy deck took 370 s and then failed to settle, because the 5 ns input slew and 5 pF load set the length of the run while the 10 ps input slew set its step for every copy. Splitting the deck by input slew gives each row its own length and step. With `bin/jadel characterise -cells {buf_8 nor3_1} -jobs 8` on the same day, the seven rows of buf_8 took 8 to 15 s each, and the rows run in parallel.
 
-The requirement asks for one deck per arc so that the models load once, and we depart from it for a measured reason. On nor3_1's A arc (77 points, one core each, 2026-12-19) the eleven row decks took 14.6 s together, and the whole-arc deck 42 s with ngspice's own step control, 47 s with every edge aligned and 83 s with a deck-wide maximum step, all within 0.7 ps of each other. Loading the models costs about 0.4 s a deck, while in a whole-arc deck every copy takes the time steps of every row. The deck code builds a whole-arc deck from the same `jadel::deck::arc` by passing it every (slew, load) point. The test `deck-15` runs inv_1's whole-arc deck on the kit grid beside its seven row decks and requires every delay and transition within 0.5 ps. With the 10 ps ceiling the test missed by 1.22 ps on a transition, and with 5 ps the worst difference in the same decks was 0.48 ps, both on 2026-12-19.
+The requirement asks for one deck per arc so that the models load once, and we depart from it for a measured reason. On nor3_1's A arc (77 points, one core each, 2026-12-19) the eleven row decks took 14.6 s together, and the whole-arc deck 42 s with ngspice's own step control, 47 s with every edge aligned and 83 s with a deck-wide maximum step, all within 0.7 ps of each other. Loading the models costs about 0.4 s a deck, while in a whole-arc deck every copy takes the time steps of every row. The deck code builds a whole-arc deck from the same `jadel::deck::arc` by passing it every (slew, load) point. The test `deck-15` runs inv_1's whole-arc deck on the kit grid beside its seven row decks and requires every delay and transition within 0.5 ps. With a 10 ps ceiling and ngspice's default tolerances the test missed by 1.22 ps on a transition, and with 5 ps the worst difference was 0.48 ps, both on 2026-12-19. With the tightened tolerances it missed by 0.76 ps at a 20 ps ceiling and passes at 10 ps, on 2026-12-20.
 
 ## Three-state outputs
 
@@ -91,14 +91,15 @@ Liberty and OpenSTA take a three-state output's load index as the total net capa
 
 signoff's `arcs` check places the index itself on Z as external load, so it counts Z's capacitance twice and its items on Z's tables stand on `signoff/pending` as 'tool:' rows. `jadel::three_state::check`, run in CI as `tclsh tests/tools/three_state_check.tcl LIBERTY ebufn_4`, stands in. It reads Z's capacitance and tables from the written Liberty, simulates every group afresh (the cache is not read) at every grid point and at the geometric midpoints of both axes, with the external load taken as the index less the written capacitance, and fails when any table value is off by more than both 5% and 2 ps. Scalar disable transitions are a chosen value and are not compared.
 
-signoff's `reference` check interpolates the kit's tables at our index values. On Z that sets our value at one external load against the kit's at 4.9 fF more, the difference of the two Z capacitances. With `signoff run signoff/jadel.toml --only reference` on 2026-12-19, ebufn_4's median error was 14.9% against the 10% bound, while the same entries compared at equal external load gave 5.4% (a probe script over signoff's `reference.typical.csv`, not kept). Until that is settled ebufn_4 is written under `left_out/` and stands on `signoff/pending` with its measured error.
+signoff's `reference` check interpolates the kit's tables at our index values. On Z that sets our value at one external load against the kit's at 4.2 fF more, the difference of the two Z capacitances. ebufn_4 misses the 10% bound by that measure (16.5% after the extraction rules, in the run below), so it is written under `left_out/` and stands on `signoff/pending` with its measured error.
 
 | Figure | Value | Run |
 |---|---|---|
-| Z capacitance, driver off | 8.71 fF with A low, 10.13 fF with A high, so the written index runs from 10.63 to 229.86 fF | `bin/jadel characterise -cells ebufn_4 -corner typical -jobs 3` on 2026-12-19 |
-| grid study | 29 midpoints missed, slews 0.035, 0.186 and 0.988 ns added | `bin/jadel grid -cells ebufn_4 -corner typical -jobs 3` on 2026-12-19 |
-| stand-in check | 2470 samples over the five groups, none missed; the worst, TE_B enable with A low, fall_transition at 0.043 ns and 10.63 fF, is 1.04 ps off against 2 ps allowed; 5 min 16 s on 3 jobs, 15.3 core-minutes, on a machine shared with other runs | `tclsh tests/tools/three_state_check.tcl build/lib/typical/left_out/sky130_fd_sc_hd__ebufn_4.lib ebufn_4 3` on 2026-12-19 |
-| the same check with Z's written capacitance replaced by the kit's 5.204 fF | fails, 1409 of 2470 samples missed, the worst A to Z rise_transition at 0.01 ns and 10.63 fF, 30.5 ps off | `tclsh tests/tools/three_state_check.tcl` on that edited copy, 2026-12-19 |
+| Z capacitance, driver off | 9.39 fF, the larger of the two states of A, so the written index runs from 9.89 to 229.13 fF | `make library JOBS=8` on 2026-12-20 |
+| kit median error | 16.5% (cell_rise 17.7%, rise_transition 29.1%, fall_transition 16.3%) | `signoff run signoff/jadel.toml -D library=left_out/jadel_typical_left_out --only reference` on that library, 2026-12-20 |
+| grid study | 13 midpoints missed, slew 0.988 ns added | `bin/jadel grid -cells {buf_8 nor3_1 ebufn_4} -corner typical -jobs 5` on 2026-12-19 |
+| stand-in check | 1950 samples over the five groups, none missed; the worst, TE_B disable with A low, cell_rise at 0.429 ns between grid points, is 3.35 ps off against 6.53 ps allowed; 370 s | the CI step "ebufn_4 Z tables against ngspice on and between grid points", in `.ci/run` on 2 cores, 2026-12-20 |
+| the same check with Z's written capacitance replaced by the kit's 5.204 fF, before the extraction rules | fails, 1409 of 2470 samples missed, the worst A to Z rise_transition at 0.01 ns and 10.63 fF, 30.5 ps off | `tclsh tests/tools/three_state_check.tcl` on that edited copy, 2026-12-19 |
 | OpenSTA `report_dcalc`, slew 0.1225 ns, `set_load 0.0005` | within 0.001 ps of ngspice in delay and slew, both edges (kit netlist) | test `three_state-25` |
 | disable with A low at 0.01 ns, against a hand estimate | 32.4 ps against 28.5 ps (kit netlist) | test `three_state-16`, whose comments give the arithmetic |
 
@@ -136,25 +137,32 @@ From signoff's `reference.typical.csv`, `tests/tools/cell_median.tcl` takes the 
 
 `tests/tools/map.tcl` maps `tests/cases/adder4.v` with Yosys (`synth`, then `abc -liberty`) on the merged library and on each per-cell file together with inv_1's and nand2_1's, wherever they were written. OpenSTA then reads the netlist with the same files, drives each input from inv_1, loads each output with inv_1's input, and reports the longest path against a virtual clock. A Yosys or OpenSTA warning, a failed run or a missing path fails the case. While inv_1 or nand2_1 is left out, the merged case is skipped under the pending row `build:yosys_mapping_merged`, which must name the cell, and that row must go once both are in.
 
-Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty` files to ABC one by one, and ABC refuses a library of one cell, so ABC reads one file merged from the case's per-cell files while Yosys and OpenSTA read the files themselves. ABC's default mapper `&nf` crashes on a library without a buffer (nor3_1 with inv_1 and nand2_1 is one), so our script ends with `map` instead. ABC refuses inv_1 with nand2_1 alone, as one gate class besides the inverter, so those two make no case of their own and are in every other one. Finally, `map` still maps a library that has no inverter and only warns, so that warning fails the case.
+Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty` files to ABC one by one, and ABC refuses a library of one cell, so ABC reads one file merged from the case's per-cell files while Yosys and OpenSTA read the files themselves. ABC's default mapper `&nf` crashes on a library without a buffer (nor3_1 with inv_1 and nand2_1 is one), so our script ends with `map` instead. ABC refuses inv_1 with nand2_1 alone, as one gate class besides the inverter, so those two make no case of their own and are in every other one. Finally, `map` still maps a library that has no inverter and only warns, so that warning fails the case. ABC also skips three-state cells, so ebufn_4's case is inv_1 with nand2_1 alone, which ABC refuses. A per-cell case that stands on `signoff/pending` as `build:yosys_mapping_CELL` still runs in every CI run, as a listed miss that does not fail CI, and a listed case that maps fails until its row goes. ebufn_4's case stands there.
 
 ## Budgets
 
-| Step | Figure | Run |
+CI runs every step below on a clean clone. The figures come from `.ci/run` held to 2 cores with `taskset` on 2026-12-20. The run stopped once at the mapping step, and the steps from there on were run again in the same clone after the fix.
+
+| CI step | Time on 2 cores |
+|---|---|
+| unit tests (`make test`) | 83 s |
+| extraction, eight cells | 8 s |
+| characterisation, eight cells | 942 s |
+| unseen points, eight cells (1638 values) | 156 s |
+| OpenSTA and Yosys read every Liberty | 2 s |
+| Yosys maps `tests/cases/adder4.v`, OpenSTA times it | 3 s |
+| ebufn_4 Z tables against ngspice on and between grid points | 370 s |
+| `signoff run signoff/jadel.toml`, of which the slew-threshold fault 177 s | 198 s |
+| kit median of the cells left out, and the per-cell gate | 6 s |
+| whole | about 30 minutes |
+
+| Other run | Figure | Run |
 |---|---|---|
-| extraction, eight cells | about 7 s | `jadel::extract` on each cell, 2026-12-19 |
-| grid study, buf_8 and nor3_1 | 2 min 50 s on 8 jobs, 17 core-minutes | `bin/jadel grid -cells {buf_8 nor3_1} -jobs 8`, 2026-12-19 |
-| characterisation, buf_8 and nor3_1 on the refined grids | 1 min 22 s on 8 jobs, 7.4 core-minutes | `make library JOBS=8`, 2026-12-19 |
-| characterisation, buf_8 and nor3_1, 5 ps step ceiling | 5 min 58 s on 3 jobs, 16.4 min of user CPU time | `bin/jadel characterise -cells {buf_8 nor3_1} -corner typical -jobs 3`, 2026-12-19, on a machine shared with other runs |
-| the same with the 10 ps ceiling, after extracting buf_8, nor3_1 and inv_1 | 3 min 42 s on 3 jobs, 10.1 min of user CPU time | the same command, just before it |
-| unseen points, buf_8 and nor3_1, 12 decks | 23 s on 3 jobs, 50 s of user CPU time | `bin/jadel check -against spice -points unseen -corner typical -cells {buf_8 nor3_1} -jobs 3`, 2026-12-19, same machine |
-| grid study, ebufn_4 | 3 min 4 s on 3 jobs, 8.5 core-minutes | `bin/jadel grid -cells ebufn_4 -corner typical -jobs 3`, 2026-12-19 |
-| characterisation, ebufn_4 on its refined grid | 48 s on 3 jobs, 2.0 core-minutes | `bin/jadel characterise -cells {buf_8 ebufn_4} -corner typical -jobs 3` with buf_8 cached, 2026-12-19 |
-| ebufn_4 Z table check | 5 min 16 s on 3 jobs, 15.3 core-minutes | `tclsh tests/tools/three_state_check.tcl`, 2026-12-19 |
-| signoff run, one cell in the library | about 4 s | `signoff run signoff/jadel.toml`, 2026-12-19 |
-| characterisation, buf_8, nor3_1, inv_1 and nand2_1 | 4 min 1 s on 3 jobs, 11.5 core-minutes, on a machine shared with other runs | `bin/jadel characterise -cells {buf_8 nor3_1 inv_1 nand2_1} -jobs 3`, 2026-12-19 |
-| signoff run with the slew-threshold fault | 2 min 50 s, of which the fault 166 s with its build on 3 jobs | `signoff run signoff/jadel.toml`, 2026-12-19 |
-| CI, whole | 202 s on 2 cores, of which characterisation 175 s | `.ci/run` on a clean clone held to 2 cores with `taskset`, 2026-12-19 |
+| `make library`, eight cells | 6 min 3 s on 8 jobs, 34 core-minutes | `make library JOBS=8`, 2026-12-20 |
+| the same with one settle tail a row and a 5 ps step ceiling | 13 min 8 s on 8 jobs, 85 core-minutes | `make library JOBS=8`, 2026-12-19 |
+| grid study, inv_1, nand2_1, a2bb2o_1, mux2i_2 and fa_1 | 67 min on 3 jobs, with a 5 ps step ceiling, on a machine shared with other runs | `bin/jadel grid -cells {inv_1 nand2_1 a2bb2o_1 mux2i_2 fa_1} -corner typical -jobs 3`, 2026-12-19 |
+| grid study, buf_8, nor3_1 and ebufn_4 | 401 s on 5 jobs | `bin/jadel grid -cells {buf_8 nor3_1 ebufn_4} -corner typical -jobs 5`, 2026-12-19 |
+| extraction study, seven cells at the kit grid | 17 to 24 min a step on 3 jobs | `tclsh tests/tools/extraction_study.tcl STEP CELLS 3`, 2026-12-19 |
 
 ## Rules for the parts not built yet
 
