@@ -43,7 +43,7 @@ Findings
    * - R6
      - The full grid does not fit CI.
      - serious
-     - Arc decks are split by input slew, so each row has its own run length and internal step and the rows run in parallel. Each arc's later rows take the settle tail their loads need from its first row, split into a light and a heavy deck where that pays. CI characterises all eight cells afresh and signoff runs on what CI has just built, in about 30 minutes on 2 cores.
+     - Arc decks are split by input slew, so each row has its own run length and internal step and the rows run in parallel. Each arc's later rows take the settle tail their loads need from its first row, split into a light and a heavy deck where that pays. CI characterises all eight cells afresh and signoff runs on what CI has just built, in 1459 s on 2 cores (the budget table of ``doc/design.md``).
      - CI prints each step's time. ``doc/design.md`` gives the budget with the runs that made it.
    * - R7
      - Refining the grid inside every run triples the cost.

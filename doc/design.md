@@ -98,7 +98,7 @@ signoff's `reference` check interpolates the kit's tables at our index values. O
 | Z capacitance, driver off | 9.39 fF, the larger of the two states of A, so the written index runs from 9.89 to 229.13 fF | `make library JOBS=8` on 2026-12-20 |
 | kit median error | 16.5% (cell_rise 17.7%, rise_transition 29.1%, fall_transition 16.3%) | `signoff run signoff/jadel.toml -D library=left_out/jadel_typical_left_out --only reference` on that library, 2026-12-20 |
 | grid study | 13 midpoints missed, slew 0.988 ns added | `bin/jadel grid -cells {buf_8 nor3_1 ebufn_4} -corner typical -jobs 5` on 2026-12-19 |
-| stand-in check | 1950 samples over the five groups, none missed; the worst, TE_B disable with A low, cell_rise at 0.429 ns between grid points, is 3.35 ps off against 6.53 ps allowed; 370 s | the CI step "ebufn_4 Z tables against ngspice on and between grid points", in `.ci/run` on 2 cores, 2026-12-20 |
+| stand-in check | 1950 samples over the five groups, none missed; the worst, TE_B disable with A low, cell_rise at 0.429 ns between grid points, is 3.35 ps off against 6.53 ps allowed | the CI step "ebufn_4 Z tables against ngspice on and between grid points", in `.ci/run` on 2 cores, 2026-12-20 |
 | the same check with Z's written capacitance replaced by the kit's 5.204 fF, before the extraction rules | fails, 1409 of 2470 samples missed, the worst A to Z rise_transition at 0.01 ns and 10.63 fF, 30.5 ps off | `tclsh tests/tools/three_state_check.tcl` on that edited copy, 2026-12-19 |
 | OpenSTA `report_dcalc`, slew 0.1225 ns, `set_load 0.0005` | within 0.001 ps of ngspice in delay and slew, both edges (kit netlist) | test `three_state-25` |
 | disable with A low at 0.01 ns, against a hand estimate | 32.4 ps against 28.5 ps (kit netlist) | test `three_state-16`, whose comments give the arithmetic |
@@ -141,20 +141,22 @@ Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty`
 
 ## Budgets
 
-CI runs every step below on a clean clone. The figures come from `.ci/run` held to 2 cores with `taskset` on 2026-12-20. The run stopped once at the mapping step, and the steps from there on were run again in the same clone after the fix.
+CI runs every step below on a clean clone. The figures come from `.ci/run` on a clean clone with an empty HOME, held to 2 cores with `taskset`, on 2026-12-20.
 
 | CI step | Time on 2 cores |
 |---|---|
-| unit tests (`make test`) | 83 s |
-| extraction, eight cells | 8 s |
-| characterisation, eight cells | 942 s |
-| unseen points, eight cells (1638 values) | 156 s |
+| unit tests (`make test`) | 84 s |
+| extraction, eight cells | 10 s |
+| characterisation, eight cells | 963 s |
+| unseen points, eight cells (1638 values) | 103 s |
 | OpenSTA and Yosys read every Liberty | 2 s |
-| Yosys maps `tests/cases/adder4.v`, OpenSTA times it | 3 s |
-| ebufn_4 Z tables against ngspice on and between grid points | 370 s |
-| `signoff run signoff/jadel.toml`, of which the slew-threshold fault 177 s | 198 s |
-| kit median of the cells left out, and the per-cell gate | 6 s |
-| whole | about 30 minutes |
+| Yosys maps `tests/cases/adder4.v`, OpenSTA times it | 2 s |
+| ebufn_4 Z tables against ngspice on and between grid points | 179 s |
+| `signoff run signoff/jadel.toml`, of which the slew-threshold fault 98 s | 111 s |
+| kit median of the cells left out, and the per-cell gate | 5 s |
+| whole | 1459 s |
+
+An earlier run on the same day took 370 s for the Z table check and 198 s for signoff, so these two steps vary by about a factor of two between runs.
 
 | Other run | Figure | Run |
 |---|---|---|
