@@ -129,7 +129,7 @@ A cell whose model misses a gate is characterised all the same but written apart
 
 `signoff/jadel.toml` includes the locked `signoff/jadel.limits.toml`, reads `build/lib/typical/jadel_typical.lib`, and sets `netlist = "build/extract/{cell}.spice"`, so signoff simulates the netlist we characterised. We write none of the checks signoff makes. CI runs it whole on the library it has just built, and `[[rebuilt]]` compares that library with `liberty/typical/`. CI then runs signoff's `reference` check alone on the cells left out, to keep their measured error current in `build/reports/kit-median-typical.md`.
 
-The slew-threshold fault, `tests/faults/slew_levels.patch`, measures each output transition from the 50% delay threshold instead of the 20% slew threshold. Its build characterises buf_8 alone, and the merged file keeps the other cells. In the signoff run of 2026-12-19 listed under Budgets, signoff caught it at `arcs:sky130_fd_sc_hd__buf_8/typical/slew/A-X/rise`, where the faulty table gave 49.06 ps against 85.61 ps from ngspice.
+The slew-threshold fault, `tests/faults/slew_levels.patch`, measures each output transition from the 50% delay threshold instead of the 20% slew threshold. Its build characterises buf_8 alone, and the merged file keeps the other cells. In the CI run of 2026-12-20 listed under Budgets, signoff caught it at `arcs:sky130_fd_sc_hd__buf_8/typical/slew/A-X/rise`, where the faulty table gave 46.44 ps against 82.04 ps from ngspice at a 10 ps slew and 50 fF.
 
 Our own gates for CI are small. Every written Liberty must be read by OpenSTA and by Yosys without a warning, and no pending row may name an accuracy gate (signoff's `arcs` and `reference`, or our own `unseen`, `stages` and `paths`) unless its reason starts with `tool:`.
 
