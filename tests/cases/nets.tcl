@@ -1,0 +1,148 @@
+# The drawn test stages, read by magic/draw_nets.tcl for the layout and by
+# jadel::nets for the netgen reference and the Verilog netlist. Lengths are in
+# um and every coordinate lies on the 5 nm grid.
+#
+# A group is a row of cells abutted left to right from its lower left corner,
+# tap cells included. A pin is tied to a drawn net or to a port of the top cell.
+# Wires are centre lines of minimum width; a contact puts an mcon with its met1
+# pad on the pin at that point, and a via puts a via1 with both pads. Magic
+# starts a new resistor at every label, so the drawing labels each wire every
+# pitch um and where it crosses a cell outline.
+
+stage straight_m1 {
+    pitch 10
+    groups {
+        {x 0 y 0 cells {tap d1}}
+        {x 404.39 y 0 cells {r1 tap}}
+    }
+    instances {
+        d1 {cell buf_8 pins {A d1_A X straight_m1}}
+        r1 {cell inv_1 pins {A straight_m1 Y r1_Y}}
+    }
+    wires {
+        {net straight_m1 layer met1 points {{4.835 1.19} {404.835 1.19}}}
+    }
+    contacts {
+        {pin d1:X x 4.835 y 1.19}
+        {pin r1:A x 404.835 y 1.19}
+    }
+}
+
+stage straight_m2 {
+    pitch 10
+    groups {
+        {x 0 y 0 cells {tap d1}}
+        {x 1506.8 y 0 cells {r1 tap}}
+    }
+    instances {
+        d1 {cell buf_8 pins {A d1_A X straight_m2}}
+        r1 {cell nand2_1 pins {A straight_m2 B r1_B Y r1_Y}}
+    }
+    wires {
+        {net straight_m2 layer met1 points {{4.835 1.19} {6.3 1.19}}}
+        {net straight_m2 layer met2 points {{6.3 1.19} {1506.3 1.19}}}
+        {net straight_m2 layer met1 points {{1506.3 1.19} {1507.945 1.19}}}
+    }
+    contacts {
+        {pin d1:X x 4.835 y 1.19}
+        {pin r1:A x 1507.945 y 1.19}
+    }
+    vias {
+        {x 6.3 y 1.19}
+        {x 1506.3 y 1.19}
+    }
+}
+
+# The sinks sit in rows of their own, 120, 230 and 310 um of wire from the
+# driver. Met2 straps at the left join the rails of the four rows.
+stage tree3 {
+    pitch 10
+    straps {VGND -2 VPWR -1}
+    groups {
+        {x 0 y 0 cells {tap d1}}
+        {x 105.335 y 20 cells {r1 tap}}
+        {x 205.335 y -30 cells {r2 tap}}
+        {x 305.335 y 10 cells {r3 tap}}
+    }
+    instances {
+        d1 {cell buf_8 pins {A d1_A X tree3}}
+        r1 {cell nand2_1 pins {A tree3 B r1_B Y r1_Y}}
+        r2 {cell nand2_1 pins {A tree3 B r2_B Y r2_Y}}
+        r3 {cell buf_8 pins {A tree3 X r3_X}}
+    }
+    wires {
+        {net tree3 layer met1 points {{4.835 1.19} {304.835 1.19}}}
+        {net tree3 layer met2 points {{104.835 1.19} {104.835 21.19}}}
+        {net tree3 layer met1 points {{104.835 21.19} {106.48 21.19}}}
+        {net tree3 layer met2 points {{204.835 1.19} {204.835 -28.81}}}
+        {net tree3 layer met1 points {{204.835 -28.81} {206.48 -28.81}}}
+        {net tree3 layer met2 points {{304.835 1.19} {304.835 11.19}}}
+        {net tree3 layer met1 points {{304.835 11.19} {305.57 11.19}}}
+    }
+    contacts {
+        {pin d1:X x 4.835 y 1.19}
+        {pin r1:A x 106.48 y 21.19}
+        {pin r2:A x 206.48 y -28.81}
+        {pin r3:A x 305.57 y 11.19}
+    }
+    vias {
+        {x 104.835 y 1.19}
+        {x 104.835 y 21.19}
+        {x 204.835 y 1.19}
+        {x 204.835 y -28.81}
+        {x 304.835 y 1.19}
+        {x 304.835 y 11.19}
+    }
+}
+
+# The wires run 600 um side by side at minimum width and spacing. Where the
+# aggressor passes over the victim's driver and receiver it steps up by 0.06 um
+# to keep its spacing to their contact pads.
+stage coupled {
+    pitch 10
+    groups {
+        {x 0 y 0 cells {tap d2 d1}}
+        {x 606.54 y 0 cells {r1 r2 tap}}
+    }
+    instances {
+        d1 {cell inv_1 pins {A d1_A Y victim}}
+        d2 {cell buf_8 pins {A d2_A X aggressor}}
+        r1 {cell nand2_1 pins {A victim B r1_B Y r1_Y}}
+        r2 {cell inv_1 pins {A aggressor Y r2_Y}}
+    }
+    wires {
+        {net victim layer met1 points {{6.885 1.19} {607.685 1.19}}}
+        {net aggressor layer met1 points {
+            {4.835 1.53} {7.36 1.53} {7.36 1.47} {607.36 1.47} {607.36 1.53} {608.365 1.53} {608.365 1.19}
+        }}
+    }
+    contacts {
+        {pin d1:Y x 6.885 y 1.19}
+        {pin d2:X x 4.835 y 1.53}
+        {pin r1:A x 607.685 y 1.19}
+        {pin r2:A x 608.365 y 1.19}
+    }
+}
+
+# The bus runs at 1.53 um, clear of the met1 strap that ebufn_4 carries at
+# 1.075 to 1.305 um.
+stage bus2 {
+    pitch 10
+    groups {
+        {x 0 y 0 cells {tap d1 d2}}
+        {x 211.77 y 0 cells {r1 tap}}
+    }
+    instances {
+        d1 {cell ebufn_4 pins {A d1_A TE_B d1_TE_B Z bus2}}
+        d2 {cell ebufn_4 pins {A d2_A TE_B d2_TE_B Z bus2}}
+        r1 {cell inv_1 pins {A bus2 Y r1_Y}}
+    }
+    wires {
+        {net bus2 layer met1 points {{6.235 1.53} {212.215 1.53} {212.215 1.19}}}
+    }
+    contacts {
+        {pin d1:Z x 6.235 y 1.53}
+        {pin d2:Z x 12.215 y 1.53}
+        {pin r1:A x 212.215 y 1.19}
+    }
+}
