@@ -633,18 +633,20 @@ proc jadel::nets::cut {design resistance ext instances nets} {
     # weights; the shares of fragments inside a cell are left to the cell's own
     # extraction.
     set weights [dict create]
+    set outside_weights [dict create]
     foreach net $nets {
-        set total 0.0
         foreach node [dict get $members $net] {
             set weight [dict get $resistance nodes $node capacitance]
             if {$weight > 0} {
-                set total [expr {$total + $weight}]
+                add weights $net $weight
+                if {[dict exists $outside $node]} {
+                    add outside_weights $net $weight
+                }
             }
         }
-        if {$total <= 0} {
-            jadel::fail "cut of $design: net $net has no fragment with a positive weight"
+        if {![dict exists $outside_weights $net]} {
+            jadel::fail "cut of $design: net $net has no fragment outside the cells with a positive weight"
         }
-        dict set weights $net $total
     }
     set items {}
     dict for {net capacitance} [dict get $ext ground] {
@@ -671,20 +673,25 @@ proc jadel::nets::cut {design resistance ext instances nets} {
         set other_drawn [expr {$other in $nets}]
 
         # Magic gives coupling per net pair. Each net of a drawn pair spreads half
-        # of it over its own fragments and ties every share to the nearest outside
-        # node of the other net, so that neither net's resolution is lost. Coupling
-        # to any other net, supplies and cell-internal nets alike, is grounded.
-        set scale [expr {$other_drawn ? 0.5 : 1.0}]
+        # of it over its own outside fragments, whole, and ties every share to the
+        # nearest outside node of the other net, so that neither net's resolution
+        # is lost. Coupling to any other net, supplies and cell-internal nets
+        # alike, is grounded and spread like the substrate capacitance.
+        if {$other_drawn} {
+            set scale [expr {0.5 / [dict get $outside_weights $net]}]
+        } else {
+            set scale [expr {1.0 / [dict get $weights $net]}]
+        }
         foreach node [dict get $members $net] {
             set weight [dict get $resistance nodes $node capacitance]
             if {$weight <= 0 || ![dict exists $outside $node]} {
                 continue
             }
             set name [dict get $outside $node]
-            set share [expr {$scale * $capacitance * $weight / [dict get $weights $net] * 1e-3}]
+            set share [expr {$scale * $capacitance * $weight * 1e-3}]
             if {$other_drawn} {
                 set nearest [nearest [dict get $positions $name] $positions $other]
-                add coupled [list $name $nearest] $share
+                add coupled [lsort [list $name $nearest]] $share
             } else {
                 add grounded $name $share
             }
@@ -821,4 +828,251 @@ proc jadel::nets::verilog {name data} {
     }
     lappend lines endmodule
     return [join $lines \n]\n
+}
+
+# Figures
+
+# Least resistance from one node to every node it reaches through resistors.
+proc jadel::nets::path_resistance {resistors from} {
+    set links [dict create]
+    foreach resistor $resistors {
+        lassign $resistor first second ohms
+        dict lappend links $first [list $second $ohms]
+        dict lappend links $second [list $first $ohms]
+    }
+    set done [dict create]
+    set pending [dict create $from 0.0]
+    while {[dict size $pending]} {
+        set node ""
+        dict for {candidate distance} $pending {
+            if {$node eq "" || $distance < $best} {
+                set node $candidate
+                set best $distance
+            }
+        }
+        dict unset pending $node
+        dict set done $node $best
+        foreach link [expr {[dict exists $links $node] ? [dict get $links $node] : {}}] {
+            lassign $link other ohms
+            set distance [expr {$best + $ohms}]
+            if {![dict exists $done $other]
+                && (![dict exists $pending $other] || $distance < [dict get $pending $other])} {
+                dict set pending $other $distance
+            }
+        }
+    }
+    return $done
+}
+
+# Element counts, capacitance and driver-to-sink resistance of each cut net,
+# with the share of Magic's capacitance of the net that lies outside the cells.
+proc jadel::nets::figures {parasitics ext} {
+    set totals [dict create]
+    dict for {net capacitance} [dict get $ext ground] {
+        add totals [jadel::extract::net_of $net] $capacitance
+    }
+    foreach coupling [dict get $ext coupling] {
+        lassign $coupling first second capacitance
+        add totals [jadel::extract::net_of $first] $capacitance
+        add totals [jadel::extract::net_of $second] $capacitance
+    }
+    set result [dict create]
+    dict for {net entry} [dict get $parasitics nets] {
+        set grounded 0.0
+        foreach cap [dict get $entry caps] {
+            set grounded [expr {$grounded + [lindex $cap 1]}]
+        }
+        set coupling 0.0
+        foreach item [dict get $entry couplings] {
+            set coupling [expr {$coupling + [lindex $item 2]}]
+        }
+        set paths {}
+        foreach driver [dict get $entry pins] {
+            if {[dict get $driver direction] ne "O"} {
+                continue
+            }
+            set reached [path_resistance [dict get $entry resistors] [dict get $driver node]]
+            foreach sink [dict get $entry pins] {
+                if {[dict get $sink direction] eq "I"} {
+                    lappend paths [list [dict get $driver node] [dict get $sink node] \
+                        [value [dict get $reached [dict get $sink node]]]]
+                }
+            }
+        }
+        dict set result $net [dict create resistors [llength [dict get $entry resistors]] \
+            capacitors [expr {[llength [dict get $entry caps]] + [llength [dict get $entry couplings]]}] \
+            grounded [value $grounded] coupling [value $coupling] \
+            total [value [expr {$grounded + $coupling}]] \
+            magic [value [expr {[dict get $totals $net] * 1e-3}]] paths $paths]
+    }
+    return $result
+}
+
+# Building, updating and checking the committed stage files
+
+proc jadel::nets::build {name args} {
+    variable generated
+    set options [dict merge [dict create -stages [stage_file] -folder [jadel::build_path nets]] $args]
+    set data [stage $name [dict get $options -stages]]
+    set folder [dict get $options -folder]
+    set drawing [draw $name [file join $folder $name draw] -stages [dict get $options -stages]]
+    set extraction [extract $name [dict get $drawing flat] $data [file join $folder $name extract]]
+    set text [jadel::read_file [dict get $drawing mag]]
+    set instances [instance_pins [outlines $text] $data]
+    set parasitics [cut $name [dict get $extraction resistance] [dict get $extraction ext] $instances \
+        [drawn_nets $data]]
+    set files [dict create]
+    dict set files mag [jadel::write_file [file join $folder $name.mag] "# $generated\n$text"]
+    dict set files v [jadel::write_file [file join $folder $name.v] [verilog $name $data]]
+    dict set files spef [jadel::spef::write $parasitics [file join $folder $name.spef] [list \
+        "Generated by jadel::nets from the flat extraction of tests/cases/$name.mag; do not edit." \
+        "[dict get $extraction version], labels every [dict get $data pitch] um, cut at the cell outlines"]]
+    set figures [figures $parasitics [dict get $extraction ext]]
+    dict for {net entry} $figures {
+        jadel::note [format "nets %s: %s %d R, %d C, %s fF (%s fF coupled) of Magic's %s fF, %s" $name $net \
+            [dict get $entry resistors] [dict get $entry capacitors] [dict get $entry total] \
+            [dict get $entry coupling] [dict get $entry magic] \
+            [join [lmap path [dict get $entry paths] {format "%s to %s %s Ohm" {*}$path}] {, }]]
+    }
+    jadel::note [format "nets %s: drawing and DRC %.2f s, Magic extraction %.2f s, netgen %.2f s" $name \
+        [dict get $drawing seconds] [dict get $extraction magic_seconds] [dict get $extraction netgen_seconds]]
+    return [dict create files $files figures $figures parasitics $parasitics \
+        seconds [dict create drawing [dict get $drawing seconds] magic [dict get $extraction magic_seconds] \
+            netgen [dict get $extraction netgen_seconds]]]
+}
+
+# Lines of a generated file that a comparison looks at: Magic's timestamps change
+# with every save and are left out.
+proc jadel::nets::compared_lines {file} {
+    set lines {}
+    set number 0
+    foreach line [split [jadel::read_file $file] \n] {
+        incr number
+        if {[string match *.mag $file] && [regexp {^timestamp\s} $line]} {
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# Fails naming the committed file and its first line that differs from the fresh one.
+proc jadel::nets::compare {committed fresh} {
+    if {![file exists $committed]} {
+        jadel::fail "[jadel::extract::kit_relative $committed] is not committed; run bin/jadel nets -update"
+    }
+    set old [compared_lines $committed]
+    set new [compared_lines $fresh]
+    set count [expr {max([llength $old], [llength $new])}]
+    for {set index 0} {$index < $count} {incr index} {
+        set left [lindex $old $index]
+        set right [lindex $new $index]
+        if {[lindex $left 1] ne [lindex $right 1] || ($left eq "") != ($right eq "")} {
+            set where [expr {$left eq "" ? "past its end" : "line [lindex $left 0]"}]
+            jadel::fail [format "%s differs from the fresh one at %s: committed '%s', fresh '%s'; run bin/jadel nets -update if the change is meant" \
+                [jadel::extract::kit_relative $committed] $where \
+                [expr {$left eq "" ? "(end of file)" : [lindex $left 1]}] \
+                [expr {$right eq "" ? "(end of file)" : [lindex $right 1]}]]
+        }
+    }
+    return [llength $new]
+}
+
+# bin/jadel nets: builds the stages and, with -update, copies the drawings,
+# Verilog and SPEF to tests/cases, or, with -check, compares them with the
+# committed ones.
+proc jadel::nets {args} {
+    set update [expr {"-update" in $args}]
+    set check [expr {"-check" in $args}]
+    set args [lsearch -all -inline -not -regexp $args {^-(update|check)$}]
+    if {[llength $args] % 2} {
+        jadel::fail "nets: options come in pairs: $args"
+    }
+    if {$update && $check} {
+        jadel::fail "nets: -update and -check exclude each other"
+    }
+    set options [dict merge [dict create -nets "" -cases [jadel::path tests cases]] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-nets -cases}} {
+            jadel::fail "nets: unknown option $key; use -nets {N ...}, -update or -check"
+        }
+    }
+    set names [dict get $options -nets]
+    if {![llength $names]} {
+        set names [dict keys [jadel::nets::stages]]
+    }
+    set written {}
+    foreach name $names {
+        set result [jadel::nets::build $name]
+        dict for {kind file} [dict get $result files] {
+            set committed [file join [dict get $options -cases] $name.$kind]
+            if {$update} {
+                file copy -force $file $committed
+                lappend written $committed
+            } elseif {$check} {
+                jadel::nets::compare $committed $file
+                lappend written $committed
+            } else {
+                lappend written $file
+            }
+        }
+    }
+    return $written
+}
+
+# OpenSTA
+
+# Reads a stage's Verilog and SPEF with the given Liberty files in OpenSTA and
+# returns each drawn net's wire capacitance in fF as OpenSTA annotated it. Fails
+# on the first warning or error line, and when OpenSTA's wire capacitance is not
+# the SPEF's total for the net.
+proc jadel::nets::read_in_sta {libraries verilog spef top folder} {
+    set sta [jadel::require_tool sta]
+    foreach file [concat $libraries [list $verilog $spef]] {
+        if {![file readable $file]} {
+            jadel::fail "OpenSTA read of $top: cannot read $file"
+        }
+    }
+    set totals [dict create]
+    dict for {net entry} [dict get [jadel::rcnet::read_spef [jadel::read_file $spef] $spef] nets] {
+        dict set totals $net [dict get $entry total]
+    }
+    file mkdir $folder
+    set script [jadel::write_file [file join $folder read_$top.tcl] [join [list \
+        [list source [jadel::path sta read_stage.tcl]] \
+        [list read_stage [lmap file $libraries {file normalize $file}] [file normalize $verilog] \
+            [file normalize $spef] $top [dict keys $totals]]] \n]\n]
+    set log [file join $folder read_$top.log]
+    set failed [catch {exec $sta -no_init -no_splash -exit $script > $log 2>@1} message]
+    set text [expr {[file exists $log] ? [jadel::read_file $log] : ""}]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {(^|\W)(warning|error)\M} $line]} {
+            jadel::fail "OpenSTA read of $top: $line"
+        }
+    }
+    if {$failed} {
+        jadel::fail "OpenSTA read of $top failed: $message"
+    }
+    set result [dict create]
+    # report_net gives a range, low-high, when the values of its corners differ.
+    set pattern {^Net (\S+)\n Pin capacitance:.*\n Wire capacitance: ([0-9.eE+]+)(?:-([0-9.eE+]+))?$}
+    foreach {- net low high} [regexp -all -inline -line $pattern $text] {
+        if {$high eq ""} {
+            set high $low
+        }
+        dict set result $net [list [expr {$low * 1e3}] [expr {$high * 1e3}]]
+    }
+    dict for {net total} $totals {
+        if {![dict exists $result $net]} {
+            jadel::fail "OpenSTA read of $top: no report of net $net; see $log"
+        }
+        foreach value [dict get $result $net] {
+            if {abs($value - $total) > 0.001} {
+                jadel::fail [format "OpenSTA read of %s: net %s carries %.4f fF of wire in OpenSTA and %.4f fF in %s" \
+                    $top $net $value $total $spef]
+            }
+        }
+        dict set result $net [lindex [dict get $result $net] end]
+    }
+    return $result
 }

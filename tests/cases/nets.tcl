@@ -57,12 +57,12 @@ stage straight_m2 {
 # driver. Met2 straps at the left join the rails of the four rows.
 stage tree3 {
     pitch 10
-    straps {VGND -2 VPWR -1}
+    straps {VGND 0.5 VPWR 1.5}
     groups {
-        {x 0 y 0 cells {tap d1}}
-        {x 105.335 y 20 cells {r1 tap}}
-        {x 205.335 y -30 cells {r2 tap}}
-        {x 305.335 y 10 cells {r3 tap}}
+        {x 2.5 y 30 cells {tap d1}}
+        {x 107.835 y 50 cells {r1 tap}}
+        {x 207.835 y 0 cells {r2 tap}}
+        {x 307.835 y 40 cells {r3 tap}}
     }
     instances {
         d1 {cell buf_8 pins {A d1_A X tree3}}
@@ -71,27 +71,27 @@ stage tree3 {
         r3 {cell buf_8 pins {A tree3 X r3_X}}
     }
     wires {
-        {net tree3 layer met1 points {{4.835 1.19} {304.835 1.19}}}
-        {net tree3 layer met2 points {{104.835 1.19} {104.835 21.19}}}
-        {net tree3 layer met1 points {{104.835 21.19} {106.48 21.19}}}
-        {net tree3 layer met2 points {{204.835 1.19} {204.835 -28.81}}}
-        {net tree3 layer met1 points {{204.835 -28.81} {206.48 -28.81}}}
-        {net tree3 layer met2 points {{304.835 1.19} {304.835 11.19}}}
-        {net tree3 layer met1 points {{304.835 11.19} {305.57 11.19}}}
+        {net tree3 layer met1 points {{7.335 31.19} {307.335 31.19}}}
+        {net tree3 layer met2 points {{107.335 31.19} {107.335 51.19}}}
+        {net tree3 layer met1 points {{107.335 51.19} {108.98 51.19}}}
+        {net tree3 layer met2 points {{207.335 31.19} {207.335 1.19}}}
+        {net tree3 layer met1 points {{207.335 1.19} {208.98 1.19}}}
+        {net tree3 layer met2 points {{307.335 31.19} {307.335 41.19}}}
+        {net tree3 layer met1 points {{307.335 41.19} {308.07 41.19}}}
     }
     contacts {
-        {pin d1:X x 4.835 y 1.19}
-        {pin r1:A x 106.48 y 21.19}
-        {pin r2:A x 206.48 y -28.81}
-        {pin r3:A x 305.57 y 11.19}
+        {pin d1:X x 7.335 y 31.19}
+        {pin r1:A x 108.98 y 51.19}
+        {pin r2:A x 208.98 y 1.19}
+        {pin r3:A x 308.07 y 41.19}
     }
     vias {
-        {x 104.835 y 1.19}
-        {x 104.835 y 21.19}
-        {x 204.835 y 1.19}
-        {x 204.835 y -28.81}
-        {x 304.835 y 1.19}
-        {x 304.835 y 11.19}
+        {x 107.335 y 31.19}
+        {x 107.335 y 51.19}
+        {x 207.335 y 31.19}
+        {x 207.335 y 1.19}
+        {x 307.335 y 31.19}
+        {x 307.335 y 41.19}
     }
 }
 

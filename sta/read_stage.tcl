@@ -1,0 +1,17 @@
+# Sourced in OpenSTA by jadel::nets::read_in_sta, which then calls read_stage.
+# OpenSTA returns 0 after warnings, so the caller reads this script's output and
+# fails on any warning or error in it.
+
+proc read_stage {libraries verilog spef top nets} {
+    foreach library $libraries {
+        read_liberty $library
+    }
+    read_verilog $verilog
+    link_design $top
+    read_spef $spef
+
+    # Annotated wire capacitance of each drawn net
+    foreach net $nets {
+        report_net -digits 6 $net
+    }
+}
