@@ -273,7 +273,8 @@ proc draw_stage {name data} {
     puts "jadel: drawn"
 }
 
-# Full DRC, counted over the whole hierarchy
+# Full DRC over the whole hierarchy. Magic can list one error area twice under
+# the same rule, so each area counts once.
 proc check_drc {} {
     drc style drc(full)
     select top cell
@@ -282,7 +283,7 @@ proc check_drc {} {
     drc catchup
     set count 0
     foreach {why boxes} [drc listall why] {
-        foreach area $boxes {
+        foreach area [lsort -unique $boxes] {
             puts "jadel: drc error $why at $area"
             incr count
         }
