@@ -39,11 +39,16 @@ proc cell_name {short} {
     return ${::library}__$short
 }
 
-# Label rectangles of a kit cell's pin on li1, in the cell's own units.
-proc pin_rects {cell pin} {
-    set channel [open [file join $::env(PDK_ROOT) sky130A libs.ref $::library mag [cell_name $cell].mag]]
+proc kit_layout {cell} {
+    set channel [open [file join $::PDK_ROOT [tech name] libs.ref $::library mag [cell_name $cell].mag]]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Label rectangles of a kit cell's pin on li1, in the cell's own units.
+proc pin_rects {cell pin} {
+    set text [kit_layout $cell]
     set rects {}
     foreach {- x1 y1 x2 y2} [regexp -all -inline -line "^flabel locali \\S+ (-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+) .* $pin\$" $text] {
         lappend rects [list $x1 $y1 $x2 $y2]
@@ -56,18 +61,17 @@ proc pin_rects {cell pin} {
 
 # Cell widths from the FIXED_BBOX of the kit layouts
 proc cell_width {cell} {
-    set channel [open [file join $::env(PDK_ROOT) sky130A libs.ref $::library mag [cell_name $cell].mag]]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^string FIXED_BBOX 0 0 (\d+) \d+$} $text - width]} {
+    if {![regexp -line {^string FIXED_BBOX 0 0 (\d+) \d+$} [kit_layout $cell] - width]} {
         error "jadel: kit cell $cell has no FIXED_BBOX"
     }
     return [expr {$width / double($::scale)}]
 }
 
 # Points along a wire where Magic must start a new resistor: every multiple of
-# the pitch inside a segment, and every crossing of a cell outline.
-proc breakpoints {points pitch outlines} {
+# the pitch inside a segment, and every crossing of a cell outline. Over a cell
+# with a pin on the wire's net the pitch is left out, so that the resistor from
+# the outline runs to the contact, where the cut ends it.
+proc breakpoints {points pitch outlines own} {
     set result {}
     foreach start [lrange $points 0 end-1] end [lrange $points 1 end] {
         lassign $start x1 y1
@@ -83,7 +87,20 @@ proc breakpoints {points pitch outlines} {
         set high [expr {max([lindex $start $axis], [lindex $end $axis])}]
         set positions {}
         for {set k [expr {int(floor($low / $pitch)) + 1}]} {$k * $pitch < $high} {incr k} {
-            lappend positions [expr {$k * $pitch}]
+            set position [expr {$k * $pitch}]
+            set covered 0
+            foreach outline $own {
+                lassign $outline ox1 oy1 ox2 oy2
+                set along [expr {$axis == 0 ? [list $ox1 $ox2] : [list $oy1 $oy2]}]
+                set span [expr {$axis == 0 ? [list $oy1 $oy2] : [list $ox1 $ox2]}]
+                if {$position > [lindex $along 0] && $position < [lindex $along 1]
+                    && $across > [lindex $span 0] && $across < [lindex $span 1]} {
+                    set covered 1
+                }
+            }
+            if {!$covered} {
+                lappend positions $position
+            }
         }
         foreach outline $outlines {
             lassign $outline ox1 oy1 ox2 oy2
@@ -123,6 +140,7 @@ proc draw_stage {name data} {
 
     # Cells
     set outlines {}
+    set owners [dict create]
     set placed [dict create]
     set rows [dict create]
     set taps 0
@@ -143,7 +161,13 @@ proc draw_stage {name data} {
             getcell [cell_name $cell] child 0 0
             identify $instance
             set width [cell_width $cell]
-            lappend outlines [list $x $y [expr {$x + $width}] [expr {$y + 2.72}]]
+            set outline [list $x $y [expr {$x + $width}] [expr {$y + 2.72}]]
+            lappend outlines $outline
+            if {$member ne "tap"} {
+                foreach net [dict values [dict get $instances $member pins]] {
+                    dict lappend owners $net $outline
+                }
+            }
             set x [expr {$x + $width}]
         }
         set span [list $start $x]
@@ -202,7 +226,8 @@ proc draw_stage {name data} {
         if {$net ni $nets} {
             lappend nets $net
         }
-        foreach point [breakpoints $points $pitch $outlines] {
+        set own [expr {[dict exists $owners $net] ? [dict get $owners $net] : {}}]
+        foreach point [breakpoints $points $pitch $outlines $own] {
             dict lappend marks $net [list $layer {*}$point]
         }
         dict lappend starts $net [list $layer {*}[lindex $points 0] {*}[lindex $points 1]]
@@ -221,8 +246,9 @@ proc draw_stage {name data} {
         paint_around metal1 $x $y 0.145 0.115
     }
 
-    # A label on the li1 pin under each contact keeps a node there, so that the
-    # resistor from the wire ends at the pin and not somewhere inside the cell.
+    # A label at each contact keeps a node there, so that the wire's resistor
+    # ends at the contact and not somewhere inside the cell. Magic puts that
+    # node on the met1 side, so the mcon's own resistance stays with the cell.
     foreach contact [dict get $data contacts] {
         lassign [split [dict get $contact pin] :] instance pin
         dict lappend marks [dict get $instances $instance pins $pin] \

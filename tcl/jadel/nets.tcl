@@ -549,7 +549,7 @@ proc jadel::nets::outlines {text} {
             set y [expr {[lindex $values 5] * $unit}]
             dict set result $instance [dict create cell [jadel::kit::cell_name $cell] \
                 box [lmap corner [list $x $y [expr {$x + [dict get $lef width]}] [expr {$y + [dict get $lef height]}]] {
-                    value $corner
+                    micron $corner
                 }]]
             set instance ""
         }
@@ -585,13 +585,20 @@ proc jadel::nets::instance_pins {outlines data} {
     return $outlines
 }
 
+# A point on an outline's edge lies outside it.
 proc jadel::nets::inside {box x y} {
     lassign $box x1 y1 x2 y2
-    return [expr {$x > $x1 && $x < $x2 && $y > $y1 && $y < $y2}]
+    set margin 1e-6
+    return [expr {$x > $x1 + $margin && $x < $x2 - $margin && $y > $y1 + $margin && $y < $y2 - $margin}]
 }
 
 proc jadel::nets::value {number} {
     return [format %.6g $number]
+}
+
+# A length in um without the binary noise of its scaling.
+proc jadel::nets::micron {number} {
+    return [expr {round($number * 1e6) / 1e6}]
 }
 
 # The drawn nets' parasitics outside the cell outlines, as the SPEF writer takes
@@ -630,8 +637,8 @@ proc jadel::nets::cut {design resistance ext instances nets} {
         }
         set kept {}
         foreach node [dict get $members $net] {
-            set x [expr {[dict get $resistance nodes $node x] * $unit}]
-            set y [expr {[dict get $resistance nodes $node y] * $unit}]
+            set x [micron [expr {[dict get $resistance nodes $node x] * $unit}]]
+            set y [micron [expr {[dict get $resistance nodes $node y] * $unit}]]
             set target ""
             dict for {instance entry} $instances {
                 if {[inside [dict get $entry box] $x $y] && [dict exists $pin_nodes "$instance $net"]} {
@@ -757,7 +764,7 @@ proc jadel::nets::cut {design resistance ext instances nets} {
         set nodes [dict create]
         dict for {name position} $positions {
             if {[string match $net:* $name]} {
-                dict set nodes $name [dict create x [value [lindex $position 0]] y [value [lindex $position 1]]]
+                dict set nodes $name [dict create x [lindex $position 0] y [lindex $position 1]]
             }
         }
         set caps {}
@@ -1058,10 +1065,15 @@ proc jadel::nets {args} {
     return $written
 }
 
+# Copies the fresh files that differ from the committed ones, so that a new
+# timestamp alone leaves a drawing as it is.
 proc jadel::nets::update {files cases} {
     set written {}
     foreach file $files {
         set committed [file join $cases [file tail $file]]
+        if {[file exists $committed] && ![catch {compare $committed $file}]} {
+            continue
+        }
         file copy -force $file $committed
         lappend written $committed
     }

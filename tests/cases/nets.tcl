@@ -1,13 +1,13 @@
-# The drawn test stages, read by magic/draw_nets.tcl for the layout and by
-# jadel::nets for the netgen reference and the Verilog netlist. Lengths are in
-# um and every coordinate lies on the 5 nm grid.
+# Stages drawn by magic/draw_nets.tcl. jadel::nets writes the netgen reference
+# and the Verilog netlist from the same entries. Lengths are in um on the 5 nm
+# grid.
 #
-# A group is a row of cells abutted left to right from its lower left corner,
-# tap cells included. A pin is tied to a drawn net or to a port of the top cell.
-# Wires are centre lines of minimum width; a contact puts an mcon with its met1
-# pad on the pin at that point, and a via puts a via1 with both pads. Magic
-# starts a new resistor at every label, so the drawing labels each wire every
-# pitch um and where it crosses a cell outline.
+# A group abuts its cells left to right from its lower left corner. Each pin is
+# tied to a drawn net or to a port of the top cell. A wire is a centre line of
+# minimum width. A contact puts an mcon and its met1 pad on a pin, and a via
+# puts a via1 with pads on both metals. Magic's extresist makes one resistor of
+# a straight wire unless labels break it, so the drawing labels every wire at
+# each multiple of the pitch, where it crosses a cell outline and on each contact.
 
 stage straight_m1 {
     pitch 10
