@@ -277,6 +277,7 @@ proc jadel::nets::run_magic {what folder script {allowed {}}} {
 # drawing, the flat copy and the DRC count; fails on any DRC error.
 proc jadel::nets::draw {name folder args} {
     variable steps
+    set folder [file normalize $folder]
     set options [dict merge {-mode draw -mag "" -stages ""} $args]
     set stages [dict get $options -stages]
     if {$stages eq ""} {
@@ -1132,17 +1133,24 @@ proc jadel::nets::read_in_sta {libraries verilog spef top folder} {
         }
         dict set result $net [list [expr {$low * 1e3}] [expr {$high * 1e3}]]
     }
+    return [check_wires $top $spef $totals $result $log]
+}
+
+# OpenSTA's wire capacitance of each net, low and high, against the SPEF's
+# total, to the 0.001 fF that report_net prints.
+proc jadel::nets::check_wires {top spef totals reported log} {
+    set result [dict create]
     dict for {net total} $totals {
-        if {![dict exists $result $net]} {
+        if {![dict exists $reported $net]} {
             jadel::fail "OpenSTA read of $top: no report of net $net; see $log"
         }
-        foreach value [dict get $result $net] {
-            if {abs($value - $total) > 0.001} {
+        foreach value [dict get $reported $net] {
+            if {abs($value - $total) > 0.001 + 1e-9} {
                 jadel::fail [format "OpenSTA read of %s: net %s carries %.4f fF of wire in OpenSTA and %.4f fF in %s" \
                     $top $net $value $total $spef]
             }
         }
-        dict set result $net [lindex [dict get $result $net] end]
+        dict set result $net [lindex [dict get $reported $net] end]
     }
     return $result
 }
