@@ -125,6 +125,38 @@ The grid study decides the grid once, so a separate check must show that the tab
 
 A cell whose model misses a gate is characterised all the same but written apart, under `left_out/` of the output folder, where `jadel_typical_left_out.lib` gathers every left-out per-cell file. It stands on `signoff/pending` as `jadel:liberty:CELL/typical/present` with its measured error, and `bin/jadel characterise` reads that list to decide where to write it. Per-cell files from earlier runs follow the list too: a cell that has joined or left it since is moved to the other folder before both merged files are made, so no cell stands in both.
 
+## Reduction
+
+`tcl/jadel/rcnet.tcl` reads SPEF into nets of nodes, resistors, grounded capacitors and coupling capacitors, with the name map resolved and values in ohm and fF. It fails with the line number on a line it cannot read, a negative value, a resistor of zero ohm, a node that is neither a pin in the net's `*CONN` nor one of its own internal nodes, a second resistor between the same two nodes, a coupling whose two listings disagree, a `*D_NET` total that differs from its capacitors, and a net without `*END`. `tcl/jadel/spef.tcl` writes the same structure back with fixed digits and a fixed `*DATE`, so that the same net always gives the same bytes.
+
+Moments are those of the transfer function from a voltage step at a driver pin, so m0 is 1 at every node and m1 is minus the Elmore delay. A coupling capacitor counts as grounded in them, because a quiet aggressor is held by its driver. On a tree they come from path tracing. Otherwise the conductance matrix with the driver's row and column taken out is factored once by tcllib's `dgetrf`, and each moment is a forward and a back substitution. The driving-point admittance moments y1 to y3 follow from the node moments, and y1 is the total capacitance.
+
+`jadel::reduce -spef F -tol 0.05 -model awe|pi3|lumped` reduces every net in the file and reports, per net, the resistors and capacitors before and after and the share removed, counted as in the lead article's section "RC reduction with RC-Cut" (eliminated elements over the elements before). `-out FILE` writes the reduced SPEF.
+
+| Model | Method | Writes SPEF |
+|---|---|---|
+| awe | node elimination checked by moments, then a Pade fit per sink | always |
+| pi3 | for each driver and sink, three segments of R/3 with C/6, C/3, C/3 and C/6 | where every net has one driver and one sink |
+| lumped | 0.9 R C per sink | never |
+
+### awe
+
+The lead article's reduction has two independent controls, an error tolerance and a signal frequency, and it never decouples coupling capacitance (section "RC reduction with RC-Cut"). Ours are `-tol` and `-fmax`. A node that is not a pin is a candidate when its time constant, its capacitance over the sum of the conductances to its neighbours, is below 1/(2 pi fmax), which is 15.9 ps at the default 10 GHz. Eliminating a node is the star-mesh transform. Its neighbours are joined pairwise by g_i g_j over the sum of g, and its grounded and coupling capacitance moves to them in proportion to g_i. A coupling capacitor therefore moves along its own net and stays a coupling capacitor, and the coupling of a pair is the same before and after.
+
+We eliminate a node only where its fill-in adds no resistor. Nodes of degree one and two go first, so that a net stays a tree while it is large and path tracing serves the checks, and then the others. Candidates go in order of time constant, in passes. After each pass, the moments m1 to m3 at every pin from every driver and y1 to y3 at every driver are compared with those of the net as read. If any moved by more than `-tol`, the pass is undone and tried again with the first half of its candidates, and a single node that fails is kept.
+
+Each sink's transfer function is then fitted by Pade approximation, with the moments scaled by the Elmore delay first so that the Hankel system stays well conditioned. The order starts at one and rises until the fit's prediction of the next moment m2q agrees with the real one within `-tol`, or the order reaches four. A denominator root that is complex, zero or in the right half plane makes the order unstable, and the order below is kept. The roots come from Durand-Kerner iteration with a fixed count of 500 sweeps, and one that does not settle counts as unstable.
+
+### pi3 and lumped
+
+For pi3, R is the resistance from driver to sink (the path resistance on a tree, the effective resistance where there are loops) and C is the net's capacitance. On a net with several sinks, each sink's model is its own network, its C holds the other sinks' loads as well, and this sink's load sits at its far end. Coupling is shared over the four nodes in the same proportions, to the matching node of the other net's line, so it stays coupling. A net with several sinks and coupling has no pi3 network that keeps the coupling, and the replay below refuses it.
+
+The lumped figure is 0.9 R C, with the same R and with C the net's capacitance and every load on it. It is the time from 10% at the input to 90% at the far end of a distributed line after a step ("Scripting with Perl (wire delay example)", section "Estimating Wire Delay"). It writes no SPEF. OpenSTA reads a net whose only capacitor sits on the driver pin without a warning, but it then leaves out the pin capacitance of every sink that no resistor joins, so such a file would time the wrong load.
+
+### Replay in ngspice
+
+`bin/jadel reduce -against spice` checks awe against a second simulation. For every drawn net and every driver pin of it, ngspice drives the unreduced network and the awe network with the same ideal ramp, 40 ps from 20% to 80% of VDD, once rising and once falling. Every receiver pin carries its `rise_capacitance` or `fall_capacitance` for that edge from our Liberty, and a three-state output that is not driving carries its `capacitance`. The drivers of other nets in the file are held at 0 V, so coupling loads the driven net as it would behind a quiet aggressor. Each sink's delay, from 50% at the driver pin to 50% at the sink, and its slew, from 20% to 80%, must agree within `-tol`. pi3 is replayed the same way, and the lumped figure is compared with the unreduced network behind a 1 ps ramp, since it estimates a step response. Neither is gated. Each replay must settle to within 0.1% of VDD before it ends, or it fails. The result goes to `build/check/reduce-typical.csv` and `doc/reports/reduce-typical.md`.
+
 ## Sign-off
 
 `signoff/jadel.toml` includes the locked `signoff/jadel.limits.toml`, reads `build/lib/typical/jadel_typical.lib`, and sets `netlist = "build/extract/{cell}.spice"`, so signoff simulates the netlist we characterised. We write none of the checks signoff makes. CI runs it whole on the library it has just built, and `[[rebuilt]]` compares that library with `liberty/typical/`. CI then runs signoff's `reference` check alone on the cells left out, to keep their measured error current in `build/reports/kit-median-typical.md`.
