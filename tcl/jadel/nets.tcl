@@ -673,6 +673,11 @@ proc jadel::nets::cut {design resistance ext instances nets} {
         if {[jadel::extract::net_of $second] ne $net} {
             jadel::fail "cut of $design: resistor $first $second joins two nets"
         }
+        foreach end [list $first $second] {
+            if {![dict exists $map $end]} {
+                jadel::fail "cut of $design: resistor $first $second ends at $end, which the resistance file gives no node"
+            }
+        }
         set a [dict get $map $first]
         set b [dict get $map $second]
         if {$a ne $b} {
