@@ -604,9 +604,8 @@ proc jadel::nets::micron {number} {
 
 # The drawn nets' parasitics outside the cell outlines, as the SPEF writer takes
 # them. Instances carry a box and their pins (net, direction, point) in um.
-proc jadel::nets::cut {design resistance ext instances nets} {
+proc jadel::nets::cut {design resistance ext instances nets cell_caps} {
     set unit [expr {[lindex [dict get $ext scale] 2] * 1e-8}]
-    set substrate [jadel::extract::net_of [dict get $ext substrate]]
 
     # Pin node of each instance on each net
     set pin_nodes [dict create]
@@ -685,72 +684,86 @@ proc jadel::nets::cut {design resistance ext instances nets} {
         }
     }
 
-    # Capacitance: every value of a net spread over its fragments by extresist's
-    # weights; the shares of fragments inside a cell are left to the cell's own
-    # extraction.
-    set weights [dict create]
+    # Capacitance
     set outside_weights [dict create]
     foreach net $nets {
         foreach node [dict get $members $net] {
             set weight [dict get $resistance nodes $node capacitance]
-            if {$weight > 0} {
-                add weights $net $weight
-                if {[dict exists $outside $node]} {
-                    add outside_weights $net $weight
-                }
+            if {$weight > 0 && [dict exists $outside $node]} {
+                add outside_weights $net $weight
             }
         }
         if {![dict exists $outside_weights $net]} {
             jadel::fail "cut of $design: net $net has no fragment outside the cells with a positive weight"
         }
     }
-    set items {}
+    set totals [dict create]
+    set pairs {}
     dict for {net capacitance} [dict get $ext ground] {
         set net [jadel::extract::net_of $net]
         if {$net in $nets} {
-            lappend items [list $net "" $capacitance]
+            add totals $net $capacitance
         }
     }
     foreach coupling [dict get $ext coupling] {
         lassign $coupling first second capacitance
         set first [jadel::extract::net_of $first]
         set second [jadel::extract::net_of $second]
-        if {$first in $nets} {
-            lappend items [list $first $second $capacitance]
-        }
-        if {$second in $nets} {
-            lappend items [list $second $first $capacitance]
+        foreach {net other} [list $first $second $second $first] {
+            if {$net ni $nets} {
+                continue
+            }
+            if {$other in $nets} {
+                lappend pairs [list $net $other $capacitance]
+            } else {
+                add totals $net $capacitance
+            }
         }
     }
-    set grounded [dict create]
-    set coupled [dict create]
-    foreach item $items {
-        lassign $item net other capacitance
-        set other_drawn [expr {$other in $nets}]
 
-        # Magic gives coupling per net pair. Each net of a drawn pair spreads half
-        # of it over its own outside fragments, whole, and ties every share to the
-        # nearest outside node of the other net, so that neither net's resolution
-        # is lost. Coupling to any other net, supplies and cell-internal nets
-        # alike, is grounded and spread like the substrate capacitance.
-        if {$other_drawn} {
-            set scale [expr {0.5 / [dict get $outside_weights $net]}]
-        } else {
-            set scale [expr {1.0 / [dict get $weights $net]}]
+    # The wire's grounded capacitance is the net's flat total less what the cells'
+    # own extractions hold on their pins, because the replay joins those netlists
+    # to this SPEF. extresist's area weights would undercount a narrow wire against
+    # the wide li1 inside the cells.
+    set grounded [dict create]
+    foreach net $nets {
+        set wire [expr {[dict exists $totals $net] ? [dict get $totals $net] : 0.0}]
+        dict for {key pin_node} $pin_nodes {
+            if {[lindex $key 1] ne $net} {
+                continue
+            }
+            if {![dict exists $cell_caps $pin_node]} {
+                jadel::fail "cut of $design: no capacitance of the cell's own extraction for $pin_node"
+            }
+            set wire [expr {$wire - [dict get $cell_caps $pin_node]}]
         }
+        if {$wire < 0} {
+            jadel::fail "cut of $design: net $net holds [format %.3f [expr {$wire * 1e-3}]] fF less than its cells' own extractions"
+        }
+        foreach node [dict get $members $net] {
+            set weight [dict get $resistance nodes $node capacitance]
+            if {$weight > 0 && [dict exists $outside $node]} {
+                add grounded [dict get $outside $node] \
+                    [expr {$wire * $weight / [dict get $outside_weights $net] * 1e-3}]
+            }
+        }
+    }
+
+    # Magic gives coupling per net pair. Each net of a drawn pair spreads half of
+    # it over its own outside fragments and ties every share to the nearest
+    # outside node of the other net, so that neither net's resolution is lost.
+    set coupled [dict create]
+    foreach item $pairs {
+        lassign $item net other capacitance
+        set scale [expr {0.5 / [dict get $outside_weights $net]}]
         foreach node [dict get $members $net] {
             set weight [dict get $resistance nodes $node capacitance]
             if {$weight <= 0 || ![dict exists $outside $node]} {
                 continue
             }
             set name [dict get $outside $node]
-            set share [expr {$scale * $capacitance * $weight * 1e-3}]
-            if {$other_drawn} {
-                set nearest [nearest [dict get $positions $name] $positions $other]
-                add coupled [lsort [list $name $nearest]] $share
-            } else {
-                add grounded $name $share
-            }
+            set nearest [nearest [dict get $positions $name] $positions $other]
+            add coupled [lsort [list $name $nearest]] [expr {$scale * $capacitance * $weight * 1e-3}]
         }
     }
 
@@ -794,6 +807,53 @@ proc jadel::nets::cut {design resistance ext instances nets} {
             couplings [lsort -dictionary -index 0 $couplings] resistors $elements]
     }
     return [dict create design $design nets $result]
+}
+
+# Capacitance on each port of a kit cell in its own extraction, in aF as the .ext
+# gives it: the node's substrate capacitance and every coupling it takes part in.
+proc jadel::nets::cell_capacitance {cell} {
+    set cell [jadel::kit::cell_name $cell]
+    set short [jadel::kit::short_name $cell]
+    set file [jadel::build_path extract $short $cell.ext]
+    if {![file exists $file]} {
+        jadel::extract -cell $cell
+    }
+    set ext [jadel::extract::read_ext [jadel::read_file $file]]
+    set result [dict create]
+    foreach port [jadel::kit::cdl_ports $cell] {
+        if {![dict exists $ext ground $port]} {
+            continue
+        }
+        set sum [dict get $ext ground $port]
+        foreach coupling [dict get $ext coupling] {
+            if {$port in [lrange $coupling 0 1]} {
+                set sum [expr {$sum + [lindex $coupling 2]}]
+            }
+        }
+        dict set result $port $sum
+    }
+    return $result
+}
+
+proc jadel::nets::pin_capacitances {instances} {
+    set result [dict create]
+    set cells [dict create]
+    dict for {instance entry} $instances {
+        if {![dict exists $entry pins]} {
+            continue
+        }
+        set cell [dict get $entry cell]
+        if {![dict exists $cells $cell]} {
+            dict set cells $cell [cell_capacitance $cell]
+        }
+        dict for {pin info} [dict get $entry pins] {
+            if {![dict exists $cells $cell $pin]} {
+                jadel::fail "$cell has no port $pin in its own extraction"
+            }
+            dict set result $instance:$pin [dict get $cells $cell $pin]
+        }
+    }
+    return $result
 }
 
 proc jadel::nets::add {name key amount} {
@@ -976,7 +1036,7 @@ proc jadel::nets::build {name args} {
     set text [jadel::read_file [dict get $drawing mag]]
     set instances [instance_pins [outlines $text] $data]
     set parasitics [cut $name [dict get $extraction resistance] [dict get $extraction ext] $instances \
-        [drawn_nets $data]]
+        [drawn_nets $data] [pin_capacitances $instances]]
     set files [dict create]
     dict set files mag [jadel::write_file [file join $folder $name.mag] "# $generated\n$text"]
     dict set files v [jadel::write_file [file join $folder $name.v] [verilog $name $data]]

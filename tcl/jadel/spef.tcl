@@ -71,7 +71,7 @@ proc jadel::spef::write {parasitics file {comments {}}} {
                 set line "*I [jadel::spef::mapped $map $node] $direction"
             }
             if {[dict exists $pin x]} {
-                append line " *C [jadel::spef::number [dict get $pin x]] [jadel::spef::number [dict get $pin y]]"
+                append line " *C [jadel::spef::coordinate [dict get $pin x]] [jadel::spef::coordinate [dict get $pin y]]"
             }
             if {[dict exists $pin cell]} {
                 append line " *D [dict get $pin cell]"
@@ -81,7 +81,7 @@ proc jadel::spef::write {parasitics file {comments {}}} {
         dict for {node place} [jadel::spef::optional $entry nodes] {
             set line "*N [jadel::spef::mapped $map $node]"
             if {[dict exists $place x]} {
-                append line " *C [jadel::spef::number [dict get $place x]] [jadel::spef::number [dict get $place y]]"
+                append line " *C [jadel::spef::coordinate [dict get $place x]] [jadel::spef::coordinate [dict get $place y]]"
             }
             lappend lines $line
         }
@@ -151,4 +151,13 @@ proc jadel::spef::number {value} {
         set text [string trimright [string trimright $text 0] .]
     }
     return $text
+}
+
+# Coordinates in um to the nanometre, negative ones included.
+proc jadel::spef::coordinate {value} {
+    if {![string is double -strict $value]} {
+        jadel::fail "SPEF: coordinate '$value' is not a number"
+    }
+    set text [string trimright [string trimright [format %.3f $value] 0] .]
+    return [expr {$text eq "-0" ? "0" : $text}]
 }
