@@ -113,8 +113,8 @@ Findings
    * - M3
      - A committed SPEF goes stale when a drawing changes.
      - minor
-     - Not built yet: the drawn nets and their SPEF.
-     - ``build:nets`` in ``signoff/pending``.
+     - ``bin/jadel nets -check`` draws and extracts every stage again in each CI run and fails at the first line where a committed drawing, Verilog netlist or SPEF differs from the fresh one.
+     - ``nets-41`` and ``nets-41.1`` (a drawing labelled every 20 um instead of 10 leaves the committed SPEF stale and fails); the CI step "drawn stages".
    * - M4
      - The cache key hashed the model path, not the models.
      - minor
@@ -123,8 +123,8 @@ Findings
    * - M5
      - On straight_m2's rising sink most of the bound is spent before the driver model counts.
      - minor
-     - No change to a bound. Not built yet: the stage report prints each sink's reduction error.
-     - ``build:stage`` in ``signoff/pending``.
+     - No change to a bound. ``doc/reports/reduce-typical.md`` prints each sink's awe error against the unreduced network in ngspice. Not built yet: the stage report's own column.
+     - The CI step "awe against the unreduced networks"; ``build:stage`` in ``signoff/pending``.
 
 Cases from a second reading of the design
 -----------------------------------------

@@ -43,7 +43,7 @@ test rcnet-1 {SPEF written and read back keeps every element} -body {
 test rcnet-2 {a net without *END fails} -body {
     set text [string map [list "*END\n" ""] $tree_text]
     failure {jadel::rcnet::read_spef $text tree.spef}
-} -result {jadel: tree.spef: net w has no *END}
+} -result {jadel: tree.spef line 24: net w has no *END}
 
 test rcnet-3 {an unknown node fails with its line} -body {
     set text [edited $tree_text {3 *1:1 *4:A 50} {{3 *1:1 *4:B 50}}]
@@ -74,6 +74,11 @@ test rcnet-8 {a garbled resistor line fails} -body {
     set text [edited $tree_text {1 *2:X *1:1 100} {{1 *2:X *1:1}}]
     failure {jadel::rcnet::read_spef $text tree.spef}
 } -result {jadel: tree.spef line 34: a resistor line is INDEX NODE NODE VALUE}
+
+test rcnet-8.1 {an internal node that is not numbered fails} -body {
+    set text [edited $tree_text {1 *1:1 2} {{1 *1:x 2}}]
+    failure {jadel::rcnet::read_spef $text tree.spef}
+} -result {jadel: tree.spef line 30: internal node w:x is not numbered as w:N}
 
 test rcnet-9 {a missing file fails} -body {
     failure {jadel::reduce -spef [file join $folder missing.spef]}

@@ -161,7 +161,7 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
         }
     }
     if {!$ended} {
-        jadel::fail "$source: net $net has no *END"
+        jadel::fail "$source line [dict get $nets $net line]: net $net has no *END"
     }
     if {![dict size $nets]} {
         jadel::fail "$source: no *D_NET"
@@ -359,6 +359,9 @@ proc jadel::rcnet::check_own_node {net node owner where} {
     }
     if {[string first "$net:" $node] != 0} {
         jadel::fail "$where: unknown node $node in net $net"
+    }
+    if {![string is integer -strict [string range $node [string length $net:] end]]} {
+        jadel::fail "$where: internal node $node is not numbered as $net:N"
     }
 }
 

@@ -665,7 +665,7 @@ proc jadel::reduce::pi3 {parasitics loads} {
         dict for {net drivers} $models {
             dict for {driver sinks} $drivers {
                 dict for {sink model} $sinks {
-                    set chain [list $driver $net:pi1 $net:pi2 $sink]
+                    set chain [list $driver $net:1 $net:2 $sink]
                     dict set chains $net $chain
                     set part [expr {[dict get $model resistance] / 3.0}]
                     set grounded [expr {[dict get $model wire] - [jadel::reduce::coupling_total $parasitics $net]}]
@@ -949,7 +949,7 @@ proc jadel::reduce::pi3_chain {parasitics net driver sink model} {
         jadel::fail "reduce: pi3 for one sink of net $net would ground its coupling capacitance"
     }
     set shares {0.16666666666666666 0.3333333333333333 0.3333333333333333 0.16666666666666666}
-    set chain [list $driver $net:pi1 $net:pi2 $sink]
+    set chain [list $driver $net:1 $net:2 $sink]
     set part [expr {[dict get $model resistance] / 3.0}]
     set caps {}
     foreach node $chain share $shares {
@@ -984,8 +984,10 @@ proc jadel::reduce::compare {args} {
         jadel::fail "reduce compare: -spef and -liberty name the files to read"
     }
     set vdd [dict get [jadel::kit::corner ${-corner}] vdd]
+    set files [jadel::reduce::liberty_files ${-liberty} ${-spef}]
+    dict set options -liberty $files
     set cells [dict create]
-    foreach file ${-liberty} {
+    foreach file $files {
         set cells [dict merge $cells [jadel::check::read_liberty $file]]
     }
 
@@ -1089,6 +1091,32 @@ proc jadel::reduce::compare {args} {
         jadel::reduce::write_report ${-report} $rows $counts $worst $options
     }
     return [dict create rows $rows counts $counts worst $worst passed [expr {[dict get $worst error] <= ${-tol}}]]
+}
+
+# A folder among the Liberty names stands for each cell's own file in it or under
+# its left_out folder, for every cell that the SPEF files name.
+proc jadel::reduce::liberty_files {names spefs} {
+    set cells {}
+    foreach file $spefs {
+        dict for {net entry} [dict get [jadel::rcnet::read_spef [jadel::read_file $file] $file] nets] {
+            foreach pin [dict get $entry pins] {
+                if {[dict exists $pin cell] && [dict get $pin cell] ni $cells} {
+                    lappend cells [dict get $pin cell]
+                }
+            }
+        }
+    }
+    set files {}
+    foreach name $names {
+        if {![file isdirectory $name]} {
+            lappend files $name
+            continue
+        }
+        foreach cell [lsort $cells] {
+            lappend files [lindex [jadel::check::liberty_file $name $cell] 1]
+        }
+    }
+    return $files
 }
 
 proc jadel::reduce::relative_error {value reference} {

@@ -125,6 +125,56 @@ The grid study decides the grid once, so a separate check must show that the tab
 
 A cell whose model misses a gate is characterised all the same but written apart, under `left_out/` of the output folder, where `jadel_typical_left_out.lib` gathers every left-out per-cell file. It stands on `signoff/pending` as `jadel:liberty:CELL/typical/present` with its measured error, and `bin/jadel characterise` reads that list to decide where to write it. Per-cell files from earlier runs follow the list too: a cell that has joined or left it since is moved to the other folder before both merged files are made, so no cell stands in both.
 
+## Test nets
+
+Five stages, each a kit driver, a drawn wire and kit receivers, give the nets for reduction and the stage checks. `tests/cases/nets.tcl` holds each stage once as data: the cell placement, which pin sits on which net, the wire centre lines, contacts and vias. `magic/draw_nets.tcl` draws the layout from it, and `jadel::nets` writes the netgen reference and the Verilog netlist from the same entries.
+
+| Stage | Wire | Driver | Receivers |
+|---|---|---|---|
+| straight_m1 | 400 um of met1 | buf_8 | inv_1 |
+| straight_m2 | 1500 um of met2, with met1 to the pins | buf_8 | nand2_1, pin A |
+| tree3 | a 300 um met1 trunk with met2 branches of 20, 30 and 10 um | buf_8 | two nand2_1 and a buf_8, 120, 230 and 310 um from the driver |
+| coupled | victim and aggressor side by side for 600 um at 0.14 um width and spacing | inv_1 and buf_8 | nand2_1 and inv_1 |
+| bus2 | 200 um of met1 from two drivers that abut | two ebufn_4 | inv_1 |
+
+Wires are drawn at minimum width. A contact is an mcon on the cell's li1 pin under a met1 pad, and via1 joins met1 to met2. The cells sit in rows whose met1 rails join their supplies, and tree3's four rows are joined by met2 straps. Every group of cells holds a tap cell, since Magic's full DRC reports well-tap faults around a lone cell. The kit's `.magicrc` selects the fast DRC style, so the drawing switches to `drc(full)` and checks the whole hierarchy, and any error fails it. Magic lists one violation once at each of the two shapes.
+
+### Distributed lines
+
+`extresist` makes resistors inside a tile of layout between breakpoints, which are junctions, contacts, devices and labels of the top cell. A straight wire is one tile, so without labels the 398 um of straight_m1 between the cell outlines came out as one 355.7 Ohm resistor with 19.24 fF and 19.21 fF at its ends. The drawing therefore labels every wire at each multiple of 10 um, where it crosses a cell outline and on each contact. Over a cell that has a pin on the wire's net the 10 um labels are left out, so that the resistor from the outline runs to the contact. The labels carry the net's name with a number (`straight_m1_1` and so on), since Magic joins everything under one label. Magic then writes them as aliases of the net, and `ext2spice` folds them into the net's name, which shorts the line in Magic's own RC netlist. We read the `.res.ext` instead, where each label is a node of its own, and name those nodes as fragments of their net.
+
+### Extraction
+
+The drawing is flattened with its own labels only (`flatten -nolabels -dotoplabels`), and `magic/extract_cell.tcl` extracts the flat copy as it does a cell. The flat copy drops the mask hints of the kit's tap cell, which Magic complains about on every load. A stage stops when any of these checks fails.
+
+| Check | Passes when |
+|---|---|
+| stage data | every pin of each cell is tied, every pin on a drawn net has a contact whose mcon lies on the pin's li1 in the LEF, and no port is tied twice |
+| DRC | Magic's full style finds no error in the drawing |
+| LVS | netgen matches the flat extraction uniquely with a reference built from the stage data and the kit CDL, with VPB on VPWR and VNB on VGND |
+| capacitance | the RC network of the `.res.ext` with the `.ext` capacitances carries, net by net, the capacitance of Magic's C-only extraction within 1% or 0.01 fF |
+
+### Cut at the cell outlines
+
+The SPEF keeps each drawn net outside the cell outlines, which come from the drawing's placements and the LEF sizes. A node inside a cell that has a pin on the node's net becomes that pin's node, and a resistor that crosses into the cell ends there. A wire over a cell with no pin on its net stays wire. A point on an outline counts as outside. The pin node is the contact's met1 side, so the mcon's own resistance (9.3 Ohm) stays with the cell.
+
+A net's grounded capacitance in the SPEF is its total in the flat `.ext` (substrate capacitance and coupling to every net that is not drawn) less the capacitance that each cell's own extraction holds on the pin the net reaches. The ngspice replay of a stage joins those cell netlists to the SPEF, so the two together carry the flat extraction's capacitance. The rest is spread over the net's outside fragments in the proportions `extresist` gives them. We do not take the fragments' own shares of the flat total instead, because `extresist` weighs fragments by area, and a narrow wire carries more capacitance for its area than the wide li1 inside a cell. Those shares came out 2.1% low on straight_m1 and 6.2% low on bus2, whose two ebufn_4 outputs hold much li1. Coupling to supplies and to nets inside cells becomes capacitance to ground. Coupling between two drawn nets stays coupling. Each of the two nets spreads half of Magic's value over its outside fragments and ties every share to the nearest outside node of the other net.
+
+| Net | R | C | Wire capacitance, fF | of which coupling | Magic's flat total, fF | Driver to sink, Ohm |
+|---|---|---|---|---|---|---|
+| straight_m1 | 43 | 42 | 39.27 | | 41.50 | 357.0 |
+| straight_m2 | 153 | 152 | 124.83 | | 127.08 | 1350.6 |
+| tree3 | 45 | 42 | 31.36 | | 34.76 | 117.2, 215.2, 285.7 |
+| victim | 63 | 126 | 101.22 | 67.90 | 101.95 | 536.3 |
+| aggressor | 65 | 128 | 100.80 | 67.90 | 103.03 | 538.9 |
+| bus2 | 25 | 23 | 20.66 | | 23.61 | 183.9 from d1, 178.7 from d2 |
+
+These figures come from `bin/jadel nets -update` on 2026-12-20, which took 17 s for the five stages, about 2 s of drawing and DRC, 0.8 s of extraction and 0.05 s of netgen each.
+
+### Files
+
+`bin/jadel nets` writes `build/nets/NET.mag`, `NET.v` and `NET.spef`, `-update` copies those that changed to `tests/cases/`, and `-check` fails at the first line where a committed file differs from the fresh one, leaving out Magic's timestamp lines. `jadel::nets::read_in_sta` reads a stage's Verilog and SPEF in OpenSTA through `sta/read_stage.tcl`, fails on any warning or error line, and requires OpenSTA's wire capacitance of each net to equal the SPEF's total.
+
 ## Reduction
 
 `tcl/jadel/rcnet.tcl` reads SPEF into nets of nodes, resistors, grounded capacitors and coupling capacitors, with the name map resolved and values in ohm and fF. It fails with the line number on a line it cannot read, a negative value, a resistor of zero ohm, a node that is neither a pin in the net's `*CONN` nor one of its own internal nodes, a second resistor between the same two nodes, a coupling whose two listings disagree, a `*D_NET` total that differs from its capacitors, and a net without `*END`. `tcl/jadel/spef.tcl` writes the same structure back with fixed digits and a fixed `*DATE`, so that the same net always gives the same bytes.
@@ -170,58 +220,6 @@ From signoff's `reference.typical.csv`, `tests/tools/cell_median.tcl` takes the 
 `tests/tools/map.tcl` maps `tests/cases/adder4.v` with Yosys (`synth`, then `abc -liberty`) on the merged library and on each per-cell file together with inv_1's and nand2_1's, wherever they were written. OpenSTA then reads the netlist with the same files, drives each input from inv_1, loads each output with inv_1's input, and reports the longest path against a virtual clock. A Yosys or OpenSTA warning, a failed run or a missing path fails the case. While inv_1 or nand2_1 is left out, the merged case is skipped under the pending row `build:yosys_mapping_merged`, which must name the cell, and that row must go once both are in.
 
 Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty` files to ABC one by one, and ABC refuses a library of one cell, so ABC reads one file merged from the case's per-cell files while Yosys and OpenSTA read the files themselves. ABC's default mapper `&nf` crashes on a library without a buffer (nor3_1 with inv_1 and nand2_1 is one), so our script ends with `map` instead. ABC refuses inv_1 with nand2_1 alone, as one gate class besides the inverter, so those two make no case of their own and are in every other one. Finally, `map` still maps a library that has no inverter and only warns, so that warning fails the case. ABC also skips three-state cells, so ebufn_4's case is inv_1 with nand2_1 alone, which ABC refuses. A per-cell case that stands on `signoff/pending` as `build:yosys_mapping_CELL` still runs in every CI run, as a listed miss that does not fail CI, and a listed case that maps fails until its row goes. ebufn_4's case stands there.
-
-## Test nets
-
-Five stages, each a kit driver, a drawn wire and kit receivers, give the nets for reduction and the stage checks. `tests/cases/nets.tcl` holds each stage once as data: the cell placement, which pin sits on which net, the wire centre lines, contacts and vias. `magic/draw_nets.tcl` draws the layout from it, and `jadel::nets` writes the netgen reference and the Verilog netlist from the same entries.
-
-| Stage | Wire | Driver | Receivers |
-|---|---|---|---|
-| straight_m1 | 400 um of met1 | buf_8 | inv_1 |
-| straight_m2 | 1500 um of met2, with met1 to the pins | buf_8 | nand2_1, pin A |
-| tree3 | a 300 um met1 trunk with met2 branches of 20, 30 and 10 um | buf_8 | two nand2_1 and a buf_8, 120, 230 and 310 um from the driver |
-| coupled | victim and aggressor side by side for 600 um at 0.14 um width and spacing | inv_1 and buf_8 | nand2_1 and inv_1 |
-| bus2 | 200 um of met1 from two drivers that abut | two ebufn_4 | inv_1 |
-
-Wires are drawn at minimum width. A contact is an mcon on the cell's li1 pin under a met1 pad, and via1 joins met1 to met2. The cells sit in rows whose met1 rails join their supplies, and tree3's four rows are joined by met2 straps. Every group of cells holds a tap cell, since Magic's full DRC reports well-tap faults around a lone cell. The kit's `.magicrc` selects the fast DRC style, so the drawing switches to `drc(full)` and checks the whole hierarchy, and any error fails it. Magic lists one violation once at each of the two shapes.
-
-### Distributed lines
-
-`extresist` makes resistors inside a tile of layout between breakpoints, which are junctions, contacts, devices and labels of the top cell. A straight wire is one tile, so without labels the 398 um of straight_m1 between the cell outlines came out as one 355.7 Ohm resistor with 19.24 fF and 19.21 fF at its ends. The drawing therefore labels every wire at each multiple of 10 um, where it crosses a cell outline and on each contact. Over a cell that has a pin on the wire's net the 10 um labels are left out, so that the resistor from the outline runs to the contact. The labels carry the net's name with a number (`straight_m1_1` and so on), since Magic joins everything under one label. Magic then writes them as aliases of the net, and `ext2spice` folds them into the net's name, which shorts the line in Magic's own RC netlist. We read the `.res.ext` instead, where each label is a node of its own, and name those nodes as fragments of their net.
-
-### Extraction
-
-The drawing is flattened with its own labels only (`flatten -nolabels -dotoplabels`), and `magic/extract_cell.tcl` extracts the flat copy as it does a cell. The flat copy drops the mask hints of the kit's tap cell, which Magic complains about on every load. A stage stops when any of these checks fails.
-
-| Check | Passes when |
-|---|---|
-| stage data | every pin of each cell is tied, every pin on a drawn net has a contact whose mcon lies on the pin's li1 in the LEF, and no port is tied twice |
-| DRC | Magic's full style finds no error in the drawing |
-| LVS | netgen matches the flat extraction uniquely with a reference built from the stage data and the kit CDL, with VPB on VPWR and VNB on VGND |
-| capacitance | the RC network of the `.res.ext` with the `.ext` capacitances carries, net by net, the capacitance of Magic's C-only extraction within 1% or 0.01 fF |
-
-### Cut at the cell outlines
-
-The SPEF keeps each drawn net outside the cell outlines, which come from the drawing's placements and the LEF sizes. A node inside a cell that has a pin on the node's net becomes that pin's node, and a resistor that crosses into the cell ends there. A wire over a cell with no pin on its net stays wire. A point on an outline counts as outside. The pin node is the contact's met1 side, so the mcon's own resistance (9.3 Ohm) stays with the cell.
-
-Each net's substrate capacitance, and its coupling to any net that is not drawn, is spread over all its fragments in the proportions `extresist` gives them, and the shares of fragments inside a cell are left to the cell's own extraction. Coupling to supplies and to nets inside cells becomes capacitance to ground. Coupling between two drawn nets stays coupling. Each of the two nets spreads half of Magic's value over its outside fragments and ties every share to the nearest outside node of the other net.
-
-`extresist` weighs fragments by area, while a narrow wire carries more capacitance for its area than the wide li1 inside the cells. The cut net therefore holds less than Magic's flat total less the same cells extracted alone, by 2.1% on straight_m1 and 6.2% on bus2, where the two ebufn_4 outputs hold much li1.
-
-| Net | R | C | Wire capacitance, fF | of which coupling | Magic's flat total, fF | Driver to sink, Ohm |
-|---|---|---|---|---|---|---|
-| straight_m1 | 43 | 42 | 38.46 | | 41.50 | 357.0 |
-| straight_m2 | 153 | 152 | 124.43 | | 127.08 | 1350.6 |
-| tree3 | 45 | 42 | 30.88 | | 34.76 | 117.2, 215.2, 285.7 |
-| victim | 63 | 126 | 101.24 | 67.90 | 101.95 | 536.3 |
-| aggressor | 65 | 128 | 101.27 | 67.90 | 103.03 | 538.9 |
-| bus2 | 25 | 23 | 19.37 | | 23.61 | 183.9 from d1, 178.7 from d2 |
-
-These figures come from `bin/jadel nets` on 2026-12-20, which took 13 s for the five stages, about 1.5 s of drawing and DRC, 0.6 s of extraction and 0.05 s of netgen each.
-
-### Files
-
-`bin/jadel nets` writes `build/nets/NET.mag`, `NET.v` and `NET.spef`, `-update` copies those that changed to `tests/cases/`, and `-check` fails at the first line where a committed file differs from the fresh one, leaving out Magic's timestamp lines. `jadel::nets::read_in_sta` reads a stage's Verilog and SPEF in OpenSTA through `sta/read_stage.tcl`, fails on any warning or error line, and requires OpenSTA's wire capacitance of each net to equal the SPEF's total.
 
 ## Budgets
 
