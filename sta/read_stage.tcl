@@ -1,6 +1,5 @@
-# Sourced in OpenSTA by jadel::nets::read_in_sta, which then calls read_stage.
-# OpenSTA returns 0 after warnings, so the caller reads this script's output and
-# fails on any warning or error in it.
+# OpenSTA returns 0 after warnings, so jadel::nets::read_in_sta reads the
+# output of this procedure and fails on any warning or error in it.
 
 proc read_stage {libraries verilog spef top nets} {
     foreach library $libraries {

@@ -10,7 +10,6 @@ proc jadel::nets::stage_file {} {
     return [jadel::path tests cases nets.tcl]
 }
 
-# The stages of a data file as a dict from name to body, in the file's order.
 proc jadel::nets::stages {{file ""}} {
     if {$file eq ""} {
         set file [stage_file]
@@ -58,7 +57,7 @@ proc jadel::nets::drawn_nets {data} {
     return $nets
 }
 
-# Ports of the top cell: every pin that no wire reaches, then the supplies.
+# Ports of the top cell
 proc jadel::nets::ports {data} {
     set drawn [drawn_nets $data]
     set ports {}
@@ -72,7 +71,7 @@ proc jadel::nets::ports {data} {
     return [concat $ports {VGND VPWR}]
 }
 
-# LEF pins of a kit cell: direction and li1 rectangles in um, signal pins only.
+# LEF signal pins in um
 proc jadel::nets::lef_pins {cell} {
     variable lef_cache
     set cell [jadel::kit::cell_name $cell]
@@ -106,7 +105,7 @@ proc jadel::nets::lef_pins {cell} {
     return $pins
 }
 
-# Instance placement from the groups: name -> cell, lower left corner and size, in um.
+# Placement from the groups
 proc jadel::nets::placement {data} {
     set result [dict create]
     foreach group [dict get $data groups] {
@@ -131,8 +130,8 @@ proc jadel::nets::placement {data} {
     return $result
 }
 
-# Checks the stage data before Magic draws it, so that a mistake is named here
-# and not found later as a DRC or LVS failure.
+# The stage data is checked before Magic draws it, so that a mistake is named
+# here and not found later as a DRC or LVS failure.
 proc jadel::nets::check_stage {name data} {
     foreach key {pitch groups instances wires contacts} {
         if {![dict exists $data $key]} {
@@ -228,9 +227,8 @@ proc jadel::nets::magic_script {folder variables script} {
     return [jadel::write_file [file join $folder run.tcl] [join $lines \n]\n]
 }
 
-# Runs Magic on a script from folder and returns its standard output. Magic
-# carries on after most errors, so its error stream must stay empty, save for
-# the lines that match one of the allowed patterns.
+# Magic carries on after most errors, so its error stream must stay empty, save
+# for the lines that match one of the allowed patterns.
 proc jadel::nets::run_magic {what folder script {allowed {}}} {
     set magic [jadel::require_tool magic]
     set output [file join $folder magic.log]
@@ -272,9 +270,6 @@ proc jadel::nets::run_magic {what folder script {allowed {}}} {
     return $text
 }
 
-# Draws a stage (mode draw) or loads a drawing (mode check), counts Magic's
-# full DRC errors and writes the flat copy for extraction. Returns the folder's
-# drawing, the flat copy and the DRC count; fails on any DRC error.
 proc jadel::nets::draw {name folder args} {
     variable steps
     set folder [file normalize $folder]
@@ -324,8 +319,7 @@ proc jadel::nets::draw {name folder args} {
     return [dict create mag [file join $folder $name.mag] flat $flat drc $count seconds $seconds]
 }
 
-# The DRC count that draw_nets.tcl prints, which must be zero and must agree
-# with the error areas it lists.
+# DRC count
 proc jadel::nets::drc_count {what text log} {
     set errors [regexp -all -inline -line {^jadel: drc error (.*)$} $text]
     set counts [regexp -all -inline -line {^jadel: drc errors ([0-9]+)$} $text]
@@ -345,7 +339,7 @@ proc jadel::nets::drc_count {what text log} {
 
 # Extraction
 
-# Node aliases of a .ext: each extra label of a node names it too.
+# Node aliases
 proc jadel::nets::aliases {text} {
     set result [dict create]
     foreach line [split $text \n] {
@@ -407,7 +401,6 @@ proc jadel::nets::rename_labels {resistance aliases} {
     return $resistance
 }
 
-# A flat extraction's .ext and .res.ext, with breakpoint nodes renamed.
 proc jadel::nets::read_extraction {ext_file res_file} {
     set ext_text [jadel::read_file $ext_file]
     set res_text [jadel::read_file $res_file]
@@ -416,8 +409,7 @@ proc jadel::nets::read_extraction {ext_file res_file} {
     return [dict create ext $ext resistance $resistance killed [killed $res_text]]
 }
 
-# The flat RC network as a netlist dict: Magic's resistors with our node names
-# and no devices. Nets that extresist left whole stand as one node each.
+# Nets that extresist left whole stand as one node each.
 proc jadel::nets::rc_netlist {name ports resistance ext killed} {
     set resistors {}
     set index 0
@@ -469,9 +461,6 @@ proc jadel::nets::reference {name data} {
     return [join $lines \n]\n
 }
 
-# Extracts a flat drawing with R and C, compares it with the stage's intended
-# connections in netgen and checks that the RC network keeps the C-only
-# extraction's capacitance. Returns the network and the run's figures.
 proc jadel::nets::extract {name flat data folder} {
     set netgen [jadel::require_tool netgen]
     file delete -force $folder
@@ -527,8 +516,7 @@ proc jadel::nets::extract {name flat data folder} {
 
 # Cutting the nets at the cell outlines
 
-# Instances of a drawing: name -> cell and outline in um, from its use and
-# transform lines and the LEF size of each cell.
+# Instance outlines
 proc jadel::nets::outlines {text} {
     set scale 1.0
     if {[regexp -line {^magscale\s+([0-9]+)\s+([0-9]+)\s*$} $text - numerator denominator]} {
@@ -561,8 +549,6 @@ proc jadel::nets::outlines {text} {
     return $result
 }
 
-# Adds each stage instance's pins, with their nets, LEF directions and contact
-# points, to the outlines read from the drawing.
 proc jadel::nets::instance_pins {outlines data} {
     set contacts [dict create]
     foreach contact [dict get $data contacts] {
@@ -602,8 +588,6 @@ proc jadel::nets::micron {number} {
     return [expr {round($number * 1e6) / 1e6}]
 }
 
-# The drawn nets' parasitics outside the cell outlines, as the SPEF writer takes
-# them. Instances carry a box and their pins (net, direction, point) in um.
 proc jadel::nets::cut {design resistance ext instances nets cell_caps} {
     set unit [expr {[lindex [dict get $ext scale] 2] * 1e-8}]
 
@@ -809,8 +793,7 @@ proc jadel::nets::cut {design resistance ext instances nets cell_caps} {
     return [dict create design $design nets $result]
 }
 
-# Capacitance on each port of a kit cell in its own extraction, in aF as the .ext
-# gives it: the node's substrate capacitance and every coupling it takes part in.
+# Port capacitance of a cell's own extraction, in aF
 proc jadel::nets::cell_capacitance {cell} {
     set cell [jadel::kit::cell_name $cell]
     set short [jadel::kit::short_name $cell]
@@ -862,8 +845,7 @@ proc jadel::nets::add {name key amount} {
     dict set sums $key [expr {$sum + $amount}]
 }
 
-# The outside node of net that lies nearest to point; of equally near nodes the
-# one first in dictionary order.
+# Of equally near nodes the first in dictionary order wins.
 proc jadel::nets::nearest {point positions net} {
     lassign $point x y
     set best ""
@@ -884,7 +866,6 @@ proc jadel::nets::nearest {point positions net} {
     return $best
 }
 
-# Every pin and node of a cut net must reach the others through its resistors.
 proc jadel::nets::check_whole {design net nodes resistors} {
     set parent [dict create]
     foreach node $nodes {
@@ -948,7 +929,6 @@ proc jadel::nets::verilog {name data} {
 
 # Figures
 
-# Least resistance from one node to every node it reaches through resistors.
 proc jadel::nets::path_resistance {resistors from} {
     set links [dict create]
     foreach resistor $resistors {
@@ -980,8 +960,6 @@ proc jadel::nets::path_resistance {resistors from} {
     return $done
 }
 
-# Element counts, capacitance and driver-to-sink resistance of each cut net,
-# with the share of Magic's capacitance of the net that lies outside the cells.
 proc jadel::nets::figures {parasitics ext} {
     set totals [dict create]
     dict for {net capacitance} [dict get $ext ground] {
@@ -1072,7 +1050,6 @@ proc jadel::nets::compared_lines {file} {
     return $lines
 }
 
-# Fails naming the committed file and its first line that differs from the fresh one.
 proc jadel::nets::compare {committed fresh} {
     if {![file exists $committed]} {
         jadel::fail "[jadel::extract::kit_relative $committed] is not committed; run bin/jadel nets -update"
@@ -1094,9 +1071,6 @@ proc jadel::nets::compare {committed fresh} {
     return [llength $new]
 }
 
-# bin/jadel nets: builds the stages and, with -update, copies the drawings,
-# Verilog and SPEF to tests/cases, or, with -check, compares them with the
-# committed ones.
 proc jadel::nets {args} {
     set update [expr {"-update" in $args}]
     set check [expr {"-check" in $args}]
@@ -1158,10 +1132,6 @@ proc jadel::nets::check_files {files cases} {
 
 # OpenSTA
 
-# Reads a stage's Verilog and SPEF with the given Liberty files in OpenSTA and
-# returns each drawn net's wire capacitance in fF as OpenSTA annotated it. Fails
-# on the first warning or error line, and when OpenSTA's wire capacitance is not
-# the SPEF's total for the net.
 proc jadel::nets::read_in_sta {libraries verilog spef top folder} {
     set sta [jadel::require_tool sta]
     foreach file [concat $libraries [list $verilog $spef]] {
@@ -1201,8 +1171,7 @@ proc jadel::nets::read_in_sta {libraries verilog spef top folder} {
     return [check_wires $top $spef $totals $result $log]
 }
 
-# OpenSTA's wire capacitance of each net, low and high, against the SPEF's
-# total, to the 0.001 fF that report_net prints.
+# report_net prints 0.001 fF, so that is the allowance against the SPEF's total.
 proc jadel::nets::check_wires {top spef totals reported log} {
     set result [dict create]
     dict for {net total} $totals {

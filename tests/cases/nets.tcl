@@ -1,13 +1,7 @@
-# Stages drawn by magic/draw_nets.tcl. jadel::nets writes the netgen reference
-# and the Verilog netlist from the same entries. Lengths are in um on the 5 nm
-# grid.
-#
-# A group abuts its cells left to right from its lower left corner. Each pin is
-# tied to a drawn net or to a port of the top cell. A wire is a centre line of
-# minimum width. A contact puts an mcon and its met1 pad on a pin, and a via
-# puts a via1 with pads on both metals. Magic's extresist makes one resistor of
-# a straight wire unless labels break it, so the drawing labels every wire at
-# each multiple of the pitch, where it crosses a cell outline and on each contact.
+# Lengths in um, every coordinate on the 5 nm grid. Wires are centre lines at
+# minimum width. Magic's extresist leaves a straight wire as one resistor, so
+# the drawing labels each wire every pitch um and where it crosses a cell
+# outline, and each label starts a new resistor.
 
 stage straight_m1 {
     pitch 10
