@@ -177,4 +177,29 @@ test rcnet-16 {coupling listed under both nets with two values fails} -body {
     failure {jadel::rcnet::read_spef [jadel::read_file $file] pair.spef}
 } -result {jadel: pair.spef line 41: coupling r2:A to r1:A is 0.6 fF here and 0.5 fF at line 30}
 
+# Coupled pair by hand: victim d -100- a with 2 fF, aggressor e -200- b with 3 fF,
+# 1 fF between a and b, e held at 0 V. m1(a) = -100 x (2 + 1) = -300 fs and
+# m1(b) = +200 x 1 = 200 fs. Then a draws 3 x -300 - 1 x 200 = -1100, so m2(a) is
+# 110000 fs^2, where grounding the coupling would give 90000; y1 = 3 and y2 = -1100.
+set pair_by_hand [dict create design pair nets [dict create \
+    victim [net_of {{node d:Y direction O} {node a:A direction I}} {{a:A 2.0}} {{d:Y a:A 100}} {{a:A b:A 1.0}}] \
+    aggressor [net_of {{node e:X direction O} {node b:A direction I}} {{b:A 3.0}} {{e:X b:A 200}} {{b:A a:A 1.0}}]]]
+
+test rcnet-17 {moments of a victim with its aggressor held by its driver against the hand values} -body {
+    set network [jadel::rcnet::network $pair_by_hand victim]
+    set result {}
+    foreach method {tree lu} {
+        set moments [jadel::rcnet::moments $network d:Y 2 $method]
+        lappend result [lmap value [concat [lrange [dict get $moments a:A] 1 2] [lindex [dict get $moments b:A] 1]] {format %.3f $value}]
+    }
+    lappend result [lmap value [jadel::rcnet::admittance $network [jadel::rcnet::moments $network d:Y 2] 2] {format %.3f $value}]
+} -result {{-300.000 110000.000 200.000} {-300.000 110000.000 200.000} {3.000 -1100.000}}
+
+test rcnet-18 {a coupled net without a driver to hold it fails} -body {
+    set floating [dict create design floating nets [dict create \
+        victim [net_of {{node d:Y direction O} {node a:A direction I}} {{a:A 2.0}} {{d:Y a:A 100}} {{a:A b:A 1.0}}] \
+        aggressor [net_of {{node c:A direction I} {node b:A direction I}} {{b:A 3.0}} {{c:A b:A 200}} {{b:A a:A 1.0}}]]]
+    failure {jadel::rcnet::network $floating victim}
+} -result {jadel: rcnet: net aggressor is coupled to victim and has no driver to hold it}
+
 cleanupTests

@@ -174,10 +174,13 @@ test reduce-13 {an unstable order two falls back to order one} -body {
     list [dict get $fit order] [dict get $fit stop]
 } -result {1 {order 2 unstable}}
 
-test reduce-14 {step response of an order one fit crosses half the rail at RC ln 2} -body {
+# The same RC behind a ramp of T = 1 ps crosses 50% at RC ln(2 (RC/T)(exp(T/RC) - 1))
+# = 7.4356 ps and 80% at RC ln(5 (RC/T)(exp(T/RC) - 1)) = 16.5985 ps after the ramp starts.
+test reduce-14 {ramp response of an order one fit against the hand values} -body {
     set fit [jadel::reduce::pade {1.0 -10000.0 1e8 -1e12 1e16} 0.05]
-    format %.4f [jadel::reduce::step_response $fit [expr {10e-12 * log(2)}]]
-} -result 0.5000
+    list [format %.4f [expr {[jadel::reduce::ramp_crossing $fit 1e-12 0.5] * 1e12}]] \
+        [format %.4f [expr {[jadel::reduce::ramp_crossing $fit 1e-12 0.8] * 1e12}]]
+} -result {7.4356 16.5985}
 
 # Report picks
 

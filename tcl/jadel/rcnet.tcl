@@ -375,64 +375,110 @@ proc jadel::rcnet::strip_lines {nets} {
     return $nets
 }
 
-# Network of one net
+# Network of a driven net
 
-# Coupling capacitors count as grounded here, because a quiet aggressor is held by its driver.
+# The network holds the driven net and every net coupled to it, directly or not.
+# The drivers of those other nets are held at 0 V, so a quiet aggressor's wire
+# and capacitance stay in the network, as the replay in ngspice has them.
 proc jadel::rcnet::network {parasitics net {loads {}}} {
-    if {![dict exists $parasitics nets $net]} {
-        jadel::fail "rcnet: no net $net; the file holds [join [dict keys [dict get $parasitics nets]] {, }]"
+    set nets [dict get $parasitics nets]
+    if {![dict exists $nets $net]} {
+        jadel::fail "rcnet: no net $net; the file holds [join [dict keys $nets] {, }]"
     }
-    set entry [dict get $parasitics nets $net]
-    set names {}
-    set index [dict create]
-    set drivers {}
-    foreach pin [dict get $entry pins] {
-        set node [dict get $pin node]
-        dict set index $node [llength $names]
-        lappend names $node
-        set direction [dict get $pin direction]
-        set port [expr {[string first : $node] < 0}]
-        if {$port && $direction in {I B} || !$port && $direction in {O B}} {
-            lappend drivers $node
+
+    # Nets joined by coupling
+    set owner [dict create]
+    dict for {name entry} $nets {
+        foreach pin [dict get $entry pins] {
+            dict set owner [dict get $pin node] $name
         }
     }
-    set add [list apply {{indexName namesName node} {
-        upvar 1 $indexName index $namesName names
+    set members [list $net]
+    for {set position 0} {$position < [llength $members]} {incr position} {
+        foreach coupling [dict get $nets [lindex $members $position] couplings] {
+            set other [net_of_node [lindex $coupling 1] $owner]
+            if {$other ni $members} {
+                lappend members $other
+            }
+        }
+    }
+
+    set names {}
+    set index [dict create]
+    set member {}
+    set add [list apply {{indexName namesName memberName node net} {
+        upvar 1 $indexName index $namesName names $memberName member
         if {![dict exists $index $node]} {
             dict set index $node [llength $names]
             lappend names $node
+            lappend member $net
         }
         return [dict get $index $node]
     }}]
+    set drivers {}
+    set held {}
+    foreach name $members {
+        foreach pin [dict get $nets $name pins] {
+            set node [dict get $pin node]
+            {*}$add index names member $node $name
+            set direction [dict get $pin direction]
+            set port [expr {[string first : $node] < 0}]
+            if {$port && $direction in {I B} || !$port && $direction in {O B}} {
+                if {$name eq $net} {
+                    lappend drivers $node
+                } else {
+                    lappend held $node
+                }
+            }
+        }
+    }
     set resistors {}
-    foreach resistor [dict get $entry resistors] {
-        lassign $resistor first second value
-        lappend resistors [list [{*}$add index names $first] [{*}$add index names $second] $value]
-    }
-    set caps [dict create]
-    foreach cap [dict get $entry caps] {
-        lassign $cap node value
-        dict incr caps [{*}$add index names $node] 0
-        dict set caps [dict get $index $node] [expr {[dict get $caps [dict get $index $node]] + $value}]
-    }
-    foreach coupling [dict get $entry couplings] {
-        lassign $coupling node other value
-        set i [{*}$add index names $node]
-        dict set caps $i [expr {([dict exists $caps $i] ? [dict get $caps $i] : 0.0) + $value}]
+    set grounded [dict create]
+    set pairs [dict create]
+    foreach name $members {
+        set entry [dict get $nets $name]
+        foreach resistor [dict get $entry resistors] {
+            lassign $resistor first second value
+            lappend resistors [list [{*}$add index names member $first $name] \
+                [{*}$add index names member $second $name] $value]
+        }
+        foreach cap [dict get $entry caps] {
+            lassign $cap node value
+            set i [{*}$add index names member $node $name]
+            dict set grounded $i [expr {([dict exists $grounded $i] ? [dict get $grounded $i] : 0.0) + $value}]
+        }
+        foreach coupling [dict get $entry couplings] {
+            lassign $coupling node other value
+            set i [{*}$add index names member $node $name]
+            set j [{*}$add index names member $other [net_of_node $other $owner]]
+            set pair [lsort -integer [list $i $j]]
+            if {![dict exists $pairs $pair]} {
+                dict set pairs $pair $value
+            }
+        }
     }
     dict for {node value} $loads {
-        if {![dict exists $index $node]} {
-            jadel::fail "rcnet: load on $node, which is not a node of net $net"
+        if {[dict exists $index $node]} {
+            set i [dict get $index $node]
+            dict set grounded $i [expr {([dict exists $grounded $i] ? [dict get $grounded $i] : 0.0) + $value}]
         }
-        set i [dict get $index $node]
-        dict set caps $i [expr {([dict exists $caps $i] ? [dict get $caps $i] : 0.0) + $value}]
     }
-    set cap [lmap name $names {
-        set i [dict get $index $name]
-        expr {[dict exists $caps $i] ? [dict get $caps $i] : 0.0}
-    }]
-    set result [dict create net $net names $names index $index cap $cap resistors $resistors \
-        pins [dict get $entry pins] drivers $drivers]
+
+    # Diagonal of the capacitance matrix: ground and every coupling at the node
+    set cap [lrepeat [llength $names] 0.0]
+    dict for {i value} $grounded {
+        lset cap $i [expr {[lindex $cap $i] + $value}]
+    }
+    set couplings {}
+    dict for {pair value} $pairs {
+        lassign $pair i j
+        lset cap $i [expr {[lindex $cap $i] + $value}]
+        lset cap $j [expr {[lindex $cap $j] + $value}]
+        lappend couplings [list $i $j $value]
+    }
+    set result [dict create net $net nets $members names $names index $index member $member \
+        cap $cap couplings $couplings resistors $resistors pins [dict get $nets $net pins] \
+        drivers $drivers held $held]
     jadel::rcnet::check_connected $result
     return $result
 }
@@ -447,36 +493,91 @@ proc jadel::rcnet::neighbours {network} {
     return $adjacent
 }
 
+# Resistive groups of nodes, each listed from its first node in breadth-first order.
+proc jadel::rcnet::components {network} {
+    set adjacent [neighbours $network]
+    set size [llength [dict get $network names]]
+    set group [lrepeat $size -1]
+    set result {}
+    for {set start 0} {$start < $size} {incr start} {
+        if {[lindex $group $start] >= 0} {
+            continue
+        }
+        set order [list $start]
+        lset group $start [llength $result]
+        for {set position 0} {$position < [llength $order]} {incr position} {
+            foreach {j value} [lindex $adjacent [lindex $order $position]] {
+                if {[lindex $group $j] < 0} {
+                    lset group $j [llength $result]
+                    lappend order $j
+                }
+            }
+        }
+        lappend result $order
+    }
+    return $result
+}
+
+# Each net must be one resistive group, and every coupled net needs a driver to hold it.
 proc jadel::rcnet::check_connected {network} {
     set names [dict get $network names]
+    set member [dict get $network member]
     if {![llength $names]} {
         jadel::fail "rcnet: net [dict get $network net] has no node"
     }
-    set adjacent [jadel::rcnet::neighbours $network]
-    set reached [dict create 0 1]
-    set queue {0}
-    while {[llength $queue]} {
-        set queue [lassign $queue i]
-        foreach {j value} [lindex $adjacent $i] {
-            if {![dict exists $reached $j]} {
-                dict set reached $j 1
-                lappend queue $j
-            }
+    foreach order [components $network] {
+        set nets [lsort -unique [lmap i $order {lindex $member $i}]]
+        if {[llength $nets] > 1} {
+            jadel::fail "rcnet: nets [join $nets { and }] are joined by a resistor"
         }
     }
-    if {[dict size $reached] != [llength $names]} {
-        set loose {}
-        for {set i 0} {$i < [llength $names]} {incr i} {
-            if {![dict exists $reached $i]} {
-                lappend loose [lindex $names $i]
+    foreach net [dict get $network nets] {
+        set groups {}
+        foreach order [components $network] {
+            if {[lindex $member [lindex $order 0]] eq $net} {
+                lappend groups $order
             }
         }
-        jadel::fail "rcnet: net [dict get $network net] is split; [join [lrange $loose 0 4] {, }] not joined by resistors to [lindex $names 0]"
+        if {[llength $groups] > 1} {
+            set first [lindex $names [lindex $groups 0 0]]
+            set loose [lmap i [concat {*}[lrange $groups 1 end]] {lindex $names $i}]
+            jadel::fail "rcnet: net $net is split; [join [lrange $loose 0 4] {, }] not joined by resistors to $first"
+        }
+        if {$net ne [dict get $network net]} {
+            set roots [lmap node [dict get $network held] {
+                if {[lindex $member [dict get $network index $node]] ne $net} continue
+                set node
+            }]
+            if {![llength $roots]} {
+                jadel::fail "rcnet: net $net is coupled to [dict get $network net] and has no driver to hold it"
+            }
+        }
     }
 }
 
-proc jadel::rcnet::is_tree {network} {
-    return [expr {[llength [dict get $network resistors]] == [llength [dict get $network names]] - 1}]
+# Path tracing serves when every resistive group is a tree with one held node.
+proc jadel::rcnet::is_tree {network {driver ""}} {
+    set size [llength [dict get $network names]]
+    set groups [components $network]
+    if {[llength [dict get $network resistors]] != $size - [llength $groups]} {
+        return 0
+    }
+    set roots [dict get $network held]
+    if {$driver ne ""} {
+        lappend roots $driver
+    }
+    foreach order $groups {
+        set count 0
+        foreach node $roots {
+            if {[dict get $network index $node] in $order} {
+                incr count
+            }
+        }
+        if {$driver ne "" && $count != 1} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc jadel::rcnet::node_index {network node} {
@@ -486,12 +587,37 @@ proc jadel::rcnet::node_index {network node} {
     return [dict get $network index $node]
 }
 
+# Current drawn through the capacitors by node voltages, C times v.
+proc jadel::rcnet::charge {network values} {
+    set cap [dict get $network cap]
+    set result {}
+    foreach c $cap v $values {
+        lappend result [expr {$c * $v}]
+    }
+    foreach coupling [dict get $network couplings] {
+        lassign $coupling i j value
+        lset result $i [expr {[lindex $result $i] - $value * [lindex $values $j]}]
+        lset result $j [expr {[lindex $result $j] - $value * [lindex $values $i]}]
+    }
+    return $result
+}
+
+proc jadel::rcnet::first_column {network} {
+    set net [dict get $network net]
+    return [lmap owner [dict get $network member] {expr {$owner eq $net ? 1.0 : 0.0}}]
+}
+
 # Moments
 
-# Transfer moments from a unit step at the driver, m0 = 1 at every node; the first is minus the Elmore delay.
+# Transfer moments from a unit step at the driver, m0 = 1 on the driven net and 0
+# on the nets held by their drivers; m1 is minus the Elmore delay.
 proc jadel::rcnet::moments {network driver count {method auto}} {
+    jadel::rcnet::node_index $network $driver
+    if {$driver ni [dict get $network drivers]} {
+        jadel::fail "rcnet: $driver does not drive net [dict get $network net]"
+    }
     if {$method eq "auto"} {
-        set method [expr {[jadel::rcnet::is_tree $network] ? "tree" : "lu"}]
+        set method [expr {[jadel::rcnet::is_tree $network $driver] ? "tree" : "lu"}]
     }
     switch -- $method {
         tree {set columns [jadel::rcnet::moments_tree $network $driver $count]}
@@ -507,73 +633,78 @@ proc jadel::rcnet::moments {network driver count {method auto}} {
 }
 
 proc jadel::rcnet::moments_tree {network driver count} {
-    if {![jadel::rcnet::is_tree $network]} {
+    if {![jadel::rcnet::is_tree $network $driver]} {
         jadel::fail "rcnet: net [dict get $network net] has a resistor loop; path tracing needs a tree"
     }
-    set root [jadel::rcnet::node_index $network $driver]
+    set roots [lmap node [concat [list $driver] [dict get $network held]] {dict get $network index $node}]
     set adjacent [jadel::rcnet::neighbours $network]
     set size [llength [dict get $network names]]
     set parent [lrepeat $size -1]
     set toParent [lrepeat $size 0.0]
-    set order [list $root]
-    lset parent $root $root
-    for {set position 0} {$position < [llength $order]} {incr position} {
-        set i [lindex $order $position]
-        foreach {j value} [lindex $adjacent $i] {
-            if {[lindex $parent $j] < 0} {
-                lset parent $j $i
-                lset toParent $j $value
-                lappend order $j
+    set order {}
+    foreach root $roots {
+        lset parent $root $root
+        set start [llength $order]
+        lappend order $root
+        for {set position $start} {$position < [llength $order]} {incr position} {
+            set i [lindex $order $position]
+            foreach {j value} [lindex $adjacent $i] {
+                if {[lindex $parent $j] < 0} {
+                    lset parent $j $i
+                    lset toParent $j $value
+                    lappend order $j
+                }
             }
         }
     }
-    set cap [dict get $network cap]
-    set columns [list [lrepeat $size 1.0]]
+    set columns [list [jadel::rcnet::first_column $network]]
     set reverse [lreverse $order]
     for {set k 0} {$k < $count} {incr k} {
-        set previous [lindex $columns end]
-        set downstream [lrepeat $size 0.0]
+        set downstream [jadel::rcnet::charge $network [lindex $columns end]]
         foreach i $reverse {
-            set sum [expr {[lindex $downstream $i] + [lindex $cap $i] * [lindex $previous $i]}]
-            lset downstream $i $sum
-            if {$i != $root} {
+            if {$i ni $roots} {
                 set p [lindex $parent $i]
-                lset downstream $p [expr {[lindex $downstream $p] + $sum}]
+                lset downstream $p [expr {[lindex $downstream $p] + [lindex $downstream $i]}]
             }
         }
         set next [lrepeat $size 0.0]
-        foreach i [lrange $order 1 end] {
-            lset next $i [expr {[lindex $next [lindex $parent $i]] - [lindex $toParent $i] * [lindex $downstream $i]}]
+        foreach i $order {
+            if {$i ni $roots} {
+                lset next $i [expr {[lindex $next [lindex $parent $i]] - [lindex $toParent $i] * [lindex $downstream $i]}]
+            }
         }
         lappend columns $next
     }
     return $columns
 }
 
-# Conductance matrix with the driver row and column taken out, factored once by dgetrf.
+# Conductance matrix with the held nodes' rows and columns taken out, factored once by dgetrf.
 proc jadel::rcnet::factor {network driver} {
-    set root [jadel::rcnet::node_index $network $driver]
+    set roots [lmap node [concat [list $driver] [dict get $network held]] {jadel::rcnet::node_index $network $node}]
     set size [llength [dict get $network names]]
     set reduced [dict create]
     set position 0
     for {set i 0} {$i < $size} {incr i} {
-        if {$i != $root} {
+        if {$i ni $roots} {
             dict set reduced $i $position
             incr position
         }
     }
-    set order [expr {$size - 1}]
+    set order $position
+    if {$order == 0} {
+        return [dict create roots $roots size $size reduced $reduced lu {} pivots {}]
+    }
     set matrix [lrepeat $order [lrepeat $order 0.0]]
     foreach resistor [dict get $network resistors] {
         lassign $resistor i j value
         set g [expr {1.0 / $value}]
         foreach {a b} [list $i $j $j $i] {
-            if {$a == $root} {
+            if {$a in $roots} {
                 continue
             }
             set row [dict get $reduced $a]
             lset matrix $row $row [expr {[lindex $matrix $row $row] + $g}]
-            if {$b != $root} {
+            if {$b ni $roots} {
                 set column [dict get $reduced $b]
                 lset matrix $row $column [expr {[lindex $matrix $row $column] - $g}]
             }
@@ -583,7 +714,7 @@ proc jadel::rcnet::factor {network driver} {
     if {$order > 1} {
         set pivots [math::linearalgebra::dgetrf matrix]
     }
-    return [dict create root $root size $size reduced $reduced lu $matrix pivots $pivots]
+    return [dict create roots $roots size $size reduced $reduced lu $matrix pivots $pivots]
 }
 
 proc jadel::rcnet::solve {factors vector} {
@@ -623,16 +754,14 @@ proc jadel::rcnet::solve {factors vector} {
 
 proc jadel::rcnet::moments_lu {network driver count} {
     set factors [jadel::rcnet::factor $network $driver]
-    set root [dict get $factors root]
     set size [dict get $factors size]
     set reduced [dict get $factors reduced]
-    set cap [dict get $network cap]
-    set columns [list [lrepeat $size 1.0]]
+    set columns [list [jadel::rcnet::first_column $network]]
     for {set k 0} {$k < $count} {incr k} {
-        set previous [lindex $columns end]
-        set current [lrepeat [expr {$size - 1}] 0.0]
+        set charges [jadel::rcnet::charge $network [lindex $columns end]]
+        set current [lrepeat [dict size $reduced] 0.0]
         dict for {i row} $reduced {
-            lset current $row [expr {-[lindex $cap $i] * [lindex $previous $i]}]
+            lset current $row [expr {-[lindex $charges $i]}]
         }
         set solved [jadel::rcnet::solve $factors $current]
         set next [lrepeat $size 0.0]
@@ -644,40 +773,67 @@ proc jadel::rcnet::moments_lu {network driver count} {
     return $columns
 }
 
-# Driving-point admittance moments y1, y2, ... at the driver; y1 is the total capacitance.
+# Driving-point admittance moments y1, y2, ... at the driver: the charge drawn
+# from it, which is the driven net's own. y1 is its capacitance, coupling included.
 proc jadel::rcnet::admittance {network moments count} {
-    set cap [dict get $network cap]
     set names [dict get $network names]
+    set member [dict get $network member]
+    set net [dict get $network net]
     set result {}
     for {set k 0} {$k < $count} {incr k} {
+        set column [lmap name $names {lindex [dict get $moments $name] $k}]
+        set charges [jadel::rcnet::charge $network $column]
         set sum 0.0
-        for {set i 0} {$i < [llength $names]} {incr i} {
-            set sum [expr {$sum + [lindex $cap $i] * [lindex [dict get $moments [lindex $names $i]] $k]}]
+        foreach charge $charges owner $member {
+            if {$owner eq $net} {
+                set sum [expr {$sum + $charge}]
+            }
         }
         lappend result $sum
     }
     return $result
 }
 
-# Resistance from the driver to each node with the driver grounded; on a tree it is the path resistance.
+# Resistance from the driver to each node of the driven net with the driver
+# grounded; on a tree it is the path resistance.
 proc jadel::rcnet::path_resistance {network driver} {
     set names [dict get $network names]
+    set member [dict get $network member]
+    set net [dict get $network net]
+    set own [dict create net $net names {} index {} member {} cap {} couplings {} resistors {} held {}]
+    set local [dict create]
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        if {[lindex $member $i] eq $net} {
+            dict set local $i [llength [dict get $own names]]
+            dict lappend own names [lindex $names $i]
+            dict set own index [lindex $names $i] [dict get $local $i]
+            dict lappend own member $net
+            dict lappend own cap 0.0
+        }
+    }
+    foreach resistor [dict get $network resistors] {
+        lassign $resistor i j value
+        if {[dict exists $local $i]} {
+            dict lappend own resistors [list [dict get $local $i] [dict get $local $j] $value]
+        }
+    }
     set result [dict create]
-    if {[jadel::rcnet::is_tree $network]} {
-        set saved [dict get $network cap]
-        foreach name $names {
-            set i [dict get $network index $name]
-            dict set network cap [lreplace [lrepeat [llength $names] 0.0] $i $i 1.0]
-            set column [lindex [jadel::rcnet::moments_tree $network $driver 1] 1]
-            dict set result $name [expr {-[lindex $column $i]}]
+    set size [llength [dict get $own names]]
+    set root [dict get $own index $driver]
+    if {[jadel::rcnet::is_tree $own $driver]} {
+        foreach name [dict get $own names] {
+            set i [dict get $own index $name]
+            dict set own cap [lreplace [lrepeat $size 0.0] $i $i 1.0]
+            set column [lindex [jadel::rcnet::moments_tree $own $driver 1] 1]
+            dict set result $name [expr {$i == $root ? 0.0 : -[lindex $column $i]}]
         }
         return $result
     }
-    set factors [jadel::rcnet::factor $network $driver]
+    set factors [jadel::rcnet::factor $own $driver]
     set reduced [dict get $factors reduced]
-    foreach name $names {
-        set i [dict get $network index $name]
-        if {$i == [dict get $factors root]} {
+    foreach name [dict get $own names] {
+        set i [dict get $own index $name]
+        if {$i == $root} {
             dict set result $name 0.0
             continue
         }
@@ -688,6 +844,14 @@ proc jadel::rcnet::path_resistance {network driver} {
     return $result
 }
 
+# Capacitance of the driven net, its coupling counted as grounded.
 proc jadel::rcnet::total_capacitance {network} {
-    return [tcl::mathop::+ 0.0 {*}[dict get $network cap]]
+    set net [dict get $network net]
+    set sum 0.0
+    foreach value [dict get $network cap] owner [dict get $network member] {
+        if {$owner eq $net} {
+            set sum [expr {$sum + $value}]
+        }
+    }
+    return $sum
 }

@@ -299,7 +299,7 @@ proc jadel::reduce::state_parasitics {state original} {
 proc jadel::reduce::port_moments {parasitics loads} {
     set result [dict create]
     dict for {net entry} [dict get $parasitics nets] {
-        set network [jadel::rcnet::network $parasitics $net [jadel::reduce::loads_of $loads $net $parasitics]]
+        set network [jadel::rcnet::network $parasitics $net $loads]
         foreach driver [dict get $network drivers] {
             set moments [jadel::rcnet::moments $network $driver 3]
             dict set result $net $driver admittance [jadel::rcnet::admittance $network $moments 3]
@@ -408,7 +408,7 @@ proc jadel::reduce::awe {parasitics tol fmax loads} {
     dict for {net entry} [dict get $parasitics nets] {
         set before [jadel::reduce::counts $entry]
         set after [jadel::reduce::counts [dict get $reduced nets $net]]
-        set network [jadel::rcnet::network $reduced $net [jadel::reduce::loads_of $loads $net $reduced]]
+        set network [jadel::rcnet::network $reduced $net $loads]
         set fits [dict create]
         foreach driver [dict get $network drivers] {
             set moments [jadel::rcnet::moments $network $driver [expr {2 * $jadel::reduce::highest_order}]]
@@ -596,13 +596,49 @@ proc jadel::reduce::polynomial {coefficients re im} {
     return [list $vr $vi]
 }
 
-# Step response of a fit: 1 + sum k_i / p_i exp(p_i t).
-proc jadel::reduce::step_response {fit time} {
-    set value 1.0
-    foreach pole [dict get $fit poles] residue [dict get $fit residues] {
-        set value [expr {$value + $residue / $pole * exp($pole * $time)}]
+# Response of a fit to a ramp from 0 to 1 over duration: the difference of the
+# step response's integral, t + sum k_i / p_i^2 (exp(p_i t) - 1), over the ramp.
+proc jadel::reduce::ramp_response {fit duration time} {
+    set integral [list apply {{fit time} {
+        if {$time <= 0} {
+            return 0.0
+        }
+        set value $time
+        foreach pole [dict get $fit poles] residue [dict get $fit residues] {
+            set value [expr {$value + $residue / ($pole * $pole) * (exp($pole * $time) - 1.0)}]
+        }
+        return $value
+    }}]
+    return [expr {([{*}$integral $fit $time] - [{*}$integral $fit [expr {$time - $duration}]]) / $duration}]
+}
+
+# First time the ramp response reaches level, by a march of 10000 steps over the
+# ramp and 50 of the slowest time constants, then bisection.
+proc jadel::reduce::ramp_crossing {fit duration level} {
+    set slowest [tcl::mathfunc::max {*}[lmap pole [dict get $fit poles] {expr {-1.0 / $pole}}]]
+    set step [expr {($duration + 50.0 * $slowest) / 10000.0}]
+    set low 0.0
+    set high ""
+    for {set i 1} {$i <= 10000} {incr i} {
+        set time [expr {$i * $step}]
+        if {[jadel::reduce::ramp_response $fit $duration $time] >= $level} {
+            set high $time
+            break
+        }
+        set low $time
     }
-    return $value
+    if {$high eq ""} {
+        jadel::fail "reduce: the fitted response never reaches $level"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[jadel::reduce::ramp_response $fit $duration $middle] >= $level} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
 }
 
 # pi3 and lumped
@@ -863,7 +899,7 @@ proc jadel::reduce::net_of_pin {parasitics node} {
 
 # Elmore delay with the loads on, as the settle time scale of a replay.
 proc jadel::reduce::longest_elmore {parasitics net driver loads} {
-    set network [jadel::rcnet::network $parasitics $net [jadel::reduce::loads_of $loads $net $parasitics]]
+    set network [jadel::rcnet::network $parasitics $net $loads]
     set moments [jadel::rcnet::moments $network $driver 1]
     set longest 0.0
     dict for {node values} $moments {
@@ -1045,6 +1081,8 @@ proc jadel::reduce::compare {args} {
                     dict set case lumped [dict map {sink model} [dict get $models $net $driver] {
                         expr {0.9 * [dict get $model resistance] * ([dict get $model capacitance] + [dict get $model load]) * 1e-15}
                     }]
+                    set fitted [jadel::reduce::awe $parasitics ${-tol} ${-fmax} $loads]
+                    dict set case poles [dict get $fitted nets $net poles $driver]
                     lappend cases $case
                 }
             }
@@ -1080,6 +1118,14 @@ proc jadel::reduce::compare {args} {
             set estimate [dict get $case lumped $sink]
             dict set row lumped_late $estimate
             dict set row lumped_late_error [jadel::reduce::relative_error $estimate [dict get $row full_late]]
+            set fit [dict get $case poles $sink]
+            set duration [expr {${-slew} / 0.6}]
+            dict set row pade_order [dict get $fit order]
+            dict set row pade_delay [expr {[jadel::reduce::ramp_crossing $fit $duration 0.5] - $duration / 2.0}]
+            dict set row pade_slew [expr {[jadel::reduce::ramp_crossing $fit $duration 0.8] \
+                - [jadel::reduce::ramp_crossing $fit $duration 0.2]}]
+            dict set row pade_delay_error [jadel::reduce::relative_error [dict get $row pade_delay] [dict get $row full_delay]]
+            dict set row pade_slew_error [jadel::reduce::relative_error [dict get $row pade_slew] [dict get $row full_slew]]
             lappend rows $row
         }
     }
@@ -1146,7 +1192,8 @@ proc jadel::reduce::worst_awe {rows} {
 proc jadel::reduce::write_csv {file rows} {
     set lines [list [join {file net driver edge sink load_ff full_delay_ps full_slew_ps full_late_ps
         awe_delay_ps awe_slew_ps awe_delay_error awe_slew_error pi3_delay_ps pi3_slew_ps pi3_delay_error
-        pi3_slew_error lumped_late_ps lumped_late_error} ,]]
+        pi3_slew_error lumped_late_ps lumped_late_error pade_order pade_delay_ps pade_slew_ps pade_delay_error
+        pade_slew_error} ,]]
     foreach row $rows {
         set fields [lmap key {file net driver edge sink} {dict get $row $key}]
         lappend fields [format %.4f [dict get $row load_ff]]
@@ -1158,7 +1205,10 @@ proc jadel::reduce::write_csv {file rows} {
             lappend fields [format %.4f [expr {[dict get $row $key] * 1e12}]]
         }
         lappend fields [format %.5f [dict get $row pi3_delay_error]] [format %.5f [dict get $row pi3_slew_error]] \
-            [format %.4f [expr {[dict get $row lumped_late] * 1e12}]] [format %.5f [dict get $row lumped_late_error]]
+            [format %.4f [expr {[dict get $row lumped_late] * 1e12}]] [format %.5f [dict get $row lumped_late_error]] \
+            [dict get $row pade_order] [format %.4f [expr {[dict get $row pade_delay] * 1e12}]] \
+            [format %.4f [expr {[dict get $row pade_slew] * 1e12}]] [format %.5f [dict get $row pade_delay_error]] \
+            [format %.5f [dict get $row pade_slew_error]]
         lappend lines [join $fields ,]
     }
     return [jadel::write_file $file [join $lines \n]\n]
@@ -1186,7 +1236,7 @@ proc jadel::reduce::write_report {file rows counts worst options} {
 
     set lines [list "# Net reduction, [dict get $options -corner] corner" ""]
     lappend lines "Run: `$command`, on $date, reading [join $read {, }]." ""
-    lappend lines "Each drawn net is reduced by `jadel::reduce` with `-tol $tol -fmax [dict get $options -fmax]` (awe), and by pi3 and lumped. ngspice then drives the unreduced SPEF network and the awe network from each driver pin with the same ideal ramp ([format %.0f [expr {[dict get $options -slew] * 1e12}]] ps from 20% to 80%), for a rising and a falling edge, with every receiver and three-state pin loaded by its capacitance from our Liberty for that edge. Drivers of other nets in the file are held at 0 V, so coupling capacitance loads the driven net as it would behind a quiet aggressor. Delay is from 50% at the driver pin to 50% at the sink, slew from 20% to 80% at the sink. pi3 is replayed the same way, one network per sink where the net has several. The lumped figure, 0.9 R C, is compared with the time from 10% at the driver pin to 90% at the sink in a replay of the unreduced network behind a 1 ps ramp, since it estimates a step response. Only awe is gated, within $tol of the unreduced replay for every delay and slew." ""
+    lappend lines "Each drawn net is reduced by `jadel::reduce` with `-tol $tol -fmax [dict get $options -fmax]` (awe), and by pi3 and lumped. ngspice then drives the unreduced SPEF network and the awe network from each driver pin with the same ideal ramp ([format %.0f [expr {[dict get $options -slew] * 1e12}]] ps from 20% to 80%), for a rising and a falling edge, with every receiver and three-state pin loaded by its capacitance from our Liberty for that edge. Drivers of other nets in the file are held at 0 V, so coupling capacitance loads the driven net as it would behind a quiet aggressor. Delay is from 50% at the driver pin to 50% at the sink, slew from 20% to 80% at the sink. pi3 is replayed the same way, one network per sink where the net has several. The lumped figure, 0.9 R C, is compared with the time from 10% at the driver pin to 90% at the sink in a replay of the unreduced network behind a 1 ps ramp, since it estimates a step response. The awe poles and residues of each sink, fitted with the loads on, give the sink's response to the same 40 ps ramp in closed form, and its delay and slew are compared with the unreduced replay. Only the awe network is gated, within $tol of the unreduced replay for every delay and slew." ""
     lappend lines "The awe check $verdict. Its worst figure is the [dict get $worst quantity] at [dict get $row sink] of [dict get $row file] ([dict get $row net] driven from [dict get $row driver], [dict get $row edge]), [jadel::reduce::percent [dict get $row awe_[dict get $worst quantity]_error]] against the unreduced network." ""
     lappend lines "## Elements" "" "| file | net | model | R before | C before | R after | C after | removed |" "|---|---|---|---|---|---|---|---|"
     foreach count $counts {
@@ -1197,14 +1247,15 @@ proc jadel::reduce::write_report {file rows counts worst options} {
             [expr {100.0 * [dict get $count removed]}]]
     }
     lappend lines "" "pi3 counts three resistors and four capacitors for each driver and sink, and four more capacitors for each where the net is coupled. lumped keeps one capacitor and each coupling, and writes no network." ""
-    lappend lines "## Sinks" "" "| file | net | driver | edge | sink | load (fF) | delay (ps) | slew (ps) | awe delay | awe slew | pi3 delay | pi3 slew | lumped 10-90 |" "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "## Sinks" "" "| file | net | driver | edge | sink | load (fF) | delay (ps) | slew (ps) | awe delay | awe slew | pi3 delay | pi3 slew | lumped 10-90 | Pade order | Pade delay | Pade slew |" "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
-        lappend lines [format "| %s | %s | %s | %s | %s | %.2f | %.3f | %.3f | %s | %s | %s | %s | %s |" \
+        lappend lines [format "| %s | %s | %s | %s | %s | %.2f | %.3f | %.3f | %s | %s | %s | %s | %s | %d | %s | %s |" \
             [dict get $row file] [dict get $row net] [dict get $row driver] [dict get $row edge] [dict get $row sink] \
             [dict get $row load_ff] [expr {[dict get $row full_delay] * 1e12}] [expr {[dict get $row full_slew] * 1e12}] \
             [jadel::reduce::percent [dict get $row awe_delay_error]] [jadel::reduce::percent [dict get $row awe_slew_error]] \
             [jadel::reduce::percent [dict get $row pi3_delay_error]] [jadel::reduce::percent [dict get $row pi3_slew_error]] \
-            [jadel::reduce::percent [dict get $row lumped_late_error]]]
+            [jadel::reduce::percent [dict get $row lumped_late_error]] [dict get $row pade_order] \
+            [jadel::reduce::percent [dict get $row pade_delay_error]] [jadel::reduce::percent [dict get $row pade_slew_error]]]
     }
     lappend lines "" "Errors are against the unreduced network's replay. Every value is in `[jadel::check::relative [dict get $options -csv]]`."
     return [jadel::write_file $file [join $lines \n]\n]

@@ -156,7 +156,7 @@ The drawing is flattened with its own labels only (`flatten -nolabels -dotoplabe
 
 ### Cut at the cell outlines
 
-The SPEF keeps each drawn net outside the cell outlines, which come from the drawing's placements and the LEF sizes. A node inside a cell that has a pin on the node's net becomes that pin's node, and a resistor that crosses into the cell ends there. A wire over a cell with no pin on its net stays wire. A point on an outline counts as outside. The pin node is the contact's met1 side, so the mcon's own resistance (9.3 Ohm) stays with the cell.
+The SPEF keeps each drawn net outside the cell outlines, which come from the drawing's placements and the LEF sizes. A node inside a cell that has a pin on the node's net becomes that pin's node, and a resistor that crosses into the cell ends there. A wire over a cell with no pin on its net stays wire. A point on an outline counts as outside. The resistance of the mcon itself, 9.3 Ohm, lies between two nodes inside the cell and is collapsed with them, while the kit cell's own netlist ends at its li1 pin, so neither holds it. Behind a driver it adds about 9.3 Ohm times the net's capacitance, 0.4 ps on straight_m1, and we leave it out.
 
 A net's grounded capacitance in the SPEF is its total in the flat `.ext` (substrate capacitance and coupling to every net that is not drawn) less the capacitance that each cell's own extraction holds on the pin the net reaches. The ngspice replay of a stage joins those cell netlists to the SPEF, so the two together carry the flat extraction's capacitance. The rest is spread over the net's outside fragments in the proportions `extresist` gives them. We do not take the fragments' own shares of the flat total instead, because `extresist` weighs fragments by area, and a narrow wire carries more capacitance for its area than the wide li1 inside a cell. Those shares came out 2.1% low on straight_m1 and 6.2% low on bus2, whose two ebufn_4 outputs hold much li1. Coupling to supplies and to nets inside cells becomes capacitance to ground. Coupling between two drawn nets stays coupling. Each of the two nets spreads half of Magic's value over its outside fragments and ties every share to the nearest outside node of the other net.
 
@@ -179,7 +179,7 @@ These figures come from `bin/jadel nets -update` on 2026-12-20, which took 17 s 
 
 `tcl/jadel/rcnet.tcl` reads SPEF into nets of nodes, resistors, grounded capacitors and coupling capacitors, with the name map resolved and values in ohm and fF. It fails with the line number on a line it cannot read, a negative value, a resistor of zero ohm, a node that is neither a pin in the net's `*CONN` nor one of its own internal nodes, a second resistor between the same two nodes, a coupling whose two listings disagree, a `*D_NET` total that differs from its capacitors, and a net without `*END`. `tcl/jadel/spef.tcl` writes the same structure back with fixed digits and a fixed `*DATE`, so that the same net always gives the same bytes.
 
-Moments are those of the transfer function from a voltage step at a driver pin, so m0 is 1 at every node and m1 is minus the Elmore delay. A coupling capacitor counts as grounded in them, because a quiet aggressor is held by its driver. On a tree they come from path tracing. Otherwise the conductance matrix with the driver's row and column taken out is factored once by tcllib's `dgetrf`, and each moment is a forward and a back substitution. The driving-point admittance moments y1 to y3 follow from the node moments, and y1 is the total capacitance.
+Moments are those of the transfer function from a voltage step at a driver pin, so m0 is 1 on the driven net and m1 is minus the Elmore delay. The network holds the driven net and every net coupled to it, and the drivers of those other nets are held at 0 V, so a quiet aggressor's wire and capacitance stay in it, as in the ngspice replay. Grounding the coupling instead made the victim's fitted response 33% slower than the replay of the coupled pair, in a run of `bin/jadel reduce -against spice` on 2026-12-20 made before this change. Each moment is the previous one times the capacitance matrix, coupling included, solved through the resistors. Where every resistive group is a tree with one held node, that is path tracing. Otherwise the conductance matrix without the held nodes is factored once by tcllib's `dgetrf`, and each moment is a forward and a back substitution. The driving-point admittance moments y1 to y3 are the driven net's charge in each order, and y1 is its capacitance with the coupling counted whole.
 
 `jadel::reduce -spef F -tol 0.05 -model awe|pi3|lumped` reduces every net in the file and reports, per net, the resistors and capacitors before and after and the share removed, counted as in the lead article's section "RC reduction with RC-Cut" (eliminated elements over the elements before). `-out FILE` writes the reduced SPEF.
 
@@ -205,7 +205,7 @@ The lumped figure is 0.9 R C, with the same R and with C the net's capacitance a
 
 ### Replay in ngspice
 
-`bin/jadel reduce -against spice` checks awe against a second simulation. For every drawn net and every driver pin of it, ngspice drives the unreduced network and the awe network with the same ideal ramp, 40 ps from 20% to 80% of VDD, once rising and once falling. Every receiver pin carries its `rise_capacitance` or `fall_capacitance` for that edge from our Liberty, and a three-state output that is not driving carries its `capacitance`. The drivers of other nets in the file are held at 0 V, so coupling loads the driven net as it would behind a quiet aggressor. Each sink's delay, from 50% at the driver pin to 50% at the sink, and its slew, from 20% to 80%, must agree within `-tol`. pi3 is replayed the same way, and the lumped figure is compared with the unreduced network behind a 1 ps ramp, since it estimates a step response. Neither is gated. Each replay must settle to within 0.1% of VDD before it ends, or it fails. The result goes to `build/check/reduce-typical.csv` and `doc/reports/reduce-typical.md`.
+`bin/jadel reduce -against spice` checks awe against a second simulation. For every drawn net and every driver pin of it, ngspice drives the unreduced network and the awe network with the same ideal ramp, 40 ps from 20% to 80% of VDD, once rising and once falling. Every receiver pin carries its `rise_capacitance` or `fall_capacitance` for that edge from our Liberty, and a three-state output that is not driving carries its `capacitance`. The drivers of other nets in the file are held at 0 V, so coupling loads the driven net as it would behind a quiet aggressor. Each sink's delay, from 50% at the driver pin to 50% at the sink, and its slew, from 20% to 80%, must agree within `-tol`. pi3 is replayed the same way, and the lumped figure is compared with the unreduced network behind a 1 ps ramp, since it estimates a step response. The awe poles and residues of each sink, fitted with the same loads, give the sink's response to the 40 ps ramp in closed form, and its delay and slew are compared with the unreduced replay too. None of these three is gated. Each replay must settle to within 0.1% of VDD before it ends, or it fails. The result goes to `build/check/reduce-typical.csv` and `doc/reports/reduce-typical.md`.
 
 ## Sign-off
 
