@@ -84,8 +84,8 @@ test rcnet-9 {a missing file fails} -body {
     failure {jadel::reduce -spef [file join $folder missing.spef]}
 } -match glob -result {jadel: cannot read */missing.spef}
 
-# Elmore by hand: a is 100 x (2 + 3 + 5) + 200 x 3 = 1600 fs, b is 1000 + 50 x 5 = 1250 fs.
-test rcnet-10 {Elmore delay by path tracing and by LU against the hand values} -body {
+# Elmore delay worked out: a is 100 x (2 + 3 + 5) + 200 x 3 = 1600 fs, b is 1000 + 50 x 5 = 1250 fs.
+test rcnet-10 {Elmore delay by path tracing and by LU against the values worked out above} -body {
     set network [jadel::rcnet::network $tree w]
     set result {}
     foreach method {tree lu} {
@@ -112,7 +112,7 @@ test rcnet-11 {path tracing and LU agree on higher moments and the admittance} -
     list [expr {$worst < 1e-12}] [lindex [jadel::rcnet::admittance $network $tree_moments 1] 0]
 } -result {1 10.0}
 
-# Loop by hand: with d grounded, G = [[0.02 -0.01] [-0.01 0.02]] and C = (1, 0),
+# Loop worked out: with d grounded, G = [[0.02 -0.01] [-0.01 0.02]] and C = (1, 0),
 # so m1 = -G^-1 C gives a = -66.667 fs and b = -33.333 fs.
 set loop [dict create design loop nets [dict create w [net_of \
     {{node d:X direction O} {node a:A direction I} {node b:A direction I}} \
@@ -177,7 +177,7 @@ test rcnet-16 {coupling listed under both nets with two values fails} -body {
     failure {jadel::rcnet::read_spef [jadel::read_file $file] pair.spef}
 } -result {jadel: pair.spef line 41: coupling r2:A to r1:A is 0.6 fF here and 0.5 fF at line 30}
 
-# Coupled pair by hand: victim d -100- a with 2 fF, aggressor e -200- b with 3 fF,
+# Coupled pair worked out: victim d -100- a with 2 fF, aggressor e -200- b with 3 fF,
 # 1 fF between a and b, e held at 0 V. m1(a) = -100 x (2 + 1) = -300 fs and
 # m1(b) = +200 x 1 = 200 fs. Then a draws 3 x -300 - 1 x 200 = -1100, so m2(a) is
 # 110000 fs^2, where grounding the coupling would give 90000; y1 = 3 and y2 = -1100.
@@ -185,7 +185,7 @@ set pair_by_hand [dict create design pair nets [dict create \
     victim [net_of {{node d:Y direction O} {node a:A direction I}} {{a:A 2.0}} {{d:Y a:A 100}} {{a:A b:A 1.0}}] \
     aggressor [net_of {{node e:X direction O} {node b:A direction I}} {{b:A 3.0}} {{e:X b:A 200}} {{b:A a:A 1.0}}]]]
 
-test rcnet-17 {moments of a victim with its aggressor held by its driver against the hand values} -body {
+test rcnet-17 {moments of a victim with its aggressor held by its driver against the values worked out above} -body {
     set network [jadel::rcnet::network $pair_by_hand victim]
     set result {}
     foreach method {tree lu} {

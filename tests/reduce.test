@@ -32,13 +32,13 @@ set folder [scratch reduce]
 # Elimination rule
 #
 # d -100- n -300- s with 4 fF on n and 2 fF on s. Eliminating n gives 400 ohm
-# and moves 4 x 100/400 = 1 fF to s. By hand m1(s) stays -1200 fs, m2(s) goes
+# and moves 4 x 100/400 = 1 fF to s. Worked out, m1(s) stays -1200 fs, m2(s) goes
 # from 1.2e6 to 1.44e6 (+20%), y2 from -4800 to -3600 (-25%) and m3(s) from
 # -1.152e9 to -1.728e9 (+50%), the largest change.
 set two [dict create design two nets [dict create w [net_of \
     {{node d:X direction O} {node s:A direction I}} {{w:1 4.0} {s:A 2.0}} {{d:X w:1 100} {w:1 s:A 300}}]]]
 
-test reduce-1 {the largest moment change of one elimination matches the hand value} -body {
+test reduce-1 {the largest moment change of one elimination matches the value worked out above} -body {
     set before [jadel::reduce::port_moments $two {}]
     set state [jadel::reduce::state_of $two]
     jadel::reduce::eliminate state w:1
@@ -115,19 +115,19 @@ test reduce-7 {a reduced coupled pair is written and read back whole} -body {
     list [near $grounded 18.0 1e-4] [near $coupling 15.0 1e-4]
 } -result {1 1}
 
-# Uniform line by hand: 10 x 10 ohm and 10 x 1 fF give R = 100 ohm and C = 10 fF,
+# Uniform line worked out: 10 x 10 ohm and 10 x 1 fF give R = 100 ohm and C = 10 fF,
 # so pi3 holds 33.333 ohm three times with 1.667, 3.333, 3.333 and 1.667 fF,
 # and lumped is 0.9 x 100 x 10 fF = 0.9 ps.
 set line10 [dict create design line nets [dict create w [uniform_line w d:X s:A 10 10.0 1.0]]]
 
-test reduce-8 {pi3 on a uniform line against the hand values} -body {
+test reduce-8 {pi3 on a uniform line against the values worked out above} -body {
     set result [jadel::reduce::pi3 $line10 {}]
     set entry [dict get $result parasitics nets w]
     list [lmap item [dict get $entry resistors] {format %.3f [lindex $item 2]}] \
         [lmap item [dict get $entry caps] {format %.3f [lindex $item 1]}] [dict get $result nets w after]
 } -result {{33.333 33.333 33.333} {1.667 3.333 3.333 1.667} {3 4}}
 
-test reduce-9 {lumped on a uniform line against the hand value} -body {
+test reduce-9 {lumped on a uniform line against the value worked out above} -body {
     set result [jadel::reduce::lumped $line10 {}]
     format %.4f [expr {[dict get $result nets w sinks d:X s:A estimate] * 1e12}]
 } -result 0.9000
@@ -176,7 +176,7 @@ test reduce-13 {an unstable order two falls back to order one} -body {
 
 # The same RC behind a ramp of T = 1 ps crosses 50% at RC ln(2 (RC/T)(exp(T/RC) - 1))
 # = 7.4356 ps and 80% at RC ln(5 (RC/T)(exp(T/RC) - 1)) = 16.5985 ps after the ramp starts.
-test reduce-14 {ramp response of an order one fit against the hand values} -body {
+test reduce-14 {ramp response of an order one fit against the values worked out above} -body {
     set fit [jadel::reduce::pade {1.0 -10000.0 1e8 -1e12 1e16} 0.05]
     list [format %.4f [expr {[jadel::reduce::ramp_crossing $fit 1e-12 0.5] * 1e12}]] \
         [format %.4f [expr {[jadel::reduce::ramp_crossing $fit 1e-12 0.8] * 1e12}]]
@@ -242,10 +242,10 @@ test reduce-22 {a replay with a failed measure fails} -body {
     failure {jadel::reduce::network_results $deck "delay1 = failed\nslew1 = 2e-12\nlate1 = 3e-12\nfinal1 = 1.8\n"}
 } -result {jadel: measure delay1 failed}
 
-# A second simulation of one RC: 1 kohm into 10 fF behind a ramp of T = 1 ps. By hand the sink
+# A second simulation of one RC: 1 kohm into 10 fF behind a ramp of T = 1 ps. Worked out, the sink
 # crosses 50% at RC ln(2 (RC/T)(exp(T/RC) - 1)) = 7.436 ps, 6.936 ps after the ramp's midpoint,
 # and its 20% to 80% time is RC ln 4 = 13.863 ps.
-test reduce-23 {ngspice replay of one RC against the hand value} -body {
+test reduce-23 {ngspice replay of one RC against the value worked out above} -body {
     set one [dict create design one nets [dict create w [net_of \
         {{node d:X direction O} {node s:A direction I}} {{s:A 10.0}} {{d:X s:A 1000}}]]]
     set deck [jadel::reduce::network_deck "one RC" $one w d:X rise {} {s:A} 0.6e-12 1.8]

@@ -19,7 +19,7 @@ proc jadel::extract {args} {
     set started [clock milliseconds]
     set cell [jadel::kit::cell_name [dict get $options -cell]]
     set short [jadel::kit::short_name $cell]
-    set magic [jadel::require_tool magic]
+    jadel::require_tool magic
     set netgen [jadel::require_tool netgen]
     set mag [dict get $options -mag]
     if {$mag eq ""} {
@@ -41,7 +41,7 @@ proc jadel::extract {args} {
     set folder [jadel::build_path extract $short]
     file delete -force $folder
     file mkdir $folder
-    set layout [jadel::extract::run_magic $magic $mag $folder $short]
+    set layout [jadel::extract::run_magic $mag $folder $short]
     jadel::extract::check_kit_folder
 
     set plain [jadel::extract::read_netlist [jadel::read_file [file join $folder plain.spice]]]
@@ -119,17 +119,14 @@ proc jadel::extract {args} {
 
 # Magic run
 
-proc jadel::extract::run_magic {magic mag folder short} {
-    variable steps
-    set script [file join $folder run.tcl]
-    jadel::write_file $script [join [list \
-        [list set jadel_mag $mag] \
-        [list set jadel_folder $folder] \
-        [list source [jadel::path magic extract_cell.tcl]]] \n]\n
+# Magic carries on after most errors, so its error stream must stay empty, save
+# for the lines that match one of the allowed patterns.
+proc jadel::extract::magic {what folder script {allowed {}}} {
+    set magic [jadel::require_tool magic]
     set output [file join $folder magic.log]
     set errors [file join $folder magic.err]
 
-    # Run from the cell folder so that Magic reads no stray .magicrc and drops nothing elsewhere.
+    # Run from the job's folder so that Magic reads no stray .magicrc and drops nothing elsewhere.
     set here [pwd]
     cd $folder
     try {
@@ -141,15 +138,41 @@ proc jadel::extract::run_magic {magic mag folder short} {
         cd $here
     }
     set text [expr {[file exists $output] ? [jadel::read_file $output] : ""}]
-    set complaints [expr {[file exists $errors] ? [string trim [jadel::read_file $errors]] : ""}]
+    set complaints {}
+    if {[file exists $errors]} {
+        foreach line [split [jadel::read_file $errors] \n] {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            set known 0
+            foreach pattern $allowed {
+                if {[string match $pattern $line]} {
+                    set known 1
+                }
+            }
+            if {!$known} {
+                lappend complaints $line
+            }
+        }
+    }
     if {$failed} {
-        jadel::fail "extract $short: magic failed: $message [lrange [split $complaints \n] 0 5]"
+        jadel::fail "$what: magic failed: $message [lrange $complaints 0 5]"
     }
+    if {[llength $complaints]} {
+        jadel::fail "$what: magic reported: [join [lrange $complaints 0 5] {; }]"
+    }
+    return $text
+}
 
-    # Magic carries on after most errors, so its error stream must stay empty.
-    if {$complaints ne ""} {
-        jadel::fail "extract $short: magic reported: [join [lrange [split $complaints \n] 0 5] {; }]"
-    }
+proc jadel::extract::run_magic {mag folder short} {
+    variable steps
+    set script [file join $folder run.tcl]
+    jadel::write_file $script [join [list \
+        [list set jadel_mag $mag] \
+        [list set jadel_folder $folder] \
+        [list source [jadel::path magic extract_cell.tcl]]] \n]\n
+    set text [jadel::extract::magic "extract $short" $folder $script]
+    set output [file join $folder magic.log]
     foreach step $steps {
         if {[string first "jadel: $step" $text] < 0} {
             jadel::fail "extract $short: magic stopped before '$step'; see $output"

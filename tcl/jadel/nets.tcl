@@ -227,49 +227,6 @@ proc jadel::nets::magic_script {folder variables script} {
     return [jadel::write_file [file join $folder run.tcl] [join $lines \n]\n]
 }
 
-# Magic carries on after most errors, so its error stream must stay empty, save
-# for the lines that match one of the allowed patterns.
-proc jadel::nets::run_magic {what folder script {allowed {}}} {
-    set magic [jadel::require_tool magic]
-    set output [file join $folder magic.log]
-    set errors [file join $folder magic.err]
-    set here [pwd]
-    cd $folder
-    try {
-        set failed [catch {
-            exec $magic -dnull -noconsole -rcfile [jadel::kit::path magicrc] $script \
-                < /dev/null > $output 2> $errors
-        } message]
-    } finally {
-        cd $here
-    }
-    set text [expr {[file exists $output] ? [jadel::read_file $output] : ""}]
-    set complaints {}
-    if {[file exists $errors]} {
-        foreach line [split [jadel::read_file $errors] \n] {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            set known 0
-            foreach pattern $allowed {
-                if {[string match $pattern $line]} {
-                    set known 1
-                }
-            }
-            if {!$known} {
-                lappend complaints $line
-            }
-        }
-    }
-    if {$failed} {
-        jadel::fail "$what: magic failed: $message [lrange $complaints 0 5]"
-    }
-    if {[llength $complaints]} {
-        jadel::fail "$what: magic reported: [join [lrange $complaints 0 5] {; }]"
-    }
-    return $text
-}
-
 proc jadel::nets::draw {name folder args} {
     variable steps
     set folder [file normalize $folder]
@@ -302,7 +259,7 @@ proc jadel::nets::draw {name folder args} {
 
     # The kit's tap cell carries mask hints that Magic complains about on every load.
     set started [clock milliseconds]
-    set text [run_magic "drawing of $name" $folder $script \
+    set text [jadel::extract::magic "drawing of $name" $folder $script \
         {{Mask-hint property number of values is not divisible by four.  Truncated.}}]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set count [drc_count "drawing of $name" $text [file join $folder magic.log]]
@@ -468,7 +425,7 @@ proc jadel::nets::extract {name flat data folder} {
 
     # Magic
     set started [clock milliseconds]
-    set version [jadel::extract::run_magic [jadel::require_tool magic] [file normalize $flat] \
+    set version [jadel::extract::run_magic [file normalize $flat] \
         [file normalize $folder] $name]
     jadel::extract::check_kit_folder
     set magic_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
