@@ -181,12 +181,12 @@ test rcnet-16 {coupling listed under both nets with two values fails} -body {
 # 1 fF between a and b, e held at 0 V. m1(a) = -100 x (2 + 1) = -300 fs and
 # m1(b) = +200 x 1 = 200 fs. Then a draws 3 x -300 - 1 x 200 = -1100, so m2(a) is
 # 110000 fs^2, where grounding the coupling would give 90000; y1 = 3 and y2 = -1100.
-set pair_by_hand [dict create design pair nets [dict create \
+set worked_pair [dict create design pair nets [dict create \
     victim [net_of {{node d:Y direction O} {node a:A direction I}} {{a:A 2.0}} {{d:Y a:A 100}} {{a:A b:A 1.0}}] \
     aggressor [net_of {{node e:X direction O} {node b:A direction I}} {{b:A 3.0}} {{e:X b:A 200}} {{b:A a:A 1.0}}]]]
 
 test rcnet-17 {moments of a victim with its aggressor held by its driver against the values worked out above} -body {
-    set network [jadel::rcnet::network $pair_by_hand victim]
+    set network [jadel::rcnet::network $worked_pair victim]
     set result {}
     foreach method {tree lu} {
         set moments [jadel::rcnet::moments $network d:Y 2 $method]
