@@ -8,16 +8,8 @@ namespace eval jadel::reduce {
 }
 
 proc jadel::reduce {args} {
-    set options [dict create -spef "" -tol 0.05 -model awe -fmax 10e9 -out "" -loads {} -quiet 0]
-    if {[llength $args] % 2} {
-        jadel::fail "reduce: option [lindex $args end] has no value"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            jadel::fail "reduce: unknown option '$name'; use -spef F -tol T -model awe|pi3|lumped ?-fmax HZ? ?-out FILE? ?-loads {NODE fF ...}?"
-        }
-        dict set options $name $value
-    }
+    set options [jadel::reduce::options reduce $args [dict create -spef "" -tol 0.05 -model awe \
+        -fmax 10e9 -out "" -loads {} -quiet 0]]
     dict with options {}
     if {${-spef} eq ""} {
         jadel::fail "reduce: -spef is required"
@@ -45,6 +37,19 @@ proc jadel::reduce {args} {
         }
     }
     return $result
+}
+
+proc jadel::reduce::options {what arguments defaults} {
+    if {[llength $arguments] % 2} {
+        jadel::fail "$what: option [lindex $arguments end] has no value"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            jadel::fail "$what: unknown option '$name'; the options are [join [dict keys $defaults] {, }]"
+        }
+        dict set defaults $name $value
+    }
+    return $defaults
 }
 
 proc jadel::reduce::parasitics {parasitics model tol fmax loads} {
@@ -1004,17 +1009,8 @@ proc jadel::reduce::pi3_chain {parasitics net driver sink model} {
 }
 
 proc jadel::reduce::compare {args} {
-    set options [dict create -spef {} -liberty {} -tol 0.05 -fmax 10e9 -slew 40e-12 -corner typical \
-        -jobs "" -csv "" -report "" -command "" -date ""]
-    if {[llength $args] % 2} {
-        jadel::fail "reduce compare: option [lindex $args end] has no value"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            jadel::fail "reduce compare: unknown option $name"
-        }
-        dict set options $name $value
-    }
+    set options [jadel::reduce::options "reduce compare" $args [dict create -spef {} -liberty {} -tol 0.05 \
+        -fmax 10e9 -slew 40e-12 -corner typical -jobs "" -csv "" -report "" -command "" -date ""]]
     dict with options {}
     if {![llength ${-spef}] || ![llength ${-liberty}]} {
         jadel::fail "reduce compare: -spef and -liberty name the files to read"
@@ -1263,14 +1259,8 @@ proc jadel::reduce::write_report {file rows counts worst options} {
 
 # Front end of the second simulation, as bin/jadel and CI call it.
 proc jadel::reduce::against {args} {
-    set options [dict create -against "" -spef {} -liberty {} -tol 0.05 -fmax 10e9 -corner typical -jobs "" \
-        -csv "" -report ""]
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            jadel::fail "reduce -against: unknown option $name"
-        }
-        dict set options $name $value
-    }
+    set options [jadel::reduce::options "reduce -against" $args [dict create -against "" -spef {} -liberty {} \
+        -tol 0.05 -fmax 10e9 -corner typical -jobs "" -csv "" -report ""]]
     dict with options {}
     if {${-against} ne "spice"} {
         jadel::fail "reduce: only -against spice is built"
