@@ -1,0 +1,61 @@
+# Net reduction, typical corner
+
+Run: `bin/jadel reduce -against spice -spef {tests/cases/bus2.spef tests/cases/coupled.spef tests/cases/straight_m1.spef tests/cases/straight_m2.spef tests/cases/tree3.spef} -liberty {build/lib/typical} -tol 0.05`, on 2026-12-20, reading `tests/cases/bus2.spef`, `tests/cases/coupled.spef`, `tests/cases/straight_m1.spef`, `tests/cases/straight_m2.spef`, `tests/cases/tree3.spef`, `build/lib/typical/sky130_fd_sc_hd__buf_8.lib`, `build/lib/typical/left_out/sky130_fd_sc_hd__ebufn_4.lib`, `build/lib/typical/sky130_fd_sc_hd__inv_1.lib`, `build/lib/typical/sky130_fd_sc_hd__nand2_1.lib`.
+
+Each drawn net is reduced by `jadel::reduce` with `-tol 0.05 -fmax 10e9` (awe), and by pi3 and lumped. ngspice then drives the unreduced SPEF network and the awe network from each driver pin with the same ideal ramp (40 ps from 20% to 80%), for a rising and a falling edge, with every receiver and three-state pin loaded by its capacitance from our Liberty for that edge. Drivers of other nets in the file are held at 0 V, so coupling capacitance loads the driven net as it would behind a quiet aggressor. Delay is from 50% at the driver pin to 50% at the sink, slew from 20% to 80% at the sink. pi3 is replayed the same way, one network per sink where the net has several. The lumped figure, 0.9 R C, is compared with the time from 10% at the driver pin to 90% at the sink in a replay of the unreduced network behind a 1 ps ramp, since it estimates a step response. The awe poles and residues of each sink, fitted with the loads on, give the sink's response to the same 40 ps ramp in closed form, and its delay and slew are compared with the unreduced replay. Only the awe network is gated, within 5% of the unreduced replay for every delay and slew.
+
+The awe check passes. Its worst figure is the slew at r1:A of coupled (victim driven from d1:Y, fall), +1.80% against the unreduced network.
+
+## Elements
+
+| file | net | model | R before | C before | R after | C after | removed |
+|---|---|---|---|---|---|---|---|
+| bus2 | bus2 | awe | 25 | 23 | 4 | 5 | 81.2% |
+| bus2 | bus2 | pi3 | 25 | 23 | 12 | 16 | 41.7% |
+| bus2 | bus2 | lumped | 25 | 23 | 0 | 1 | 97.9% |
+| coupled | victim | awe | 63 | 126 | 3 | 16 | 89.9% |
+| coupled | aggressor | awe | 65 | 128 | 3 | 16 | 90.2% |
+| coupled | victim | pi3 | 63 | 126 | 3 | 8 | 94.2% |
+| coupled | aggressor | pi3 | 65 | 128 | 3 | 8 | 94.3% |
+| coupled | victim | lumped | 63 | 126 | 0 | 2 | 98.9% |
+| coupled | aggressor | lumped | 65 | 128 | 0 | 2 | 99.0% |
+| straight_m1 | straight_m1 | awe | 43 | 42 | 3 | 4 | 91.8% |
+| straight_m1 | straight_m1 | pi3 | 43 | 42 | 3 | 4 | 91.8% |
+| straight_m1 | straight_m1 | lumped | 43 | 42 | 0 | 1 | 98.8% |
+| straight_m2 | straight_m2 | awe | 153 | 152 | 4 | 5 | 97.0% |
+| straight_m2 | straight_m2 | pi3 | 153 | 152 | 3 | 4 | 97.7% |
+| straight_m2 | straight_m2 | lumped | 153 | 152 | 0 | 1 | 99.7% |
+| tree3 | tree3 | awe | 45 | 42 | 5 | 5 | 88.5% |
+| tree3 | tree3 | pi3 | 45 | 42 | 9 | 12 | 75.9% |
+| tree3 | tree3 | lumped | 45 | 42 | 0 | 1 | 98.9% |
+
+pi3 counts three resistors and four capacitors for each driver and sink, and four more capacitors for each where the net is coupled. lumped keeps one capacitor and each coupling, and writes no network.
+
+## Sinks
+
+| file | net | driver | edge | sink | load (fF) | delay (ps) | slew (ps) | awe delay | awe slew | pi3 delay | pi3 slew | lumped 10-90 | Pade order | Pade delay | Pade slew |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bus2 | bus2 | d1:Z | rise | d2:Z | 9.39 | 0.169 | 40.000 | +0.00% | +0.00% | -34.96% | -0.00% | -83.10% | 2 | +0.00% | -0.00% |
+| bus2 | bus2 | d1:Z | rise | r1:A | 2.45 | 2.423 | 40.001 | +0.00% | +0.00% | +32.68% | +0.02% | -0.27% | 2 | -0.00% | +0.00% |
+| bus2 | bus2 | d1:Z | fall | d2:Z | 9.39 | 0.169 | 40.000 | +0.00% | +0.00% | -34.96% | -0.00% | -83.10% | 2 | -0.00% | -0.00% |
+| bus2 | bus2 | d1:Z | fall | r1:A | 2.45 | 2.423 | 40.001 | +0.00% | +0.00% | +32.67% | +0.02% | -0.27% | 2 | -0.00% | +0.00% |
+| bus2 | bus2 | d2:Z | rise | d1:Z | 9.39 | 0.051 | 40.000 | +0.00% | +0.00% | +116.20% | +0.00% | -81.99% | 1 | -0.00% | -0.00% |
+| bus2 | bus2 | d2:Z | rise | r1:A | 2.45 | 2.254 | 40.001 | +0.00% | +0.00% | +38.54% | +0.01% | +2.61% | 2 | -0.00% | +0.00% |
+| bus2 | bus2 | d2:Z | fall | d1:Z | 9.39 | 0.051 | 40.000 | +0.00% | +0.00% | +116.20% | +0.00% | -81.99% | 1 | -0.00% | -0.00% |
+| bus2 | bus2 | d2:Z | fall | r1:A | 2.45 | 2.254 | 40.001 | +0.00% | +0.00% | +38.54% | +0.01% | +2.61% | 2 | -0.00% | +0.00% |
+| coupled | victim | d1:Y | rise | r1:A | 2.50 | 23.007 | 52.795 | -0.49% | +1.80% | -0.85% | +0.71% | -29.04% | 2 | -0.32% | +2.15% |
+| coupled | victim | d1:Y | fall | r1:A | 2.50 | 23.007 | 52.795 | -0.49% | +1.80% | -0.85% | +0.71% | -29.04% | 2 | -0.32% | +2.15% |
+| coupled | aggressor | d2:X | rise | r2:A | 2.45 | 23.048 | 52.796 | +0.06% | +0.50% | -1.03% | +0.71% | -29.06% | 2 | +0.50% | +1.26% |
+| coupled | aggressor | d2:X | fall | r2:A | 2.45 | 23.049 | 52.796 | +0.06% | +0.50% | -1.03% | +0.71% | -29.06% | 2 | +0.50% | +1.26% |
+| straight_m1 | straight_m1 | d1:X | rise | r1:A | 2.45 | 7.878 | 40.312 | -0.01% | +0.02% | -0.11% | +0.06% | -19.76% | 2 | -0.01% | +0.02% |
+| straight_m1 | straight_m1 | d1:X | fall | r1:A | 2.45 | 7.879 | 40.312 | -0.01% | +0.02% | -0.11% | +0.06% | -19.76% | 2 | -0.01% | +0.02% |
+| straight_m2 | straight_m2 | d1:X | rise | r1:A | 2.50 | 68.928 | 102.991 | -0.05% | +1.49% | -0.46% | +2.76% | -14.60% | 2 | -0.09% | +1.61% |
+| straight_m2 | straight_m2 | d1:X | fall | r1:A | 2.50 | 68.928 | 102.992 | -0.05% | +1.49% | -0.46% | +2.76% | -14.60% | 2 | -0.09% | +1.61% |
+| tree3 | tree3 | d1:X | rise | r1:A | 2.50 | 3.613 | 40.189 | -0.02% | +0.02% | -25.08% | -0.46% | -56.14% | 2 | -0.02% | +0.02% |
+| tree3 | tree3 | d1:X | rise | r2:A | 2.50 | 6.023 | 40.230 | -0.02% | +0.04% | -17.45% | -0.42% | -39.64% | 1 | -0.02% | +0.06% |
+| tree3 | tree3 | d1:X | rise | r3:A | 7.34 | 7.154 | 40.235 | -0.02% | +0.05% | +1.78% | +0.10% | -26.46% | 2 | -0.02% | +0.05% |
+| tree3 | tree3 | d1:X | fall | r1:A | 2.50 | 3.613 | 40.189 | -0.02% | +0.02% | -25.08% | -0.46% | -56.14% | 2 | -0.02% | +0.02% |
+| tree3 | tree3 | d1:X | fall | r2:A | 2.50 | 6.023 | 40.230 | -0.02% | +0.04% | -17.45% | -0.42% | -39.64% | 1 | -0.02% | +0.06% |
+| tree3 | tree3 | d1:X | fall | r3:A | 7.34 | 7.154 | 40.235 | -0.02% | +0.05% | +1.78% | +0.10% | -26.45% | 2 | -0.02% | +0.05% |
+
+Errors are against the unreduced network's replay. Every value is in `build/check/reduce-typical.csv`.
