@@ -181,7 +181,7 @@ These figures come from `bin/jadel nets -update` on 2026-12-20, which took 17 s 
 
 Moments are those of the transfer function from a voltage step at a driver pin, so m0 is 1 on the driven net and m1 is minus the Elmore delay. The network holds the driven net and every net coupled to it, and the drivers of those other nets are held at 0 V, so a quiet aggressor's wire and capacitance stay in it, as in the ngspice replay. Grounding the coupling instead made the victim's fitted response 33% slower than the replay of the coupled pair, in a run of `bin/jadel reduce -against spice` on 2026-12-20 made before this change. Each moment is the previous one times the capacitance matrix, coupling included, solved through the resistors. Where every resistive group is a tree with one held node, that is path tracing. Otherwise the conductance matrix without the held nodes is factored once by tcllib's `dgetrf`, and each moment is a forward and a back substitution. The driving-point admittance moments y1 to y3 are the driven net's charge in each order, and y1 is its capacitance with the coupling counted whole.
 
-`jadel::reduce -spef F -tol 0.05 -model awe|pi3|lumped` reduces every net in the file and reports, per net, the resistors and capacitors before and after and the share removed, counted as in the lead article's section "RC reduction with RC-Cut" (eliminated elements over the elements before). `-out FILE` writes the reduced SPEF.
+`jadel::reduce -spef F -tol 0.05 -model awe|pi3|lumped` reduces every net in the file and reports, per net, the resistors and capacitors before and after and the share removed, counted as in "Deep-Submicron Designs Require Netlist Reduction for Fast Simulation", section "RC reduction with RC-Cut", as eliminated elements over the elements before. `-out FILE` writes the reduced SPEF.
 
 | Model | Method | Writes SPEF |
 |---|---|---|
@@ -191,7 +191,7 @@ Moments are those of the transfer function from a voltage step at a driver pin, 
 
 ### awe
 
-The lead article's reduction has two independent controls, an error tolerance and a signal frequency, and it never decouples coupling capacitance (section "RC reduction with RC-Cut"). Ours are `-tol` and `-fmax`. A node that is not a pin is a candidate when its time constant, its capacitance over the sum of the conductances to its neighbours, is below 1/(2 pi fmax), which is 15.9 ps at the default 10 GHz. Eliminating a node is the star-mesh transform. Its neighbours are joined pairwise by g_i g_j over the sum of g, and its grounded and coupling capacitance moves to them in proportion to g_i. A coupling capacitor therefore moves along its own net and stays a coupling capacitor, and the coupling of a pair is the same before and after.
+The reduction in that same section has two independent controls, an error tolerance and a signal frequency, and it never decouples coupling capacitance. Ours are `-tol` and `-fmax`. A node that is not a pin is a candidate when its time constant, its capacitance over the sum of the conductances to its neighbours, is below 1/(2 pi fmax), which is 15.9 ps at the default 10 GHz. Eliminating a node is the star-mesh transform. Its neighbours are joined pairwise by g_i g_j over the sum of g, and its grounded and coupling capacitance moves to them in proportion to g_i. A coupling capacitor therefore moves along its own net and stays a coupling capacitor, and the coupling of a pair is the same before and after.
 
 We eliminate a node only where its fill-in adds no resistor. Nodes of degree one and two go first, so that a net stays a tree while it is large and path tracing serves the checks, and then the others. Candidates go in order of time constant, in passes. After each pass, the moments m1 to m3 at every pin from every driver and y1 to y3 at every driver are compared with those of the net as read. If any moved by more than `-tol`, the pass is undone and tried again with the first half of its candidates, and a single node that fails is kept.
 
