@@ -141,7 +141,7 @@ Wires are drawn at minimum width. A contact is an mcon on the cell's li1 pin und
 
 ### Distributed lines
 
-`extresist` makes resistors inside a tile of layout between breakpoints, which are junctions, contacts, devices and labels of the top cell. A straight wire is one tile, so without labels the 398 um of straight_m1 between the cell outlines came out as one 355.7 Ohm resistor with 19.24 fF and 19.21 fF at its ends. The drawing therefore labels every wire at each multiple of 10 um, where it crosses a cell outline and on each contact. Over a cell that has a pin on the wire's net the 10 um labels are left out, so that the resistor from the outline runs to the contact. The labels carry the net's name with a number (`straight_m1_1` and so on), since Magic joins everything under one label. Magic then writes them as aliases of the net, and `ext2spice` folds them into the net's name, which shorts the line in Magic's own RC netlist. We read the `.res.ext` instead, where each label is a node of its own, and name those nodes as fragments of their net.
+`extresist` makes resistors inside a tile of layout between breakpoints, which are junctions, contacts, devices and labels of the top cell. A straight wire is one tile, so without labels the 398 um of straight_m1 between the cell outlines came out as one 355.7 Ohm resistor with 19.24 fF and 19.21 fF at its ends, in an extraction of the drawing without its labels on 2026-12-20. The drawing therefore labels every wire at each multiple of 10 um, where it crosses a cell outline and on each contact. Over a cell that has a pin on the wire's net the 10 um labels are left out, so that the resistor from the outline runs to the contact. The labels carry the net's name with a number (`straight_m1_1` and so on), since Magic joins everything under one label. Magic then writes them as aliases of the net, and `ext2spice` folds them into the net's name, which shorts the line in Magic's own RC netlist. We read the `.res.ext` instead, where each label is a node of its own, and name those nodes as fragments of their net.
 
 ### Extraction
 
@@ -158,7 +158,7 @@ The drawing is flattened with its own labels only (`flatten -nolabels -dotoplabe
 
 The SPEF keeps each drawn net outside the cell outlines, which come from the drawing's placements and the LEF sizes. A node inside a cell that has a pin on the node's net becomes that pin's node, and a resistor that crosses into the cell ends there. A wire over a cell with no pin on its net stays wire. A point on an outline counts as outside. The resistance of the mcon itself, 9.3 Ohm, lies between two nodes inside the cell and is collapsed with them, while the kit cell's own netlist ends at its li1 pin, so neither holds it. Behind a driver it adds about 9.3 Ohm times the net's capacitance, 0.4 ps on straight_m1, and we leave it out.
 
-A net's grounded capacitance in the SPEF is its total in the flat `.ext` (substrate capacitance and coupling to every net that is not drawn) less the capacitance that each cell's own extraction holds on the pin the net reaches. The ngspice replay of a stage joins those cell netlists to the SPEF, so the two together carry the flat extraction's capacitance. The rest is spread over the net's outside fragments in the proportions `extresist` gives them. We do not take the fragments' own shares of the flat total instead, because `extresist` weighs fragments by area, and a narrow wire carries more capacitance for its area than the wide li1 inside a cell. Those shares came out 2.1% low on straight_m1 and 6.2% low on bus2, whose two ebufn_4 outputs hold much li1. Coupling to supplies and to nets inside cells becomes capacitance to ground. Coupling between two drawn nets stays coupling. Each of the two nets spreads half of Magic's value over its outside fragments and ties every share to the nearest outside node of the other net.
+A net's grounded capacitance in the SPEF is its total in the flat `.ext` (substrate capacitance and coupling to every net that is not drawn) less the capacitance that each cell's own extraction holds on the pin the net reaches. The ngspice replay of a stage joins those cell netlists to the SPEF, so the two together carry the flat extraction's capacitance. The rest is spread over the net's outside fragments in the proportions `extresist` gives them. We do not take the fragments' own shares of the flat total instead, because `extresist` weighs fragments by area, and a narrow wire carries more capacitance for its area than the wide li1 inside a cell. Those shares came out 2.1% low on straight_m1 and 6.2% low on bus2, whose two ebufn_4 outputs hold much li1, in `bin/jadel nets` on 2026-12-20 before this rule. Coupling to supplies and to nets inside cells becomes capacitance to ground. Coupling between two drawn nets stays coupling. Each of the two nets spreads half of Magic's value over its outside fragments and ties every share to the nearest outside node of the other net.
 
 | Net | R | C | Wire capacitance, fF | of which coupling | Magic's flat total, fF | Driver to sink, Ohm |
 |---|---|---|---|---|---|---|
