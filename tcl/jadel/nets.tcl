@@ -563,7 +563,7 @@ proc jadel::nets::cut {design resistance ext instances nets cell_caps} {
     # Nodes: inside a cell with a pin on the net they become that pin, while a
     # wire over a cell with no pin on its net stays wire.
     set members [dict create]
-    dict for {node entry} [dict get $resistance nodes] {
+    foreach node [lsort -dictionary [dict keys [dict get $resistance nodes]]] {
         set net [jadel::extract::net_of $node]
         if {$net in $nets} {
             dict lappend members $net $node
@@ -638,15 +638,17 @@ proc jadel::nets::cut {design resistance ext instances nets cell_caps} {
             jadel::fail "cut of $design: net $net has no fragment outside the cells with a positive weight"
         }
     }
+    # Magic lists nodes and couplings in a different order from run to run, so
+    # every sum goes in sorted order to give the same last digit every time.
     set totals [dict create]
     set pairs {}
-    dict for {net capacitance} [dict get $ext ground] {
-        set net [jadel::extract::net_of $net]
+    foreach name [lsort -dictionary [dict keys [dict get $ext ground]]] {
+        set net [jadel::extract::net_of $name]
         if {$net in $nets} {
-            add totals $net $capacitance
+            add totals $net [dict get $ext ground $name]
         }
     }
-    foreach coupling [dict get $ext coupling] {
+    foreach coupling [jadel::nets::sorted_couplings [dict get $ext coupling]] {
         lassign $coupling first second capacitance
         set first [jadel::extract::net_of $first]
         set second [jadel::extract::net_of $second]
@@ -694,7 +696,7 @@ proc jadel::nets::cut {design resistance ext instances nets cell_caps} {
     # it over its own outside fragments and ties every share to the nearest
     # outside node of the other net, so that neither net's resolution is lost.
     set coupled [dict create]
-    foreach item $pairs {
+    foreach item [lsort -dictionary $pairs] {
         lassign $item net other capacitance
         set scale [expr {0.5 / [dict get $outside_weights $net]}]
         foreach node [dict get $members $net] {
@@ -745,7 +747,7 @@ proc jadel::nets::cut {design resistance ext instances nets cell_caps} {
         set elements [expr {[dict exists $resistors $net] ? [dict get $resistors $net] : {}}]
         check_whole $design $net [concat [lmap pin $pins {dict get $pin node}] [dict keys $nodes]] $elements
         dict set result $net [dict create pins $pins nodes $nodes caps [lsort -dictionary -index 0 $caps] \
-            couplings [lsort -dictionary -index 0 $couplings] resistors $elements]
+            couplings [lsort -dictionary $couplings] resistors [lsort -dictionary $elements]]
     }
     return [dict create design $design nets $result]
 }
@@ -765,7 +767,7 @@ proc jadel::nets::cell_capacitance {cell} {
             continue
         }
         set sum [dict get $ext ground $port]
-        foreach coupling [dict get $ext coupling] {
+        foreach coupling [jadel::nets::sorted_couplings [dict get $ext coupling]] {
             if {$port in [lrange $coupling 0 1]} {
                 set sum [expr {$sum + [lindex $coupling 2]}]
             }
@@ -773,6 +775,13 @@ proc jadel::nets::cell_capacitance {cell} {
         dict set result $port $sum
     }
     return $result
+}
+
+proc jadel::nets::sorted_couplings {couplings} {
+    return [lsort -dictionary [lmap coupling $couplings {
+        lassign $coupling first second value
+        list {*}[lsort [list $first $second]] $value
+    }]]
 }
 
 proc jadel::nets::pin_capacitances {instances} {
@@ -1007,6 +1016,37 @@ proc jadel::nets::compared_lines {file} {
     return $lines
 }
 
+# Magic's extresist sums in an order that changes from run to run, so a SPEF value
+# may move by one unit in its sixth and last significant digit. Two SPEF lines
+# match when their words do, numbers within that one unit.
+proc jadel::nets::same_line {old new numeric} {
+    if {$old eq $new} {
+        return 1
+    }
+    if {!$numeric} {
+        return 0
+    }
+    set left [regexp -all -inline {\S+} $old]
+    set right [regexp -all -inline {\S+} $new]
+    if {[llength $left] != [llength $right]} {
+        return 0
+    }
+    foreach a $left b $right {
+        if {$a eq $b} {
+            continue
+        }
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            return 0
+        }
+        set size [expr {max(abs($a), abs($b))}]
+        set unit [expr {pow(10, floor(log10($size)) - 5)}]
+        if {abs($a - $b) > 1.000001 * $unit} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc jadel::nets::compare {committed fresh} {
     if {![file exists $committed]} {
         jadel::fail "[jadel::extract::kit_relative $committed] is not committed; run bin/jadel nets -update"
@@ -1017,7 +1057,8 @@ proc jadel::nets::compare {committed fresh} {
     for {set index 0} {$index < $count} {incr index} {
         set left [lindex $old $index]
         set right [lindex $new $index]
-        if {[lindex $left 1] ne [lindex $right 1] || ($left eq "") != ($right eq "")} {
+        if {($left eq "") != ($right eq "")
+                || ![same_line [lindex $left 1] [lindex $right 1] [string match *.spef $committed]]} {
             set where [expr {$left eq "" ? "past its end" : "line [lindex $left 0]"}]
             jadel::fail [format "%s differs from the fresh one at %s: committed '%s', fresh '%s'; run bin/jadel nets -update if the change is meant" \
                 [jadel::extract::kit_relative $committed] $where \

@@ -173,7 +173,7 @@ These figures come from `bin/jadel nets -update` on 2026-12-20, which took 17 s 
 
 ### Files
 
-`bin/jadel nets` writes `build/nets/NET.mag`, `NET.v` and `NET.spef`, `-update` copies those that changed to `tests/cases/`, and `-check` fails at the first line where a committed file differs from the fresh one, leaving out Magic's timestamp lines. `jadel::nets::read_in_sta` reads a stage's Verilog and SPEF in OpenSTA through `sta/read_stage.tcl`, fails on any warning or error line, and requires OpenSTA's wire capacitance of each net to equal the SPEF's total.
+`bin/jadel nets` writes `build/nets/NET.mag`, `NET.v` and `NET.spef`, `-update` copies those that changed to `tests/cases/`, and `-check` fails at the first line where a committed file differs from the fresh one, leaving out Magic's timestamp lines. `extresist` sums in an order that changes from run to run, and three runs of coupled in a row gave fragment weights that differ in their sixth digit (72.2776 and 72.2775) and one SPEF value that moved from 0.344364 to 0.344365 fF, on 2026-12-20. The cut therefore sums in sorted order, and two SPEF values match when they differ by at most one unit in their sixth and last significant digit. Words and structure must match exactly. `jadel::nets::read_in_sta` reads a stage's Verilog and SPEF in OpenSTA through `sta/read_stage.tcl`, fails on any warning or error line, and requires OpenSTA's wire capacitance of each net to equal the SPEF's total.
 
 ## Reduction
 
