@@ -373,7 +373,7 @@ proc jadel::reduce::awe {parasitics tol fmax loads} {
             if {![llength $candidates]} {
                 break
             }
-            set batch [lmap item [lsort -real -index 1 $candidates] {lindex $item 0}]
+            set batch [lmap item [lsort -real -index 1 [lsort -dictionary -index 0 $candidates]] {lindex $item 0}]
             while 1 {
                 set saved $state
                 set eliminated {}
