@@ -2,6 +2,7 @@ namespace eval jadel::reduce {
     variable models {awe pi3 lumped}
     variable highest_order 4
     variable root_iterations 500
+    variable pi3_shares {0.16666666666666666 0.3333333333333333 0.3333333333333333 0.16666666666666666}
 
     # The lumped figure is a step response, so its replay uses a ramp of 1 ps from rail to rail.
     variable step_slew 0.6e-12
@@ -682,9 +683,20 @@ proc jadel::reduce::single_sink {parasitics} {
     return 1
 }
 
+# Three segments of R/3 from driver to sink with C/6, C/3, C/3 and C/6.
+proc jadel::reduce::chain {net driver sink resistance capacitance} {
+    variable pi3_shares
+    set nodes [list $driver $net:1 $net:2 $sink]
+    set caps [lmap node $nodes share $pi3_shares {list $node [expr {$capacitance * $share}]}]
+    set resistors [lmap first [lrange $nodes 0 2] second [lrange $nodes 1 3] {
+        list $first $second [expr {$resistance / 3.0}]
+    }]
+    return [dict create nodes $nodes caps $caps resistors $resistors]
+}
+
 proc jadel::reduce::pi3 {parasitics loads} {
+    variable pi3_shares
     set models [jadel::reduce::sink_models $parasitics $loads]
-    set shares {0.16666666666666666 0.3333333333333333 0.3333333333333333 0.16666666666666666}
     set nets [dict create]
     dict for {net drivers} $models {
         set count 0
@@ -706,26 +718,17 @@ proc jadel::reduce::pi3 {parasitics loads} {
         dict for {net drivers} $models {
             dict for {driver sinks} $drivers {
                 dict for {sink model} $sinks {
-                    set chain [list $driver $net:1 $net:2 $sink]
-                    dict set chains $net $chain
-                    set part [expr {[dict get $model resistance] / 3.0}]
                     set grounded [expr {[dict get $model wire] - [jadel::reduce::coupling_total $parasitics $net]}]
-                    set caps {}
-                    set resistors {}
-                    foreach node $chain share $shares {
-                        lappend caps [list $node [expr {$grounded * $share}]]
-                    }
-                    foreach first [lrange $chain 0 2] second [lrange $chain 1 3] {
-                        lappend resistors [list $first $second $part]
-                    }
+                    set chain [jadel::reduce::chain $net $driver $sink [dict get $model resistance] $grounded]
+                    dict set chains $net [dict get $chain nodes]
                     dict set reduced nets $net [dict create pins [dict get $parasitics nets $net pins] \
-                        nodes {} caps $caps couplings {} resistors $resistors]
+                        nodes {} caps [dict get $chain caps] couplings {} resistors [dict get $chain resistors]]
                 }
             }
         }
         dict for {pair value} [jadel::reduce::coupling_pairs $parasitics] {
             lassign $pair first second
-            foreach a [dict get $chains $first] b [dict get $chains $second] share $shares {
+            foreach a [dict get $chains $first] b [dict get $chains $second] share $pi3_shares {
                 dict with reduced nets $first {
                     lappend couplings [list $a $b [expr {$value * $share}]]
                 }
@@ -989,23 +992,13 @@ proc jadel::reduce::pi3_chain {parasitics net driver sink model} {
     if {[llength [dict get $parasitics nets $net couplings]]} {
         jadel::fail "reduce: pi3 for one sink of net $net would ground its coupling capacitance"
     }
-    set shares {0.16666666666666666 0.3333333333333333 0.3333333333333333 0.16666666666666666}
-    set chain [list $driver $net:1 $net:2 $sink]
-    set part [expr {[dict get $model resistance] / 3.0}]
-    set caps {}
-    foreach node $chain share $shares {
-        lappend caps [list $node [expr {[dict get $model capacitance] * $share}]]
-    }
-    set resistors {}
-    foreach first [lrange $chain 0 2] second [lrange $chain 1 3] {
-        lappend resistors [list $first $second $part]
-    }
+    set chain [jadel::reduce::chain $net $driver $sink [dict get $model resistance] [dict get $model capacitance]]
     set pins [lmap pin [dict get $parasitics nets $net pins] {
         if {[dict get $pin node] ni [list $driver $sink]} continue
         set pin
     }]
     return [dict create design [dict get $parasitics design] nets [dict create $net \
-        [dict create pins $pins nodes {} caps $caps couplings {} resistors $resistors]]]
+        [dict create pins $pins nodes {} caps [dict get $chain caps] couplings {} resistors [dict get $chain resistors]]]]
 }
 
 proc jadel::reduce::compare {args} {
@@ -1048,6 +1041,7 @@ proc jadel::reduce::compare {args} {
                 }]
                 foreach edge {rise fall} {
                     set loads [jadel::reduce::pin_loads $parasitics $cells $driver $edge]
+                    set models [jadel::reduce::sink_models $parasitics $loads]
                     set label "$stem $net from $driver, $edge"
                     set base "reduce/$stem/[regsub -all {[^A-Za-z0-9_]} $net/$driver _]/$edge"
                     set case [dict create file $stem net $net driver $driver edge $edge loads $loads decks {}]
@@ -1062,7 +1056,6 @@ proc jadel::reduce::compare {args} {
                         lappend jobs [dict create name $base/pi3 text [dict get $deck text]]
                         dict lappend case decks [list pi3 "" $base/pi3 $deck]
                     } else {
-                        set models [jadel::reduce::sink_models $parasitics $loads]
                         set index 0
                         foreach sink $sinks {
                             set model [dict get $models $net $driver $sink]
@@ -1073,9 +1066,9 @@ proc jadel::reduce::compare {args} {
                             dict lappend case decks [list pi3 $sink $base/pi3_$index $deck]
                         }
                     }
-                    set models [jadel::reduce::sink_models $parasitics $loads]
-                    dict set case lumped [dict map {sink model} [dict get $models $net $driver] {
-                        expr {0.9 * [dict get $model resistance] * ([dict get $model capacitance] + [dict get $model load]) * 1e-15}
+                    set estimates [jadel::reduce::lumped $parasitics $loads]
+                    dict set case lumped [dict map {sink model} [dict get $estimates nets $net sinks $driver] {
+                        dict get $model estimate
                     }]
                     set fitted [jadel::reduce::awe $parasitics ${-tol} ${-fmax} $loads]
                     dict set case poles [dict get $fitted nets $net poles $driver]
