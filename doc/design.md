@@ -156,7 +156,7 @@ The drawing is flattened with its own labels only (`flatten -nolabels -dotoplabe
 
 ### Cut at the cell outlines
 
-The SPEF keeps each drawn net outside the cell outlines, which come from the drawing's placements and the LEF sizes. A node inside a cell that has a pin on the node's net becomes that pin's node, and a resistor that crosses into the cell ends there. A wire over a cell with no pin on its net stays wire. A point on an outline counts as outside. The resistance of the mcon itself, 9.3 Ohm, lies between two nodes inside the cell and is collapsed with them, while the kit cell's own netlist ends at its li1 pin, so neither holds it. Behind a driver it adds about 9.3 Ohm times the net's capacitance, 0.4 ps on straight_m1, and we leave it out.
+The SPEF keeps each drawn net outside the cell outlines, which come from the drawing's placements and the LEF sizes. A node inside a cell that has a pin on the node's net becomes that pin's node, and a resistor that crosses into the cell ends there. A wire over a cell with no pin on its net stays wire. A point on an outline counts as outside. The resistance of the mcon itself, 9.3 Ohm for one cut in the extraction section of the kit's Magic tech file, lies between two nodes inside the cell and is collapsed with them, while the kit cell's own netlist ends at its li1 pin, so neither holds it. Behind a driver it adds about 9.3 Ohm times the net's capacitance, 0.4 ps with straight_m1's 39.3 fF, and we leave it out.
 
 A net's grounded capacitance in the SPEF is its total in the flat `.ext` (substrate capacitance and coupling to every net that is not drawn) less the capacitance that each cell's own extraction holds on the pin the net reaches. The ngspice replay of a stage joins those cell netlists to the SPEF, so the two together carry the flat extraction's capacitance. The rest is spread over the net's outside fragments in the proportions `extresist` gives them. We do not take the fragments' own shares of the flat total instead, because `extresist` weighs fragments by area, and a narrow wire carries more capacitance for its area than the wide li1 inside a cell. Those shares came out 2.1% low on straight_m1 and 6.2% low on bus2, whose two ebufn_4 outputs hold much li1, in `bin/jadel nets` on 2026-12-20 before this rule. Coupling to supplies and to nets inside cells becomes capacitance to ground. Coupling between two drawn nets stays coupling. Each of the two nets spreads half of Magic's value over its outside fragments and ties every share to the nearest outside node of the other net.
 
