@@ -111,6 +111,35 @@ test extract-7 {unknown option and missing cell fail} -body {
     list [catch {jadel::extract -cel nor3_1} first] $first [catch {jadel::extract} second] $second
 } -result {1 {jadel: extract: unknown option '-cel'; use -cell C and optionally -mag FILE} 1 {jadel: extract: -cell is required}}
 
+test extract-8 {a setarch that cannot turn off address-space randomisation stops the run} -setup {
+    set saved $env(PATH)
+    set folder [scratch refusing_setarch]
+    foreach tool {magic netgen} {
+        file link -symbolic [file join $folder $tool] [auto_execok $tool]
+    }
+    jadel::write_file [file join $folder setarch] \
+        "#!/bin/sh\necho 'setarch: failed to set personality to x86_64: Operation not permitted' >&2\nexit 1\n"
+    file attributes [file join $folder setarch] -permissions 0755
+    set env(PATH) $folder
+    unset -nocomplain ::auto_execs(magic) ::auto_execs(netgen) ::auto_execs(setarch)
+} -body {
+    jadel::extract -cell nor3_1
+} -cleanup {
+    set env(PATH) $saved
+    unset -nocomplain ::auto_execs(magic) ::auto_execs(netgen) ::auto_execs(setarch)
+} -returnCodes error -result {jadel: extract nor3_1: setarch -R cannot turn off address-space randomisation, so Magic's extraction would not repeat: setarch: failed to set personality to x86_64: Operation not permitted}
+
+test extract-9 {three extractions of fa_1 give the same netlists, byte for byte} -body {
+    set texts {}
+    foreach run {1 2 3} {
+        set result [jadel::extract -cell fa_1]
+        lappend texts [list [jadel::read_file [dict get $result netlist]] \
+            [jadel::read_file [dict get $result plain]]]
+    }
+    list [expr {[lindex $texts 0] eq [lindex $texts 1]}] [expr {[lindex $texts 0] eq [lindex $texts 2]}] \
+        [string length [lindex $texts 0 0]]
+} -match glob -result {1 1 [1-9]*}
+
 # Units and simulation under the sign-off header
 
 proc kit_spice_subckt {cell} {

@@ -123,6 +123,7 @@ proc jadel::extract {args} {
 # for the lines that match one of the allowed patterns.
 proc jadel::extract::magic {what folder script {allowed {}}} {
     set magic [jadel::require_tool magic]
+    set unrandomised [jadel::extract::unrandomised $what]
     set output [file join $folder magic.log]
     set errors [file join $folder magic.err]
 
@@ -131,7 +132,7 @@ proc jadel::extract::magic {what folder script {allowed {}}} {
     cd $folder
     try {
         set failed [catch {
-            exec $magic -dnull -noconsole -rcfile [jadel::kit::path magicrc] $script \
+            exec {*}$unrandomised $magic -dnull -noconsole -rcfile [jadel::kit::path magicrc] $script \
                 < /dev/null > $output 2> $errors
         } message]
     } finally {
@@ -162,6 +163,17 @@ proc jadel::extract::magic {what folder script {allowed {}}} {
         jadel::fail "$what: magic reported: [join [lrange $complaints 0 5] {; }]"
     }
     return $text
+}
+
+# Magic orders some of its output by object address, so under address-space
+# randomisation two extractions of one layout differ in their last digits. Every
+# Magic run goes through setarch -R, and we stop where that cannot be had.
+proc jadel::extract::unrandomised {what} {
+    set setarch [jadel::require_tool setarch]
+    if {[catch {exec $setarch -R true} message]} {
+        jadel::fail "$what: setarch -R cannot turn off address-space randomisation, so Magic's extraction would not repeat: [string range [lindex [split $message \n] 0] 0 79]"
+    }
+    return [list $setarch -R]
 }
 
 proc jadel::extract::run_magic {mag folder short} {
