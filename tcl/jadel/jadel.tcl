@@ -57,7 +57,7 @@ proc jadel::require_tool {tool} {
     return [lindex [auto_execok $tool] 0]
 }
 
-foreach part {kit table spice extract terminals logic deck three_state characterise liberty grid gate report check mapping spef rcnet reduce nets stage replay sta sdf stage_check} {
+foreach part {kit table spice extract terminals survey logic deck three_state characterise liberty grid gate report check mapping spef rcnet reduce nets stage replay sta sdf stage_check} {
     if {[file exists [file join $jadel::here $part.tcl]]} {
         source [file join $jadel::here $part.tcl]
     }

@@ -388,6 +388,43 @@ proc jadel::kit::lef_cell {cell} {
     return $result
 }
 
+# Combinational cells of the kit: no pin with USE CLOCK, and none of the
+# physical, tie, probe or low-power flow cells.
+proc jadel::kit::combinational_cells {{text ""}} {
+    if {$text eq ""} {
+        variable cache
+        if {![dict exists $cache lef]} {
+            dict set cache lef [jadel::read_file [path lef]]
+        }
+        set text [dict get $cache lef]
+    }
+    set library [library]
+    set excluded {^(tap|fill_|decap_|diode_|conb_|probe_|probec_|lpflow_)}
+    set cells {}
+    set start 0
+    while {[regexp -indices -start $start -line {^MACRO\s+(\S+)\s*$} $text - name]} {
+        set cell [string range $text {*}$name]
+        set end [string first "\nEND $cell" $text [lindex $name 1]]
+        if {$end < 0} {
+            jadel::fail "LEF macro $cell has no END"
+        }
+        set macro [string range $text [lindex $name 1] $end]
+        set start $end
+        if {![string match ${library}__* $cell]} {
+            continue
+        }
+        set short [short_name $cell]
+        if {[regexp $excluded $short] || [regexp {\n\s*USE\s+CLOCK\s*;} $macro]} {
+            continue
+        }
+        lappend cells $short
+    }
+    if {![llength $cells]} {
+        jadel::fail "the kit LEF names no combinational cell of $library"
+    }
+    return $cells
+}
+
 proc jadel::kit::area {cell} {
     set lef [lef_cell $cell]
     return [expr {[dict get $lef width] * [dict get $lef height]}]
