@@ -1020,37 +1020,6 @@ proc jadel::nets::compared_lines {file} {
     return $lines
 }
 
-# Magic's extresist sums in an order that changes from run to run, so a SPEF value
-# may move by one unit in its sixth and last significant digit. Two SPEF lines
-# match when their words do, numbers within that one unit.
-proc jadel::nets::same_line {old new numeric} {
-    if {$old eq $new} {
-        return 1
-    }
-    if {!$numeric} {
-        return 0
-    }
-    set left [regexp -all -inline {\S+} $old]
-    set right [regexp -all -inline {\S+} $new]
-    if {[llength $left] != [llength $right]} {
-        return 0
-    }
-    foreach a $left b $right {
-        if {$a eq $b} {
-            continue
-        }
-        if {![string is double -strict $a] || ![string is double -strict $b]} {
-            return 0
-        }
-        set size [expr {max(abs($a), abs($b))}]
-        set unit [expr {pow(10, floor(log10($size)) - 5)}]
-        if {abs($a - $b) > 1.000001 * $unit} {
-            return 0
-        }
-    }
-    return 1
-}
-
 proc jadel::nets::compare {committed fresh} {
     if {![file exists $committed]} {
         jadel::fail "[jadel::extract::kit_relative $committed] is not committed; run bin/jadel nets -update"
@@ -1061,8 +1030,7 @@ proc jadel::nets::compare {committed fresh} {
     for {set index 0} {$index < $count} {incr index} {
         set left [lindex $old $index]
         set right [lindex $new $index]
-        if {($left eq "") != ($right eq "")
-                || ![same_line [lindex $left 1] [lindex $right 1] [string match *.spef $committed]]} {
+        if {($left eq "") != ($right eq "") || [lindex $left 1] ne [lindex $right 1]} {
             set where [expr {$left eq "" ? "past its end" : "line [lindex $left 0]"}]
             jadel::fail [format "%s differs from the fresh one at %s: committed '%s', fresh '%s'; run bin/jadel nets -update if the change is meant" \
                 [jadel::extract::kit_relative $committed] $where \
