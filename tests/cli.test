@@ -46,4 +46,69 @@ test cli-8 {a check of a kind not built exits 1} -body {
     run_front_end check -against sta -corner typical
 } -result {1 {jadel: check: use -against spice -points unseen, or -against spice|sta -stages {CASE ...}|all}}
 
+# Build folder lock
+
+# A copy of the front end whose build folder lies under scratch, so that a lock
+# planted there never stops a run of the project itself.
+proc front_end_copy {name} {
+    set folder [scratch $name]
+    set home [file dirname $::tests_dir]
+    foreach part {bin tcl magic} {
+        file copy [file join $home $part] $folder
+    }
+    return $folder
+}
+
+proc run_copy {folder args} {
+    set status [catch {exec tclsh [file join $folder bin jadel] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list $status $output]
+}
+
+proc gone_process {} {
+    return [exec sh -c {echo $$}]
+}
+
+test cli-9 {a second run on a held build folder stops at once naming the holder, and the first ends well} -body {
+    set folder [front_end_copy cli_lock_two]
+    set lock [file join $folder build jadel.lock]
+    set first [open |[list tclsh [file join $folder bin jadel] extract -cells {inv_1 nand2_1} 2>@1] r]
+    set holder [pid $first]
+    for {set wait 0} {![file exists $lock] && $wait < 500} {incr wait} {
+        after 10
+    }
+    set second [run_copy $folder extract -cell inv_1]
+    set held [expr {[file exists $lock] && [string trim [jadel::read_file $lock]] eq $holder}]
+    set output [read $first]
+    set status [catch {close $first}]
+    list [lindex $second 0] \
+        [expr {[lindex $second 1] eq "jadel: build folder [file join $folder build] is in use by process $holder (lock file $lock)"}] \
+        $held $status [regexp -all {LVS unique} $output] [file exists $lock] \
+        [file exists [file join $folder build extract sky130_fd_sc_hd__nand2_1.spice]]
+} -result {1 1 1 0 2 0 1}
+
+test cli-10 {a lock whose process is gone is taken over with a message, and released on error} -body {
+    set folder [front_end_copy cli_lock_gone]
+    set lock [file join $folder build jadel.lock]
+    set gone [gone_process]
+    jadel::write_file $lock $gone\n
+    lassign [run_copy $folder extract -cell no_such_cell] status output
+    set lines [split $output \n]
+    list $status [expr {[lindex $lines 0] eq "jadel: taking over lock file $lock from process $gone, which is gone"}] \
+        [string match "jadel: kit file missing: *" [lindex $lines 1]] [file exists $lock]
+} -result {1 1 1 0}
+
+test cli-11 {a garbled or empty lock file fails plainly and stays} -body {
+    set folder [front_end_copy cli_lock_garbled]
+    set lock [file join $folder build jadel.lock]
+    set results {}
+    foreach text [list "12ab\n" ""] {
+        jadel::write_file $lock $text
+        lassign [run_copy $folder extract -cell inv_1] status output
+        lappend results $status [expr {$output eq "jadel: lock file $lock is garbled: '[string trim $text]'"}] \
+            [expr {[jadel::read_file $lock] eq $text}] [file exists [file join $folder build extract]]
+    }
+    set results
+} -result {1 1 1 0 1 1 1 0}
+
 cleanupTests

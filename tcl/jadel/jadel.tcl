@@ -57,6 +57,95 @@ proc jadel::require_tool {tool} {
     return [lindex [auto_execok $tool] 0]
 }
 
+# Build folder lock
+
+proc jadel::lock_file {} {
+    return [build_path jadel.lock]
+}
+
+proc jadel::process_alive {process} {
+    if {[file isdirectory /proc/self]} {
+        return [file isdirectory /proc/$process]
+    }
+    return [expr {![catch {exec kill -0 $process}]}]
+}
+
+proc jadel::lock_holder {file} {
+    set text [string trim [read_file $file]]
+    if {![regexp {^[1-9][0-9]*$} $text]} {
+        fail "lock file $file is garbled: '$text'"
+    }
+    return $text
+}
+
+# Takes the build folder for this process until it exits. The lock file is made
+# as a hard link to a file that already holds our process id, so that no other
+# run ever reads it half written. A gone holder's lock is first renamed away,
+# and only the run that moved the gone holder's file takes over; one that moved
+# a newer lock puts it back.
+proc jadel::lock_build {} {
+    set file [lock_file]
+    file mkdir [file dirname $file]
+    set mine $file.[pid]
+    write_file $mine [pid]\n
+    try {
+        for {set attempt 0} {$attempt < 10} {incr attempt} {
+            if {![catch {file link -hard $file $mine} message options]} {
+                return [hold_build $file]
+            }
+            if {[lindex [dict get $options -errorcode] 1] ne "EEXIST"} {
+                fail "cannot make lock file $file: $message"
+            }
+            if {[catch {lock_holder $file} holder options]} {
+                if {![file exists $file]} {
+                    continue
+                }
+                return -options $options $holder
+            }
+            if {$holder == [pid]} {
+                return [hold_build $file]
+            }
+            if {[process_alive $holder]} {
+                fail "build folder [file dirname $file] is in use by process $holder (lock file $file)"
+            }
+            set moved $file.gone.[pid]
+            if {[catch {file rename $file $moved}]} {
+                continue
+            }
+            if {[lock_holder $moved] != $holder} {
+                catch {file link -hard $file $moved}
+                file delete $moved
+                continue
+            }
+            file delete $moved
+            note "taking over lock file $file from process $holder, which is gone"
+        }
+        fail "cannot take lock file $file after $attempt attempts"
+    } finally {
+        file delete $mine
+    }
+}
+
+proc jadel::hold_build {file} {
+    variable locked
+    set locked $file
+    if {{enter jadel::release_build} ni [trace info execution exit]} {
+        trace add execution exit enter jadel::release_build
+    }
+    return $file
+}
+
+proc jadel::release_build {args} {
+    variable locked
+    if {![info exists locked]} {
+        return
+    }
+    if {![catch {lock_holder $locked} holder] && $holder == [pid]} {
+        file delete $locked
+    }
+    unset locked
+}
+
 foreach part {kit table spice extract terminals logic deck three_state characterise liberty grid gate report check mapping spef rcnet reduce nets stage replay sta sdf stage_check} {
     if {[file exists [file join $jadel::here $part.tcl]]} {
         source [file join $jadel::here $part.tcl]
