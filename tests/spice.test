@@ -238,4 +238,8 @@ test spice-17 {a job count that is not a positive whole number fails} -body {
     lmap jobs {0 -1 two 1.5} {failure {jadel::spice::run_decks [list [job spice/jobs $text]] -jobs $jobs}}
 } -result {{jadel: run_decks: -jobs must be a positive count, not '0'} {jadel: run_decks: -jobs must be a positive count, not '-1'} {jadel: run_decks: -jobs must be a positive count, not 'two'} {jadel: run_decks: -jobs must be a positive count, not '1.5'}}
 
+test spice-26 {error and fatal lines are error lines, a failed measure is not} -body {
+    jadel::spice::error_lines "Error: unknown subckt: x2\n  fatal: no circuit\nError: measure  d1_0  trig(TRIG) : out of interval\nerrors = 0\n"
+} -result {{Error: unknown subckt: x2} {fatal: no circuit}}
+
 cleanupTests

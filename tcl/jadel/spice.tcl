@@ -141,7 +141,7 @@ proc jadel::spice::core_count {} {
 proc jadel::spice::error_lines {log} {
     set found {}
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line]
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]
             || [regexp {simulation\(s\) aborted|Timestep too small|doAnalyses: .*too small|Unable to open|no such command|singular matrix|Too (few|many) parameters for subcircuit|is not a valid .* line, ignored|^Undefined parameter} $line]} {
             if {[regexp -nocase {^\s*error: measure} $line]} {
                 continue
