@@ -238,6 +238,22 @@ test spice-17 {a job count that is not a positive whole number fails} -body {
     lmap jobs {0 -1 two 1.5} {failure {jadel::spice::run_decks [list [job spice/jobs $text]] -jobs $jobs}}
 } -result {{jadel: run_decks: -jobs must be a positive count, not '0'} {jadel: run_decks: -jobs must be a positive count, not '-1'} {jadel: run_decks: -jobs must be a positive count, not 'two'} {jadel: run_decks: -jobs must be a positive count, not '1.5'}}
 
+test spice-25 {one deck under two project roots gives one key, and a changed netlist byte another} -setup {
+    set saved $jadel::home
+} -body {
+    set keys {}
+    foreach root {one two} {
+        set jadel::home [scratch spice_root_$root]
+        set file [rc_netlist [file join $jadel::home build extract rc.spice] 1k]
+        lappend keys [jadel::spice::cache_key [rc_deck "spice-25" $file]]
+    }
+    rc_netlist $file 2k
+    lappend keys [jadel::spice::cache_key [rc_deck "spice-25" $file]]
+    list [expr {[lindex $keys 0] eq [lindex $keys 1]}] [expr {[lindex $keys 2] ne [lindex $keys 1]}]
+} -cleanup {
+    set jadel::home $saved
+} -result {1 1}
+
 test spice-26 {error and fatal lines are error lines, a failed measure is not} -body {
     jadel::spice::error_lines "Error: unknown subckt: x2\n  fatal: no circuit\nError: measure  d1_0  trig(TRIG) : out of interval\nerrors = 0\n"
 } -result {{Error: unknown subckt: x2} {fatal: no circuit}}

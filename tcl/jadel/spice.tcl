@@ -108,6 +108,13 @@ proc jadel::spice::models_hash {header} {
     return [dict get $memo $key]
 }
 
+# A deck names the project's files by absolute path, so a clone or a fault copy
+# would never find the entries of another tree. The key takes the project root
+# as a fixed token instead.
+proc jadel::spice::root_relative {text} {
+    return [string map [list [file normalize [jadel::path]]/ <project>/] $text]
+}
+
 proc jadel::spice::cache_key {text} {
     variable init_lines
     set models ""
@@ -120,7 +127,7 @@ proc jadel::spice::cache_key {text} {
         }
     }
     set files [included [join $body \n]]
-    set parts [list deck [hash_text $text] models [models_hash $models] \
+    set parts [list deck [hash_text [root_relative $text]] models [models_hash $models] \
         netlists [hash_files $files] ngspice [version] init [hash_text $init_lines]]
     return [hash_text $parts]
 }
