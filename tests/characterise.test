@@ -160,4 +160,52 @@ test characterise-15 {a row splits when that saves a quarter of its run, and onl
         [jadel::characterise::split_points {5 5 5}]
 } -result {{{0 1 2 3} 4} {{1 2 3 4} 0} {{0 1 2} 3} {{0 1 2 3} {}} {{0 1 2} {}}}
 
+# Cache
+
+# Two rows of inv_1's A arc on the kit netlist at the first two kit slews and loads.
+proc inv_rows {} {
+    set cell sky130_fd_sc_hd__inv_1
+    set arc {related_pin A pin Y sense negative_unate timing_type combinational side {} when {}}
+    lassign [jadel::characterise::grid_for typical inv_1 $arc 0] slews loads
+    set slews [lrange $slews 0 1]
+    set loads [lrange $loads 0 1]
+    set decks {}
+    foreach slew $slews row {0 1} {
+        set points [lmap load $loads {list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]}]
+        set deck [jadel::characterise::row_deck arc/typical/inv_1_cache/A_Y/slew$row typical $cell \
+            [jadel::kit::path spice] [jadel::kit::cdl_ports $cell] $arc $points]
+        lappend decks [dict merge $deck [dict create slews $slews loads $loads row $row]]
+    }
+    return $decks
+}
+
+proc inv_table {decks} {
+    set results [dict get [jadel::characterise::run $decks {-jobs 2}] results]
+    return [lmap deck $decks {
+        lmap point [dict get $results [dict get $deck name]] {dict values $point}
+    }]
+}
+
+test characterise-16 {a cached row deck's log edited gives the original table} -setup {
+    set notes {}
+    rename ::jadel::note ::jadel::note_saved
+    proc ::jadel::note {message} {lappend ::notes $message}
+} -body {
+    set decks [inv_rows]
+    set first [inv_table $decks]
+    set pilot [lindex [jadel::characterise::build_decks [lrange $decks 0 0]] 0]
+    set entry [jadel::spice::cache_folder [jadel::spice::cache_key [dict get $pilot text]]]
+    set file [file join $entry ngspice.log]
+    set log [jadel::read_file $file]
+    set edited [regsub {(\nd1_0\s*=\s*)\S+} $log {\19.000000e-11}]
+    set channel [open $file w]
+    puts -nonewline $channel $edited
+    close $channel
+    set second [inv_table $decks]
+    list [expr {$edited ne $log}] [expr {$second eq $first}] [llength [lsearch -all -glob $notes "cache entry $entry of deck * is removed and run again: *checksum"]]
+} -cleanup {
+    rename ::jadel::note {}
+    rename ::jadel::note_saved ::jadel::note
+} -result {1 1 1}
+
 cleanupTests

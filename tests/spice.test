@@ -238,6 +238,114 @@ test spice-17 {a job count that is not a positive whole number fails} -body {
     lmap jobs {0 -1 two 1.5} {failure {jadel::spice::run_decks [list [job spice/jobs $text]] -jobs $jobs}}
 } -result {{jadel: run_decks: -jobs must be a positive count, not '0'} {jadel: run_decks: -jobs must be a positive count, not '-1'} {jadel: run_decks: -jobs must be a positive count, not 'two'} {jadel: run_decks: -jobs must be a positive count, not '1.5'}}
 
+# Cache integrity
+
+proc entry_of {text} {
+    return [jadel::spice::cache_folder [jadel::spice::cache_key $text]]
+}
+
+# Runs script with jadel::note collecting its messages, and returns them.
+proc notes_of {script} {
+    set ::notes {}
+    rename ::jadel::note ::jadel::note_saved
+    proc ::jadel::note {message} {lappend ::notes $message}
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::jadel::note {}
+        rename ::jadel::note_saved ::jadel::note
+    }
+    return $::notes
+}
+
+proc run_one {name text {asked {delay final}}} {
+    set runs [jadel::spice::run_decks [list [dict create name $name text $text values $asked]] -jobs 1]
+    return [dict get $runs $name]
+}
+
+proc log_values {run} {
+    return [jadel::spice::values [dict get $run log] {delay final}]
+}
+
+proc rewrite_log {entry log {sum 0}} {
+    set file [file join $entry ngspice.log]
+    set channel [open $file w]
+    puts -nonewline $channel $log
+    close $channel
+    if {$sum} {
+        jadel::write_file [file join $entry ngspice.log.sha256] "[jadel::spice::hash_files [list $file]]  ngspice.log\n"
+    }
+}
+
+# Runs a fresh deck, spoils its entry with the edit, and runs it twice more:
+# whether the second run came from the cache, whether it gave the first run's
+# values, its note, and whether the third run came from the cache.
+proc spoiled_round {name edit} {
+    global netlist
+    set text [rc_deck "cache $name" $netlist]
+    clear_cache $text
+    set first [run_one spice/$name $text]
+    set entry [entry_of $text]
+    set log [jadel::read_file [file join $entry ngspice.log]]
+    apply [list {entry log} $edit] $entry $log
+    set notes [notes_of {set second [run_one spice/$name $text]}]
+    set third [run_one spice/$name $text]
+    set prefix "cache entry $entry of deck spice/$name is removed and run again: "
+    list [dict get $second cached] [expr {[log_values $second] eq [log_values $first]}] \
+        [lmap note $notes {string map [list $prefix {}] $note}] [dict get $third cached]
+}
+
+test spice-18 {an edited number in a cached log is run again and gives the original values} -body {
+    spoiled_round edited {rewrite_log $entry [regsub {(\ndelay\s*=\s*)\S+} $log {\17.000000e-10}]}
+} -result {0 1 {{its ngspice.log fails its checksum}} 1}
+
+test spice-19 {a zeroed number in a cached log is run again and gives the original values} -body {
+    spoiled_round zeroed {rewrite_log $entry [regsub {(\nfinal\s*=\s*)\S+} $log {\10.000000e+00}]}
+} -result {0 1 {{its ngspice.log fails its checksum}} 1}
+
+test spice-20 {a cached log cut inside a value is run again and gives the original values} -body {
+    spoiled_round cut {
+        regexp -indices {\ndelay\s*=\s*(\S+)} $log - value
+        rewrite_log $entry [string range $log 0 [lindex $value 0]+3]
+    }
+} -result {0 1 {{its ngspice.log fails its checksum}} 1}
+
+test spice-21 {an entry without its checksum is run again} -body {
+    spoiled_round unsummed {file delete [file join $entry ngspice.log.sha256]}
+} -result {0 1 {{it has no checksum}} 1}
+
+test spice-22 {an entry whose log matches its checksum but does not parse is run again} -body {
+    list [spoiled_round error_line {rewrite_log $entry "$log\nError: unknown subckt: x2 out 0 no_such_cell\n" 1}] \
+        [spoiled_round no_final {rewrite_log $entry [regsub {\nfinal\s*=[^\n]*} $log {}] 1}]
+} -result {{0 1 {{its ngspice.log does not parse: Error: unknown subckt: x2 out 0 no_such_cell}} 1} {0 1 {{its ngspice.log does not parse: no value for final in the ngspice log}} 1}}
+
+test spice-23 {a fresh run without a value the caller asks for fails and leaves no cache entry} -body {
+    set text [rc_deck "spice-23" $netlist {".measure tran never trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1"}]
+    clear_cache $text
+    set message [failure {run_one spice/asked $text {delay never}}]
+    list [string match {jadel: ngspice failed on 1 deck(s): spice/asked (measure never failed; log in *)} $message] \
+        [file exists [entry_of $text]]
+} -result {1 0}
+
+test spice-24 {a partial entry left by a killed run is not read and does not block the next} -body {
+    set text [rc_deck "spice-24" $netlist]
+    clear_cache $text
+    set first [run_one spice/partial $text]
+    set key [jadel::spice::cache_key $text]
+    clear_cache $text
+    set partials {}
+    foreach process [list [pid] 1] {
+        set folder [jadel::build_path cache partial $key.$process]
+        jadel::write_file [file join $folder deck.sp] $text
+        jadel::write_file [file join $folder ngspice.log] "delay = 7.0e-10\nfinal = 0.0"
+        lappend partials $folder
+    }
+    set second [run_one spice/partial $text]
+    set third [run_one spice/partial $text]
+    list [dict get $second cached] [expr {[log_values $second] eq [log_values $first]}] [dict get $third cached] \
+        [lmap folder $partials {file exists $folder}]
+} -result {0 1 1 {0 1}}
+
 test spice-25 {one deck under two project roots gives one key, and a changed netlist byte another} -setup {
     set saved $jadel::home
 } -body {

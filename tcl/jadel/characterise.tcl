@@ -352,7 +352,9 @@ proc jadel::characterise::settled_run {decks pool} {
             lappend current $deck
         }
         set built [build_decks $current]
-        set runs [jadel::spice::run_decks [lmap deck $built {dict create name [dict get $deck name] text [dict get $deck text]}] {*}$pool]
+        set runs [jadel::spice::run_decks [lmap deck $built {
+            dict create name [dict get $deck name] text [dict get $deck text] values [log_values $deck]
+        }] {*}$pool]
         set unsettled {}
         set results [dict create]
         foreach deck $built {
@@ -376,6 +378,40 @@ proc jadel::characterise::settled_run {decks pool} {
         }
         jadel::note "rerunning [llength $unsettled] deck(s) with a longer settle tail: [join $unsettled {, }]"
     }
+}
+
+# Values that a deck's log must hold, cached or fresh, before its results are
+# read. Delays and transitions are left out, because an unsettled copy fails its
+# measures and its deck then runs again with a longer tail.
+proc jadel::characterise::log_values {deck} {
+    set names {}
+    switch -- [dict get $deck kind] {
+        arc {
+            for {set k 0} {$k < [dict get $deck count]} {incr k} {
+                lappend names e1_$k e2_$k
+            }
+        }
+        enable {
+            for {set k 0} {$k < [dict get $deck count]} {incr k} {
+                lappend names b_$k e_$k
+            }
+        }
+        disable {
+            for {set k 0} {$k < [dict get $deck copies]} {incr k} {
+                lappend names on_$k
+            }
+        }
+        capacitance - off_capacitance {
+            set names {q1 q2 e1 e2}
+        }
+        receiver {
+            set names [jadel::deck::receiver_names [dict get $deck count]]
+        }
+        default {
+            jadel::fail "no log values for a [dict get $deck kind] deck"
+        }
+    }
+    return $names
 }
 
 # Plan of one cell: every arc deck, every input capacitance and receiver deck,

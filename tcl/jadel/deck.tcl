@@ -416,19 +416,23 @@ proc jadel::deck::receiver {args} {
     return [dict create text $deck count [llength ${-slews}] vdd $vdd levels $levels]
 }
 
-# Per copy, C1 and C2 of the rising and the falling input in farads, keyed by
-# their Liberty table names. Each window's charge is taken over the voltage it
-# spans, and the input must stand at the window's levels at its bounds.
-proc jadel::deck::receiver_results {deck log} {
-    set vdd [dict get $deck vdd]
-    set count [dict get $deck count]
+proc jadel::deck::receiver_names {count} {
     set names {}
     for {set k 0} {$k < $count} {incr k} {
         foreach edge {rise fall} {
             lappend names q1${edge}_$k q2${edge}_$k v0${edge}_$k v1${edge}_$k v2${edge}_$k
         }
     }
-    set values [jadel::spice::values $log $names]
+    return $names
+}
+
+# Per copy, C1 and C2 of the rising and the falling input in farads, keyed by
+# their Liberty table names. Each window's charge is taken over the voltage it
+# spans, and the input must stand at the window's levels at its bounds.
+proc jadel::deck::receiver_results {deck log} {
+    set vdd [dict get $deck vdd]
+    set count [dict get $deck count]
+    set values [jadel::spice::values $log [receiver_names $count]]
     set results {}
     for {set k 0} {$k < $count} {incr k} {
         set row [dict create]

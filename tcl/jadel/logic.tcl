@@ -615,7 +615,7 @@ proc jadel::logic::truth_table {args} {
 
     set deck [truth_deck $cell $netlist $inputs $outputs $corner]
     set name truth/$cell
-    set runs [jadel::spice::run_decks [list [dict create name $name text $deck]]]
+    set runs [jadel::spice::run_decks [list [dict create name $name text $deck values [probes $inputs $outputs]]]]
     if {![dict exists $runs $name log]} {
         jadel::fail "no ngspice log for $name"
     }

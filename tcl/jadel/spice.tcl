@@ -138,6 +138,51 @@ proc jadel::spice::cache_folder {key} {
     return [jadel::build_path cache [string range $key 0 1] $key]
 }
 
+# An entry is written in a folder of its own under build/cache/partial and
+# renamed into place whole, with the log's checksum written last. A killed run
+# thus leaves at most a partial folder, which no lookup reads.
+proc jadel::spice::store {key run} {
+    set entry [cache_folder $key]
+    set partial [jadel::build_path cache partial $key.[pid]]
+    file delete -force $partial
+    file mkdir $partial
+    file copy [file join $run deck.sp] [file join $run ngspice.log] $partial
+    set sum [hash_files [list [file join $partial ngspice.log]]]
+    jadel::write_file [file join $partial ngspice.log.sha256] "$sum  ngspice.log\n"
+    file mkdir [file dirname $entry]
+    file delete -force $entry
+    if {[catch {file rename $partial $entry} message]} {
+        file delete -force $partial
+        jadel::fail "cannot place cache entry $entry: $message"
+    }
+    return $entry
+}
+
+# The log of a cache entry, once it matches its checksum and passes the test a
+# fresh run gets. Anything else fails with the reason.
+proc jadel::spice::entry_log {entry names} {
+    set log_file [file join $entry ngspice.log]
+    set sum_file [file join $entry ngspice.log.sha256]
+    if {![file exists $sum_file]} {
+        jadel::fail "it has no checksum"
+    }
+    if {![regexp {^([0-9a-f]{64})  ngspice.log\n$} [jadel::read_file $sum_file] - sum]} {
+        jadel::fail "its checksum file is garbled"
+    }
+    if {![file exists $log_file]} {
+        jadel::fail "it has no ngspice.log"
+    }
+    if {[hash_files [list $log_file]] ne $sum} {
+        jadel::fail "its ngspice.log fails its checksum"
+    }
+    set log [jadel::read_file $log_file]
+    set problems [log_problems $log $names]
+    if {[llength $problems]} {
+        jadel::fail "its ngspice.log does not parse: [lindex $problems 0]"
+    }
+    return $log
+}
+
 proc jadel::spice::core_count {} {
     if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count
@@ -157,6 +202,15 @@ proc jadel::spice::error_lines {log} {
         }
     }
     return $found
+}
+
+# Error lines of a log, and the first fault in the values the caller asks for.
+proc jadel::spice::log_problems {log names} {
+    set problems [error_lines $log]
+    if {[llength $names] && [catch {values $log $names} message]} {
+        lappend problems [regsub {^jadel: } $message ""]
+    }
+    return $problems
 }
 
 proc jadel::spice::run_decks {jobs args} {
@@ -193,13 +247,17 @@ proc jadel::spice::run_decks {jobs args} {
             lappend broken "$name ($key)"
             continue
         }
-        set cached [file join [cache_folder $key] ngspice.log]
-        if {!$fresh && [file exists $cached]} {
-            dict set results $name [dict create log [jadel::read_file $cached] \
-                folder [cache_folder $key] cached 1]
-            continue
+        set names [expr {[dict exists $job values] ? [dict get $job values] : {}}]
+        set entry [cache_folder $key]
+        if {!$fresh && [file exists $entry]} {
+            if {![catch {entry_log $entry $names} log]} {
+                dict set results $name [dict create log $log folder $entry cached 1]
+                continue
+            }
+            jadel::note "cache entry $entry of deck $name is removed and run again: [regsub {^jadel: } $log {}]"
+            file delete -force $entry
         }
-        lappend queue [dict create name $name text $text key $key]
+        lappend queue [dict create name $name text $text key $key values $names]
     }
 
     variable pool
@@ -260,7 +318,7 @@ proc jadel::spice::finished {channel job folder started} {
     set name [dict get $job name]
     set log ""
     catch {set log [jadel::read_file [file join $folder ngspice.log]]}
-    set problems [error_lines $log]
+    set problems [log_problems $log [dict get $job values]]
     if {![regexp {exit (\d+)} $output - code]} {
         set code unknown
     }
@@ -273,11 +331,9 @@ proc jadel::spice::finished {channel job folder started} {
         lappend pool(failed) "$name ([lindex $problems 0]; log in $folder)"
         jadel::note [format {[%d/%d] %s failed after %.1f s} $pool(finished) $pool(total) $name $seconds]
     } else {
-        set cache [cache_folder [dict get $job key]]
-        file mkdir $cache
-        file copy -force [file join $folder ngspice.log] [file join $cache ngspice.log.part]
-        file copy -force [file join $folder deck.sp] [file join $cache deck.sp]
-        file rename -force [file join $cache ngspice.log.part] [file join $cache ngspice.log]
+        if {[catch {store [dict get $job key] $folder} message]} {
+            jadel::note "$name is not cached: [regsub {^jadel: } $message {}]"
+        }
         dict set pool(results) $name [dict create log $log folder $folder cached 0]
         if {$pool(total) > 1} {
             jadel::note [format {[%d/%d] %s done in %.1f s} $pool(finished) $pool(total) $name $seconds]
