@@ -32,7 +32,7 @@ The project also needs `signoff`, the sign-off command installed on this machine
 | `bin/jadel stage -driver buf_8 -arc "A X rise" -slew 40p -net tree3 ?-when STATE? ?-model awe\|pi3\|lumped? ?-source current\|thevenin? ?-sdf FILE?` | prints the stage's Ceff, the driver's delay and transition and each sink's, from `build/lib/typical` and the net's committed SPEF; `-sdf` writes it as SDF 3.0 |
 | `bin/jadel check -against "spice sta" -stages all ?-liberty DIR? ?-jobs N?` | times every case of `tests/cases/stages.tcl` with awe, pi3, lumped and the dmp Thevenin source, replays it in ngspice and OpenSTA, writes and reads back its SDF, writes `build/check/stages-typical.csv` and `doc/reports/stages-typical.md`, prints each awe miss, and exits 1 when one misses 5% or 2 ps |
 
-`make library CELLS="buf_8 nor3_1" JOBS=8` sets the cell set (default: all eight) and the number of ngspice processes (default: the core count). Runs are cached under `build/cache/`, so a second run of an unchanged deck is free.
+`make library CELLS="buf_8 nor3_1" JOBS=8` sets the cell set (default: all eight) and the number of ngspice processes (default: the core count). Runs are cached under `build/cache/`, so a second run of an unchanged deck is free. One `bin/jadel` run at a time may use a build folder, and a second one stops at once naming the first's process id.
 
 ## Decks
 

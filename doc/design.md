@@ -108,7 +108,11 @@ signoff's `reference` check interpolates the kit's tables at our index values. O
 
 `jadel::spice::run_decks` runs decks in a pool of `-jobs` ngspice processes (default: the core count). Each run has its own folder under `build/runs/` with a `.spiceinit` holding the sign-off command's settings (`num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`, `ngbehavior=hsa`) and `OMP_NUM_THREADS=1`. A run fails on a non-zero exit, an ngspice error line or a time-step failure. When one deck fails, the others still finish and are cached, and the call then fails naming the failed deck. A progress line is printed for each finished deck.
 
-The cache key is the SHA-256 of the deck text, the text of every netlist it includes, the model files it loads (hashed once per corner), the ngspice version and the `.spiceinit`. Only successful runs are cached, under `build/cache/`.
+The cache key is the SHA-256 of the deck text, the text of every netlist it includes, the model files it loads (hashed once per corner), the ngspice version and the `.spiceinit`. In the deck text as hashed, the project root stands as a fixed token, so a clone or a fault copy of the tree finds the same entries. Only successful runs are cached, under `build/cache/`.
+
+An entry holds the deck, its `ngspice.log` and the log's SHA-256 in `ngspice.log.sha256`. It is written in a folder under `build/cache/partial/`, with the checksum last, and renamed into place whole, so a killed run leaves at most a partial folder that no lookup reads. A caller may name the values its log must hold, and both a fresh run and a cached entry must pass the error-line test and give those values. An entry whose log fails its checksum, has none or does not pass is removed and run again with a note that names it, and is never read.
+
+`bin/jadel` takes the build folder for its run with `build/jadel.lock`, which holds its process id and is made as a hard link, so that it appears whole or not at all. A second run on the same folder stops at once, naming the holder's process id and the lock file. A lock whose process is gone is taken over with a note. A garbled lock file fails the run and stays. The lock goes when the run exits, also on an error.
 
 ## Grids
 
