@@ -218,6 +218,10 @@ test extract-14 {a resistor joining a supply to a signal fails} -body {
     connectivity [edit_line [fixture_netlist nor3_1.rc.spice] {^R5 } {R5 VPWR Y.n2 345.317}]
 } -returnCodes error -result {jadel: connectivity of nor3_1: resistor R5 joins net VPWR (VPWR) to net Y (Y.n2)}
 
+test extract-31 {a port node whose resistors all moved to another name leaves the port loose} -body {
+    connectivity [edit_line [fixture_netlist nor3_1.rc.spice] {^R12 Y } {R12 Y.n9 Y.n2 2.7631}]
+} -returnCodes error -result {jadel: connectivity of nor3_1: net Y has fragment Y.t1 (terminal of X2) with no resistor path to Y}
+
 test extract-15 {a signal port that reaches no device fails} -body {
     set text [fixture_netlist nor3_1.rc.spice]
     foreach pattern {{^R19 } {^R20 } {^R21 }} {
@@ -354,6 +358,18 @@ test extract-29 {netgen reports other than a unique match give their own lines} 
     list [jadel::extract::lvs_problems $unique] [jadel::extract::lvs_problems $property] \
         [jadel::extract::lvs_problems $different] [jadel::extract::lvs_problems "LVS Done.\n"]
 } -result {{} {{Final result: Circuits match uniquely.} {Netlists match uniquely with property errors.} {sky130_fd_pr__nfet_01v8:2 vs. sky130_fd_pr__nfet_01v8:MN1:} {w circuit1: 0.65 circuit2: 0.42 (delta=43%, cutoff=1%)} {Property errors were found.}} {{Final result: Netlists do not match.} {Netlists do not match.}} {{netgen report has no final result}}}
+
+# Cells beyond the eight
+
+test extract-34 {einvp_2, whose Z label sits on the nfet contact, keeps Z's port node joined} -body {
+    # Magic puts Z's port node on the contact, 0.2 Ohm beyond the contact cut, so the
+    # terminal rule joins it with the node behind the cut.
+    set result [jadel::extract -cell einvp_2]
+    set netlist [jadel::extract::read_netlist [jadel::read_file [dict get $result netlist]]]
+    set links [lsearch -all -inline -regexp [dict get $netlist resistors] {^R\S+ (Z \S+|\S+ Z) }]
+    list [dict get $result devices] [expr {[llength $links] >= 2}] \
+        [jadel::extract::check_connectivity einvp_2 $netlist $supplies]
+} -result {10 1 10}
 
 # Kit folder
 

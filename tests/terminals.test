@@ -218,4 +218,24 @@ test terminals-18 {a terminal that Magic joins to another terminal across a cont
     jadel::extract::apply_terminal_rule nor3_1 $raw $resistance $layers $unit $technology
 } -returnCodes error -match glob -result {jadel: terminal rule of nor3_1: the layout contacts terminal * but Magic joins it straight to terminal *}
 
+test terminals-19 {a port node that Magic puts on a contact keeps its name when the contact goes} -body {
+    set parts [nor3_1_parts]
+    dict with parts {}
+    # Y's label moved onto the nfet contact of X2 and X3: Y takes the place of Y.n1,
+    # and its link to Y.n0 holds the 185 Ohm cut with 0.4 Ohm of local interconnect.
+    set resistors [lmap element [dict get $raw resistors] {
+        lassign $element name first second value
+        if {$name eq "R8"} {
+            set value 185.4
+        }
+        list $name {*}[string map {Y.n1 Y} [list $first $second]] $value
+    }]
+    dict set raw resistors $resistors
+    set rule [jadel::extract::apply_terminal_rule nor3_1 $raw $resistance $layers $unit $technology]
+    set netlist [jadel::extract::assemble_capacitors nor3_1 [dict get $rule netlist] $ext $resistance \
+        [dict get $rule moves]]
+    list [lmap name {X2 X3} {lsearch -inline [dict get $netlist devices $name terminals] Y*}] \
+        [jadel::extract::check_connectivity nor3_1 $netlist $supplies]
+} -result {{Y Y} 10}
+
 cleanupTests

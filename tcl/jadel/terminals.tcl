@@ -551,7 +551,8 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
 
     # Resistors less their deductions. A diffusion branch or a resistor left at
     # 1 Ohm or less joins its ends; a contacted terminal that keeps a resistor
-    # becomes a contact node of its own.
+    # becomes a contact node of its own. Where a port label sits on the contact,
+    # the joined node keeps the port's name, or the port would lose its resistors.
     set moves [dict create]
     set trimmed [dict create]
     set removed [dict create]
@@ -576,6 +577,10 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
                     dict set moves $first $second
                 } elseif {[dict exists $diffusion_nodes $second]} {
                     dict set moves $second $first
+                } elseif {[net_of $first] eq [string trimright $first #]} {
+                    dict set moves $second $first
+                } elseif {[net_of $second] eq [string trimright $second #]} {
+                    dict set moves $first $second
                 } else {
                     dict set moves {*}[lsort [list $first $second]]
                 }

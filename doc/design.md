@@ -28,6 +28,8 @@ The combined models add `rsh` times `nrd` (or `nrs`) in series with each diffusi
 
 Magic merges resistors in series, so the contact node is often gone from its network. In nor3_1, Y's branch to X4 is one 223.3 Ohm resistor, which holds three pdc cuts at 585 Ohm each (195 Ohm), 0.135 um of p-diffusion at 197 Ohm per square (26.6 Ohm) and 1.7 Ohm of local interconnect. We therefore take out of each resistor the diffusion and contact resistance that Magic drew into it, by Magic's own sheet and contact values from the technology file, and keep what is left as interconnect from the contact node on. A contact counts one cut for each 0.17 um square that the output style's cut rule fits. A branch between a terminal and a node that several terminals of one contact share is diffusion alone and goes whole, and the resistor on from that node holds the contact. A remainder below zero by more than 5 Ohm and 10% stops the cell. `build/extract/CELL/terminals.txt` lists each terminal with its contact node, cut count, `nrd` or `nrs`, the resistance Magic had on it and the interconnect kept.
 
+A port label drawn over a contact puts the port node on the contact. In einvp_2, Z's node lies 0.2 Ohm beyond the cut of the nfet contact, so the resistor from the node behind the cut keeps 0.2 Ohm once the contact is taken out. A resistor left at 1 Ohm or less joins its two nodes, and the joined node keeps the name of the net where one of them has it. Named after the inner node, it would leave the port with no resistor, and the connectivity check would stop the cell.
+
 `sa`, `sb` and `sd` come from the layout as BSIM4 defines them. `sa` and `sb` are the distances from the gate's edges to the ends of its diffusion, across any other gates in it, and `sd` is the distance to the nearest neighbouring gate in the same diffusion, or 0. The kit CDL gives sa = sb = 0.265 and sd = 0.28 on every device of the eight cells, where the layout gives, for instance, 0.26, 1.1 and 0.27 for nor3_1's X4. `terminals.txt` lists both. We choose every value by these definitions and never because it moves the kit median. `doc/reports/extraction-study-typical.md` records the kit median after each rule.
 
 ### Checks
