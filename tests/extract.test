@@ -305,6 +305,14 @@ test extract-23 {garbled netlist lines fail} -body {
     set results
 } -result {{jadel: netlist element is not 'name node node value': R7 Y.n2 Y.t3 fast} {jadel: netlist resistor R7 has value 0} {jadel: netlist line not understood: Q7 Y.n2 Y.t3 Y.n1 npn} {jadel: netlist element is not 'name node node value': C43 Y.t3 VNB} {jadel: netlist device is not a sky130_fd_pr__ transistor: X4 a_109_297.t0 C.t1 Y.t3 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15} {jadel: netlist subcircuit sky130_fd_sc_hd__nor3_1 has no .ends}}
 
+test extract-32 {a negative capacitor fails unless the reader keeps it, and the mode must be known} -body {
+    set text [edit_line [fixture_netlist nor3_1.rc.spice] {^C43 } {C43 Y.t3 VNB -0.00306f}]
+    set kept [jadel::extract::read_netlist $text keep]
+    list [catch {jadel::extract::read_netlist $text} message] $message \
+        [lsearch -inline -index 0 [dict get $kept capacitors] C43] \
+        [catch {jadel::extract::read_netlist $text clip} message] $message
+} -result {1 {jadel: netlist capacitor C43 has value -0.00306f} {C43 Y.t3 VNB -0.00306f} 1 {jadel: netlist reader: negative capacitors must 'fail' or 'keep', not 'clip'}}
+
 test extract-24 {fragment names map to their net} -body {
     lmap node {Y Y.t3 Y.n12 a_27_47# a_27_47.t0 A1_N.n2 Y.p1} {jadel::extract::net_of $node}
 } -result {Y Y Y a_27_47 a_27_47 A1_N Y.p1}
@@ -360,6 +368,17 @@ test extract-29 {netgen reports other than a unique match give their own lines} 
 } -result {{} {{Final result: Circuits match uniquely.} {Netlists match uniquely with property errors.} {sky130_fd_pr__nfet_01v8:2 vs. sky130_fd_pr__nfet_01v8:MN1:} {w circuit1: 0.65 circuit2: 0.42 (delta=43%, cutoff=1%)} {Property errors were found.}} {{Final result: Netlists do not match.} {Netlists do not match.}} {{netgen report has no final result}}}
 
 # Cells beyond the eight
+
+test extract-33 {and2_1, where extresist gives a VGND fragment a negative share, extracts with no negative capacitor} -body {
+    set result [jadel::extract -cell and2_1]
+    set folder [jadel::build_path extract and2_1]
+    set magic [jadel::extract::read_netlist [jadel::read_file [file join $folder rc.spice]] keep]
+    set negative [lsearch -all -inline -regexp [dict get $magic capacitors] { -[0-9.]+f$}]
+    set netlist [jadel::extract::read_netlist [jadel::read_file [dict get $result netlist]]]
+    set conly [jadel::extract::read_netlist [jadel::read_file [file join $folder c.spice]]]
+    list [llength $negative] [lindex $negative 0 1] [dict get $result devices] \
+        [jadel::extract::check_capacitance and2_1 $netlist $conly]
+} -result {1 VGND.t1 6 9}
 
 test extract-34 {einvp_2, whose Z label sits on the nfet contact, keeps Z's port node joined} -body {
     # Magic puts Z's port node on the contact, 0.2 Ohm beyond the contact cut, so the

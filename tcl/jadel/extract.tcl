@@ -45,7 +45,9 @@ proc jadel::extract {args} {
     jadel::extract::check_kit_folder
 
     set plain [jadel::extract::read_netlist [jadel::read_file [file join $folder plain.spice]]]
-    set raw [jadel::extract::read_netlist [jadel::read_file [file join $folder rc.spice]]]
+    # extresist can give a fragment a negative share of its net's capacitance,
+    # and every capacitor of Magic's RC netlist is replaced from the .ext.
+    set raw [jadel::extract::read_netlist [jadel::read_file [file join $folder rc.spice]] keep]
     foreach {kind netlist} [list plain $plain RC $raw] {
         if {[lsort [dict get $netlist ports]] ne [lsort $ports]} {
             jadel::fail "extract $short: $kind netlist ports [dict get $netlist ports] differ from CDL ports $ports"
@@ -318,7 +320,11 @@ proc jadel::extract::joined_lines {text} {
 
 # A flat subcircuit as a dict: name, ports, devices (name -> model, terminals,
 # parameters), resistors and capacitors (lists of name, node, node, value).
-proc jadel::extract::read_netlist {text} {
+# A negative capacitor fails unless negative is 'keep'.
+proc jadel::extract::read_netlist {text {negative fail}} {
+    if {$negative ni {fail keep}} {
+        jadel::fail "netlist reader: negative capacitors must 'fail' or 'keep', not '$negative'"
+    }
     set lines [joined_lines $text]
     set netlist [dict create name "" ports {} devices [dict create] resistors {} capacitors {}]
     set inside 0
@@ -381,7 +387,7 @@ proc jadel::extract::read_netlist {text} {
                     }
                     dict lappend netlist resistors [lrange $words 0 3]
                 } else {
-                    if {$value < 0} {
+                    if {$value < 0 && $negative eq "fail"} {
                         jadel::fail "netlist capacitor $name has value [lindex $words 3]"
                     }
                     dict lappend netlist capacitors [lrange $words 0 3]

@@ -18,7 +18,9 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 ### Capacitance
 
-Magic's RC netlist carries far more capacitance than its C-only extraction of the same `.ext` (nor3_1's Y 1.57 fF against 0.83 fF). The cause is in `extresist`, which adds each coupling capacitor's value to both of its nets as capacitance to the substrate and spreads that over the net's fragments, while `ext2spice` writes the coupling capacitors as well. The fragments thus carry the coupling a second time, and the net's own substrate capacitance sits once on its port node. We drop every capacitor of Magic's RC netlist and take the `.ext` values once. A net's substrate capacitance is spread over its fragments in the proportions `extresist` gave them, and a coupling capacitor joins the two nets' anchor nodes, which are the node named after the net or else its largest fragment. Magic writes a port node once for each of its labels, some with a negative share, so the shares of one node are summed and a negative total counts as zero weight.
+Magic's RC netlist carries far more capacitance than its C-only extraction of the same `.ext` (nor3_1's Y 1.57 fF against 0.83 fF). The cause is in `extresist`, which adds each coupling capacitor's value to both of its nets as capacitance to the substrate and spreads that over the net's fragments, while `ext2spice` writes the coupling capacitors as well. The fragments thus carry the coupling a second time, and the net's own substrate capacitance sits once on its port node. We drop every capacitor of Magic's RC netlist and take the `.ext` values once. A net's substrate capacitance is spread over its fragments in the proportions `extresist` gave them, and a coupling capacitor joins the two nets' anchor nodes, which are the node named after the net or else its largest fragment. Magic writes a port node once for each of its labels, each with a share, so the shares of one node are summed.
+
+A share can be negative, on a port node as on a terminal fragment or an inner node. In and2_1, VGND.t1 gets -3.06 aF, which `ext2spice` writes into the RC netlist as a capacitor of -0.00306 fF. The sign comes from `extresist`'s area count. Each node collects the area of the tiles around it, and a tile that holds a single breakpoint away from a device enters with its area negated (`ResCalcEastWest` in Magic's `resis/ResMakeRes.c`). That node is thus short by twice the tile's area, and every share of the net is scaled by a total that is short by as much. We read Magic's RC netlist with its negative capacitors, since we replace every one of them, and a node whose shares add up to less than zero counts as zero weight. The net keeps its `.ext` total, and that node's share goes to the other fragments of the net in their proportions. Magic's output does not say which tiles a node holds, so the true area of such a fragment, or the error in a share that stays positive, cannot be recovered from it.
 
 The capacitance check then requires each net's capacitance to every other net and to the substrate, and its total, to equal the C-only netlist's within 1% or 0.01 fF, whichever is larger.
 
