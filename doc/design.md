@@ -18,7 +18,9 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 ### Capacitance
 
-Magic's RC netlist carries far more capacitance than its C-only extraction of the same `.ext` (nor3_1's Y 1.57 fF against 0.83 fF). The cause is in `extresist`, which adds each coupling capacitor's value to both of its nets as capacitance to the substrate and spreads that over the net's fragments, while `ext2spice` writes the coupling capacitors as well. The fragments thus carry the coupling a second time, and the net's own substrate capacitance sits once on its port node. We drop every capacitor of Magic's RC netlist and take the `.ext` values once. A net's substrate capacitance is spread over its fragments in the proportions `extresist` gave them, and a coupling capacitor joins the two nets' anchor nodes, which are the node named after the net or else its largest fragment. Magic writes a port node once for each of its labels, some with a negative share, so the shares of one node are summed and a negative total counts as zero weight.
+Magic's RC netlist carries far more capacitance than its C-only extraction of the same `.ext` (nor3_1's Y 1.57 fF against 0.83 fF). The cause is in `extresist`, which adds each coupling capacitor's value to both of its nets as capacitance to the substrate and spreads that over the net's fragments, while `ext2spice` writes the coupling capacitors as well. The fragments thus carry the coupling a second time, and the net's own substrate capacitance sits once on its port node. We drop every capacitor of Magic's RC netlist and take the `.ext` values once. A net's substrate capacitance is spread over its fragments in the proportions `extresist` gave them, and a coupling capacitor joins the two nets' anchor nodes, which are the node named after the net or else its largest fragment. Magic writes a port node once for each of its labels, each with a share, so the shares of one node are summed.
+
+A share can be negative, on a port node as on a terminal fragment or an inner node. In and2_1, VGND.t1 gets -3.06 aF, which `ext2spice` writes into the RC netlist as a capacitor of -0.00306 fF. The sign comes from `extresist`'s area count. Each node collects the area of the tiles around it, and a tile that holds a single breakpoint away from a device enters with its area negated (`ResCalcEastWest` in Magic's `resis/ResMakeRes.c`). That node is thus short by twice the tile's area, and every share of the net is scaled by a total that is short by as much. We read Magic's RC netlist with its negative capacitors, since we replace every one of them, and a node whose shares add up to less than zero counts as zero weight. The net keeps its `.ext` total, and that node's share goes to the other fragments of the net in their proportions. Magic's output does not say which tiles a node holds, so the true area of such a fragment, or the error in a share that stays positive, cannot be recovered from it.
 
 The capacitance check then requires each net's capacitance to every other net and to the substrate, and its total, to equal the C-only netlist's within 1% or 0.01 fF, whichever is larger.
 
@@ -27,6 +29,8 @@ The capacitance check then requires each net's capacitance to every other net an
 The combined models add `rsh` times `nrd` (or `nrs`) in series with each diffusion terminal, where `nrd` is the distance from the middle of the contact to the gate over the width. `extresist` draws the same stretch of diffusion, with the contact's resistance, as resistors. Counting both would count that resistance twice, and leaving `nrd` unset would give every terminal the models' default of 0.14/w, about 259 Ohm at w = 1 um on a pfet, stack diffusions included. One rule serves every terminal, supply or signal. A contacted terminal moves to its contact node and gets `nrd` or `nrs` by the models' definition, measured on the layout from the gate edge to the middle of the nearest contact on that side. An uncontacted stack diffusion keeps Magic's resistor with `nrd = nrs = 0`, since the definition gives it no value.
 
 Magic merges resistors in series, so the contact node is often gone from its network. In nor3_1, Y's branch to X4 is one 223.3 Ohm resistor, which holds three pdc cuts at 585 Ohm each (195 Ohm), 0.135 um of p-diffusion at 197 Ohm per square (26.6 Ohm) and 1.7 Ohm of local interconnect. We therefore take out of each resistor the diffusion and contact resistance that Magic drew into it, by Magic's own sheet and contact values from the technology file, and keep what is left as interconnect from the contact node on. A contact counts one cut for each 0.17 um square that the output style's cut rule fits. A branch between a terminal and a node that several terminals of one contact share is diffusion alone and goes whole, and the resistor on from that node holds the contact. A remainder below zero by more than 5 Ohm and 10% stops the cell. `build/extract/CELL/terminals.txt` lists each terminal with its contact node, cut count, `nrd` or `nrs`, the resistance Magic had on it and the interconnect kept.
+
+A port label drawn over a contact puts the port node on the contact. In einvp_2, Z's node lies 0.2 Ohm beyond the cut of the nfet contact, so the resistor from the node behind the cut keeps 0.2 Ohm once the contact is taken out. A resistor left at 1 Ohm or less joins its two nodes, and the joined node keeps the name of the net where one of them has it. Named after the inner node, it would leave the port with no resistor, and the connectivity check would stop the cell.
 
 `sa`, `sb` and `sd` come from the layout as BSIM4 defines them. `sa` and `sb` are the distances from the gate's edges to the ends of its diffusion, across any other gates in it, and `sd` is the distance to the nearest neighbouring gate in the same diffusion, or 0. The kit CDL gives sa = sb = 0.265 and sd = 0.28 on every device of the eight cells, where the layout gives, for instance, 0.26, 1.1 and 0.27 for nor3_1's X4. `terminals.txt` lists both. We choose every value by these definitions and never because it moves the kit median. `doc/reports/extraction-study-typical.md` records the kit median after each rule.
 
