@@ -355,6 +355,99 @@ test extract-29 {netgen reports other than a unique match give their own lines} 
         [jadel::extract::lvs_problems $different] [jadel::extract::lvs_problems "LVS Done.\n"]
 } -result {{} {{Final result: Circuits match uniquely.} {Netlists match uniquely with property errors.} {sky130_fd_pr__nfet_01v8:2 vs. sky130_fd_pr__nfet_01v8:MN1:} {w circuit1: 0.65 circuit2: 0.42 (delta=43%, cutoff=1%)} {Property errors were found.}} {{Final result: Netlists do not match.} {Netlists do not match.}} {{netgen report has no final result}}}
 
+# Symmetric stack nets
+
+proc joined {lines {ports {A B VGND VNB Y}}} {
+    set netlist [jadel::extract::read_netlist ".subckt chains $ports\n[join $lines \n]\n.ends\n"]
+    set result {}
+    dict for {name device} [dict get [jadel::extract::join_symmetric_nets $netlist] devices] {
+        lappend result $name [dict get $device terminals]
+    }
+    return $result
+}
+
+proc nfet {name drain gate source {size "w=0.65 l=0.15"}} {
+    return "$name $drain $gate $source VNB sky130_fd_pr__nfet_01v8 $size"
+}
+
+test extract-31 {a21oi_2 passes LVS with its two A chains' middle nets joined, and its RC netlist keeps them apart} -body {
+    set result [jadel::extract -cell a21oi_2]
+    set folder [file join $jadel::build extract a21oi_2]
+    set compared [jadel::extract::read_netlist [jadel::read_file [file join $folder lvs.spice]]]
+    set rc [jadel::extract::read_netlist [jadel::read_file [dict get $result netlist]]]
+    list [dict get $result devices] \
+        [regexp -line {^Final result: Circuits match uniquely\.$} [jadel::read_file [dict get $result lvs_log]]] \
+        [dict get $compared devices X0 terminals] [dict get $compared devices X10 terminals] \
+        [jadel::extract::net_of [lindex [dict get $rc devices X0 terminals] 2]] \
+        [jadel::extract::net_of [lindex [dict get $rc devices X10 terminals] 0]]
+} -result {12 1 {VGND A2 a_114_47# VNB} {a_114_47# A1 Y VNB} a_285_47 a_285_47}
+
+test extract-32 {chains of equal devices between the same nets share one middle net, however deep and however many fingers} -body {
+    list [joined [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 n2 A Y] [nfet X4 VGND B n2]]] \
+        [joined [list [nfet X1 Y A p1] [nfet X2 p1 B q1] [nfet X3 q1 A VGND] \
+            [nfet X4 Y A p2] [nfet X5 p2 B q2] [nfet X6 q2 A VGND]]] \
+        [joined [list [nfet X1 Y A n2] [nfet X2 n2 A Y] [nfet X3 n2 B VGND] [nfet X4 VGND B n2] \
+            [nfet X5 Y A n1] [nfet X6 n1 B VGND]]] \
+        [joined [list [nfet X1 Y A n1 "w=0.65 l=0.15 m=4"] [nfet X2 n1 B VGND "w=0.65 l=0.15 m=4"] \
+            [nfet X3 Y A n2 "w=0.65 l=0.15 m=2"] [nfet X4 n2 B VGND "w=0.65 l=0.15 m=2"]]]
+} -result {{X1 {Y A n1 VNB} X2 {n1 B VGND VNB} X3 {n1 A Y VNB} X4 {VGND B n1 VNB}} {X1 {Y A p1 VNB} X2 {p1 B q1 VNB} X3 {q1 A VGND VNB} X4 {Y A p1 VNB} X5 {p1 B q1 VNB} X6 {q1 A VGND VNB}} {X1 {Y A n1 VNB} X2 {n1 A Y VNB} X3 {n1 B VGND VNB} X4 {VGND B n1 VNB} X5 {Y A n1 VNB} X6 {n1 B VGND VNB}} {X1 {Y A n1 VNB} X2 {n1 B VGND VNB} X3 {Y A n1 VNB} X4 {n1 B VGND VNB}}}
+
+test extract-33 {middle nets stay apart when the chains differ, in both orders, or when a port or a gate touches them} -body {
+    set narrow "w=0.42 l=0.15"
+    set results {}
+    foreach lines [list \
+        [list [nfet X1 Y A n1 $narrow] [nfet X2 n1 B VGND] [nfet X3 Y A n2] [nfet X4 n2 B VGND]] \
+        [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y A n2 $narrow] [nfet X4 n2 B VGND]] \
+        [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y B n2] [nfet X4 n2 A VGND]] \
+        [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y A n2] [nfet X4 n2 A n2] [nfet X5 n2 B VGND]] \
+        [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y A n2] [nfet X4 n2 B VGND] [nfet X5 Y n2 VGND]] \
+    ] {
+        lappend results [expr {[joined $lines] eq [concat {*}[lmap line $lines {
+            list [lindex $line 0] [lrange $line 1 4]
+        }]]}]
+    }
+    set lines [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y A n2] [nfet X4 n2 B VGND]]
+    lappend results [expr {[joined $lines {A B VGND VNB Y n2}] eq [concat {*}[lmap line $lines {
+        list [lindex $line 0] [lrange $line 1 4]
+    }]]}]
+} -result {1 1 1 1 1 1}
+
+test extract-34 {a multiplier that is not a positive whole number fails} -body {
+    lmap size {"w=0.65 l=0.15 m=1.5" "w=0.65 l=0.15 m=0" "w=0.65 l=0.15 m=two"} {
+        catch {joined [list [nfet X1 Y A n1 $size] [nfet X2 n1 B VGND]]} message
+        set message
+    }
+} -result {{jadel: netlist device X1 has multiplier m=1.5} {jadel: netlist device X1 has multiplier m=0} {jadel: netlist device X1 has multiplier m=two}}
+
+test extract-35 {a21oi_2 with one A chain upside down fails LVS, and so does a chain on the wrong middle net} -body {
+    set result [jadel::extract -cell a21oi_2]
+    set plain [jadel::read_file [dict get $result plain]]
+    set folder [scratch a21oi_2_lvs]
+    set results {}
+    foreach edits {
+        {{^X2 } {X2 Y A2 a_114_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}
+         {^X3 } {X3 a_114_47# A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}}
+        {{^X0 } {X0 VGND A2 a_27_297# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}}
+    } {
+        set text $plain
+        foreach {pattern replacement} $edits {
+            set text [edit_line $text $pattern $replacement]
+        }
+        catch {jadel::extract::lvs a21oi_2 [jadel::extract::read_netlist $text] \
+            [jadel::kit::cdl_subckt a21oi_2] $folder} message
+        lappend results [string match {*a21oi_2: LVS against the kit CDL failed: Final result: *} $message]
+    }
+    set results
+} -result {1 1}
+
+test extract-36 {the device check compares Magic's own nets, so an RC device on the joined net fails} -body {
+    set result [jadel::extract -cell a21oi_2]
+    set folder [file join $jadel::build extract a21oi_2]
+    set rc [string map {a_285_47.t1 a_114_47.t2} [jadel::read_file [file join $folder rc.spice]]]
+    jadel::extract::check_devices a21oi_2 [jadel::extract::read_netlist [jadel::read_file [dict get $result plain]]] \
+        [jadel::extract::read_netlist $rc] $supplies
+} -returnCodes error -result {jadel: device check of a21oi_2: X10 connects a_114_47 A1 Y VNB in the RC netlist and a_285_47 A1 Y VNB in the LVS netlist}
+
 # Kit folder
 
 test extract-30 {an extraction file in the kit layout folder fails} -setup {

@@ -20,7 +20,7 @@ proc jadel::extract {args} {
     set cell [jadel::kit::cell_name [dict get $options -cell]]
     set short [jadel::kit::short_name $cell]
     jadel::require_tool magic
-    set netgen [jadel::require_tool netgen]
+    jadel::require_tool netgen
     set mag [dict get $options -mag]
     if {$mag eq ""} {
         set mag [jadel::kit::path mag $cell]
@@ -56,23 +56,7 @@ proc jadel::extract {args} {
     }
 
     # LVS
-    set reference [file join $folder cdl.spice]
-    jadel::write_file $reference [jadel::extract::cdl_as_subcircuits [jadel::kit::cdl_subckt $cell]]
-    set log [jadel::build_path extract $cell.lvs.log]
-    file delete $log
-    if {[catch {
-        exec $netgen -batch lvs [list [file join $folder plain.spice] [dict get $plain name]] \
-            [list $reference $cell] [jadel::kit::path netgen] $log > [file join $folder netgen.out] 2>@1
-    } message]} {
-        jadel::fail "extract $short: netgen failed: $message"
-    }
-    if {![file exists $log]} {
-        jadel::fail "extract $short: netgen wrote no report $log"
-    }
-    set problems [jadel::extract::lvs_problems [jadel::read_file $log]]
-    if {[llength $problems]} {
-        jadel::fail "extract $short: LVS against the kit CDL failed: [join $problems {; }]"
-    }
+    set log [jadel::extract::lvs $short $plain [jadel::kit::cdl_subckt $cell] $folder]
 
     # RC netlist
     set supplies [jadel::kit::supply_ports]
@@ -660,6 +644,156 @@ proc jadel::extract::cdl_as_subcircuits {text} {
             w=[dict get $parameters w] l=[dict get $parameters l] m=$count]]
     }
     return [join $result \n]\n
+}
+
+# The kit CDL draws a stack of m fingers as one chain of m-fold devices, while
+# the layout often builds one chain per finger, each with a middle net of its
+# own. Identical chains between the same nets hold their middle nets at one
+# voltage, so we join such nets on both sides before netgen compares them. Only
+# nets that no port names and only sources and drains touch are joined, and only
+# while they see the same devices in the same proportions, by partition
+# refinement. Devices are neither merged nor split.
+proc jadel::extract::join_symmetric_nets {netlist} {
+    set ports [dict get $netlist ports]
+    set devices [dict get $netlist devices]
+
+    # Candidate nets
+    set roles [dict create]
+    dict for {name device} $devices {
+        set terminals [dict get $device terminals]
+        if {[llength $terminals] != 4} {
+            foreach node $terminals {
+                dict lappend roles $node other
+            }
+            continue
+        }
+        foreach node $terminals role {channel gate channel bulk} {
+            dict lappend roles $node $role
+        }
+        set parameters [dict get $device parameters]
+        if {[dict exists $parameters m] && !([string is digit -strict [dict get $parameters m]]
+            && [dict get $parameters m] > 0)} {
+            jadel::fail "netlist device $name has multiplier m=[dict get $parameters m]"
+        }
+    }
+    set class [dict create]
+    set candidates {}
+    dict for {node seen} $roles {
+        if {$node ni $ports && [lsort -unique $seen] eq "channel"} {
+            lappend candidates $node
+            dict set class $node *
+        } else {
+            dict set class $node =$node
+        }
+    }
+
+    # Refinement
+    set count 1
+    while {[llength $candidates]} {
+        set views [dict create]
+        dict for {name device} $devices {
+            if {[llength [dict get $device terminals]] != 4} {
+                continue
+            }
+            lassign [dict get $device terminals] drain gate source bulk
+            set parameters [dict get $device parameters]
+            set size {}
+            foreach key {w l} {
+                lappend size [expr {[dict exists $parameters $key]
+                    ? [format %.6g [number [dict get $parameters $key]]] : "none"}]
+            }
+            set multiple [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+            foreach {here there} [list $drain $source $source $drain] {
+                if {[dict get $class $here] eq "=$here"} {
+                    continue
+                }
+                set seen [list [dict get $device model] {*}$size [dict get $class $gate] \
+                    [dict get $class $bulk] [dict get $class $there]]
+                dict set views $here $seen [expr {([dict exists $views $here $seen]
+                    ? [dict get $views $here $seen] : 0) + $multiple}]
+            }
+        }
+        set names [dict create]
+        set refined [dict create]
+        foreach node $candidates {
+            set view [dict get $views $node]
+            set divisor 0
+            dict for {seen number} $view {
+                set divisor [gcd $divisor $number]
+            }
+            set signature {}
+            foreach seen [lsort [dict keys $view]] {
+                lappend signature $seen [expr {[dict get $view $seen] / $divisor}]
+            }
+            set key [list [dict get $class $node] $signature]
+            if {![dict exists $names $key]} {
+                dict set names $key *[dict size $names]
+            }
+            dict set refined $node [dict get $names $key]
+        }
+        dict for {node name} $refined {
+            dict set class $node $name
+        }
+        if {[dict size $names] == $count} {
+            break
+        }
+        set count [dict size $names]
+    }
+
+    # One net per class
+    set members [dict create]
+    foreach node [lsort -dictionary $candidates] {
+        dict lappend members [dict get $class $node] $node
+    }
+    set joined [dict create]
+    dict for {name nodes} $members {
+        foreach node $nodes {
+            dict set joined $node [lindex $nodes 0]
+        }
+    }
+    dict for {name device} $devices {
+        dict set devices $name terminals [lmap node [dict get $device terminals] {
+            expr {[dict exists $joined $node] ? [dict get $joined $node] : $node}
+        }]
+    }
+    dict set netlist devices $devices
+    return $netlist
+}
+
+proc jadel::extract::gcd {first second} {
+    while {$second} {
+        lassign [list $second [expr {$first % $second}]] first second
+    }
+    return $first
+}
+
+# netgen compares the plain netlist with the kit CDL, both with their symmetric
+# stack nets joined, and the run fails unless they match uniquely.
+proc jadel::extract::lvs {short plain cdl folder} {
+    set netgen [jadel::require_tool netgen]
+    set compared [file join $folder lvs.spice]
+    jadel::write_file $compared [format_netlist [join_symmetric_nets $plain] \
+        [list "plain netlist with symmetric stack nets joined"]]
+    set schematic [join_symmetric_nets [read_netlist [cdl_as_subcircuits $cdl]]]
+    set cell [dict get $schematic name]
+    set reference [file join $folder cdl.spice]
+    jadel::write_file $reference [format_netlist $schematic [list "kit CDL with symmetric stack nets joined"]]
+    set log [jadel::build_path extract $cell.lvs.log]
+    file delete $log
+    if {[catch {
+        exec $netgen -batch lvs [list $compared [dict get $plain name]] \
+            [list $reference $cell] [jadel::kit::path netgen] $log > [file join $folder netgen.out] 2>@1
+    } message]} {
+        jadel::fail "extract $short: netgen failed: $message"
+    }
+    if {![file exists $log]} {
+        jadel::fail "extract $short: netgen wrote no report $log"
+    }
+    set problems [lvs_problems [jadel::read_file $log]]
+    if {[llength $problems]} {
+        jadel::fail "extract $short: LVS against the kit CDL failed: [join $problems {; }]"
+    }
+    return $log
 }
 
 # Lines of a netgen report that explain why it is not a unique match; empty when

@@ -37,13 +37,15 @@ The extraction of a cell stops with a message naming the fault when any of these
 | Check | Passes when |
 |---|---|
 | LVS | netgen reports a unique match, with no property or pin error |
-| devices | Magic's RC netlist holds exactly the LVS-matched devices, with the same model, sizes and terminal nets once `.tN` and `.nN` suffixes are removed |
+| devices | Magic's RC netlist holds exactly the LVS-matched devices, with the same model, sizes and terminal nets of the plain netlist (before stack nets are joined) once `.tN` and `.nN` suffixes are removed |
 | connectivity | every fragment of a signal net reaches its port through resistors, and no resistor joins two nets, before and after the terminal rule |
 | capacitance | each net's capacitance to every other net and to the substrate equals the C-only extraction's within 1% or 0.01 fF |
 | terminals | no terminal with `nrd` or `nrs` above zero sits on Magic's gate-edge node with a resistor still attached, and the layout and Magic's network agree on which terminals are contacted |
 | ports | the CDL subcircuit, the LEF `PIN` statements and the `.mag` port labels name the same ports |
 
-netgen compares the plain netlist with the kit CDL after each CDL M-card is rewritten as an X-card of its `sky130_fd_pr__` subcircuit, since netgen treats bare model names as black boxes. The connectivity check exists because the suffix rule alone would accept a drain fragment that no resistor joins to its net. The truth table would still be right, one finger of the output stage would be lost, and the arc would be slower than the layout.
+netgen compares the plain netlist with the kit CDL after each CDL M-card is rewritten as an X-card of its `sky130_fd_pr__` subcircuit, since netgen treats bare model names as black boxes.
+
+The CDL draws a stack of m fingers as one chain of m-fold devices whose middle nets all fingers share, while the layout often builds one chain per finger with middle nets of its own. In a21oi_2 the two A1-A2 chains have the middle nets `a_114_47#` and `a_285_47#`, where the CDL has one net `sndA1`. netgen merges parallel devices only, so it counts five n-devices against three and fails. Identical chains between the same nets hold their middle nets at one voltage, so we join such nets in both netlists before netgen sees them (`build/extract/CELL/lvs.spice` and `cdl.spice`). A net is joined only when no port names it, only sources and drains touch it, and it sees the same devices as its partners, by model, w, l, gate, bulk and far-side net, in the same proportions. A chain with its gates in the other order, or with another width, keeps its own net and fails LVS. The join renames nets and leaves every device as it is, so the device check still compares the RC netlist with Magic's plain netlist one device at a time, on Magic's own nets. The connectivity check exists because the suffix rule alone would accept a drain fragment that no resistor joins to its net. The truth table would still be right, one finger of the output stage would be lost, and the arc would be slower than the layout.
 
 Magic writes widths in micrometres (`w=0.65`), which the models read through the `.option scale=1.0u` in `models_global.spice`, as they read the kit netlist's `w=650000u`. Capacitors are sorted and renumbered, so the netlist is the same byte for byte between runs.
 
