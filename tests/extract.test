@@ -448,6 +448,78 @@ test extract-36 {the device check compares Magic's own nets, so an RC device on 
         [jadel::extract::read_netlist $rc] $supplies
 } -returnCodes error -result {jadel: device check of a21oi_2: X10 connects a_114_47 A1 Y VNB in the RC netlist and a_285_47 A1 Y VNB in the LVS netlist}
 
+# Hierarchical layout
+
+test extract-37 {macro_sparecell extracts flat, its poly resistors kept as Magic wrote them, and passes LVS against the flattened CDL} -body {
+    set result [jadel::extract -cell macro_sparecell]
+    set folder [file join $jadel::build extract macro_sparecell]
+    set text [jadel::read_file [dict get $result netlist]]
+    set rc [jadel::extract::read_netlist $text]
+    set raw [jadel::extract::read_netlist [jadel::read_file [file join $folder rc.spice]]]
+    list [dict get $result devices] \
+        [regexp -line {^Final result: Circuits match uniquely\.$} [jadel::read_file [dict get $result lvs_log]]] \
+        [llength [lsearch -all -regexp [split $text \n] {^\.subckt}]] \
+        [lsearch -all -inline -regexp [split $text \n] {res_generic_po}] \
+        [lmap name {X19 X28} {expr {[dict get $rc devices $name parameters] eq [dict get $raw devices $name parameters]
+            && [lmap node [dict get $raw devices $name terminals] {jadel::extract::supply_node $node $supplies}]
+            eq [dict get $rc devices $name terminals]}}] \
+        [lsearch -inline [split [jadel::read_file [file join $folder lvs.spice]] \n] {*not compared*}]
+} -result {42 1 1 {{X19 VPWR a_1217_21.t0 sky130_fd_pr__res_generic_po w=0.48 l=0.045} {X28 LO.t0 VGND sky130_fd_pr__res_generic_po w=0.48 l=0.045}} {1 1} {* not in the kit CDL, so not compared: sky130_fd_pr__nfet_01v8 ad as pd ps; sky130_fd_pr__pfet_01v8_hvt ad as pd ps; sky130_fd_pr__res_generic_po l w}}
+
+test extract-38 {macro_sparecell with LO tied to VPWR, or one inverter's input cut from its nor2, fails LVS} -body {
+    set result [jadel::extract -cell macro_sparecell]
+    set plain [jadel::read_file [dict get $result plain]]
+    set folder [scratch macro_sparecell_lvs]
+    set results {}
+    foreach {pattern replacement} {
+        {^X28 } {X28 LO VPWR sky130_fd_pr__res_generic_po w=0.48 l=0.045}
+        {^X3 } {X3 VPWR a_1581_297# a_2503_47# VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15}
+    } {
+        catch {jadel::extract::lvs macro_sparecell [jadel::extract::read_netlist [edit_line $plain $pattern $replacement]] \
+            [jadel::kit::cdl_subckt macro_sparecell] $folder} message
+        lappend results [string match {*macro_sparecell: LVS against the kit CDL failed: Final result: *} $message]
+    }
+    set results
+} -result {1 1}
+
+test extract-39 {a CDL instance of a kit cell gives way to its devices, named after the instance} -body {
+    jadel::extract::cdl_as_subcircuits [join {
+        {.SUBCKT top IN OUT VGND VNB VPB VPWR}
+        {XI1 IN VGND VNB VPB VPWR mid / sky130_fd_sc_hd__inv_1}
+        {XI2 mid VGND VNB VPB VPWR OUT sky130_fd_sc_hd__inv_1}
+        {rI3 OUT VGND sky130_fd_pr__res_generic_po W=0.48}
+        {.ENDS}
+    } \n]
+} -result {.subckt top IN OUT VGND VNB VPB VPWR
+XI1/MMIN1 mid IN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XI1/MMIP1 mid IN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=1
+XI2/MMIN1 OUT mid VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XI2/MMIP1 OUT mid VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=1
+XrI3 OUT VGND sky130_fd_pr__res_generic_po w=0.48
+.ends
+}
+
+test extract-40 {CDL instances and resistors that do not fit fail} -body {
+    lmap card {
+        {XI1 IN VGND VNB VPB VPWR / sky130_fd_sc_hd__inv_1}
+        {XI1 IN VGND VNB VPB VPWR OUT sky130_fd_sc_hd__inv_1 m=2}
+        {XI1 IN VGND VNB VPB VPWR OUT sky130_fd_sc_hd__inv_99}
+        {rI3 OUT VGND sky130_fd_pr__res_generic_po 12}
+    } {
+        catch {jadel::extract::cdl_as_subcircuits ".SUBCKT top IN OUT VGND VNB VPB VPWR\n$card\n.ENDS"} message
+        set message
+    }
+} -result {{jadel: CDL instance XI1 ties 5 nets to the 6 ports of sky130_fd_sc_hd__inv_1} {jadel: CDL instance not understood: XI1 IN VGND VNB VPB VPWR OUT sky130_fd_sc_hd__inv_1 m=2} {jadel: cell sky130_fd_sc_hd__inv_99 is not in the kit CDL} {jadel: CDL device rI3 has a stray word '12'}}
+
+test extract-41 {a resistor device needs two terminals, and a property the CDL leaves out goes from the compared layout netlist} -body {
+    set text ".subckt c A B C\nX1 A B C sky130_fd_pr__res_generic_po w=0.48 l=0.045\n.ends\n"
+    catch {jadel::extract::read_netlist $text} message
+    set layout [jadel::extract::read_netlist ".subckt c A B\nX1 A B sky130_fd_pr__res_generic_po w=0.48 l=0.045\nX2 A B A B sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n.ends\n"]
+    set schematic [jadel::extract::read_netlist ".subckt c A B\nXr1 A B sky130_fd_pr__res_generic_po\nXM2 A B A B sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1\n.ends\n"]
+    lassign [jadel::extract::cdl_properties $schematic $layout] compared dropped
+    list $message [dict get $compared devices X1 parameters] [dict get $compared devices X2 parameters] $dropped
+} -result {{jadel: netlist device is not a two-terminal sky130_fd_pr__ resistor: X1 A B C sky130_fd_pr__res_generic_po w=0.48 l=0.045} {} {w 0.65 l 0.15} {{sky130_fd_pr__nfet_01v8 ad} {sky130_fd_pr__res_generic_po l w}}}
+
 # Kit folder
 
 test extract-30 {an extraction file in the kit layout folder fails} -setup {

@@ -218,4 +218,21 @@ test terminals-18 {a terminal that Magic joins to another terminal across a cont
     jadel::extract::apply_terminal_rule nor3_1 $raw $resistance $layers $unit $technology
 } -returnCodes error -match glob -result {jadel: terminal rule of nor3_1: the layout contacts terminal * but Magic joins it straight to terminal *}
 
+test terminals-19 {a poly resistor body without capacitance leaves the .ext nodes, and one with capacitance fails} -body {
+    set head "scale 1000 1 500000\nstyle ngspice()\nsubstrate \"VNB\" 0 0 0 0 pw\n"
+    set device "device rsubckt sky130_fd_pr__res_generic_po 1355 232 1356 233 l=9 w=96 \"None\" \"a_1355_232#\" 0 0 \"LO\" 96 27072,756 \"VGND\" 96 20256,614\n"
+    set results [list [dict keys [dict get [jadel::extract::read_ext \
+        "$head\nnode \"LO\" 10 5 0 0 li\nnode \"a_1355_232#\" 514 0 1355 232 rmp\n$device"] ground]]]
+    foreach extra {
+        "node \"a_1355_232#\" 514 3 1355 232 rmp"
+        "node \"a_1355_232#\" 514 0 1355 232 rmp\ncap \"LO\" \"a_1355_232#\" 2"
+        "node \"a_1355_232#\" 514 0 1355 232 rmp\ncap \"a_1355_232#\" \"LO\" 2"
+    } {
+        catch {jadel::extract::read_ext "$head\nnode \"LO\" 10 5 0 0 li\n$extra\n$device"} message
+        lappend results $message
+    }
+    catch {jadel::extract::read_ext "$head\ndevice rsubckt sky130_fd_pr__res_generic_po 1 2 3 4 l=9 w=96\n"} message
+    lappend results $message
+} -result {LO {jadel: extraction file gives the poly resistor body a_1355_232# capacitance, which the RC netlist has no node for} {jadel: extraction file gives the poly resistor body a_1355_232# capacitance, which the RC netlist has no node for} {jadel: extraction file gives the poly resistor body a_1355_232# capacitance, which the RC netlist has no node for} {jadel: extraction file resistor not understood: device rsubckt sky130_fd_pr__res_generic_po 1 2 3 4 l=9 w=96}}
+
 cleanupTests

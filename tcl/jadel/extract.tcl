@@ -1,5 +1,6 @@
 namespace eval jadel::extract {
-    variable steps {"plain netlist written" "capacitance netlist written" "resistance extracted" "rc netlist written"}
+    variable steps {"plain netlist written" "capacitance netlist written" "resistance extracted" "rc netlist written"
+        "flat layout written"}
 }
 
 proc jadel::extract {args} {
@@ -68,7 +69,8 @@ proc jadel::extract {args} {
     set resistance [jadel::extract::read_res_ext [jadel::read_file [file join $folder $root.res.ext]]]
     set ext [jadel::extract::read_ext [jadel::read_file [file join $folder $root.ext]]]
     set unit [expr {[lindex [dict get $ext scale] 2] * 1e-8}]
-    set layers [jadel::extract::diffusion_layers [jadel::extract::mag_rects [jadel::read_file $mag]]]
+    set layers [jadel::extract::diffusion_layers [jadel::extract::mag_rects \
+        [jadel::read_file [file join $folder layout.mag]]]]
     set technology [jadel::extract::diffusion_resistance [jadel::read_file [jadel::kit::path tech]] [dict get $ext variant]]
     set rule [jadel::extract::apply_terminal_rule $short $raw $resistance $layers $unit $technology]
     set edges {}
@@ -345,7 +347,11 @@ proc jadel::extract::read_netlist {text} {
                 }
                 set model [lindex $nodes end]
                 set terminals [lrange $nodes 0 end-1]
-                if {![string match sky130_fd_pr__* $model] || [llength $terminals] != 4} {
+                if {[string match sky130_fd_pr__res_* $model]} {
+                    if {[llength $terminals] != 2} {
+                        jadel::fail "netlist device is not a two-terminal sky130_fd_pr__ resistor: $line"
+                    }
+                } elseif {![string match sky130_fd_pr__* $model] || [llength $terminals] != 4} {
                     jadel::fail "netlist device is not a sky130_fd_pr__ transistor: $line"
                 }
                 if {[dict exists $netlist devices $name]} {
@@ -599,7 +605,9 @@ proc jadel::extract::check_connectivity {cell netlist supplies} {
 # LVS
 
 # Rewrites the kit CDL's M-cards with bare model names as X-cards of the
-# sky130_fd_pr__ subcircuits that Magic writes, so that netgen pairs them.
+# sky130_fd_pr__ subcircuits that Magic writes, so that netgen pairs them. An
+# instance of another kit cell gives way to that cell's devices, since Magic
+# extracts the layout flat.
 proc jadel::extract::cdl_as_subcircuits {text} {
     set lines [joined_lines $text]
     set result {}
@@ -615,6 +623,22 @@ proc jadel::extract::cdl_as_subcircuits {text} {
         }
         if {$card eq ".ends"} {
             lappend result .ends
+            continue
+        }
+        if {[string match x* $card]} {
+            lappend result {*}[cdl_instance $line]
+            continue
+        }
+        if {[string match r* $card] && [string match sky130_fd_pr__res_* [lindex $words 3]]} {
+            lassign $words name first second model
+            set parameters {}
+            foreach word [lrange $words 4 end] {
+                if {![regexp {^([^=]+)=(.+)$} $word - key value]} {
+                    jadel::fail "CDL device $name has a stray word '$word'"
+                }
+                lappend parameters [string tolower $key]=$value
+            }
+            lappend result [join [list X$name $first $second $model {*}$parameters]]
             continue
         }
         if {![string match m* $card] || [llength $words] < 6} {
@@ -644,6 +668,38 @@ proc jadel::extract::cdl_as_subcircuits {text} {
             w=[dict get $parameters w] l=[dict get $parameters l] m=$count]]
     }
     return [join $result \n]\n
+}
+
+# The devices of a CDL instance line such as "XI2 A B VGND VNB VPB VPWR Y /
+# sky130_fd_sc_hd__nand2_2", with the cell's inner nets and devices named
+# after the instance.
+proc jadel::extract::cdl_instance {line} {
+    set words [lsearch -all -inline -exact -not [regexp -all -inline {\S+} $line] /]
+    if {[llength $words] < 3 || [string first = $line] >= 0} {
+        jadel::fail "CDL instance not understood: $line"
+    }
+    set instance [string range [lindex $words 0] 1 end]
+    set cell [lindex $words end]
+    set nets [lrange $words 1 end-1]
+    set body [lrange [split [string trim [cdl_as_subcircuits [jadel::kit::cdl_subckt $cell]]] \n] 0 end-1]
+    set ports [lrange [lindex $body 0] 2 end]
+    if {[llength $ports] != [llength $nets]} {
+        jadel::fail "CDL instance X$instance ties [llength $nets] nets to the [llength $ports] ports of $cell"
+    }
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    set result {}
+    foreach card [lrange $body 1 end] {
+        set model [lsearch -glob $card sky130_fd_pr__*]
+        set renamed [list X$instance/[string range [lindex $card 0] 1 end]]
+        foreach node [lrange $card 1 $model-1] {
+            lappend renamed [expr {[dict exists $map $node] ? [dict get $map $node] : "$instance/$node"}]
+        }
+        lappend result [join [concat $renamed [lrange $card $model end]]]
+    }
+    return $result
 }
 
 # The kit CDL draws a stack of m fingers as one chain of m-fold devices, while
@@ -771,10 +827,12 @@ proc jadel::extract::gcd {first second} {
 # stack nets joined, and the run fails unless they match uniquely.
 proc jadel::extract::lvs {short plain cdl folder} {
     set netgen [jadel::require_tool netgen]
-    set compared [file join $folder lvs.spice]
-    jadel::write_file $compared [format_netlist [join_symmetric_nets $plain] \
-        [list "plain netlist with symmetric stack nets joined"]]
     set schematic [join_symmetric_nets [read_netlist [cdl_as_subcircuits $cdl]]]
+    set compared [file join $folder lvs.spice]
+    lassign [cdl_properties $schematic [join_symmetric_nets $plain]] layout dropped
+    jadel::write_file $compared [format_netlist $layout [list \
+        "plain netlist with symmetric stack nets joined" \
+        "not in the kit CDL, so not compared: [join $dropped {; }]"]]
     set cell [dict get $schematic name]
     set reference [file join $folder cdl.spice]
     jadel::write_file $reference [format_netlist $schematic [list "kit CDL with symmetric stack nets joined"]]
@@ -794,6 +852,39 @@ proc jadel::extract::lvs {short plain cdl folder} {
         jadel::fail "extract $short: LVS against the kit CDL failed: [join $problems {; }]"
     }
     return $log
+}
+
+# The layout netlist with each device's parameters cut to those that the CDL
+# gives for its model, and the list of what went. The kit CDL gives conb_1's
+# poly resistors no size at all.
+proc jadel::extract::cdl_properties {schematic layout} {
+    set given [dict create]
+    dict for {name device} [dict get $schematic devices] {
+        foreach key [dict keys [dict get $device parameters]] {
+            dict set given [dict get $device model] $key 1
+        }
+    }
+    set devices [dict create]
+    set dropped [dict create]
+    dict for {name device} [dict get $layout devices] {
+        set model [dict get $device model]
+        set kept [dict create]
+        dict for {key value} [dict get $device parameters] {
+            if {[dict exists $given $model $key]} {
+                dict set kept $key $value
+            } else {
+                dict set dropped $model $key 1
+            }
+        }
+        dict set device parameters $kept
+        dict set devices $name $device
+    }
+    dict set layout devices $devices
+    set list {}
+    foreach model [lsort [dict keys $dropped]] {
+        lappend list "$model [lsort [dict keys [dict get $dropped $model]]]"
+    }
+    return [list $layout $list]
 }
 
 # Lines of a netgen report that explain why it is not a unique match; empty when

@@ -277,9 +277,19 @@ proc jadel::extract::read_res_ext {text} {
 # Node capacitance to the substrate and coupling capacitors of a .ext, in aF.
 proc jadel::extract::read_ext {text} {
     set result [dict create substrate "" scale "" variant "" ground [dict create] coupling {}]
+    set bodies {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
+            device {
+                if {[lindex $words 1] eq "rsubckt"} {
+                    set index [lsearch -start 7 -regexp $words {^"}]
+                    if {$index < 0 || [llength $words] < $index + 2} {
+                        jadel::fail "extraction file resistor not understood: $line"
+                    }
+                    lappend bodies [string trim [lindex $words $index+1] \"]
+                }
+            }
             scale {
                 dict set result scale [lrange $words 1 3]
             }
@@ -314,6 +324,18 @@ proc jadel::extract::read_ext {text} {
     if {[dict get $result substrate] eq "" || [dict get $result variant] eq ""
         || [lindex [dict get $result scale] 1] ne "1"} {
         jadel::fail "extraction file has no substrate node, no style, or a capacitance scale other than 1 aF"
+    }
+
+    # The body of a poly resistor is a node of the .ext, but ext2spice writes the
+    # resistor with its two ends alone. We drop the body only while it carries
+    # no capacitance, since the RC netlist would have no node to hold it.
+    foreach body $bodies {
+        set coupled [lsearch -all -inline -exact -index 0 [dict get $result coupling] $body]
+        lappend coupled {*}[lsearch -all -inline -exact -index 1 [dict get $result coupling] $body]
+        if {([dict exists $result ground $body] && [dict get $result ground $body] != 0) || [llength $coupled]} {
+            jadel::fail "extraction file gives the poly resistor body $body capacitance, which the RC netlist has no node for"
+        }
+        dict unset result ground $body
     }
     return $result
 }
@@ -377,6 +399,9 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
     }
     set diffusion_nodes [dict create]
     dict for {name device} [dict get $netlist devices] {
+        if {![transistor $device]} {
+            continue
+        }
         foreach index {0 2} {
             dict set diffusion_nodes [lindex [dict get $device terminals] $index] $name
         }
@@ -386,6 +411,9 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
     set sides [dict create]
     set records {}
     dict for {name device} [dict get $netlist devices] {
+        if {![transistor $device]} {
+            continue
+        }
         lassign [dict get $device terminals] drain gate source bulk
         set match {}
         foreach candidate $devices {
@@ -600,6 +628,10 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
     dict for {name device} [dict get $netlist devices] {
         set terminals [lmap node [dict get $device terminals] {resolve $moves $node}]
         dict set device terminals $terminals
+        if {![transistor $device]} {
+            dict set devices_out $name $device
+            continue
+        }
         set entry [dict get $sides $name]
         foreach key {nrd nrs} {
             set side [dict get $entry $key]
@@ -648,6 +680,12 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
     return [dict create netlist $netlist moves $moves records $records]
 }
 
+# Poly resistors, such as conb_1's, have no source or drain, so the terminal
+# rule leaves them as Magic wrote them.
+proc jadel::extract::transistor {device} {
+    return [expr {[llength [dict get $device terminals]] == 4}]
+}
+
 # A diffusion terminal with nrd or nrs above zero must not sit on Magic's own
 # gate-edge node with a resistor still attached, or its resistance counts twice.
 proc jadel::extract::check_terminal_resistance {cell netlist edge_nodes} {
@@ -658,6 +696,9 @@ proc jadel::extract::check_terminal_resistance {cell netlist edge_nodes} {
         dict set attached $second $name
     }
     dict for {name device} [dict get $netlist devices] {
+        if {![transistor $device]} {
+            continue
+        }
         foreach index {0 2} key {nrd nrs} {
             set node [lindex [dict get $device terminals] $index]
             set parameters [dict get $device parameters]
@@ -860,6 +901,9 @@ proc jadel::extract::terminal_report {netlist records cdl} {
     }
     lappend lines "# device sa sb sd from the layout"
     dict for {name device} [dict get $netlist devices] {
+        if {![transistor $device]} {
+            continue
+        }
         set parameters [dict get $device parameters]
         lappend lines "$name [dict get $parameters sa] [dict get $parameters sb] [dict get $parameters sd]"
     }

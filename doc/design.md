@@ -16,6 +16,12 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 `magic/extract_cell.tcl` loads the kit's `.mag` with `extract path` under `build/extract/CELL/`, so that Magic never writes into the kit's folder. From one `.ext` it writes three netlists: a plain one for LVS (`ext2spice lvs`), a C-only one (`cthresh 0`) that serves as the reference for capacitance, and Magic's RC netlist (`extresist` with `cthresh 0` and `rthresh 0`). We take the devices and resistors of the RC netlist, rebuild its capacitors and source and drain terminals by the two rules below, and write the result to `build/extract/CELL.spice`. The supply nets VPWR, VGND, VPB and VNB are ideal: their fragments are merged into the port, because rail drop belongs to power-grid analysis. Signal nets keep every R and C, coupling included.
 
+### Hierarchical cells
+
+A few kit cells are built from other kit cells. macro_sparecell holds two nand2_2, two nor2_2, two inv_2 and a conb_1. Magic flattens every subcell instance into the cell before it extracts, so that all three netlists are flat like every other cell's, and it saves the flat layout as `build/extract/CELL/layout.mag`, from which the terminal rule takes its geometry. For a flat cell that file equals the kit's `.mag`. The subcells' labels are dropped in the flattening, since `extresist` (Magic 8.3.629) crashes on the `instance/label` net names that they would leave, and the inner nets take Magic's generated names. On the CDL side, each instance line is replaced by the devices of its kit cell, with the inner nets and devices named after the instance.
+
+conb_1 ties its outputs through two `sky130_fd_pr__res_generic_po` poly resistors, which Magic writes as two-terminal devices. The terminal rule leaves them as Magic wrote them. Their bodies are nodes of the `.ext` with no capacitance, and we drop them from the capacitance bookkeeping only while that holds. The kit CDL gives these resistors no w or l, so LVS checks their connections only. Every property that the CDL does not give for a model is left out of the netlist that netgen reads, and the netlist's second comment line lists what went.
+
 ### Capacitance
 
 Magic's RC netlist carries far more capacitance than its C-only extraction of the same `.ext` (nor3_1's Y 1.57 fF against 0.83 fF). The cause is in `extresist`, which adds each coupling capacitor's value to both of its nets as capacitance to the substrate and spreads that over the net's fragments, while `ext2spice` writes the coupling capacitors as well. The fragments thus carry the coupling a second time, and the net's own substrate capacitance sits once on its port node. We drop every capacitor of Magic's RC netlist and take the `.ext` values once. A net's substrate capacitance is spread over its fragments in the proportions `extresist` gave them, and a coupling capacitor joins the two nets' anchor nodes, which are the node named after the net or else its largest fragment. Magic writes a port node once for each of its labels, some with a negative share, so the shares of one node are summed and a negative total counts as zero weight.
