@@ -18,7 +18,7 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 ### Hierarchical cells
 
-A few kit cells are built from other kit cells. macro_sparecell holds two nand2_2, two nor2_2, two inv_2 and a conb_1. Magic flattens every subcell instance into the cell before it extracts, so that all three netlists are flat like every other cell's, and it saves the flat layout as `build/extract/CELL/layout.mag`, from which the terminal rule takes its geometry. For a flat cell that file equals the kit's `.mag`. The subcells' labels are dropped in the flattening, since `extresist` (Magic 8.3.629) crashes on the `instance/label` net names that they would leave, and the inner nets take Magic's generated names. On the CDL side, each instance line is replaced by the devices of its kit cell, with the inner nets and devices named after the instance.
+macro_sparecell is built from other kit cells, two nand2_2, two nor2_2, two inv_2 and a conb_1. Magic flattens every subcell instance into the cell before it extracts, so that all three netlists are flat like every other cell's, and it saves the flat layout as `build/extract/CELL/layout.mag`, from which the terminal rule takes its geometry. For a flat cell that file equals the kit's `.mag`. The subcells' labels are dropped in the flattening, since `extresist` (Magic 8.3.629) crashes on the `instance/label` net names that they would leave, and the inner nets take Magic's generated names. On the CDL side, each instance line is replaced by the devices of its kit cell, with the inner nets and devices named after the instance.
 
 conb_1 ties its outputs through two `sky130_fd_pr__res_generic_po` poly resistors, which Magic writes as two-terminal devices. The terminal rule leaves them as Magic wrote them. Their bodies are nodes of the `.ext` with no capacitance, and we drop them from the capacitance bookkeeping only while that holds. The kit CDL gives these resistors no w or l, so LVS checks their connections only. Every property that the CDL does not give for a model is left out of the netlist that netgen reads, and the netlist's second comment line lists what went.
 
@@ -49,9 +49,9 @@ The extraction of a cell stops with a message naming the fault when any of these
 | terminals | no terminal with `nrd` or `nrs` above zero sits on Magic's gate-edge node with a resistor still attached, and the layout and Magic's network agree on which terminals are contacted |
 | ports | the CDL subcircuit, the LEF `PIN` statements and the `.mag` port labels name the same ports |
 
-netgen compares the plain netlist with the kit CDL after each CDL M-card is rewritten as an X-card of its `sky130_fd_pr__` subcircuit, since netgen treats bare model names as black boxes.
+netgen compares the plain netlist with the kit CDL after each CDL M-card is rewritten as an X-card of its `sky130_fd_pr__` subcircuit, since netgen treats bare model names as black boxes. The connectivity check exists because the suffix rule alone would accept a drain fragment that no resistor joins to its net. The truth table would still be right, one finger of the output stage would be lost, and the arc would be slower than the layout.
 
-The CDL draws a stack of m fingers as one chain of m-fold devices whose middle nets all fingers share, while the layout often builds one chain per finger with middle nets of its own. In a21oi_2 the two A1-A2 chains have the middle nets `a_114_47#` and `a_285_47#`, where the CDL has one net `sndA1`. netgen merges parallel devices only, so it counts five n-devices against three and fails. Identical chains between the same nets hold their middle nets at one voltage, so we join such nets in both netlists before netgen sees them (`build/extract/CELL/lvs.spice` and `cdl.spice`). A net is joined only when no port names it, only sources and drains touch it, and it sees the same devices as its partners, by model, w, l, gate, bulk and far-side net, in the same proportions. A chain with its gates in the other order, or with another width, keeps its own net and fails LVS. The join renames nets and leaves every device as it is, so the device check still compares the RC netlist with Magic's plain netlist one device at a time, on Magic's own nets. The connectivity check exists because the suffix rule alone would accept a drain fragment that no resistor joins to its net. The truth table would still be right, one finger of the output stage would be lost, and the arc would be slower than the layout.
+The CDL draws a stack of m fingers as one chain of m-fold devices whose middle nets all fingers share, while the layout often builds one chain per finger with middle nets of its own. In a21oi_2 the two A1-A2 chains have the middle nets `a_114_47#` and `a_285_47#`, where the CDL has one net `sndA1`. netgen merges parallel devices only, so its device counts differ and the comparison fails. Identical chains between the same nets hold their middle nets at one voltage, so we join such nets in both netlists before netgen sees them (`build/extract/CELL/lvs.spice` and `cdl.spice`). A net is joined only when no port names it, only sources and drains touch it, and it sees the same devices as its partners, by model, w, l, gate, bulk and far-side net, in the same proportions. A chain with its gates in the other order, or with another width, keeps its own net and fails LVS. The join renames nets and leaves every device as it is, so the device check still compares the RC netlist with Magic's plain netlist one device at a time, on Magic's own nets.
 
 Magic writes widths in micrometres (`w=0.65`), which the models read through the `.option scale=1.0u` in `models_global.spice`, as they read the kit netlist's `w=650000u`. Capacitors are sorted and renumbered, so the netlist is the same byte for byte between runs.
 
