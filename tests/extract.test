@@ -111,7 +111,7 @@ test extract-7 {unknown option and missing cell fail} -body {
     list [catch {jadel::extract -cel nor3_1} first] $first [catch {jadel::extract} second] $second
 } -result {1 {jadel: extract: unknown option '-cel'; use -cell C and optionally -mag FILE} 1 {jadel: extract: -cell is required}}
 
-test extract-8 {a setarch that cannot turn off address-space randomisation stops the run} -setup {
+test extract-7.1 {a setarch that cannot turn off address-space randomisation stops the run} -setup {
     set saved $env(PATH)
     set folder [scratch refusing_setarch]
     foreach tool {magic netgen} {
@@ -129,7 +129,7 @@ test extract-8 {a setarch that cannot turn off address-space randomisation stops
     unset -nocomplain ::auto_execs(magic) ::auto_execs(netgen) ::auto_execs(setarch)
 } -returnCodes error -result {jadel: extract nor3_1: setarch -R cannot turn off address-space randomisation, so Magic's extraction would not repeat: setarch: failed to set personality to x86_64: Operation not permitted}
 
-test extract-9 {three extractions of fa_1 give the same netlists, byte for byte} -body {
+test extract-7.2 {three extractions of fa_1 give the same netlists, byte for byte} -body {
     set texts {}
     foreach run {1 2 3} {
         set result [jadel::extract -cell fa_1]
@@ -389,6 +389,170 @@ test extract-34 {einvp_2, whose Z label sits on the nfet contact, keeps Z's port
     list [dict get $result devices] [expr {[llength $links] >= 2}] \
         [jadel::extract::check_connectivity einvp_2 $netlist $supplies]
 } -result {10 1 10}
+# Symmetric stack nets
+
+proc joined {lines {ports {A B VGND VNB Y}}} {
+    set netlist [jadel::extract::read_netlist ".subckt chains $ports\n[join $lines \n]\n.ends\n"]
+    set result {}
+    dict for {name device} [dict get [jadel::extract::join_symmetric_nets $netlist] devices] {
+        lappend result $name [dict get $device terminals]
+    }
+    return $result
+}
+
+proc nfet {name drain gate source {size "w=0.65 l=0.15"}} {
+    return "$name $drain $gate $source VNB sky130_fd_pr__nfet_01v8 $size"
+}
+
+test extract-45 {a21oi_2 passes LVS with its two A chains' middle nets joined, and its RC netlist keeps them apart} -body {
+    set result [jadel::extract -cell a21oi_2]
+    set folder [file join $jadel::build extract a21oi_2]
+    set compared [jadel::extract::read_netlist [jadel::read_file [file join $folder lvs.spice]]]
+    set rc [jadel::extract::read_netlist [jadel::read_file [dict get $result netlist]]]
+    list [dict get $result devices] \
+        [regexp -line {^Final result: Circuits match uniquely\.$} [jadel::read_file [dict get $result lvs_log]]] \
+        [dict get $compared devices X0 terminals] [dict get $compared devices X10 terminals] \
+        [jadel::extract::net_of [lindex [dict get $rc devices X0 terminals] 2]] \
+        [jadel::extract::net_of [lindex [dict get $rc devices X10 terminals] 0]]
+} -result {12 1 {VGND A2 a_114_47# VNB} {a_114_47# A1 Y VNB} a_285_47 a_285_47}
+
+test extract-46 {chains of equal devices between the same nets share one middle net, however deep and however many fingers} -body {
+    list [joined [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 n2 A Y] [nfet X4 VGND B n2]]] \
+        [joined [list [nfet X1 Y A p1] [nfet X2 p1 B q1] [nfet X3 q1 A VGND] \
+            [nfet X4 Y A p2] [nfet X5 p2 B q2] [nfet X6 q2 A VGND]]] \
+        [joined [list [nfet X1 Y A n2] [nfet X2 n2 A Y] [nfet X3 n2 B VGND] [nfet X4 VGND B n2] \
+            [nfet X5 Y A n1] [nfet X6 n1 B VGND]]] \
+        [joined [list [nfet X1 Y A n1 "w=0.65 l=0.15 m=4"] [nfet X2 n1 B VGND "w=0.65 l=0.15 m=4"] \
+            [nfet X3 Y A n2 "w=0.65 l=0.15 m=2"] [nfet X4 n2 B VGND "w=0.65 l=0.15 m=2"]]]
+} -result {{X1 {Y A n1 VNB} X2 {n1 B VGND VNB} X3 {n1 A Y VNB} X4 {VGND B n1 VNB}} {X1 {Y A p1 VNB} X2 {p1 B q1 VNB} X3 {q1 A VGND VNB} X4 {Y A p1 VNB} X5 {p1 B q1 VNB} X6 {q1 A VGND VNB}} {X1 {Y A n1 VNB} X2 {n1 A Y VNB} X3 {n1 B VGND VNB} X4 {VGND B n1 VNB} X5 {Y A n1 VNB} X6 {n1 B VGND VNB}} {X1 {Y A n1 VNB} X2 {n1 B VGND VNB} X3 {Y A n1 VNB} X4 {n1 B VGND VNB}}}
+
+test extract-47 {middle nets stay apart when the chains differ, in both orders, or when a port or a gate touches them} -body {
+    set narrow "w=0.42 l=0.15"
+    set results {}
+    foreach lines [list \
+        [list [nfet X1 Y A n1 $narrow] [nfet X2 n1 B VGND] [nfet X3 Y A n2] [nfet X4 n2 B VGND]] \
+        [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y A n2 $narrow] [nfet X4 n2 B VGND]] \
+        [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y B n2] [nfet X4 n2 A VGND]] \
+        [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y A n2] [nfet X4 n2 A n2] [nfet X5 n2 B VGND]] \
+        [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y A n2] [nfet X4 n2 B VGND] [nfet X5 Y n2 VGND]] \
+    ] {
+        lappend results [expr {[joined $lines] eq [concat {*}[lmap line $lines {
+            list [lindex $line 0] [lrange $line 1 4]
+        }]]}]
+    }
+    set lines [list [nfet X1 Y A n1] [nfet X2 n1 B VGND] [nfet X3 Y A n2] [nfet X4 n2 B VGND]]
+    lappend results [expr {[joined $lines {A B VGND VNB Y n2}] eq [concat {*}[lmap line $lines {
+        list [lindex $line 0] [lrange $line 1 4]
+    }]]}]
+} -result {1 1 1 1 1 1}
+
+test extract-48 {a multiplier that is not a positive whole number fails} -body {
+    lmap size {"w=0.65 l=0.15 m=1.5" "w=0.65 l=0.15 m=0" "w=0.65 l=0.15 m=two"} {
+        catch {joined [list [nfet X1 Y A n1 $size] [nfet X2 n1 B VGND]]} message
+        set message
+    }
+} -result {{jadel: netlist device X1 has multiplier m=1.5} {jadel: netlist device X1 has multiplier m=0} {jadel: netlist device X1 has multiplier m=two}}
+
+test extract-49 {a21oi_2 with one A chain upside down fails LVS, and so does a chain on the wrong middle net} -body {
+    set result [jadel::extract -cell a21oi_2]
+    set plain [jadel::read_file [dict get $result plain]]
+    set folder [scratch a21oi_2_lvs]
+    set results {}
+    foreach edits {
+        {{^X2 } {X2 Y A2 a_114_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}
+         {^X3 } {X3 a_114_47# A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}}
+        {{^X0 } {X0 VGND A2 a_27_297# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}}
+    } {
+        set text $plain
+        foreach {pattern replacement} $edits {
+            set text [edit_line $text $pattern $replacement]
+        }
+        catch {jadel::extract::lvs a21oi_2 [jadel::extract::read_netlist $text] \
+            [jadel::kit::cdl_subckt a21oi_2] $folder} message
+        lappend results [string match {*a21oi_2: LVS against the kit CDL failed: Final result: *} $message]
+    }
+    set results
+} -result {1 1}
+
+test extract-50 {the device check compares Magic's own nets, so an RC device on the joined net fails} -body {
+    set result [jadel::extract -cell a21oi_2]
+    set folder [file join $jadel::build extract a21oi_2]
+    set rc [string map {a_285_47.t1 a_114_47.t2} [jadel::read_file [file join $folder rc.spice]]]
+    jadel::extract::check_devices a21oi_2 [jadel::extract::read_netlist [jadel::read_file [dict get $result plain]]] \
+        [jadel::extract::read_netlist $rc] $supplies
+} -returnCodes error -result {jadel: device check of a21oi_2: X10 connects a_114_47 A1 Y VNB in the RC netlist and a_285_47 A1 Y VNB in the LVS netlist}
+
+# Hierarchical layout
+
+test extract-51 {macro_sparecell extracts flat, its poly resistors kept as Magic wrote them, and passes LVS against the flattened CDL} -body {
+    set result [jadel::extract -cell macro_sparecell]
+    set folder [file join $jadel::build extract macro_sparecell]
+    set text [jadel::read_file [dict get $result netlist]]
+    set rc [jadel::extract::read_netlist $text]
+    set raw [jadel::extract::read_netlist [jadel::read_file [file join $folder rc.spice]]]
+    list [dict get $result devices] \
+        [regexp -line {^Final result: Circuits match uniquely\.$} [jadel::read_file [dict get $result lvs_log]]] \
+        [llength [lsearch -all -regexp [split $text \n] {^\.subckt}]] \
+        [lsearch -all -inline -regexp [split $text \n] {res_generic_po}] \
+        [lmap name {X19 X28} {expr {[dict get $rc devices $name parameters] eq [dict get $raw devices $name parameters]
+            && [lmap node [dict get $raw devices $name terminals] {jadel::extract::supply_node $node $supplies}]
+            eq [dict get $rc devices $name terminals]}}] \
+        [lsearch -inline [split [jadel::read_file [file join $folder lvs.spice]] \n] {*not compared*}]
+} -result {42 1 1 {{X19 VPWR a_1217_21.t0 sky130_fd_pr__res_generic_po w=0.48 l=0.045} {X28 LO.t0 VGND sky130_fd_pr__res_generic_po w=0.48 l=0.045}} {1 1} {* not in the kit CDL, so not compared: sky130_fd_pr__nfet_01v8 ad as pd ps; sky130_fd_pr__pfet_01v8_hvt ad as pd ps; sky130_fd_pr__res_generic_po l w}}
+
+test extract-52 {macro_sparecell with LO tied to VPWR, or one inverter's input cut from its nor2, fails LVS} -body {
+    set result [jadel::extract -cell macro_sparecell]
+    set plain [jadel::read_file [dict get $result plain]]
+    set folder [scratch macro_sparecell_lvs]
+    set results {}
+    foreach {pattern replacement} {
+        {^X28 } {X28 LO VPWR sky130_fd_pr__res_generic_po w=0.48 l=0.045}
+        {^X3 } {X3 VPWR a_1581_297# a_2503_47# VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15}
+    } {
+        catch {jadel::extract::lvs macro_sparecell [jadel::extract::read_netlist [edit_line $plain $pattern $replacement]] \
+            [jadel::kit::cdl_subckt macro_sparecell] $folder} message
+        lappend results [string match {*macro_sparecell: LVS against the kit CDL failed: Final result: *} $message]
+    }
+    set results
+} -result {1 1}
+
+test extract-53 {a CDL instance of a kit cell gives way to its devices, named after the instance} -body {
+    jadel::extract::cdl_as_subcircuits [join {
+        {.SUBCKT top IN OUT VGND VNB VPB VPWR}
+        {XI1 IN VGND VNB VPB VPWR mid / sky130_fd_sc_hd__inv_1}
+        {XI2 mid VGND VNB VPB VPWR OUT sky130_fd_sc_hd__inv_1}
+        {rI3 OUT VGND sky130_fd_pr__res_generic_po W=0.48}
+        {.ENDS}
+    } \n]
+} -result {.subckt top IN OUT VGND VNB VPB VPWR
+XI1/MMIN1 mid IN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XI1/MMIP1 mid IN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=1
+XI2/MMIN1 OUT mid VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XI2/MMIP1 OUT mid VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=1
+XrI3 OUT VGND sky130_fd_pr__res_generic_po w=0.48
+.ends
+}
+
+test extract-54 {CDL instances and resistors that do not fit fail} -body {
+    lmap card {
+        {XI1 IN VGND VNB VPB VPWR / sky130_fd_sc_hd__inv_1}
+        {XI1 IN VGND VNB VPB VPWR OUT sky130_fd_sc_hd__inv_1 m=2}
+        {XI1 IN VGND VNB VPB VPWR OUT sky130_fd_sc_hd__inv_99}
+        {rI3 OUT VGND sky130_fd_pr__res_generic_po 12}
+    } {
+        catch {jadel::extract::cdl_as_subcircuits ".SUBCKT top IN OUT VGND VNB VPB VPWR\n$card\n.ENDS"} message
+        set message
+    }
+} -result {{jadel: CDL instance XI1 ties 5 nets to the 6 ports of sky130_fd_sc_hd__inv_1} {jadel: CDL instance not understood: XI1 IN VGND VNB VPB VPWR OUT sky130_fd_sc_hd__inv_1 m=2} {jadel: cell sky130_fd_sc_hd__inv_99 is not in the kit CDL} {jadel: CDL device rI3 has a stray word '12'}}
+
+test extract-55 {a resistor device needs two terminals, and a property the CDL leaves out goes from the compared layout netlist} -body {
+    set text ".subckt c A B C\nX1 A B C sky130_fd_pr__res_generic_po w=0.48 l=0.045\n.ends\n"
+    catch {jadel::extract::read_netlist $text} message
+    set layout [jadel::extract::read_netlist ".subckt c A B\nX1 A B sky130_fd_pr__res_generic_po w=0.48 l=0.045\nX2 A B A B sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n.ends\n"]
+    set schematic [jadel::extract::read_netlist ".subckt c A B\nXr1 A B sky130_fd_pr__res_generic_po\nXM2 A B A B sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1\n.ends\n"]
+    lassign [jadel::extract::cdl_properties $schematic $layout] compared dropped
+    list $message [dict get $compared devices X1 parameters] [dict get $compared devices X2 parameters] $dropped
+} -result {{jadel: netlist device is not a two-terminal sky130_fd_pr__ resistor: X1 A B C sky130_fd_pr__res_generic_po w=0.48 l=0.045} {} {w 0.65 l 0.15} {{sky130_fd_pr__nfet_01v8 ad} {sky130_fd_pr__res_generic_po l w}}}
 
 # Kit folder
 

@@ -1,5 +1,6 @@
 namespace eval jadel::extract {
-    variable steps {"plain netlist written" "capacitance netlist written" "resistance extracted" "rc netlist written"}
+    variable steps {"plain netlist written" "capacitance netlist written" "resistance extracted" "rc netlist written"
+        "flat layout written"}
 }
 
 proc jadel::extract {args} {
@@ -20,7 +21,7 @@ proc jadel::extract {args} {
     set cell [jadel::kit::cell_name [dict get $options -cell]]
     set short [jadel::kit::short_name $cell]
     jadel::require_tool magic
-    set netgen [jadel::require_tool netgen]
+    jadel::require_tool netgen
     set mag [dict get $options -mag]
     if {$mag eq ""} {
         set mag [jadel::kit::path mag $cell]
@@ -58,23 +59,7 @@ proc jadel::extract {args} {
     }
 
     # LVS
-    set reference [file join $folder cdl.spice]
-    jadel::write_file $reference [jadel::extract::cdl_as_subcircuits [jadel::kit::cdl_subckt $cell]]
-    set log [jadel::build_path extract $cell.lvs.log]
-    file delete $log
-    if {[catch {
-        exec $netgen -batch lvs [list [file join $folder plain.spice] [dict get $plain name]] \
-            [list $reference $cell] [jadel::kit::path netgen] $log > [file join $folder netgen.out] 2>@1
-    } message]} {
-        jadel::fail "extract $short: netgen failed: $message"
-    }
-    if {![file exists $log]} {
-        jadel::fail "extract $short: netgen wrote no report $log"
-    }
-    set problems [jadel::extract::lvs_problems [jadel::read_file $log]]
-    if {[llength $problems]} {
-        jadel::fail "extract $short: LVS against the kit CDL failed: [join $problems {; }]"
-    }
+    set log [jadel::extract::lvs $short $plain [jadel::kit::cdl_subckt $cell] $folder]
 
     # RC netlist
     set supplies [jadel::kit::supply_ports]
@@ -86,7 +71,8 @@ proc jadel::extract {args} {
     set resistance [jadel::extract::read_res_ext [jadel::read_file [file join $folder $root.res.ext]]]
     set ext [jadel::extract::read_ext [jadel::read_file [file join $folder $root.ext]]]
     set unit [expr {[lindex [dict get $ext scale] 2] * 1e-8}]
-    set layers [jadel::extract::diffusion_layers [jadel::extract::mag_rects [jadel::read_file $mag]]]
+    set layers [jadel::extract::diffusion_layers [jadel::extract::mag_rects \
+        [jadel::read_file [file join $folder layout.mag]]]]
     set technology [jadel::extract::diffusion_resistance [jadel::read_file [jadel::kit::path tech]] [dict get $ext variant]]
     set rule [jadel::extract::apply_terminal_rule $short $raw $resistance $layers $unit $technology]
     set edges {}
@@ -367,7 +353,11 @@ proc jadel::extract::read_netlist {text {negative fail}} {
                 }
                 set model [lindex $nodes end]
                 set terminals [lrange $nodes 0 end-1]
-                if {![string match sky130_fd_pr__* $model] || [llength $terminals] != 4} {
+                if {[string match sky130_fd_pr__res_* $model]} {
+                    if {[llength $terminals] != 2} {
+                        jadel::fail "netlist device is not a two-terminal sky130_fd_pr__ resistor: $line"
+                    }
+                } elseif {![string match sky130_fd_pr__* $model] || [llength $terminals] != 4} {
                     jadel::fail "netlist device is not a sky130_fd_pr__ transistor: $line"
                 }
                 if {[dict exists $netlist devices $name]} {
@@ -621,7 +611,9 @@ proc jadel::extract::check_connectivity {cell netlist supplies} {
 # LVS
 
 # Rewrites the kit CDL's M-cards with bare model names as X-cards of the
-# sky130_fd_pr__ subcircuits that Magic writes, so that netgen pairs them.
+# sky130_fd_pr__ subcircuits that Magic writes, so that netgen pairs them. An
+# instance of another kit cell gives way to that cell's devices, since Magic
+# extracts the layout flat.
 proc jadel::extract::cdl_as_subcircuits {text} {
     set lines [joined_lines $text]
     set result {}
@@ -637,6 +629,22 @@ proc jadel::extract::cdl_as_subcircuits {text} {
         }
         if {$card eq ".ends"} {
             lappend result .ends
+            continue
+        }
+        if {[string match x* $card]} {
+            lappend result {*}[cdl_instance $line]
+            continue
+        }
+        if {[string match r* $card] && [string match sky130_fd_pr__res_* [lindex $words 3]]} {
+            lassign $words name first second model
+            set parameters {}
+            foreach word [lrange $words 4 end] {
+                if {![regexp {^([^=]+)=(.+)$} $word - key value]} {
+                    jadel::fail "CDL device $name has a stray word '$word'"
+                }
+                lappend parameters [string tolower $key]=$value
+            }
+            lappend result [join [list X$name $first $second $model {*}$parameters]]
             continue
         }
         if {![string match m* $card] || [llength $words] < 6} {
@@ -666,6 +674,223 @@ proc jadel::extract::cdl_as_subcircuits {text} {
             w=[dict get $parameters w] l=[dict get $parameters l] m=$count]]
     }
     return [join $result \n]\n
+}
+
+# The devices of a CDL instance line such as "XI2 A B VGND VNB VPB VPWR Y /
+# sky130_fd_sc_hd__nand2_2", with the cell's inner nets and devices named
+# after the instance.
+proc jadel::extract::cdl_instance {line} {
+    set words [lsearch -all -inline -exact -not [regexp -all -inline {\S+} $line] /]
+    if {[llength $words] < 3 || [string first = $line] >= 0} {
+        jadel::fail "CDL instance not understood: $line"
+    }
+    set instance [string range [lindex $words 0] 1 end]
+    set cell [lindex $words end]
+    set nets [lrange $words 1 end-1]
+    set body [lrange [split [string trim [cdl_as_subcircuits [jadel::kit::cdl_subckt $cell]]] \n] 0 end-1]
+    set ports [lrange [lindex $body 0] 2 end]
+    if {[llength $ports] != [llength $nets]} {
+        jadel::fail "CDL instance X$instance ties [llength $nets] nets to the [llength $ports] ports of $cell"
+    }
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    set result {}
+    foreach card [lrange $body 1 end] {
+        set model [lsearch -glob $card sky130_fd_pr__*]
+        set renamed [list X$instance/[string range [lindex $card 0] 1 end]]
+        foreach node [lrange $card 1 $model-1] {
+            lappend renamed [expr {[dict exists $map $node] ? [dict get $map $node] : "$instance/$node"}]
+        }
+        lappend result [join [concat $renamed [lrange $card $model end]]]
+    }
+    return $result
+}
+
+# The kit CDL draws a stack of m fingers as one chain of m-fold devices, while
+# the layout often builds one chain per finger, each with a middle net of its
+# own. Identical chains between the same nets hold their middle nets at one
+# voltage, so we join such nets on both sides before netgen compares them. Only
+# nets that no port names and only sources and drains touch are joined, and only
+# while they see the same devices in the same proportions, by partition
+# refinement. Devices are neither merged nor split.
+proc jadel::extract::join_symmetric_nets {netlist} {
+    set ports [dict get $netlist ports]
+    set devices [dict get $netlist devices]
+
+    # Candidate nets
+    set roles [dict create]
+    dict for {name device} $devices {
+        set terminals [dict get $device terminals]
+        if {[llength $terminals] != 4} {
+            foreach node $terminals {
+                dict lappend roles $node other
+            }
+            continue
+        }
+        foreach node $terminals role {channel gate channel bulk} {
+            dict lappend roles $node $role
+        }
+        set parameters [dict get $device parameters]
+        if {[dict exists $parameters m] && !([string is digit -strict [dict get $parameters m]]
+            && [dict get $parameters m] > 0)} {
+            jadel::fail "netlist device $name has multiplier m=[dict get $parameters m]"
+        }
+    }
+    set class [dict create]
+    set candidates {}
+    dict for {node seen} $roles {
+        if {$node ni $ports && [lsort -unique $seen] eq "channel"} {
+            lappend candidates $node
+            dict set class $node *
+        } else {
+            dict set class $node =$node
+        }
+    }
+
+    # Refinement
+    set count 1
+    while {[llength $candidates]} {
+        set views [dict create]
+        dict for {name device} $devices {
+            if {[llength [dict get $device terminals]] != 4} {
+                continue
+            }
+            lassign [dict get $device terminals] drain gate source bulk
+            set parameters [dict get $device parameters]
+            set size {}
+            foreach key {w l} {
+                lappend size [expr {[dict exists $parameters $key]
+                    ? [format %.6g [number [dict get $parameters $key]]] : "none"}]
+            }
+            set multiple [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+            foreach {here there} [list $drain $source $source $drain] {
+                if {[dict get $class $here] eq "=$here"} {
+                    continue
+                }
+                set seen [list [dict get $device model] {*}$size [dict get $class $gate] \
+                    [dict get $class $bulk] [dict get $class $there]]
+                dict set views $here $seen [expr {([dict exists $views $here $seen]
+                    ? [dict get $views $here $seen] : 0) + $multiple}]
+            }
+        }
+        set names [dict create]
+        set refined [dict create]
+        foreach node $candidates {
+            set view [dict get $views $node]
+            set divisor 0
+            dict for {seen number} $view {
+                set divisor [gcd $divisor $number]
+            }
+            set signature {}
+            foreach seen [lsort [dict keys $view]] {
+                lappend signature $seen [expr {[dict get $view $seen] / $divisor}]
+            }
+            set key [list [dict get $class $node] $signature]
+            if {![dict exists $names $key]} {
+                dict set names $key *[dict size $names]
+            }
+            dict set refined $node [dict get $names $key]
+        }
+        dict for {node name} $refined {
+            dict set class $node $name
+        }
+        if {[dict size $names] == $count} {
+            break
+        }
+        set count [dict size $names]
+    }
+
+    # One net per class
+    set members [dict create]
+    foreach node [lsort -dictionary $candidates] {
+        dict lappend members [dict get $class $node] $node
+    }
+    set joined [dict create]
+    dict for {name nodes} $members {
+        foreach node $nodes {
+            dict set joined $node [lindex $nodes 0]
+        }
+    }
+    dict for {name device} $devices {
+        dict set devices $name terminals [lmap node [dict get $device terminals] {
+            expr {[dict exists $joined $node] ? [dict get $joined $node] : $node}
+        }]
+    }
+    dict set netlist devices $devices
+    return $netlist
+}
+
+proc jadel::extract::gcd {first second} {
+    while {$second} {
+        lassign [list $second [expr {$first % $second}]] first second
+    }
+    return $first
+}
+
+# netgen compares the plain netlist with the kit CDL, both with their symmetric
+# stack nets joined, and the run fails unless they match uniquely.
+proc jadel::extract::lvs {short plain cdl folder} {
+    set netgen [jadel::require_tool netgen]
+    set schematic [join_symmetric_nets [read_netlist [cdl_as_subcircuits $cdl]]]
+    set compared [file join $folder lvs.spice]
+    lassign [cdl_properties $schematic [join_symmetric_nets $plain]] layout dropped
+    jadel::write_file $compared [format_netlist $layout [list \
+        "plain netlist with symmetric stack nets joined" \
+        "not in the kit CDL, so not compared: [join $dropped {; }]"]]
+    set cell [dict get $schematic name]
+    set reference [file join $folder cdl.spice]
+    jadel::write_file $reference [format_netlist $schematic [list "kit CDL with symmetric stack nets joined"]]
+    set log [jadel::build_path extract $cell.lvs.log]
+    file delete $log
+    if {[catch {
+        exec $netgen -batch lvs [list $compared [dict get $plain name]] \
+            [list $reference $cell] [jadel::kit::path netgen] $log > [file join $folder netgen.out] 2>@1
+    } message]} {
+        jadel::fail "extract $short: netgen failed: $message"
+    }
+    if {![file exists $log]} {
+        jadel::fail "extract $short: netgen wrote no report $log"
+    }
+    set problems [lvs_problems [jadel::read_file $log]]
+    if {[llength $problems]} {
+        jadel::fail "extract $short: LVS against the kit CDL failed: [join $problems {; }]"
+    }
+    return $log
+}
+
+# The layout netlist with each device's parameters cut to those that the CDL
+# gives for its model, and the list of what went. The kit CDL gives conb_1's
+# poly resistors no size at all.
+proc jadel::extract::cdl_properties {schematic layout} {
+    set given [dict create]
+    dict for {name device} [dict get $schematic devices] {
+        foreach key [dict keys [dict get $device parameters]] {
+            dict set given [dict get $device model] $key 1
+        }
+    }
+    set devices [dict create]
+    set dropped [dict create]
+    dict for {name device} [dict get $layout devices] {
+        set model [dict get $device model]
+        set kept [dict create]
+        dict for {key value} [dict get $device parameters] {
+            if {[dict exists $given $model $key]} {
+                dict set kept $key $value
+            } else {
+                dict set dropped $model $key 1
+            }
+        }
+        dict set device parameters $kept
+        dict set devices $name $device
+    }
+    dict set layout devices $devices
+    set list {}
+    foreach model [lsort [dict keys $dropped]] {
+        lappend list "$model [lsort [dict keys [dict get $dropped $model]]]"
+    }
+    return [list $layout $list]
 }
 
 # Lines of a netgen report that explain why it is not a unique match; empty when

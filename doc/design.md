@@ -16,6 +16,12 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 `magic/extract_cell.tcl` loads the kit's `.mag` with `extract path` under `build/extract/CELL/`, so that Magic never writes into the kit's folder. From one `.ext` it writes three netlists: a plain one for LVS (`ext2spice lvs`), a C-only one (`cthresh 0`) that serves as the reference for capacitance, and Magic's RC netlist (`extresist` with `cthresh 0` and `rthresh 0`). We take the devices and resistors of the RC netlist, rebuild its capacitors and source and drain terminals by the two rules below, and write the result to `build/extract/CELL.spice`. The supply nets VPWR, VGND, VPB and VNB are ideal: their fragments are merged into the port, because rail drop belongs to power-grid analysis. Signal nets keep every R and C, coupling included.
 
+### Hierarchical cells
+
+macro_sparecell is built from other kit cells, two nand2_2, two nor2_2, two inv_2 and a conb_1. Magic flattens every subcell instance into the cell before it extracts, so that all three netlists are flat like every other cell's, and it saves the flat layout as `build/extract/CELL/layout.mag`, from which the terminal rule takes its geometry. For a flat cell that file equals the kit's `.mag`. The subcells' labels are dropped in the flattening, since `extresist` (Magic 8.3.629) crashes on the `instance/label` net names that they would leave, and the inner nets take Magic's generated names. On the CDL side, each instance line is replaced by the devices of its kit cell, with the inner nets and devices named after the instance.
+
+conb_1 ties its outputs through two `sky130_fd_pr__res_generic_po` poly resistors, which Magic writes as two-terminal devices. The terminal rule leaves them as Magic wrote them. Their bodies are nodes of the `.ext` with no capacitance, and we drop them from the capacitance bookkeeping only while that holds. The kit CDL gives these resistors no w or l, so LVS checks their connections only. Every property that the CDL does not give for a model is left out of the netlist that netgen reads, and the netlist's second comment line lists what went.
+
 ### Capacitance
 
 Magic's RC netlist carries far more capacitance than its C-only extraction of the same `.ext` (nor3_1's Y 1.57 fF against 0.83 fF). The cause is in `extresist`, which adds each coupling capacitor's value to both of its nets as capacitance to the substrate and spreads that over the net's fragments, while `ext2spice` writes the coupling capacitors as well. The fragments thus carry the coupling a second time, and the net's own substrate capacitance sits once on its port node. We drop every capacitor of Magic's RC netlist and take the `.ext` values once. A net's substrate capacitance is spread over its fragments in the proportions `extresist` gave them, and a coupling capacitor joins the two nets' anchor nodes, which are the node named after the net or else its largest fragment. Magic writes a port node once for each of its labels, each with a share, so the shares of one node are summed.
@@ -41,13 +47,15 @@ The extraction of a cell stops with a message naming the fault when any of these
 | Check | Passes when |
 |---|---|
 | LVS | netgen reports a unique match, with no property or pin error |
-| devices | Magic's RC netlist holds exactly the LVS-matched devices, with the same model, sizes and terminal nets once `.tN` and `.nN` suffixes are removed |
+| devices | Magic's RC netlist holds exactly the LVS-matched devices, with the same model, sizes and terminal nets of the plain netlist (before stack nets are joined) once `.tN` and `.nN` suffixes are removed |
 | connectivity | every fragment of a signal net reaches its port through resistors, and no resistor joins two nets, before and after the terminal rule |
 | capacitance | each net's capacitance to every other net and to the substrate equals the C-only extraction's within 1% or 0.01 fF |
 | terminals | no terminal with `nrd` or `nrs` above zero sits on Magic's gate-edge node with a resistor still attached, and the layout and Magic's network agree on which terminals are contacted |
 | ports | the CDL subcircuit, the LEF `PIN` statements and the `.mag` port labels name the same ports |
 
 netgen compares the plain netlist with the kit CDL after each CDL M-card is rewritten as an X-card of its `sky130_fd_pr__` subcircuit, since netgen treats bare model names as black boxes. The connectivity check exists because the suffix rule alone would accept a drain fragment that no resistor joins to its net. The truth table would still be right, one finger of the output stage would be lost, and the arc would be slower than the layout.
+
+The CDL draws a stack of m fingers as one chain of m-fold devices whose middle nets all fingers share, while the layout often builds one chain per finger with middle nets of its own. In a21oi_2 the two A1-A2 chains have the middle nets `a_114_47#` and `a_285_47#`, where the CDL has one net `sndA1`. netgen merges parallel devices only, so its device counts differ and the comparison fails. Identical chains between the same nets hold their middle nets at one voltage, so we join such nets in both netlists before netgen sees them (`build/extract/CELL/lvs.spice` and `cdl.spice`). A net is joined only when no port names it, only sources and drains touch it, and it sees the same devices as its partners, by model, w, l, gate, bulk and far-side net, in the same proportions. A chain with its gates in the other order, or with another width, keeps its own net and fails LVS. The join renames nets and leaves every device as it is, so the device check still compares the RC netlist with Magic's plain netlist one device at a time, on Magic's own nets.
 
 Magic writes widths in micrometres (`w=0.65`), which the models read through the `.option scale=1.0u` in `models_global.spice`, as they read the kit netlist's `w=650000u`. Capacitors are sorted and renumbered, so the netlist is the same byte for byte between runs.
 
