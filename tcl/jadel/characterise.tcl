@@ -102,7 +102,7 @@ proc jadel::characterise::write_library {out corner models left} {
     set outside [file join $out left_out]
     foreach model $models {
         set name [dict get $model name]
-        file delete [file join $out $name.lib] [file join $outside $name.lib]
+        jadel::delete [file join $out $name.lib] [file join $outside $name.lib]
     }
     set written {}
     foreach model $models {
@@ -115,7 +115,7 @@ proc jadel::characterise::write_library {out corner models left} {
 
     foreach {folder library} [list $out jadel_$corner $outside jadel_${corner}_left_out] {
         set merged [file join $folder $library.lib]
-        file delete $merged
+        jadel::delete $merged
         set sources [cell_files $folder $library.lib]
         if {[llength $sources]} {
             lappend written [jadel::liberty::merge $merged $library $corner $sources]
@@ -153,7 +153,7 @@ proc jadel::characterise::place {out corner left} {
         if {[file exists $to]} {
             jadel::fail "[file rootname [file tail $from]] has a Liberty file in both $out and $outside; remove the stale one"
         }
-        file mkdir [file dirname $to]
+        jadel::make_folder [file dirname $to]
         file rename $from $to
         jadel::note "moved [file tail $from] to [file dirname $to], following the pending list"
     }

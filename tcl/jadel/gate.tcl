@@ -14,7 +14,7 @@ proc jadel::gate::read_liberty {tool file} {
     jadel::require_tool $tool
     set file [file normalize $file]
     set folder [jadel::build_path gate]
-    file mkdir $folder
+    jadel::make_folder $folder
     switch -- $tool {
         sta {
             set script [file join $folder read_[file rootname [file tail $file]].tcl]

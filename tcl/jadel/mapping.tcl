@@ -112,13 +112,13 @@ proc jadel::mapping::synthesise {design top libraries corner folder} {
             jadel::fail "no Liberty file $library"
         }
     }
-    file mkdir $folder
+    jadel::make_folder $folder
     set abc_library [lindex $libraries 0]
     if {[llength $libraries] > 1} {
         set abc_library [jadel::liberty::merge [file join $folder abc.lib] jadel_${corner}_mapping $corner $libraries]
     }
     set netlist [file join $folder mapped.v]
-    file delete $netlist
+    jadel::delete $netlist
     set script [jadel::write_file [file join $folder map.ys] \
         [yosys_script $design $top $libraries $abc_library $netlist]]
     set status [catch {exec yosys -q -l [file join $folder yosys.log] -s $script 2>@1} output]
@@ -217,7 +217,7 @@ proc jadel::mapping::run {args} {
             continue
         }
         set folder [file join ${-work} [string map {" " _} $name]]
-        file delete -force $folder
+        jadel::delete -force $folder
         if {[catch {
             set netlist [synthesise ${-design} ${-top} $files ${-corner} $folder]
             longest_path ${-top} $netlist $files $inverter $folder

@@ -255,9 +255,9 @@ proc jadel::nets::draw {name folder args} {
         set name [file rootname [file tail $mag]]
         dict set variables jadel_mag $mag
     }
-    file mkdir $folder
+    jadel::make_folder $folder
     foreach stale [list $name.mag ${name}_flat.mag] {
-        file delete [file join $folder $stale]
+        jadel::delete [file join $folder $stale]
     }
     set script [magic_script $folder $variables [jadel::path magic draw_nets.tcl]]
 
@@ -424,8 +424,8 @@ proc jadel::nets::reference {name data} {
 
 proc jadel::nets::extract {name flat data folder} {
     set netgen [jadel::require_tool netgen]
-    file delete -force $folder
-    file mkdir $folder
+    jadel::delete -force $folder
+    jadel::make_folder $folder
 
     # Magic
     set started [clock milliseconds]

@@ -228,8 +228,8 @@ proc jadel::spice::launch_next {} {
         set pool(queue) [lrange $pool(queue) 1 end]
         set name [dict get $job name]
         set folder [jadel::build_path runs $name]
-        file delete -force $folder
-        file mkdir $folder
+        jadel::delete -force $folder
+        jadel::make_folder $folder
         jadel::write_file [file join $folder deck.sp] [dict get $job text]
         jadel::write_file [file join $folder .spiceinit] \
             [join [lmap line [split [string trim $init_lines] \n] {string trim $line}] \n]\n

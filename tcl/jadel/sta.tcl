@@ -10,7 +10,7 @@ namespace eval jadel::sta {
 # OpenSTA returns 0 after warnings, so any warning or error line in its log fails the run.
 proc jadel::sta::run {name folder lines {what ""}} {
     set sta [jadel::require_tool sta]
-    file mkdir $folder
+    jadel::make_folder $folder
     set script [jadel::write_file [file join $folder $name.tcl] [join $lines \n]\n]
     set log [file join $folder $name.log]
     if {$what eq ""} {

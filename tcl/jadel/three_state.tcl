@@ -615,7 +615,7 @@ proc jadel::three_state::sta_dcalc {args} {
     set cell [jadel::kit::cell_name ${-cell}]
     set ports [lmap port [jadel::kit::cdl_ports $cell] {expr {$port in [jadel::kit::supply_ports] ? [continue] : $port}}]
     set folder [jadel::build_path dcalc [jadel::kit::short_name $cell]]
-    file mkdir $folder
+    jadel::make_folder $folder
     set inputs [lmap port $ports {expr {$port eq ${-pin} ? [continue] : [string tolower $port]}}]
     set connections [join [lmap port $ports {string cat .$port ( [string tolower $port] )}] ", "]
     jadel::write_file [file join $folder top.v] [join [list \
