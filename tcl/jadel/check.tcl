@@ -115,7 +115,7 @@ proc jadel::check::statements {file tokens position_name} {
     while {$position < $count && [lindex $tokens $position] ne "\}"} {
         set name [lindex $tokens $position]
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-            garbled $file "'$name' where a statement should start"
+            garbled $file "'[jadel::quote $name]' where a statement should start"
         }
         incr position
         switch -- [lindex $tokens $position] {
@@ -132,7 +132,7 @@ proc jadel::check::statements {file tokens position_name} {
                 while {[incr position] < $count && [lindex $tokens $position] ne ")"} {
                     set token [lindex $tokens $position]
                     if {$token in {( \{ \} ; :}} {
-                        garbled $file "'$token' inside the arguments of $name"
+                        garbled $file "'[jadel::quote $token]' inside the arguments of $name"
                     }
                     if {$token ne ","} {
                         lappend arguments [string trim $token \"]
@@ -146,7 +146,7 @@ proc jadel::check::statements {file tokens position_name} {
                         incr position
                         set body [statements $file $tokens position]
                         if {[lindex $tokens $position] ne "\}"} {
-                            garbled $file "group $name ([join $arguments {, }]) is not closed"
+                            garbled $file "group $name ([jadel::quote [join $arguments {, }]]) is not closed"
                         }
                         incr position
                         lappend items [list group $name $arguments $body]
@@ -156,12 +156,12 @@ proc jadel::check::statements {file tokens position_name} {
                         lappend items [list complex $name $arguments]
                     }
                     default {
-                        garbled $file "$name ([join $arguments {, }]) is followed by neither a group nor ';'"
+                        garbled $file "$name ([jadel::quote [join $arguments {, }]]) is followed by neither a group nor ';'"
                     }
                 }
             }
             default {
-                garbled $file "$name is followed by '[lindex $tokens $position]'"
+                garbled $file "$name is followed by '[jadel::quote [lindex $tokens $position]]'"
             }
         }
     }
@@ -175,7 +175,7 @@ proc jadel::check::numbers {file text what} {
             continue
         }
         if {![jadel::table::is_number $item]} {
-            garbled $file "$what holds '$item', which is not a number"
+            garbled $file "$what holds '[jadel::quote $item]', which is not a number"
         }
         lappend result [expr {double($item)}]
     }
@@ -452,7 +452,7 @@ proc jadel::check::read_points {file} {
     set lines [split [string trim [jadel::read_file $file]] \n]
     set header [csv::split [lindex $lines 0]]
     if {$header ne $point_columns} {
-        jadel::fail "$file header is '[join $header ,]', not '[join $point_columns ,]'"
+        jadel::fail "$file header is '[jadel::quote [join $header ,]]', not '[join $point_columns ,]'"
     }
     set points {}
     set number 1
@@ -467,17 +467,17 @@ proc jadel::check::read_points {file} {
         }
         foreach column {slew_ns load_pf spice_ns} {
             if {![jadel::table::is_number [dict get $point $column]]} {
-                jadel::fail "$file line $number: $column is not a number: [dict get $point $column]"
+                jadel::fail "$file line $number: $column is not a number: [jadel::quote [dict get $point $column]]"
             }
         }
         if {!([dict get $point slew_ns] > 0) || [dict get $point load_pf] < 0} {
             jadel::fail "$file line $number: slew or load is out of range"
         }
         if {[dict get $point table] ni $tables} {
-            jadel::fail "$file line $number: unknown table kind '[dict get $point table]'"
+            jadel::fail "$file line $number: unknown table kind '[jadel::quote [dict get $point table]]'"
         }
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*->[A-Za-z_][A-Za-z0-9_]*$} [dict get $point arc]]} {
-            jadel::fail "$file line $number: arc '[dict get $point arc]' is not RELATED->PIN"
+            jadel::fail "$file line $number: arc '[jadel::quote [dict get $point arc]]' is not RELATED->PIN"
         }
         set cell [dict get $point cell]
         dict set point cell [jadel::kit::cell_name $cell]

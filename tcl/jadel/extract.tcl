@@ -332,7 +332,7 @@ proc jadel::extract::read_netlist {text} {
         set name [lindex $words 0]
         if {$card eq ".subckt"} {
             if {$inside || [dict get $netlist name] ne ""} {
-                jadel::fail "netlist holds more than one subcircuit: $line"
+                jadel::fail "netlist holds more than one subcircuit: [jadel::quote $line]"
             }
             set inside 1
             dict set netlist name [lindex $words 1]
@@ -344,7 +344,7 @@ proc jadel::extract::read_netlist {text} {
             continue
         }
         if {!$inside} {
-            jadel::fail "netlist line outside a subcircuit: $line"
+            jadel::fail "netlist line outside a subcircuit: [jadel::quote $line]"
         }
         switch -glob -- $card {
             x* {
@@ -354,7 +354,7 @@ proc jadel::extract::read_netlist {text} {
                     if {[regexp {^([^=]+)=(.+)$} $word - key value]} {
                         dict set parameters [string tolower $key] $value
                     } elseif {[dict size $parameters]} {
-                        jadel::fail "netlist device $name has a node after its parameters: $line"
+                        jadel::fail "netlist device $name has a node after its parameters: [jadel::quote $line]"
                     } else {
                         lappend nodes $word
                     }
@@ -362,7 +362,7 @@ proc jadel::extract::read_netlist {text} {
                 set model [lindex $nodes end]
                 set terminals [lrange $nodes 0 end-1]
                 if {![string match sky130_fd_pr__* $model] || [llength $terminals] != 4} {
-                    jadel::fail "netlist device is not a sky130_fd_pr__ transistor: $line"
+                    jadel::fail "netlist device is not a sky130_fd_pr__ transistor: [jadel::quote $line]"
                 }
                 if {[dict exists $netlist devices $name]} {
                     jadel::fail "netlist device $name appears twice"
@@ -373,22 +373,22 @@ proc jadel::extract::read_netlist {text} {
             r* - c* {
                 set value [number [lindex $words 3]]
                 if {[llength $words] != 4 || $value eq ""} {
-                    jadel::fail "netlist element is not 'name node node value': $line"
+                    jadel::fail "netlist element is not 'name node node value': [jadel::quote $line]"
                 }
                 if {[string match r* $card]} {
                     if {$value <= 0} {
-                        jadel::fail "netlist resistor $name has value [lindex $words 3]"
+                        jadel::fail "netlist resistor $name has value [jadel::quote [lindex $words 3]]"
                     }
                     dict lappend netlist resistors [lrange $words 0 3]
                 } else {
                     if {$value < 0} {
-                        jadel::fail "netlist capacitor $name has value [lindex $words 3]"
+                        jadel::fail "netlist capacitor $name has value [jadel::quote [lindex $words 3]]"
                     }
                     dict lappend netlist capacitors [lrange $words 0 3]
                 }
             }
             default {
-                jadel::fail "netlist line not understood: $line"
+                jadel::fail "netlist line not understood: [jadel::quote $line]"
             }
         }
     }
@@ -634,16 +634,16 @@ proc jadel::extract::cdl_as_subcircuits {text} {
             continue
         }
         if {![string match m* $card] || [llength $words] < 6} {
-            jadel::fail "CDL card not understood: $line"
+            jadel::fail "CDL card not understood: [jadel::quote $line]"
         }
         lassign $words name drain gate source bulk model
         if {[string first = $model] >= 0} {
-            jadel::fail "CDL device $name has no model: $line"
+            jadel::fail "CDL device $name has no model: [jadel::quote $line]"
         }
         set parameters [dict create m 1 mult 1]
         foreach word [lrange $words 6 end] {
             if {![regexp {^([^=]+)=(.+)$} $word - key value]} {
-                jadel::fail "CDL device $name has a stray word '$word'"
+                jadel::fail "CDL device $name has a stray word '[jadel::quote $word]'"
             }
             dict set parameters [string tolower $key] $value
         }

@@ -63,11 +63,11 @@ proc jadel::gate::pending_rows {file} {
             continue
         }
         if {![regexp {^(\S+)\s+(\S.*)$} $line - key reason]} {
-            jadel::fail "pending line $number has no reason: $line"
+            jadel::fail "pending line $number has no reason: [jadel::quote $line]"
         }
         set parts [split $key :]
         if {[llength $parts] < 2 || [lindex $parts 0] eq "" || [lindex $parts 1] eq ""} {
-            jadel::fail "pending line $number key is not NAME:CHECK or NAME:CHECK:ITEM: $key"
+            jadel::fail "pending line $number key is not NAME:CHECK or NAME:CHECK:ITEM: [jadel::quote $key]"
         }
         lappend rows [dict create key $key name [lindex $parts 0] check [lindex $parts 1] reason $reason line $number]
     }

@@ -25,7 +25,7 @@ proc jadel::grid::merge {index added} {
     jadel::table::check_index $index index
     foreach value $added {
         if {![jadel::table::is_number $value] || !($value > 0)} {
-            jadel::fail "added index value is not a positive number: $value"
+            jadel::fail "added index value is not a positive number: [jadel::quote $value]"
         }
     }
     set result {}
@@ -42,7 +42,7 @@ proc jadel::grid::merge {index added} {
 
 proc jadel::grid::check_sample {sample number} {
     if {[catch {dict size $sample}]} {
-        jadel::fail "grid sample $number is not a dict: $sample"
+        jadel::fail "grid sample $number is not a dict: [jadel::quote $sample]"
     }
     foreach key {axis midpoint simulated interpolated} {
         if {![dict exists $sample $key]} {
@@ -51,11 +51,11 @@ proc jadel::grid::check_sample {sample number} {
     }
     set axis [dict get $sample axis]
     if {$axis ni {slew load}} {
-        jadel::fail "grid sample $number has axis '$axis'; it must be slew or load"
+        jadel::fail "grid sample $number has axis '[jadel::quote $axis]'; it must be slew or load"
     }
     foreach key {midpoint simulated interpolated} {
         if {![jadel::table::is_number [dict get $sample $key]]} {
-            jadel::fail "grid sample $number $key is not a number: [dict get $sample $key]"
+            jadel::fail "grid sample $number $key is not a number: [jadel::quote [dict get $sample $key]]"
         }
     }
     if {!([dict get $sample midpoint] > 0)} {

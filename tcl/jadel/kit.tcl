@@ -196,7 +196,7 @@ proc jadel::kit::thresholds {header} {
         }
         set value [dict get $attributes $name]
         if {![string is double -strict $value]} {
-            jadel::fail "Liberty header $name is not a number: $value"
+            jadel::fail "Liberty header $name is not a number: [jadel::quote $value]"
         }
         dict set result $name [expr {double($value)}]
     }
@@ -289,7 +289,7 @@ proc jadel::kit::split_numbers {text} {
             continue
         }
         if {![string is double -strict $item]} {
-            jadel::fail "not a number in a Liberty list: $item"
+            jadel::fail "not a number in a Liberty list: [jadel::quote $item]"
         }
         lappend result [expr {double($item)}]
     }

@@ -377,7 +377,7 @@ proc jadel::nets::rc_netlist {name ports resistance ext killed} {
     foreach resistor [dict get $resistance resistors] {
         lassign $resistor first second value
         if {![string is double -strict $value] || $value <= 0} {
-            jadel::fail "extraction of $name: resistor $first $second has value $value"
+            jadel::fail "extraction of $name: resistor $first $second has value [jadel::quote $value]"
         }
         lappend resistors [list R$index $first $second $value]
         incr index

@@ -76,7 +76,7 @@ proc jadel::spice::version {} {
         jadel::require_tool ngspice
         set text [exec ngspice -v 2>@1]
         if {![regexp {ngspice-(\S+)} $text - number]} {
-            jadel::fail "cannot read the ngspice version from: $text"
+            jadel::fail "cannot read the ngspice version from: [jadel::quote $text]"
         }
         dict set memo version $number
     }
@@ -297,7 +297,7 @@ proc jadel::spice::values {log {names {}}} {
             if {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
                 dict set result $name [expr {double($value)}]
             } elseif {$name in $names} {
-                jadel::fail "garbled value for $name: [string trim $line]"
+                jadel::fail "garbled value for $name: [jadel::quote [string trim $line]]"
             }
         }
     }

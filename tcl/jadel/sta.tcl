@@ -142,7 +142,7 @@ proc jadel::sta::sections {text log} {
     foreach line [split $text \n] {
         if {[regexp {^jadel time_unit (\S+)$} $line -> unit]} {
             if {![string is double -strict $unit] || $unit <= 0} {
-                jadel::fail "OpenSTA dcalc: cannot read the time unit in $log: $line"
+                jadel::fail "OpenSTA dcalc: cannot read the time unit in $log: [jadel::quote $line]"
             }
             dict set sections time_unit $unit
         } elseif {[regexp {^jadel calculator (\S+( probe)?)$} $line -> name]} {
@@ -180,19 +180,19 @@ proc jadel::sta::arc_lines {lines log request} {
         }
         if {![regexp "^jadel (cell|wire) (\\S+) (\\S+) (\\S+) (\\S+) delay (-?$number) slew ($number)\$" $line \
                 -> kind from from_edge to to_edge delay slew]} {
-            jadel::fail "OpenSTA dcalc: cannot read line in $log: $line"
+            jadel::fail "OpenSTA dcalc: cannot read line in $log: [jadel::quote $line]"
         }
         set edge [output_edge $to_edge $line $log]
         if {$kind eq "cell"} {
             if {$from ne $from_pin || $to ne $to_pin} {
-                jadel::fail "OpenSTA dcalc: a cell arc from $from to $to is not the stage's arc in $log: $line"
+                jadel::fail "OpenSTA dcalc: a cell arc from $from to $to is not the stage's arc in $log: [jadel::quote $line]"
             }
             set key [list cell $driver $edge]
             set what "arc $from to $to"
         } else {
             set sink [string map {/ :} $to]
             if {$from ne $to_pin || $sink ni [dict get $request sinks] || $from_edge ne $to_edge} {
-                jadel::fail "OpenSTA dcalc: a wire arc from $from to $to is not one of the stage's in $log: $line"
+                jadel::fail "OpenSTA dcalc: a wire arc from $from to $to is not one of the stage's in $log: [jadel::quote $line]"
             }
             set key [list wire $sink $edge]
             set what "wire arc from $from to $to"
@@ -223,7 +223,7 @@ proc jadel::sta::output_edge {edge line log} {
         ^ - Z1 {return rise}
         v - Z0 {return fall}
     }
-    jadel::fail "OpenSTA dcalc: cannot read the edge '$edge' in $log: $line"
+    jadel::fail "OpenSTA dcalc: cannot read the edge '[jadel::quote $edge]' in $log: [jadel::quote $line]"
 }
 
 # report_dcalc blocks, each from its "A ^ -> X ^" line to its dotted line
@@ -233,7 +233,7 @@ proc jadel::sta::blocks {lines log} {
     foreach line $lines {
         if {[regexp {^(\S+) (\S+) -> (\S+) (\S+)$} $line -> from from_edge to to_edge]} {
             if {[dict size $block]} {
-                jadel::fail "OpenSTA dcalc: report_dcalc block without its end in $log before: $line"
+                jadel::fail "OpenSTA dcalc: report_dcalc block without its end in $log before: [jadel::quote $line]"
             }
             set block [dict create arc [list $from $from_edge $to $to_edge] lines {}]
         } elseif {[string match {.....*} $line] && [string trim $line .] eq ""} {
@@ -257,7 +257,7 @@ proc jadel::sta::block_value {block label log} {
     foreach line [dict get $block lines] {
         if {[string match "$label = *" $line]} {
             if {![regexp "^$label = (-?\[0-9\]+\\.\[0-9\]+)\$" $line -> value]} {
-                jadel::fail "OpenSTA dcalc: cannot read line in $log: $line"
+                jadel::fail "OpenSTA dcalc: cannot read line in $log: [jadel::quote $line]"
             }
             lappend found $value
         }
@@ -331,7 +331,7 @@ proc jadel::sta::parse_annotated {text log} {
         }
         if {![regexp "^jadel annotated (\\S+) (\\S+) (\\S+) (\\S+) when \\{(.*)\\} min ($number) max ($number)\$" $line \
                 -> from from_edge to to_edge when low high]} {
-            jadel::fail "OpenSTA SDF read: cannot read line in $log: $line"
+            jadel::fail "OpenSTA SDF read: cannot read line in $log: [jadel::quote $line]"
         }
         if {$low != $high} {
             jadel::fail "OpenSTA SDF read: the arc $from to $to holds $low s as its minimum and $high s as its maximum in $log"

@@ -245,11 +245,11 @@ proc jadel::check::read_replays {file cases} {
         lassign $fields case slew edge node delay slew_value wire
         foreach value [list $slew $delay $slew_value] {
             if {![jadel::table::is_number $value]} {
-                jadel::fail "$file line $number: '$value' is not a number"
+                jadel::fail "$file line $number: '[jadel::quote $value]' is not a number"
             }
         }
         if {![dict exists $cases $case] || $edge ni {rise fall}} {
-            jadel::fail "$file line $number: unknown case or edge '$case' '$edge'"
+            jadel::fail "$file line $number: unknown case or edge '[jadel::quote $case]' '[jadel::quote $edge]'"
         }
         set key [list $case [format %.6g $slew]]
         if {$node eq [dict get $cases $case driver]} {
@@ -257,7 +257,7 @@ proc jadel::check::read_replays {file cases} {
             dict set replays $key $edge driver [dict create delay [expr {$delay * 1e-12}] slew [expr {$slew_value * 1e-12}]]
         } else {
             if {![jadel::table::is_number $wire]} {
-                jadel::fail "$file line $number: '$wire' is not a number"
+                jadel::fail "$file line $number: '[jadel::quote $wire]' is not a number"
             }
             dict set replays $key $edge sinks $node [dict create delay [expr {$delay * 1e-12}] \
                 slew [expr {$slew_value * 1e-12}] wire [expr {$wire * 1e-12}]]

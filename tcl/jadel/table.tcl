@@ -19,7 +19,7 @@ proc jadel::table::check_index {index name} {
     set previous ""
     foreach value $index {
         if {![is_number $value]} {
-            jadel::fail "$name holds a value that is not a number: $value"
+            jadel::fail "$name holds a value that is not a number: [jadel::quote $value]"
         }
         if {$previous ne "" && !($value > $previous)} {
             jadel::fail "$name is not strictly increasing at $value"
@@ -43,7 +43,7 @@ proc jadel::table::check_values {index_1 index_2 values} {
         }
         foreach value $row {
             if {![is_number $value]} {
-                jadel::fail "table row $number holds a value that is not a number: $value"
+                jadel::fail "table row $number holds a value that is not a number: [jadel::quote $value]"
             }
         }
     }

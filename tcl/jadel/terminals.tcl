@@ -233,7 +233,7 @@ proc jadel::extract::read_res_ext {text} {
             continue
         }
         if {[catch {set words [lrange $line 0 end]}]} {
-            jadel::fail "resistance file line not understood: $line"
+            jadel::fail "resistance file line not understood: [jadel::quote $line]"
         }
         switch -- [lindex $words 0] {
             scale - killnode {}
@@ -241,7 +241,7 @@ proc jadel::extract::read_res_ext {text} {
                 lassign $words - name - capacitance x y
                 if {[llength $words] != 7 || ![string is double -strict $capacitance]
                     || ![string is double -strict $x] || ![string is double -strict $y]} {
-                    jadel::fail "resistance file node not understood: $line"
+                    jadel::fail "resistance file node not understood: [jadel::quote $line]"
                 }
                 # Magic writes a port node once per label, each with a share of the
                 # capacitance (some negative), so the shares add up.
@@ -254,20 +254,20 @@ proc jadel::extract::read_res_ext {text} {
             }
             resist {
                 if {[llength $words] != 4} {
-                    jadel::fail "resistance file resistor not understood: $line"
+                    jadel::fail "resistance file resistor not understood: [jadel::quote $line]"
                 }
                 dict lappend result resistors [lrange $words 1 3]
             }
             device {
                 lassign $words - class model x1 y1 x2 y2 substrate gate
                 if {[llength $words] < 17 || ![string is integer -strict $x1] || ![string is integer -strict $y1]} {
-                    jadel::fail "resistance file device not understood: $line"
+                    jadel::fail "resistance file device not understood: [jadel::quote $line]"
                 }
                 dict lappend result devices [dict create model $model x $x1 y $y1 substrate $substrate \
                     gate $gate terminals [list [lindex $words 11] [lindex $words 14]]]
             }
             default {
-                jadel::fail "resistance file line not understood: $line"
+                jadel::fail "resistance file line not understood: [jadel::quote $line]"
             }
         }
     }
@@ -285,7 +285,7 @@ proc jadel::extract::read_ext {text} {
             }
             style {
                 if {![regexp {^[^(]+(\(.*\))$} [lindex $words 1] - variant]} {
-                    jadel::fail "extraction file style not understood: $line"
+                    jadel::fail "extraction file style not understood: [jadel::quote $line]"
                 }
                 dict set result variant $variant
             }
@@ -295,19 +295,19 @@ proc jadel::extract::read_ext {text} {
             node {
                 set capacitance [lindex $words 3]
                 if {![string is double -strict $capacitance]} {
-                    jadel::fail "extraction file node not understood: $line"
+                    jadel::fail "extraction file node not understood: [jadel::quote $line]"
                 }
                 dict set result ground [string trim [lindex $words 1] \"] $capacitance
             }
             cap {
                 if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
-                    jadel::fail "extraction file capacitor not understood: $line"
+                    jadel::fail "extraction file capacitor not understood: [jadel::quote $line]"
                 }
                 dict lappend result coupling [list [string trim [lindex $words 1] \"] \
                     [string trim [lindex $words 2] \"] [lindex $words 3]]
             }
             merge - subcap - use {
-                jadel::fail "extraction file holds '[lindex $words 0]', which a flat cell should not: $line"
+                jadel::fail "extraction file holds '[jadel::quote [lindex $words 0]]', which a flat cell should not: [jadel::quote $line]"
             }
         }
     }

@@ -455,14 +455,14 @@ proc jadel::three_state::judge {samples} {
     foreach sample $samples {
         incr number
         if {[catch {dict size $sample}]} {
-            jadel::fail "table sample $number is not a dict: $sample"
+            jadel::fail "table sample $number is not a dict: [jadel::quote $sample]"
         }
         foreach key {simulated liberty} {
             if {![dict exists $sample $key]} {
                 jadel::fail "table sample $number has no $key value"
             }
             if {![jadel::table::is_number [dict get $sample $key]]} {
-                jadel::fail "table sample $number $key is not a number: [dict get $sample $key]"
+                jadel::fail "table sample $number $key is not a number: [jadel::quote [dict get $sample $key]]"
             }
         }
         set simulated [dict get $sample simulated]
