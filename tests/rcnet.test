@@ -202,4 +202,53 @@ test rcnet-18 {a coupled net without a driver to hold it fails} -body {
     failure {jadel::rcnet::network $floating victim}
 } -result {jadel: rcnet: net aggressor is coupled to victim and has no driver to hold it}
 
+# Drivers
+
+test rcnet-19 {a net whose only driver pin is marked I fails naming the net and its *D_NET line} -body {
+    set text [edited $tree_text {*I *2:X O *D sky130_fd_sc_hd__buf_8} {{*I *2:X I *D sky130_fd_sc_hd__buf_8}}]
+    failure {jadel::rcnet::read_spef $text tree.spef}
+} -result {jadel: tree.spef line 24: net w has no driver; a driver is a *P port of direction I or B or a *I pin of direction O or B}
+
+test rcnet-19.1 {a net whose one pin is an instance input fails} -body {
+    set text "*D_NET w 1\n*CONN\n*I a:A I\n*CAP\n1 a:A 1\n*END\n"
+    failure {jadel::rcnet::read_spef $text single.spef}
+} -result {jadel: single.spef line 1: net w has no driver; a driver is a *P port of direction I or B or a *I pin of direction O or B}
+
+test rcnet-20 {an output port as the only other pin is no driver} -body {
+    set text [edited $tree_text {*I *2:X O *D sky130_fd_sc_hd__buf_8} {{*I *2:X I *D sky130_fd_sc_hd__buf_8} {*P *2 O}}]
+    set text [edited $text {3 *4:A 5} {{3 *4:A 5} {4 *2 0}}]
+    failure {jadel::rcnet::read_spef $text tree.spef}
+} -result {jadel: tree.spef line 24: net w has no driver; a driver is a *P port of direction I or B or a *I pin of direction O or B}
+
+test rcnet-21 {an instance pin of direction B and an input port each drive} -body {
+    set bidirectional [edited $tree_text {*I *2:X O *D sky130_fd_sc_hd__buf_8} {{*I *2:X B *D sky130_fd_sc_hd__buf_8}}]
+    set port [string map {*2:X *2} [edited $tree_text {*I *2:X O *D sky130_fd_sc_hd__buf_8} {{*P *2:X I}}]]
+    list [dict get [jadel::rcnet::network [jadel::rcnet::read_spef $bidirectional] w] drivers] \
+        [dict get [jadel::rcnet::network [jadel::rcnet::read_spef $port] w] drivers]
+} -result {d:X d}
+
+test rcnet-22 {a network of a net without a driver fails} -body {
+    set undriven [dict create design undriven nets [dict create w [net_of \
+        {{node d:X direction I} {node a:A direction I}} {{a:A 1.0}} {{d:X a:A 100}}]]]
+    failure {jadel::rcnet::network $undriven w}
+} -result {jadel: rcnet: net w has no driver pin}
+
+# Unreadable input
+
+test rcnet-23 {a binary file fails with one short line} -body {
+    set bytes [binary format a*c*a* "*SPEF \x00\x01" {-1 -2 -128 0 10 -3 127} "\x00 *D_NET"]
+    set message [failure {jadel::rcnet::read_spef [encoding convertfrom utf-8 [string repeat $bytes 200]] binary.spef}]
+    list $message [expr {[string length $message] <= 120}]
+} -result {{jadel: binary.spef line 1 holds a NUL byte; the file is not SPEF text} 1}
+
+test rcnet-24 {a long garbled line is quoted cut at 80 characters} -body {
+    set text [edited $tree_text {*DIVIDER /} [list "garbled [string repeat abcdefghij 30]" {*DIVIDER /}]]
+    failure {jadel::rcnet::read_spef $text tree.spef}
+} -result "jadel: tree.spef line 10: cannot read 'garbled [string range [string repeat abcdefghij 8] 0 71]...'"
+
+test rcnet-25 {unprintable bytes of a quoted line are escaped} -body {
+    set text [edited $tree_text {*D_NET *1 10} [list {*D_NET *1 10} "*\x01\x7f\xe9\t\u2013 x"]]
+    failure {jadel::rcnet::read_spef $text tree.spef}
+} -result {jadel: tree.spef line 25: '*\x01\x7f\xe9\t\u2013 x' before *CONN, *CAP or *RES}
+
 cleanupTests

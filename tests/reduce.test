@@ -208,6 +208,13 @@ test reduce-18 {a load on a node that is no pin fails} -body {
     failure {jadel::reduce::awe $line10 0.05 10e9 {w:3 1.0}}
 } -result {jadel: reduce: load on w:3, which is no pin of the file}
 
+test reduce-18.1 {a SPEF net whose only driver is marked I fails before any reduction} -body {
+    set undriven [dict create design undriven nets [dict create w [net_of \
+        {{node d:X direction I} {node s:A direction I}} {{w:1 4.0} {s:A 2.0}} {{d:X w:1 100} {w:1 s:A 300}}]]]
+    set file [jadel::spef::write $undriven [file join $folder undriven.spef]]
+    failure {jadel::reduce -spef $file -quiet 1}
+} -match glob -result {jadel: */undriven.spef line 21: net w has no driver; a driver is a *P port of direction I or B or a *I pin of direction O or B}
+
 # Receiver loads from our Liberty
 
 set liberty_cells [jadel::check::read_liberty [jadel::path liberty typical jadel_typical.lib]]

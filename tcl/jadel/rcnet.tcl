@@ -21,6 +21,12 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
     set section ""
     set ended 1
 
+    set nul [string first \0 $text]
+    if {$nul >= 0} {
+        set number [expr {[regexp -all \n [string range $text 0 $nul]] + 1}]
+        jadel::fail "$source line $number holds a NUL byte; the file is not SPEF text"
+    }
+
     foreach line [split $text \n] {
         incr number
         set where "$source line $number"
@@ -33,7 +39,7 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
             continue
         }
         if {[catch {set words [split [regsub -all {\s+} $line " "] " "]}]} {
-            jadel::fail "$where: cannot read '$line'"
+            jadel::fail "$where: cannot read '[jadel::quote $line]'"
         }
         set keyword [lindex $words 0]
 
@@ -47,7 +53,7 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
                 set table [expr {$keyword eq "*C_UNIT" ? $capacitance_units : $resistance_units}]
                 lassign [lrange $words 1 end] scale unit
                 if {![string is double -strict $scale] || ![dict exists $table [string toupper $unit]]} {
-                    jadel::fail "$where: unreadable unit '$line'"
+                    jadel::fail "$where: unreadable unit '[jadel::quote $line]'"
                 }
                 dict set units [string index $keyword 1] [expr {$scale * [dict get $table [string toupper $unit]]}]
                 continue
@@ -87,6 +93,7 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
                     jadel::fail "$where: *END outside a *D_NET"
                 }
                 jadel::rcnet::check_total $nets $net $source
+                jadel::rcnet::check_driven $nets $net $source
                 set state body
                 set ended 1
                 continue
@@ -97,7 +104,7 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
         }
         if {[string index $keyword 0] eq "*" && $state ni {NAME_MAP net}
                 && ![regexp {^\*[A-Z_]+$} $keyword]} {
-            jadel::fail "$where: cannot read '$line'"
+            jadel::fail "$where: cannot read '[jadel::quote $line]'"
         }
 
         # Name map
@@ -115,7 +122,7 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
             if {[regexp {^\*[A-Z_]+$} $keyword]} {
                 continue
             }
-            jadel::fail "$where: cannot read '$line'"
+            jadel::fail "$where: cannot read '[jadel::quote $line]'"
         }
 
         # Net body
@@ -156,7 +163,7 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
                 }
             }
             default {
-                jadel::fail "$where: '$line' before *CONN, *CAP or *RES"
+                jadel::fail "$where: '[jadel::quote $line]' before *CONN, *CAP or *RES"
             }
         }
     }
@@ -172,10 +179,10 @@ proc jadel::rcnet::read_spef {text {source SPEF}} {
 
 proc jadel::rcnet::value {text where} {
     if {![string is double -strict $text]} {
-        jadel::fail "$where: '$text' is not a number"
+        jadel::fail "$where: '[jadel::quote $text]' is not a number"
     }
     if {$text < 0} {
-        jadel::fail "$where: negative value $text"
+        jadel::fail "$where: negative value [jadel::quote $text]"
     }
     return [expr {double($text)}]
 }
@@ -185,7 +192,7 @@ proc jadel::rcnet::unmap {map name where} {
     set head [lindex $parts 0]
     if {[string index $head 0] eq "*"} {
         if {![dict exists $map $head]} {
-            jadel::fail "$where: $head is not in the name map"
+            jadel::fail "$where: [jadel::quote $head] is not in the name map"
         }
         set head [dict get $map $head]
     }
@@ -204,7 +211,7 @@ proc jadel::rcnet::read_connection {netsName net words map where} {
     if {$kind ne "*N"} {
         set direction [lindex $rest 0]
         if {$direction ni {I O B}} {
-            jadel::fail "$where: pin $node has no direction I, O or B"
+            jadel::fail "$where: pin [jadel::quote $node] has no direction I, O or B"
         }
         dict set entry direction $direction
         set rest [lrange $rest 1 end]
@@ -229,7 +236,7 @@ proc jadel::rcnet::read_connection {netsName net words map where} {
                 set rest [lrange $rest 2 end]
             }
             default {
-                jadel::fail "$where: cannot read '$key' in a connection"
+                jadel::fail "$where: cannot read '[jadel::quote $key]' in a connection"
             }
         }
     }
@@ -255,7 +262,7 @@ proc jadel::rcnet::read_connection {netsName net words map where} {
 
 proc jadel::rcnet::coordinate {text where} {
     if {![string is double -strict $text]} {
-        jadel::fail "$where: coordinate '$text' is not a number"
+        jadel::fail "$where: coordinate '[jadel::quote $text]' is not a number"
     }
     return [expr {double($text)}]
 }
@@ -273,6 +280,22 @@ proc jadel::rcnet::check_total {nets net source} {
     if {abs($sum - $total) > 1e-5 * max(abs($total), 1e-3) + 1e-9} {
         jadel::fail "$source line [dict get $nets $net line]: net $net declares [format %.6g $total] fF but its capacitors add to [format %.6g $sum] fF"
     }
+}
+
+# A driver is a port of direction I or B or an instance pin of direction O or B.
+proc jadel::rcnet::is_driver {pin} {
+    set port [expr {[string first : [dict get $pin node]] < 0}]
+    set direction [dict get $pin direction]
+    return [expr {$port && $direction in {I B} || !$port && $direction in {O B}}]
+}
+
+proc jadel::rcnet::check_driven {nets net source} {
+    foreach pin [dict get $nets $net pins] {
+        if {[is_driver $pin]} {
+            return
+        }
+    }
+    jadel::fail "$source line [dict get $nets $net line]: net $net has no driver; a driver is a *P port of direction I or B or a *I pin of direction O or B"
 }
 
 # Node names
@@ -421,9 +444,7 @@ proc jadel::rcnet::network {parasitics net {loads {}}} {
         foreach pin [dict get $nets $name pins] {
             set node [dict get $pin node]
             {*}$add index names member $node $name
-            set direction [dict get $pin direction]
-            set port [expr {[string first : $node] < 0}]
-            if {$port && $direction in {I B} || !$port && $direction in {O B}} {
+            if {[is_driver $pin]} {
                 if {$name eq $net} {
                     lappend drivers $node
                 } else {
@@ -479,6 +500,9 @@ proc jadel::rcnet::network {parasitics net {loads {}}} {
     set result [dict create net $net nets $members names $names index $index member $member \
         cap $cap couplings $couplings resistors $resistors pins [dict get $nets $net pins] \
         drivers $drivers held $held]
+    if {![llength $drivers]} {
+        jadel::fail "rcnet: net $net has no driver pin"
+    }
     jadel::rcnet::check_connected $result
     return $result
 }
