@@ -46,4 +46,144 @@ test cli-8 {a check of a kind not built exits 1} -body {
     run_front_end check -against sta -corner typical
 } -result {1 {jadel: check: use -against spice -points unseen, or -against spice|sta -stages {CASE ...}|all}}
 
+# Errors in one line
+
+# Run as root, a read-only folder is still writable, so the build folder here lies
+# under a regular file, which fails for every user.
+proc blocked_build {} {
+    set folder [scratch cli_blocked]
+    set plain [file join $folder plain]
+    close [open $plain w]
+    return [file join $plain build]
+}
+
+proc with_build {build script} {
+    set ::env(JADEL_BUILD) $build
+    try {
+        uplevel 1 $script
+    } finally {
+        unset ::env(JADEL_BUILD)
+    }
+}
+
+test cli-9 {a build folder that cannot be made gives one line naming it and exit 1} -body {
+    set build [blocked_build]
+    with_build $build {
+        lassign [run_front_end reduce -against spice -spef [file join $tests_dir cases tree3.spef] \
+            -liberty [jadel::path liberty typical]] status output
+    }
+    list $status [llength [split $output \n]] \
+        [string match "jadel: cannot delete [file normalize $build]/runs/*: [file dirname $build] is a file, not a folder" $output]
+} -result {1 1 1}
+
+test cli-10 {a Tcl error from a file operation gives one jadel line that keeps its meaning} -body {
+    set build [blocked_build]
+    with_build $build {
+        lassign [run_front_end extract -cell inv_1] status output
+    }
+    list $status [llength [split $output \n]] [string match "jadel: *[file normalize $build]/extract/*" $output] \
+        [string match "*while executing*" $output]
+} -result {1 1 1 0}
+
+test cli-11 {-debug anywhere on the command line adds the Tcl stack} -body {
+    set build [blocked_build]
+    with_build $build {
+        lassign [run_front_end extract -debug -cell inv_1] status output
+    }
+    set lines [split $output \n]
+    list $status [string match "jadel: *[file normalize $build]/extract/*" [lindex $lines 0]] \
+        [expr {[llength $lines] > 3}] [string match "*while executing*" $output]
+} -result {1 1 1 1}
+
+test cli-12 {a missing input file gives one line naming it} -body {
+    run_front_end reduce -spef [file join [scratch cli_missing] none.spef]
+} -match glob -result {1 {jadel: cannot read */cli_missing/none.spef}}
+
+test cli-13 {a binary file given as SPEF fails with one short line} -body {
+    set folder [scratch cli_binary]
+    set channel [open [file join $folder b.spef] wb]
+    for {set i 0} {$i < 64} {incr i} {
+        puts -nonewline $channel [binary format c* {0 -1 -128 10 1 127 -2 42 0 -61}]
+    }
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        lassign [run_front_end reduce -spef b.spef] status output
+    } finally {
+        cd $here
+    }
+    list $status $output [expr {[string length $output] <= 120}]
+} -result {1 {jadel: b.spef line 1 holds a NUL byte; the file is not SPEF text} 1}
+
+test cli-14 {a file of high bytes without a NUL is quoted escaped and cut, in one short line} -body {
+    set folder [scratch cli_binary]
+    set bytes {}
+    for {set i 0} {$i < 2000} {incr i} {
+        lappend bytes [expr {$i % 3 ? 0x80 + $i % 0x7f : 1 + $i % 8}]
+    }
+    set channel [open [file join $folder h.spef] wb]
+    puts -nonewline $channel [binary format c* $bytes]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        lassign [run_front_end reduce -spef h.spef] status output
+    } finally {
+        cd $here
+    }
+    list $status [llength [split $output \n]] [string match {jadel: h.spef line 1: cannot read '\\x01\\x81\\x82\\x04*...'} $output] \
+        [expr {[string length $output] <= 120}]
+} -result {1 1 1 1}
+
+test cli-14.1 {a quoted line of 80 characters stays whole and one of 81 is cut} -body {
+    list [jadel::quote [string repeat x 80]] [jadel::quote [string repeat x 81]] \
+        [jadel::quote "[string repeat x 77]\x00"] [jadel::quote "[string repeat x 76]\x00"]
+} -result [list [string repeat x 80] "[string repeat x 80]..." "[string repeat x 77]..." "[string repeat x 76]\\x00"]
+
+test cli-14.2 {the package's file helpers fail as jadel errors naming the file and the reason} -body {
+    set plain [file normalize [file dirname [blocked_build]]]
+    set result {}
+    foreach script [list [list jadel::write_file [file join $plain lib x.lib] text] \
+            [list jadel::make_folder [file join $plain runs]] \
+            [list jadel::delete -force [file join $plain runs]] \
+            [list jadel::read_file [file dirname $plain]]] {
+        catch $script message options
+        lappend result [dict get $options -errorcode] [string map [list $plain PLAIN [file dirname $plain] FOLDER] $message]
+    }
+    set result
+} -result {JADEL {jadel: cannot write PLAIN/lib/x.lib: PLAIN is a file, not a folder} JADEL {jadel: cannot make folder PLAIN/runs: PLAIN is a file, not a folder} JADEL {jadel: cannot delete PLAIN/runs: PLAIN is a file, not a folder} JADEL {jadel: cannot read FOLDER: illegal operation on a directory}}
+
+# Options
+
+test cli-15 {a braced list pasted into the shell says which option took several words} -body {
+    run_front_end extract -cells "{inv_1" "nand2_1}"
+} -result {1 {jadel: option -cells takes one value but 2 words follow it; quote a list as one word, as in -cells "inv_1 nand2_1"}}
+
+test cli-16 {an option without a value is named} -body {
+    list [run_front_end extract -cell] [run_front_end characterise -cells -corner typical]
+} -result {{1 {jadel: option -cell has no value}} {1 {jadel: option -cells has no value}}}
+
+test cli-17 {a first word that is no option is named} -body {
+    run_front_end extract inv_1
+} -result {1 {jadel: 'inv_1' is not an option; options start with a dash}}
+
+test cli-18 {the README's extract example runs as written in bash} -body {
+    set readme [jadel::read_file [jadel::path README.md]]
+    if {![regexp {`(bin/jadel extract -cells [^`]*)`} $readme - command]} {
+        error "no extract example in the README"
+    }
+    set build [file join [scratch cli_readme] build]
+    set here [pwd]
+    cd [jadel::path]
+    try {
+        with_build $build {
+            set status [catch {exec bash -c $command 2>@1} output]
+        }
+    } finally {
+        cd $here
+    }
+    list $command $status [lsort [glob -tails -directory [file join $build extract] *.spice]]
+} -result {{bin/jadel extract -cells "nor3_1 buf_8"} 0 {sky130_fd_sc_hd__buf_8.spice sky130_fd_sc_hd__nor3_1.spice}}
+
 cleanupTests

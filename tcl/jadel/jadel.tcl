@@ -131,7 +131,7 @@ proc jadel::delete {args} {
     }
     foreach name $args {
         if {[catch {file delete {*}$force -- $name} message options]} {
-            fail "cannot delete $name: [file_reason $message $options]"
+            fail "cannot delete $name: [file_reason $message $options [file dirname $name]]"
         }
     }
 }

@@ -21,18 +21,20 @@ The project also needs `signoff`, the sign-off command installed on this machine
 
 | Command | Writes |
 |---|---|
-| `bin/jadel extract -cells {nor3_1 buf_8}` | `build/extract/CELL.spice` (RC netlist, ideal supplies), `build/extract/CELL.lvs.log` |
-| `bin/jadel characterise -cells {buf_8 nor3_1} -corner typical ?-jobs N? ?-out DIR?` | one Liberty per cell (library `jadel_typical_CELL`) and `jadel_typical.lib` merged from every per-cell file in the folder, in `build/lib/typical/` unless `-out` is given; cells that `signoff/pending` lists as not present go to `left_out/` |
-| `bin/jadel grid -cells {buf_8 nor3_1} -corner typical` | `grids/typical.tcl`, the index values added to the kit grid per cell, and the cells' unseen points |
-| `bin/jadel grid -cells {buf_8 nor3_1} -corner typical -points unseen` | the unseen points alone, from the kit index and the added values, with no simulation |
-| `bin/jadel check -against spice -points unseen -corner typical ?-cells {buf_8 nor3_1}? ?-jobs N?` | `build/check/unseen-typical.csv`, `doc/reports/unseen-typical.md`; exits 1 when a point misses |
-| `bin/jadel nets ?-nets {tree3 coupled}? ?-update \| -check?` | draws, checks and extracts the test stages into `build/nets/NET.mag`, `NET.v` and `NET.spef`; `-update` copies the changed ones to `tests/cases/`, `-check` fails when a committed one differs |
+| `bin/jadel extract -cells "nor3_1 buf_8"` | `build/extract/CELL.spice` (RC netlist, ideal supplies), `build/extract/CELL.lvs.log` |
+| `bin/jadel characterise -cells "buf_8 nor3_1" -corner typical ?-jobs N? ?-out DIR?` | one Liberty per cell (library `jadel_typical_CELL`) and `jadel_typical.lib` merged from every per-cell file in the folder, in `build/lib/typical/` unless `-out` is given; cells that `signoff/pending` lists as not present go to `left_out/` |
+| `bin/jadel grid -cells "buf_8 nor3_1" -corner typical` | `grids/typical.tcl`, the index values added to the kit grid per cell, and the cells' unseen points |
+| `bin/jadel grid -cells "buf_8 nor3_1" -corner typical -points unseen` | the unseen points alone, from the kit index and the added values, with no simulation |
+| `bin/jadel check -against spice -points unseen -corner typical ?-cells "buf_8 nor3_1"? ?-jobs N?` | `build/check/unseen-typical.csv`, `doc/reports/unseen-typical.md`; exits 1 when a point misses |
+| `bin/jadel nets ?-nets "tree3 coupled"? ?-update \| -check?` | draws, checks and extracts the test stages into `build/nets/NET.mag`, `NET.v` and `NET.spef`; `-update` copies the changed ones to `tests/cases/`, `-check` fails when a committed one differs |
 | `bin/jadel reduce -spef tests/cases/tree3.spef -tol 0.05 -model awe\|pi3\|lumped ?-fmax 10e9? ?-out FILE?` | prints, per net, the resistors and capacitors before and after and the share removed; `-out` writes the reduced SPEF (awe always, pi3 where every net has one driver and one sink) |
 | `bin/jadel reduce -against spice -spef "tests/cases/*.spef" -liberty build/lib/typical` | replays every net unreduced and reduced in ngspice, writes `build/check/reduce-typical.csv` and `doc/reports/reduce-typical.md`, and exits 1 when an awe delay or slew misses `-tol` |
 | `bin/jadel stage -driver buf_8 -arc "A X rise" -slew 40p -net tree3 ?-when STATE? ?-model awe\|pi3\|lumped? ?-source current\|thevenin? ?-sdf FILE?` | prints the stage's Ceff, the driver's delay and transition and each sink's, from `build/lib/typical` and the net's committed SPEF; `-sdf` writes it as SDF 3.0 |
 | `bin/jadel check -against "spice sta" -stages all ?-liberty DIR? ?-jobs N?` | times every case of `tests/cases/stages.tcl` with awe, pi3, lumped and the dmp Thevenin source, replays it in ngspice and OpenSTA, writes and reads back its SDF, writes `build/check/stages-typical.csv` and `doc/reports/stages-typical.md`, prints each awe miss, and exits 1 when one misses 5% or 2 ps |
 
 `make library CELLS="buf_8 nor3_1" JOBS=8` sets the cell set (default: all eight) and the number of ngspice processes (default: the core count). Runs are cached under `build/cache/`, so a second run of an unchanged deck is free.
+
+An option takes one word, so a list goes in quotes for the shell, as in `-cells "nor3_1 buf_8"`. Every error ends `bin/jadel` with one line starting `jadel:` and exit status 1, and `-debug` anywhere on the command line adds the Tcl stack. When `JADEL_BUILD` is set, the package writes there instead of `build/`, in tclsh and OpenSTA as in `bin/jadel`.
 
 ## Decks
 
