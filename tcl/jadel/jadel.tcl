@@ -66,7 +66,7 @@ proc jadel::quote {text {limit 80}} {
 # File errors
 
 # The reason a file operation failed, such as "permission denied", without Tcl's wording around it.
-# Tcl reports a folder under a regular file as "file already exists", so we name that file instead.
+# Tcl reports a path under a regular file as "file already exists" or "not a directory", so we name that file instead.
 proc jadel::file_reason {message options {folder ""}} {
     for {set parent $folder} {$parent ne [file dirname $parent]} {set parent [file dirname $parent]} {
         if {[file exists $parent]} {
