@@ -76,7 +76,7 @@ proc jadel::spice::version {} {
         jadel::require_tool ngspice
         set text [exec ngspice -v 2>@1]
         if {![regexp {ngspice-(\S+)} $text - number]} {
-            jadel::fail "cannot read the ngspice version from: $text"
+            jadel::fail "cannot read the ngspice version from: [jadel::quote $text]"
         }
         dict set memo version $number
     }
@@ -293,8 +293,8 @@ proc jadel::spice::launch_next {} {
         set pool(queue) [lrange $pool(queue) 1 end]
         set name [dict get $job name]
         set folder [jadel::build_path runs $name]
-        file delete -force $folder
-        file mkdir $folder
+        jadel::delete -force $folder
+        jadel::make_folder $folder
         jadel::write_file [file join $folder deck.sp] [dict get $job text]
         jadel::write_file [file join $folder .spiceinit] \
             [join [lmap line [split [string trim $init_lines] \n] {string trim $line}] \n]\n
@@ -360,7 +360,7 @@ proc jadel::spice::values {log {names {}}} {
             if {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
                 dict set result $name [expr {double($value)}]
             } elseif {$name in $names} {
-                jadel::fail "garbled value for $name: [string trim $line]"
+                jadel::fail "garbled value for $name: [jadel::quote [string trim $line]]"
             }
         }
     }
