@@ -115,11 +115,17 @@ test cli-11 {a garbled or empty lock file fails plainly and stays} -body {
 
 # Run as root, a read-only folder is still writable, so the build folder here lies
 # under a regular file, which fails for every user.
-proc blocked_build {} {
+# A build folder, or a folder inside it, whose parent is a regular file.
+proc blocked_build {{part ""}} {
     set folder [scratch cli_blocked]
-    set plain [file join $folder plain]
-    close [open $plain w]
-    return [file join $plain build]
+    if {$part eq ""} {
+        set plain [file join $folder plain]
+        close [open $plain w]
+        return [file join $plain build]
+    }
+    file mkdir [file join $folder build]
+    close [open [file join $folder build $part] w]
+    return [file join $folder build]
 }
 
 proc with_build {build script} {
@@ -138,11 +144,21 @@ test cli-19 {a build folder that cannot be made gives one line naming it and exi
             -liberty [jadel::path liberty typical]] status output
     }
     list $status [llength [split $output \n]] \
-        [string match "jadel: cannot delete [file normalize $build]/runs/*: [file dirname $build] is a file, not a folder" $output]
+        [expr {$output eq "jadel: cannot make folder [file normalize $build]: [file dirname $build] is a file, not a folder"}]
+} -result {1 1 1}
+
+test cli-19.1 {a run folder that cannot be made gives one line naming it} -body {
+    set build [blocked_build runs]
+    with_build $build {
+        lassign [run_front_end reduce -against spice -spef [file join $tests_dir cases tree3.spef] \
+            -liberty [jadel::path liberty typical]] status output
+    }
+    list $status [llength [split $output \n]] \
+        [string match "jadel: cannot delete [file normalize $build]/runs/*: [file normalize $build]/runs is a file, not a folder" $output]
 } -result {1 1 1}
 
 test cli-20 {a Tcl error from a file operation gives one jadel line that keeps its meaning} -body {
-    set build [blocked_build]
+    set build [blocked_build extract]
     with_build $build {
         lassign [run_front_end extract -cell inv_1] status output
     }
@@ -151,7 +167,7 @@ test cli-20 {a Tcl error from a file operation gives one jadel line that keeps i
 } -result {1 1 1 0}
 
 test cli-21 {-debug anywhere on the command line adds the Tcl stack} -body {
-    set build [blocked_build]
+    set build [blocked_build extract]
     with_build $build {
         lassign [run_front_end extract -debug -cell inv_1] status output
     }

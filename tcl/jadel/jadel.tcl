@@ -172,7 +172,7 @@ proc jadel::lock_holder {file} {
 # a newer lock puts it back.
 proc jadel::lock_build {} {
     set file [lock_file]
-    file mkdir [file dirname $file]
+    make_folder [file dirname $file]
     set mine $file.[pid]
     write_file $mine [pid]\n
     try {
