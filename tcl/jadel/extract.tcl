@@ -115,13 +115,18 @@ proc jadel::extract::magic {what folder script {allowed {}}} {
     set output [file join $folder magic.log]
     set errors [file join $folder magic.err]
 
-    # Run from the job's folder so that Magic reads no stray .magicrc and drops nothing elsewhere.
+    # Magic's hash order follows the addresses it allocates, and those follow the
+    # length of every path and environment string the process holds. So Magic runs
+    # in the job's folder with relative names only, in a fixed environment, and a
+    # clone anywhere extracts the same netlists.
+    set environment [list PATH=[file dirname $magic]:/usr/bin:/bin PDK_ROOT=[file dirname [jadel::kit::root]] \
+        HOME=/nonexistent LC_ALL=C]
     set here [pwd]
     cd $folder
     try {
         set failed [catch {
-            exec {*}$unrandomised $magic -dnull -noconsole -rcfile [jadel::kit::path magicrc] $script \
-                < /dev/null > $output 2> $errors
+            exec env -i {*}$environment {*}$unrandomised $magic -dnull -noconsole \
+                -rcfile [jadel::kit::path magicrc] [file tail $script] < /dev/null > $output 2> $errors
         } message]
     } finally {
         cd $here
@@ -164,13 +169,32 @@ proc jadel::extract::unrandomised {what} {
     return [list $setarch -R]
 }
 
+# run.tcl in the job's folder: the variables, then the script's own text, so that
+# Magic is given no path into the project.
+proc jadel::extract::magic_script {folder variables script} {
+    set lines {}
+    dict for {name value} $variables {
+        lappend lines [list set $name $value]
+    }
+    lappend lines [jadel::read_file $script]
+    return [jadel::write_file [file join $folder run.tcl] [join $lines \n]]
+}
+
+# A layout outside the kit is copied into the job's folder and loaded by its name there.
 proc jadel::extract::run_magic {mag folder short} {
     variable steps
-    set script [file join $folder run.tcl]
-    jadel::write_file $script [join [list \
-        [list set jadel_mag $mag] \
-        [list set jadel_folder $folder] \
-        [list source [jadel::path magic extract_cell.tcl]]] \n]\n
+    set root [file rootname [file tail $mag]]
+    set kit [file normalize [file join [jadel::kit::root] libs.ref [jadel::kit::library] mag]]
+    if {[file dirname $mag] eq $kit} {
+        set loaded $mag
+        set source $kit
+    } else {
+        file copy -force $mag [file join $folder $root.mag]
+        set loaded ./$root
+        set source $folder
+    }
+    set script [magic_script $folder [dict create jadel_mag $loaded jadel_folder .] \
+        [jadel::path magic extract_cell.tcl]]
     set text [jadel::extract::magic "extract $short" $folder $script]
     set output [file join $folder magic.log]
     foreach step $steps {
@@ -178,9 +202,12 @@ proc jadel::extract::run_magic {mag folder short} {
             jadel::fail "extract $short: magic stopped before '$step'; see $output"
         }
     }
-    set root [file rootname [file tail $mag]]
-    if {![regexp -line "^Cell $root read from path (.*)$" $text - source]
-        || [file normalize [string trim $source]] ne [file dirname $mag]} {
+    if {[regexp -line "^Cell $root read from current working directory$" $text]} {
+        set path .
+    } elseif {![regexp -line "^Cell $root read from path (.*)$" $text - path]} {
+        set path ""
+    }
+    if {$path eq "" || [file normalize [file join $folder [string trim $path]]] ne $source} {
         jadel::fail "extract $short: magic did not load $mag; see $output"
     }
     foreach suffix {ext res.ext} {

@@ -222,15 +222,6 @@ proc jadel::nets::check_stage {name data} {
 
 # Magic runs
 
-proc jadel::nets::magic_script {folder variables script} {
-    set lines {}
-    dict for {name value} $variables {
-        lappend lines [list set $name $value]
-    }
-    lappend lines [list source $script]
-    return [jadel::write_file [file join $folder run.tcl] [join $lines \n]\n]
-}
-
 proc jadel::nets::draw {name folder args} {
     variable steps
     set folder [file normalize $folder]
@@ -243,8 +234,7 @@ proc jadel::nets::draw {name folder args} {
     if {$mode ni {draw check}} {
         jadel::fail "drawing of $name: mode '$mode' is neither draw nor check"
     }
-    set variables [dict create jadel_stages [file normalize $stages] jadel_stage $name \
-        jadel_folder [file normalize $folder] jadel_mode $mode]
+    set variables [dict create jadel_stages stages.tcl jadel_stage $name jadel_folder . jadel_mode $mode]
     if {$mode eq "draw"} {
         check_stage $name [stage $name $stages]
     } else {
@@ -259,7 +249,8 @@ proc jadel::nets::draw {name folder args} {
     foreach stale [list $name.mag ${name}_flat.mag] {
         jadel::delete [file join $folder $stale]
     }
-    set script [magic_script $folder $variables [jadel::path magic draw_nets.tcl]]
+    file copy -force $stages [file join $folder stages.tcl]
+    set script [jadel::extract::magic_script $folder $variables [jadel::path magic draw_nets.tcl]]
 
     # The kit's tap cell carries mask hints that Magic complains about on every load.
     set started [clock milliseconds]
