@@ -344,6 +344,15 @@ proc jadel::extract::cut_count {rect rule unit} {
     return $count
 }
 
+# Magic's resistance of a set of contacts, whose cuts all lie in parallel.
+proc jadel::extract::contact_ohms {technology polarity contacts unit} {
+    set cuts 0
+    foreach rect $contacts {
+        incr cuts [cut_count $rect [dict get $technology cuts] $unit]
+    }
+    return [expr {[dict get $technology $polarity contact] / $cuts}]
+}
+
 proc jadel::extract::add_deduction {name resistor ohms} {
     upvar 1 $name deductions
     set sum [expr {[dict exists $deductions $resistor] ? [dict get $deductions $resistor] : 0.0}]
@@ -456,7 +465,8 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
                     lappend nearest [lindex $contact 0]
                 }
             }
-            dict set sides $name $key [dict create node $terminal contacts [lsort $nearest] distance $distance]
+            dict set sides $name $key [dict create node $terminal contacts [lsort $nearest] distance $distance \
+                stretch [lsort [lmap contact $contacts {lindex $contact 0}]]]
         }
         foreach key {sa sb sd} {
             dict set sides $name $key [format %.6g [expr {[dict get $geometry $key] * $unit}]]
@@ -476,6 +486,58 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
         }
     }
 
+    # Magic joins the cuts of one diffusion into one node where its reduction
+    # takes in the diffusion between them. Groups whose terminals reach one node
+    # over short branches are therefore one contact, of every cut in that diffusion.
+    set reached [dict create]
+    dict for {group members} $groups {
+        lassign $group polarity contacts
+        set contact [contact_ohms $technology $polarity $contacts $unit]
+        foreach member $members {
+            set side [dict get $sides {*}$member]
+            set terminal [dict get $side node]
+            if {![dict exists $neighbours $terminal] || [llength [dict get $neighbours $terminal]] != 1} {
+                continue
+            }
+            lassign [lindex [dict get $neighbours $terminal] 0] end - ohms
+            set diffusion [expr {[dict get $technology $polarity sheet] * [dict get $side distance]
+                / double([dict get $sides [lindex $member 0] width])}]
+            if {$ohms <= $diffusion + $contact / 2.0 && ![dict exists $diffusion_nodes $end]} {
+                dict lappend reached $end [list $group [dict get $side stretch]]
+            }
+        }
+    }
+    set joined [dict create]
+    dict for {end list} $reached {
+        lassign [lindex $list 0] first stretch
+        set first [resolve $joined $first]
+        foreach item [lrange $list 1 end] {
+            lassign $item group other
+            set group [resolve $joined $group]
+            set shared 0
+            foreach rect $other {
+                if {$rect in $stretch} {
+                    set shared 1
+                }
+            }
+            if {$group eq $first || [lindex $group 0] ne [lindex $first 0] || !$shared} {
+                continue
+            }
+            set stretch [lsort -unique [concat $stretch $other]]
+            set merged [list [lindex $first 0] [lsort -unique [concat [lindex $first 1] [lindex $group 1] $stretch]]]
+            set members [concat [dict get $groups $first] [dict get $groups $group]]
+            dict unset groups $first
+            dict unset groups $group
+            if {[dict exists $groups $merged]} {
+                lappend members {*}[dict get $groups $merged]
+            }
+            dict set groups $merged $members
+            dict set joined $first $merged
+            dict set joined $group $merged
+            set first $merged
+        }
+    }
+
     # Deductions: the diffusion and contact resistance that Magic drew, by its own
     # sheet and contact values, taken from the resistors that hold it
     set deductions [dict create]
@@ -483,11 +545,7 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
     dict for {group members} $groups {
         lassign $group polarity contacts
         set sheet [dict get $technology $polarity sheet]
-        set cuts 0
-        foreach rect $contacts {
-            incr cuts [cut_count $rect [dict get $technology cuts] $unit]
-        }
-        set contact [expr {[dict get $technology $polarity contact] / $cuts}]
+        set contact [contact_ohms $technology $polarity $contacts $unit]
         set terminals [lmap member $members {dict get $sides {*}$member node}]
         set contact_done 0
         set inner {}
