@@ -218,4 +218,108 @@ test terminals-18 {a terminal that Magic joins to another terminal across a cont
     jadel::extract::apply_terminal_rule nor3_1 $raw $resistance $layers $unit $technology
 } -returnCodes error -match glob -result {jadel: terminal rule of nor3_1: the layout contacts terminal * but Magic joins it straight to terminal *}
 
+# Terminal rule across the kit
+
+# Magic's work files of a kit cell, extracted once per test run.
+proc kit_parts {short} {
+    set folder [jadel::build_path extract $short]
+    if {![file exists [file join $folder terminals.txt]]} {
+        jadel::extract -cell $short
+    }
+    set cell [jadel::kit::cell_name $short]
+    set mag [jadel::kit::path mag $cell]
+    set raw [jadel::extract::read_netlist [jadel::read_file [file join $folder rc.spice]]]
+    set resistance [jadel::extract::read_res_ext [jadel::read_file [file join $folder $cell.res.ext]]]
+    set ext [jadel::extract::read_ext [jadel::read_file [file join $folder $cell.ext]]]
+    set unit [expr {[lindex [dict get $ext scale] 2] * 1e-8}]
+    set layers [jadel::extract::diffusion_layers [jadel::extract::mag_rects [jadel::read_file $mag]]]
+    set technology [jadel::extract::diffusion_resistance [jadel::read_file [jadel::kit::path tech]] \
+        [dict get $ext variant]]
+    return [dict create raw $raw resistance $resistance unit $unit layers $layers technology $technology]
+}
+
+proc terminal_lines {short pattern} {
+    jadel::extract -cell $short
+    set text [jadel::read_file [jadel::build_path extract $short terminals.txt]]
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+
+proc rule_resistor {short edits name} {
+    set parts [kit_parts $short]
+    dict with parts {}
+    set resistors [lmap element [dict get $raw resistors] {
+        expr {[dict exists $edits [lindex $element 0]] ? [lreplace $element 3 3 [dict get $edits [lindex $element 0]]] : $element}
+    }]
+    dict set raw resistors $resistors
+    set rule [jadel::extract::apply_terminal_rule $short $raw $resistance $layers $unit $technology]
+    lsearch -inline -index 0 [dict get $rule netlist resistors] $name
+}
+
+test terminals-19 {and2_0: terminals on different cuts of one diffusion, which Magic joins, share all its cuts} -body {
+    # X0 and X1 face cuts 0.14 um apart in one p diffusion and reach VPWR.n0 over
+    # 74.8 and 28.5 Ohm. R7 on from there is 218.9 Ohm and holds the three cuts in
+    # parallel, 195 Ohm.
+    terminal_lines and2_0 {^X[01] .*VPWR}
+} -result {{X0 nrd VPWR.t2 VPWR.n0 1 0.333333 74.7554 0} {X1 nrs VPWR.t1 VPWR.n0 1 0.21875 28.5349 0}}
+
+test terminals-20 {nand2b_2: a cut of the terminal's diffusion beside the gate holds its part of the contact} -body {
+    # X1's drain has one ndiffc in front of the gate and one below it. Magic's
+    # 168.5 Ohm holds 0.27 um of diffusion (38.6 Ohm) and both cuts (92.5 Ohm).
+    terminal_lines nand2b_2 {^X1 nrd}
+} -result {{X1 nrd VGND.t0 VGND.c0 1 0.321429 168.487 37.4156}}
+
+test terminals-21 {o221ai_1: a dead-end stub of diffusion on a terminal carries none of its current} -body {
+    # X9's drain has a 69.6 Ohm stub to a_109_47.n0 and a 456.8 Ohm resistor that
+    # holds its own diffusion and cut and the shared cut of X0 and X3.
+    list [terminal_lines o221ai_1 {^X9 nrd}] \
+        [lsearch -all -inline -regexp [split [jadel::read_file [jadel::build_path extract sky130_fd_sc_hd__o221ai_1.spice]] \n] {^R5[67] }]
+} -result {{{X9 nrd a_109_47.t0 a_109_47.c0 1 0.207692 456.844 61.9209}} {{R56 a_109_47.n0 a_109_47.c0 69.6005} {R57 a_109_47.c0 a_109_47.n1 61.9209}}}
+
+test terminals-22 {mux2i_1: the one resistor of a net of two contacted terminals holds both contacts} -body {
+    # Each end has three pdc cuts (195 Ohm) 0.135 um from its gate (26.6 Ohm), so
+    # 653.6 Ohm keeps 210.4 Ohm of interconnect.
+    list [terminal_lines mux2i_1 {a_27_297}] \
+        [lsearch -all -inline -regexp [split [jadel::read_file [jadel::build_path extract sky130_fd_sc_hd__mux2i_1.spice]] \n] {^R46 }]
+} -result {{{X0 nrd a_27_297.t0 a_27_297.c0 3 0.135 653.556 210.366} {X4 nrs a_27_297.t1 a_27_297.c1 3 0.135 653.556 210.366}} {{R46 a_27_297.c0 a_27_297.c1 210.366}}}
+
+test terminals-23 {a resistor between two contacted terminals that cannot hold both contacts fails} -body {
+    # Both ends give 443.19 Ohm, and the allowance is 5 + 44.32 Ohm: 393.87 Ohm at least.
+    list [rule_resistor mux2i_1 {R46 393.9} R46] \
+        [catch {rule_resistor mux2i_1 {R46 393.8} R46} message] $message
+} -result {{} 1 {jadel: terminal rule of mux2i_1: the layout contacts terminal a_27_297.t0 of X0, but Magic joins it straight to terminal a_27_297.t1}}
+
+test terminals-24 {xor3_4: a link to an uncontacted terminal stays that terminal's diffusion} -body {
+    # X15's source lies in X11's diffusion but no cut stands in front of its gate,
+    # so it keeps Magic's 51.4 Ohm to X11's contact node with nrs = 0.
+    set lines [terminal_lines xor3_4 {^X1[15] .*VGND}]
+    set parts [kit_parts xor3_4]
+    dict with parts {}
+    set rule [jadel::extract::apply_terminal_rule xor3_4 $raw $resistance $layers $unit $technology]
+    list $lines [lsearch -inline -index 0 [dict get $rule netlist resistors] R6]
+} -result {{{X11 nrd VGND.t7 VGND.c7 1 0.207692 257.88 47.9569} {X15 nrs VGND.t1 VGND.t1 0 0 0 0}} {R6 VGND.c7 VGND.t1 51.4291}}
+
+test terminals-25 {the cuts of a gate's side are those its diffusion reaches without crossing a gate} -body {
+    # Left of the gate: a cut in front of it and one in the diffusion below it.
+    # Right: a cut before the next gate, and one beyond it, which is not reached.
+    set layers [dict create n [dict create \
+        gates {{100 0 130 100} {250 0 280 100}} \
+        od {{0 0 100 100} {0 -60 60 0} {20 60 54 94} {10 -50 44 -16} {100 0 130 100}
+            {130 0 250 100} {150 20 184 54} {250 0 280 100} {280 0 350 100} {300 20 334 54}} \
+        contacts {{20 60 54 94} {10 -50 44 -16} {150 20 184 54} {300 20 334 54}}]]
+    lmap side {low high} {
+        lmap cut [jadel::extract::diffusion_cuts $layers n {100 0 130 100} 0 $side] {
+            list [lindex $cut 0] [format %.2f [lindex $cut 1]]
+        }
+    }
+} -result {{{{20 60 54 94} 63.00} {{10 -50 44 -16} 80.11}} {{{150 20 184 54} 37.00}}}
+
+test terminals-26 {a stub is dead only where it reaches no terminal and no port} -body {
+    set neighbours [dict create \
+        A.t0 {{A.n0 R0 1} {A.n1 R1 1}} A.n0 {{A.t0 R0 1} {A.n2 R2 1}} A.n2 {{A.n0 R2 1}} \
+        A.n1 {{A.t0 R1 1} {A A.R3 1}} A {{A.n1 R3 1}}]
+    list [jadel::extract::dead_end $neighbours A.t0 A.n0 {A.t0 X0} A] \
+        [jadel::extract::dead_end $neighbours A.t0 A.n1 {A.t0 X0} A] \
+        [jadel::extract::dead_end $neighbours A.t0 A.n1 {A.t0 X0} {}]
+} -result {1 0 1}
+
 cleanupTests

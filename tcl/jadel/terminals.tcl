@@ -143,10 +143,64 @@ proc jadel::extract::gate_geometry {layers polarity gate length width} {
             dict lappend sides high [list $contact [expr {$centre - $high}]]
         }
     }
+    set reached [dict create]
+    foreach side {low high} {
+        dict set reached $side [diffusion_cuts $layers $polarity $gate $axis $side]
+    }
     return [dict create axis $axis low $low high $high sa [expr {$low - $od_low}] \
         sb [expr {$od_high - $high}] \
         sd [expr {[llength $spacing] ? [tcl::mathfunc::min {*}$spacing] : 0}] \
-        contacts $sides]
+        contacts $sides cuts $reached]
+}
+
+proc jadel::extract::touching {first second} {
+    lassign $first ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    set x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    return [expr {$x >= 0 && $y >= 0 && ($x > 0 || $y > 0)}]
+}
+
+# Every diffusion contact that the diffusion on one side of a gate reaches without
+# crossing a gate, with its distance from the middle of the contact to the gate
+# edge. Magic joins all of them to that terminal, in front of the gate or not.
+proc jadel::extract::diffusion_cuts {layers polarity gate axis side} {
+    set gates [dict get $layers $polarity gates]
+    set pieces [lmap rect [dict get $layers $polarity od] {expr {$rect in $gates ? [continue] : $rect}}]
+    lassign $gate x1 y1 x2 y2
+    set edge [expr {$side eq "low" ? [lindex $gate $axis] : [lindex $gate [expr {$axis + 2}]]}]
+    set line [expr {$axis ? [list $x1 $edge $x2 $edge] : [list $edge $y1 $edge $y2]}]
+    set found {}
+    set queue {}
+    foreach piece $pieces {
+        set inward [expr {$side eq "low" ? [lindex $piece [expr {$axis + 2}]] <= $edge : [lindex $piece $axis] >= $edge}]
+        if {$inward && [touching $piece $line]} {
+            lappend queue $piece
+            dict set found $piece 1
+        }
+    }
+    while {[llength $queue]} {
+        set queue [lassign $queue piece]
+        foreach other $pieces {
+            if {![dict exists $found $other] && [touching $piece $other]} {
+                dict set found $other 1
+                lappend queue $other
+            }
+        }
+    }
+    lassign $line ex1 ey1 ex2 ey2
+    set cuts {}
+    foreach contact [dict get $layers $polarity contacts] {
+        if {[dict exists $found $contact]} {
+            lassign $contact cx1 cy1 cx2 cy2
+            set x [expr {($cx1 + $cx2) / 2.0}]
+            set y [expr {($cy1 + $cy2) / 2.0}]
+            set dx [expr {max($ex1 - $x, 0, $x - $ex2)}]
+            set dy [expr {max($ey1 - $y, 0, $y - $ey2)}]
+            lappend cuts [list $contact [expr {hypot($dx, $dy)}]]
+        }
+    }
+    return $cuts
 }
 
 # Magic's sheet resistance of diffusion and resistance of one diffusion contact
@@ -353,6 +407,31 @@ proc jadel::extract::contact_ohms {technology polarity contacts unit} {
     return [expr {[dict get $technology $polarity contact] / $cuts}]
 }
 
+proc jadel::extract::intersection {first second} {
+    lmap item $first {expr {$item in $second ? $item : [continue]}}
+}
+
+# Whether the network beyond node, seen from the terminal at start, holds no
+# device terminal and no port.
+proc jadel::extract::dead_end {neighbours start node diffusion_nodes ports} {
+    set seen [dict create $start 1 $node 1]
+    set queue [list $node]
+    while {[llength $queue]} {
+        set queue [lassign $queue current]
+        if {[dict exists $diffusion_nodes $current] || $current in $ports || [regexp {\.t[0-9]+$} $current]} {
+            return 0
+        }
+        foreach link [dict get $neighbours $current] {
+            set other [lindex $link 0]
+            if {![dict exists $seen $other]} {
+                dict set seen $other 1
+                lappend queue $other
+            }
+        }
+    }
+    return 1
+}
+
 proc jadel::extract::add_deduction {name resistor ohms} {
     upvar 1 $name deductions
     set sum [expr {[dict exists $deductions $resistor] ? [dict get $deductions $resistor] : 0.0}]
@@ -466,7 +545,7 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
                 }
             }
             dict set sides $name $key [dict create node $terminal contacts [lsort $nearest] distance $distance \
-                stretch [lsort [lmap contact $contacts {lindex $contact 0}]]]
+                cuts [dict get $geometry cuts $side]]
         }
         foreach key {sa sb sd} {
             dict set sides $name $key [format %.6g [expr {[dict get $geometry $key] * $unit}]]
@@ -475,55 +554,118 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
         dict set sides $name polarity $polarity
     }
 
-    # Contact groups: the terminals that one set of contact cuts serves
-    set groups [dict create]
+    # Links that carry a terminal's current: a dead-end stub of diffusion carries
+    # none, and a link to an uncontacted terminal is that terminal's own diffusion.
+    set contacted [dict create]
     dict for {name entry} $sides {
         foreach key {nrd nrs} {
-            set side [dict get $entry $key]
-            if {[llength [dict get $side contacts]]} {
-                dict lappend groups [list [dict get $entry polarity] [dict get $side contacts]] [list $name $key]
+            set node [dict get $entry $key node]
+            if {[dict exists $contacted $node]} {
+                jadel::fail "terminal rule of $cell: [lindex [dict get $contacted $node] 0] and $name share terminal node $node"
+            }
+            if {[llength [dict get $entry $key contacts]]} {
+                dict set contacted $node [list $name $key]
             }
         }
+    }
+    set paths [dict create]
+    dict for {node -} $contacted {
+        set links [expr {[dict exists $neighbours $node] ? [dict get $neighbours $node] : {}}]
+        dict set paths $node [lmap link $links {
+            set other [lindex $link 0]
+            if {[dead_end $neighbours $node $other $diffusion_nodes [dict get $netlist ports]]
+                || ([dict exists $diffusion_nodes $other] && ![dict exists $contacted $other])} {
+                continue
+            }
+            set link
+        }]
+    }
+
+    # Cuts of each contacted terminal: its nearest in front of the gate, and every
+    # other cut of its diffusion that lies nearer to it than to any other
+    # contacted terminal, since Magic joins them all in parallel.
+    set owners [dict create]
+    dict for {terminal member} $contacted {
+        lassign $member name key
+        foreach cut [dict get $sides $name $key cuts] {
+            lassign $cut rect distance
+            dict lappend owners [list [dict get $sides $name polarity] $rect] [list $terminal $distance]
+        }
+    }
+    set cuts [dict create]
+    dict for {terminal member} $contacted {
+        lassign $member name key
+        set polarity [dict get $sides $name polarity]
+        set own [dict get $sides $name $key contacts]
+        foreach cut [dict get $sides $name $key cuts] {
+            lassign $cut rect distance
+            set nearest 1
+            foreach owner [dict get $owners [list $polarity $rect]] {
+                if {[lindex $owner 1] < $distance} {
+                    set nearest 0
+                }
+            }
+            if {$nearest} {
+                lappend own $rect
+            }
+        }
+        dict set cuts $terminal [lsort -unique $own]
+    }
+
+    # Contact groups: the terminals that share a cut
+    set groups [dict create]
+    dict for {terminal member} $contacted {
+        lassign $member name key
+        set polarity [dict get $sides $name polarity]
+        set members [list $member]
+        set rects [dict get $cuts $terminal]
+        dict for {group list} $groups {
+            lassign $group other shared
+            if {$other eq $polarity && [llength [intersection $shared $rects]]} {
+                lappend members {*}$list
+                set rects [lsort -unique [concat $rects $shared]]
+                dict unset groups $group
+            }
+        }
+        dict set groups [list $polarity $rects] $members
     }
 
     # Magic joins the cuts of one diffusion into one node where its reduction
     # takes in the diffusion between them. Groups whose terminals reach one node
-    # over short branches are therefore one contact, of every cut in that diffusion.
+    # over short branches are therefore one contact, of every cut that their
+    # diffusion reaches, and those branches are diffusion alone.
     set reached [dict create]
     dict for {group members} $groups {
-        lassign $group polarity contacts
-        set contact [contact_ohms $technology $polarity $contacts $unit]
+        lassign $group polarity rects
+        set contact [contact_ohms $technology $polarity $rects $unit]
         foreach member $members {
             set side [dict get $sides {*}$member]
             set terminal [dict get $side node]
-            if {![dict exists $neighbours $terminal] || [llength [dict get $neighbours $terminal]] != 1} {
+            if {[llength [dict get $paths $terminal]] != 1} {
                 continue
             }
-            lassign [lindex [dict get $neighbours $terminal] 0] end - ohms
+            lassign [lindex [dict get $paths $terminal] 0] end - ohms
             set diffusion [expr {[dict get $technology $polarity sheet] * [dict get $side distance]
                 / double([dict get $sides [lindex $member 0] width])}]
             if {$ohms <= $diffusion + $contact / 2.0 && ![dict exists $diffusion_nodes $end]} {
-                dict lappend reached $end [list $group [dict get $side stretch]]
+                dict lappend reached $end [list $group $member [lmap cut [dict get $side cuts] {lindex $cut 0}]]
             }
         }
     }
     set joined [dict create]
+    set meeting [dict create]
     dict for {end list} $reached {
-        lassign [lindex $list 0] first stretch
+        lassign [lindex $list 0] first member stretch
         set first [resolve $joined $first]
         foreach item [lrange $list 1 end] {
-            lassign $item group other
+            lassign $item group other rects
             set group [resolve $joined $group]
-            set shared 0
-            foreach rect $other {
-                if {$rect in $stretch} {
-                    set shared 1
-                }
-            }
-            if {$group eq $first || [lindex $group 0] ne [lindex $first 0] || !$shared} {
+            if {$group eq $first || [lindex $group 0] ne [lindex $first 0] || ![llength [intersection $stretch $rects]]} {
                 continue
             }
-            set stretch [lsort -unique [concat $stretch $other]]
+            dict set meeting $member 1
+            dict set meeting $other 1
+            set stretch [lsort -unique [concat $stretch $rects]]
             set merged [list [lindex $first 0] [lsort -unique [concat [lindex $first 1] [lindex $group 1] $stretch]]]
             set members [concat [dict get $groups $first] [dict get $groups $group]]
             dict unset groups $first
@@ -538,8 +680,24 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
         }
     }
 
-    # Deductions: the diffusion and contact resistance that Magic drew, by its own
-    # sheet and contact values, taken from the resistors that hold it
+    # Diffusion and contact of each contacted terminal, by Magic's own sheet and
+    # contact values
+    set expected [dict create]
+    set group_of [dict create]
+    dict for {group members} $groups {
+        lassign $group polarity contacts
+        set contact [contact_ohms $technology $polarity $contacts $unit]
+        foreach member $members {
+            lassign $member name key
+            set terminal [dict get $sides $name $key node]
+            dict set expected $terminal [expr {[dict get $technology $polarity sheet]
+                * [dict get $sides $name $key distance] / double([dict get $sides $name width]) + $contact}]
+            dict set group_of $terminal $group
+        }
+    }
+
+    # Deductions: the diffusion and contact resistance that Magic drew, taken
+    # from the resistors that hold it
     set deductions [dict create]
     set branches [dict create]
     dict for {group members} $groups {
@@ -552,16 +710,22 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
 
         # Diffusion: a short branch is diffusion alone and goes whole; a long one
         # holds the contact too, with any interconnect that Magic merged into it.
+        # Magic merges a net of two contacted terminals into one resistor, which
+        # must then hold both terminals' diffusion and contact.
         foreach member $members {
             lassign $member name key
             set terminal [dict get $sides $name $key node]
-            if {![dict exists $neighbours $terminal]} {
+            set links [dict get $paths $terminal]
+            if {![llength $links]} {
                 continue
             }
-            set links [dict get $neighbours $terminal]
             foreach link $links {
-                if {[dict exists $diffusion_nodes [lindex $link 0]]} {
-                    jadel::fail "terminal rule of $cell: the layout contacts terminal $terminal of $name, but Magic joins it straight to terminal [lindex $link 0]"
+                lassign $link other resistor ohms
+                if {[dict exists $contacted $other] && ([llength $links] != 1 || [llength [dict get $paths $other]] != 1
+                    || [dict get $group_of $other] eq $group
+                    || $ohms < [dict get $expected $terminal] + [dict get $expected $other]
+                        - [allowance [expr {[dict get $expected $terminal] + [dict get $expected $other]}]])} {
+                    jadel::fail "terminal rule of $cell: the layout contacts terminal $terminal of $name, but Magic joins it straight to terminal $other"
                 }
             }
             set diffusion [expr {$sheet * [dict get $sides $name $key distance] / double([dict get $sides $name width])}]
@@ -573,7 +737,7 @@ proc jadel::extract::apply_terminal_rule {cell netlist resistance layers unit te
                 continue
             }
             lassign [lindex $links 0] middle branch ohms
-            if {$ohms > $diffusion + $contact / 2.0} {
+            if {$ohms > $diffusion + $contact / 2.0 && ![dict exists $meeting $member]} {
                 add_deduction deductions $branch [expr {$diffusion + ($contact_done ? 0 : $contact)}]
                 set contact_done 1
             } else {
