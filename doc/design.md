@@ -26,7 +26,19 @@ The capacitance check then requires each net's capacitance to every other net an
 
 The combined models add `rsh` times `nrd` (or `nrs`) in series with each diffusion terminal, where `nrd` is the distance from the middle of the contact to the gate over the width. `extresist` draws the same stretch of diffusion, with the contact's resistance, as resistors. Counting both would count that resistance twice, and leaving `nrd` unset would give every terminal the models' default of 0.14/w, about 259 Ohm at w = 1 um on a pfet, stack diffusions included. One rule serves every terminal, supply or signal. A contacted terminal moves to its contact node and gets `nrd` or `nrs` by the models' definition, measured on the layout from the gate edge to the middle of the nearest contact on that side. An uncontacted stack diffusion keeps Magic's resistor with `nrd = nrs = 0`, since the definition gives it no value.
 
-Magic merges resistors in series, so the contact node is often gone from its network. In nor3_1, Y's branch to X4 is one 223.3 Ohm resistor, which holds three pdc cuts at 585 Ohm each (195 Ohm), 0.135 um of p-diffusion at 197 Ohm per square (26.6 Ohm) and 1.7 Ohm of local interconnect. We therefore take out of each resistor the diffusion and contact resistance that Magic drew into it, by Magic's own sheet and contact values from the technology file, and keep what is left as interconnect from the contact node on. A contact counts one cut for each 0.17 um square that the output style's cut rule fits. A branch between a terminal and a node that several terminals of one contact share is diffusion alone and goes whole, and the resistor on from that node holds the contact. A remainder below zero by more than 5 Ohm and 10% stops the cell. `build/extract/CELL/terminals.txt` lists each terminal with its contact node, cut count, `nrd` or `nrs`, the resistance Magic had on it and the interconnect kept.
+Magic merges resistors in series, so the contact node is often gone from its network. In nor3_1, Y's branch to X4 is one 223.3 Ohm resistor, which holds three pdc cuts at 585 Ohm each (195 Ohm), 0.135 um of p-diffusion at 197 Ohm per square (26.6 Ohm) and 1.7 Ohm of local interconnect. We therefore take out of each resistor the diffusion and contact resistance that Magic drew into it, by Magic's own sheet and contact values from the technology file, and keep what is left as interconnect from the contact node on. A contact counts one cut for each 0.17 um square that the output style's cut rule fits. A branch between a terminal and a node that several terminals of one contact share is diffusion alone and goes whole, and the resistor on from that node holds the contact. A remainder below zero by more than 5 Ohm and 10% stops the cell.
+
+Magic gives every cut its own contact resistor and joins all cuts that a diffusion reaches without crossing a gate, whether or not they stand in front of the gate. A terminal's contact therefore holds its nearest cuts and every other cut of its diffusion that lies nearer to it than to any other contacted terminal, and terminals that share a cut form one group. nand2b_2's X1 has a second cut below its gate, and Magic's 168.5 Ohm holds 38.6 Ohm of diffusion and both cuts in parallel (92.5 Ohm). Where the branches of two groups in one diffusion meet at one node, Magic has taken the diffusion between their cuts into its reduction, and the groups become one contact of all the diffusion's cuts. In and2_0, X0 and X1 face different cuts and meet at VPWR.n0, from which 218.9 Ohm holds the three cuts (195 Ohm). Three more forms of Magic's network are read as follows.
+
+| Form | Example | Rule |
+|---|---|---|
+| dead-end diffusion beyond a terminal | o221ai_1's X9 drain, a 69.6 Ohm stub | carries no current and stays, hanging from the contact node |
+| a net of two contacted terminals, merged into one resistor | mux2i_1's a_27_297, 653.6 Ohm | the resistor holds both terminals' diffusion and contact, and 210.4 Ohm of interconnect stays between the two contact nodes |
+| a contacted terminal joined to an uncontacted one in its diffusion | xor3_4's X15 source, 51.4 Ohm to X11's | Magic's resistor stays as the uncontacted terminal's diffusion, with `nrs = 0` |
+
+A resistor that joins two contacted terminals and cannot hold both contacts stops the cell, as does a terminal whose only path leads through another terminal.
+
+Magic's reduction turns loops of diffusion, cuts and local interconnect into stars, and a star's resistors no longer split into diffusion, contact and interconnect. Where two groups meet, we take the branches whole as diffusion and the contact from the resistor on, so the interconnect kept there also holds the share of the diffusion between the cuts that the star moved into it. In mux2_2 the branches of X7 and X10 are 87.5 and 109.2 Ohm against 38.6 and 50.0 Ohm of diffusion, and R82 keeps 88.9 Ohm after its two cuts. The error stays within one cut's resistance, and an exact split would need Magic's network before reduction. `build/extract/CELL/terminals.txt` lists each terminal with its contact node, cut count, `nrd` or `nrs`, the resistance Magic had on it and the interconnect kept.
 
 `sa`, `sb` and `sd` come from the layout as BSIM4 defines them. `sa` and `sb` are the distances from the gate's edges to the ends of its diffusion, across any other gates in it, and `sd` is the distance to the nearest neighbouring gate in the same diffusion, or 0. The kit CDL gives sa = sb = 0.265 and sd = 0.28 on every device of the eight cells, where the layout gives, for instance, 0.26, 1.1 and 0.27 for nor3_1's X4. `terminals.txt` lists both. We choose every value by these definitions and never because it moves the kit median. `doc/reports/extraction-study-typical.md` records the kit median after each rule.
 
