@@ -1,6 +1,9 @@
-package require tcltest
-
 set here [file dirname [file normalize [info script]]]
+
+# The front end started by the tests writes under build/test too; set before
+# tcltest loads, which would report it as a changed environment.
+set env(JADEL_BUILD) [file join [file dirname $here] build test front_end]
+package require tcltest
 tcltest::configure -testdir $here -singleproc 1 {*}$argv
 
 # Count over every file; cleanupTests must not reset the totals between files.

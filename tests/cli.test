@@ -60,7 +60,7 @@ proc front_end_copy {name} {
 }
 
 proc run_copy {folder args} {
-    set status [catch {exec tclsh [file join $folder bin jadel] {*}$args 2>@1} output]
+    set status [catch {exec env JADEL_BUILD=[file join $folder build] tclsh [file join $folder bin jadel] {*}$args 2>@1} output]
     regsub {\nchild process exited abnormally$} $output "" output
     return [list $status $output]
 }
@@ -72,7 +72,8 @@ proc gone_process {} {
 test cli-9 {a second run on a held build folder stops at once naming the holder, and the first ends well} -body {
     set folder [front_end_copy cli_lock_two]
     set lock [file join $folder build jadel.lock]
-    set first [open |[list tclsh [file join $folder bin jadel] extract -cells {inv_1 nand2_1} 2>@1] r]
+    set first [open |[list env JADEL_BUILD=[file join $folder build] tclsh [file join $folder bin jadel] \
+        extract -cells {inv_1 nand2_1} 2>@1] r]
     set holder [pid $first]
     for {set wait 0} {![file exists $lock] && $wait < 500} {incr wait} {
         after 10
@@ -129,11 +130,12 @@ proc blocked_build {{part ""}} {
 }
 
 proc with_build {build script} {
+    set saved $::env(JADEL_BUILD)
     set ::env(JADEL_BUILD) $build
     try {
         uplevel 1 $script
     } finally {
-        unset ::env(JADEL_BUILD)
+        set ::env(JADEL_BUILD) $saved
     }
 }
 

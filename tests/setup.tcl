@@ -5,8 +5,13 @@ set tests_dir [file dirname [file normalize [info script]]]
 set auto_path [linsert $auto_path 0 [file join [file dirname $tests_dir] tcl]]
 package require jadel
 
-# Tests write under build/test so that they never touch the main job's results.
+# Tests write under build/test so that they never touch the main job's results,
+# and the front end they start does the same, so a library build's lock on build/
+# never stops them.
 set jadel::build [file join [file dirname $tests_dir] build test]
+if {![info exists env(JADEL_BUILD)]} {
+    set env(JADEL_BUILD) [file join $jadel::build front_end]
+}
 set jadel::verbose 0
 
 # A shared machine can hold the tests' ngspice runs to fewer processes than cores.

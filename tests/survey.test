@@ -136,13 +136,11 @@ test survey-10 {bin/jadel extract -list exits 1 on a failing cell with no row, a
     set list [jadel::write_file [file join $folder cells.tcl] "set cells no_such_cell\n"]
     set report [file join $folder report.md]
     set front [file join [file dirname $tests_dir] bin jadel]
-    set env(JADEL_BUILD) [file join $folder build]
     set unlisted [catch {exec tclsh $front extract -list $list -jobs 1 -report $report \
         -pending [pending_file survey_front_empty {}] 2>@1} first]
     set listed [catch {exec tclsh $front extract -list $list -jobs 1 -report $report \
         -pending [pending_file survey_front_row {"build:extract:no_such_cell   not in the kit"}] 2>/dev/null} second]
     set mixed [catch {exec tclsh $front extract -kit -cells inv_1 2>@1} third]
-    unset env(JADEL_BUILD)
     list $unlisted [regexp {0 of 1 cells extract} $first] [regexp {no build:extract row in \S+: no_such_cell} $first] \
         $listed [file exists $report] $mixed [string match {*-kit takes every combinational cell*} $third]
 } -result {1 1 1 0 1 1 1}
