@@ -13,7 +13,7 @@ It is a Tcl package. `package require jadel` works in tclsh and inside OpenSTA's
 | `make library` | the main job: extracts the eight cells of the locked list and characterises them at the typical corner into `liberty/typical/` |
 | `make test` | runs the test suite (`tests/all.tcl`), which ends with a line `N passed, N failed, N skipped` |
 
-Both need magic, netgen, ngspice, OpenSTA (`sta`), yosys, tclsh 8.6 with tcllib, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs Debian's tcllib when it is missing and fails early when a tool is not on the path.
+Both need magic, netgen, ngspice, OpenSTA (`sta`), yosys, tclsh 8.6 with tcllib, `setarch` from util-linux, and the sky130A kit under `$PDK_ROOT`. Magic runs under `setarch -R`, so that an extraction repeats byte for byte, and `make library` on a fresh clone writes the committed Liberty exactly. `.ci/run` installs Debian's tcllib when it is missing and fails early when a tool is not on the path.
 
 The project also needs `signoff`, the sign-off command installed on this machine. CI runs `signoff run signoff/jadel.toml` on the libraries it has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every cell, arc, corner, command and fault that is not built or not met yet, each with its reason.
 
@@ -22,6 +22,8 @@ The project also needs `signoff`, the sign-off command installed on this machine
 | Command | Writes |
 |---|---|
 | `bin/jadel extract -cells "nor3_1 buf_8"` | `build/extract/CELL.spice` (RC netlist, ideal supplies), `build/extract/CELL.lvs.log` |
+| `bin/jadel extract -kit ?-jobs N?` | extracts every combinational cell of the kit, each in its own process, and writes `doc/reports/extraction-kit.md` with the count and each failing cell's first message; exits 1 when a failing cell has no `build:extract:CELL` row in `signoff/pending`, or a listed cell extracts |
+| `bin/jadel extract -list tests/cases/kit_cells.tcl ?-jobs N?` | the same for the cells of a list, with the report in `build/reports/` |
 | `bin/jadel characterise -cells "buf_8 nor3_1" -corner typical ?-jobs N? ?-out DIR?` | one Liberty per cell (library `jadel_typical_CELL`) and `jadel_typical.lib` merged from every per-cell file in the folder, in `build/lib/typical/` unless `-out` is given; cells that `signoff/pending` lists as not present go to `left_out/` |
 | `bin/jadel grid -cells "buf_8 nor3_1" -corner typical` | `grids/typical.tcl`, the index values added to the kit grid per cell, and the cells' unseen points |
 | `bin/jadel grid -cells "buf_8 nor3_1" -corner typical -points unseen` | the unseen points alone, from the kit index and the added values, with no simulation |

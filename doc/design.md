@@ -16,6 +16,24 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 `magic/extract_cell.tcl` loads the kit's `.mag` with `extract path` under `build/extract/CELL/`, so that Magic never writes into the kit's folder. From one `.ext` it writes three netlists: a plain one for LVS (`ext2spice lvs`), a C-only one (`cthresh 0`) that serves as the reference for capacitance, and Magic's RC netlist (`extresist` with `cthresh 0` and `rthresh 0`). We take the devices and resistors of the RC netlist, rebuild its capacitors and source and drain terminals by the two rules below, and write the result to `build/extract/CELL.spice`. The supply nets VPWR, VGND, VPB and VNB are ideal: their fragments are merged into the port, because rail drop belongs to power-grid analysis. Signal nets keep every R and C, coupling included.
 
+### Across the kit
+
+The rules serve any cell of the kit, not only the eight we characterise. `bin/jadel extract -kit` extracts every combinational cell of sky130_fd_sc_hd, which is every LEF macro with no pin of `USE CLOCK`, less the taps, fills, decaps, diodes, the tie cell conb, the probes and the lpflow cells. Each cell runs in a tclsh of its own, so one failure never stops the others, and `doc/reports/extraction-kit.md` gives the count and each failing cell's first message. A cell that fails must stand on `signoff/pending` as `build:extract:CELL`, and the command exits 1 when a failing cell has no such row or a listed cell extracts.
+
+The first survey, at 59434a9 on 2026-12-20, extracted 245 of 317 cells and stopped 72 in seven ways. Each was fixed in the rule it came from, as the subsections below describe, and the survey in `doc/reports/extraction-kit.md`, run after the fixes on the same day, extracts all 317. None of the fixes changed a netlist of the eight locked cells, compared byte for byte before and after each.
+
+| Failure | Cells | Smallest case | Cause | Fix |
+|---|---|---|---|---|
+| netgen's device count differs | 9 | a21oi_2 | the layout draws one transistor chain per finger where the CDL shares one middle net | identical chains' middle nets are joined in both netlists (Checks) |
+| terminal fragment with no resistor path | 6 | einvp_2 | a port label over a contact, renamed away when the terminal rule joined two nodes | the joined node keeps the net's name (Source and drain resistance) |
+| negative capacitor | 18 | and2_1 | `extresist` gives some fragments a negative share, which `ext2spice` writes as a capacitor | Magic's capacitors are replaced anyway, so that netlist is read with them (Capacitance) |
+| no resistor beyond a node holds the contact | 27 | and2_0 | Magic joins every cut of a diffusion, and two terminals' branches meet before their contact | contact groups take every cut of their diffusion and merge where they meet |
+| Magic's resistor smaller than its diffusion and contact | 5 | nand2b_2 | cuts outside the gate's width, dead-end stubs, meeting groups | the same groups, and stubs left hanging from the contact node |
+| two terminals of one device joined straight | 6 | mux2i_1 | a net of two contacted terminals is one merged resistor | that resistor holds both contacts |
+| more than one subcircuit | 1 | macro_sparecell | a hierarchical layout | subcells flattened in Magic and in the CDL (Hierarchical cells) |
+
+`tests/cases/kit_cells.tcl` holds the 27 kit cells that CI extracts in every run, written by `tests/tools/kit_cells.tcl`. For each failure class it takes the cell with the fewest devices that showed it, and for each function family (drive strength, inverted inputs and output sense set aside) with three or more transistors of one kind in series and no member among the eight, the member with the fewest devices. Each class has a test on its smallest case in `tests/extract.test` or `tests/terminals.test`.
+
 ### Hierarchical cells
 
 macro_sparecell is built from other kit cells, two nand2_2, two nor2_2, two inv_2 and a conb_1. Magic flattens every subcell instance into the cell before it extracts, so that all three netlists are flat like every other cell's, and it saves the flat layout as `build/extract/CELL/layout.mag`, from which the terminal rule takes its geometry. For a flat cell that file equals the kit's `.mag`. The subcells' labels are dropped in the flattening, since `extresist` (Magic 8.3.629) crashes on the `instance/label` net names that they would leave, and the inner nets take Magic's generated names. On the CDL side, each instance line is replaced by the devices of its kit cell, with the inner nets and devices named after the instance.
@@ -69,7 +87,11 @@ netgen compares the plain netlist with the kit CDL after each CDL M-card is rewr
 
 The CDL draws a stack of m fingers as one chain of m-fold devices whose middle nets all fingers share, while the layout often builds one chain per finger with middle nets of its own. In a21oi_2 the two A1-A2 chains have the middle nets `a_114_47#` and `a_285_47#`, where the CDL has one net `sndA1`. netgen merges parallel devices only, so its device counts differ and the comparison fails. Identical chains between the same nets hold their middle nets at one voltage, so we join such nets in both netlists before netgen sees them (`build/extract/CELL/lvs.spice` and `cdl.spice`). A net is joined only when no port names it, only sources and drains touch it, and it sees the same devices as its partners, by model, w, l, gate, bulk and far-side net, in the same proportions. A chain with its gates in the other order, or with another width, keeps its own net and fails LVS. The join renames nets and leaves every device as it is, so the device check still compares the RC netlist with Magic's plain netlist one device at a time, on Magic's own nets.
 
-Magic writes widths in micrometres (`w=0.65`), which the models read through the `.option scale=1.0u` in `models_global.spice`, as they read the kit netlist's `w=650000u`. Capacitors are sorted and renumbered, so the netlist is the same byte for byte between runs.
+Magic writes widths in micrometres (`w=0.65`), which the models read through the `.option scale=1.0u` in `models_global.spice`, as they read the kit netlist's `w=650000u`.
+
+### Repeatable runs
+
+Magic walks some of its hash tables in address order, so two extractions of one layout used to differ in the sixth digit. Three extractions of fa_1 gave three netlists, and `make library` on a fresh clone moved 14 Liberty lines. Rounding would not help, since a value near a rounding boundary still flips. Every Magic run therefore goes through `setarch -R`, which turns off address-space randomisation, and stops when that cannot be had. That alone left the addresses depending on the length of every path and environment string in the process. fa_1 extracted under two build folders of different path length differed in three capacitors. So Magic runs in its job's folder with relative names only. `run.tcl` holds the script's own text rather than a path to it, a layout from outside the kit is copied in and loaded by its name, and the environment is fixed (`PATH`, `PDK_ROOT`, `HOME` and `LC_ALL`). A test extracts fa_1 three times and requires identical netlists. Capacitors are also sorted and renumbered, so the order of Magic's output never reaches the netlist.
 
 ## Logic and arcs
 
