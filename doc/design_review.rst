@@ -141,6 +141,26 @@ Findings
      - Our Liberty gives every input pin receiver_capacitance1 and receiver_capacitance2 over its slew index, and the stage times each receiver on the first until its input's threshold and on the second after it, repeating the lookup until the slews settle.
      - ``receiver-*`` tests, and the fanout case of the stage check (worst 0.90).
 
+Third round
+-----------
+
+The third round numbers its findings T1 to T8, apart from the rows T1 to T3 above. The rows here are those of the third round that the extraction work concerns. The others belong to parts not built yet and stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T6
+     - Rounding would not have made extraction repeatable, since a value near a rounding boundary still flips. Three extractions of fa_1 gave three netlists.
+     - minor
+     - Every Magic run goes through ``setarch -R`` and stops when that fails. Magic also runs in its job folder with relative names and a fixed environment, since its addresses followed the length of the build folder's path even without randomisation. No value is rounded. The drawn stages' committed files must now equal the fresh ones exactly.
+     - ``extract-7.2`` (fa_1 extracted three times, identical netlists), ``extract-7.1`` (a setarch that fails stops the run), ``nets-35.1`` (one unit in a SPEF value's last digit fails), the CI step "drawn stages", and ``make library`` on a fresh clone in another folder reproducing ``liberty/typical/`` byte for byte.
+
 Cases from a second reading of the design
 -----------------------------------------
 
