@@ -70,7 +70,7 @@ proc jadel::survey::cell_list {file} {
     set interpreter [interp create -safe]
     try {
         if {[catch {$interpreter eval $text} message]} {
-            jadel::fail "cell list $file does not read: [shorten $message 80]"
+            jadel::fail "cell list $file does not read: [jadel::quote $message]"
         }
         if {![$interpreter eval {info exists cells}]} {
             jadel::fail "cell list $file sets no variable cells"
@@ -162,20 +162,13 @@ proc jadel::survey::finished {channel cell} {
     } else {
         set last [lindex [lsearch -all -inline -regexp [split $output \n] {\S}] end]
         set entry [dict create status fail \
-            message "the extraction process ended without a result: [shorten $last 80]"]
+            message "the extraction process ended without a result: [jadel::quote $last]"]
     }
     dict set pool(results) $cell $entry
     incr pool(done)
     jadel::note [format {[%d/%d] %s %s} $pool(done) $pool(total) $cell [dict get $entry status]]
     incr pool(running) -1
     launch
-}
-
-proc jadel::survey::shorten {text length} {
-    if {[string length $text] > $length} {
-        set text "[string range $text 0 [expr {$length - 4}]]..."
-    }
-    return $text
 }
 
 # Report
@@ -193,7 +186,7 @@ proc jadel::survey::report {summary command} {
     if {[dict size $failed]} {
         lappend lines "## Cells that fail" "" "| Cell | First message |" "|---|---|"
         dict for {cell message} $failed {
-            lappend lines "| $cell | [string map {| \\|} [shorten $message 200]] |"
+            lappend lines "| $cell | [string map {| \\|} [jadel::quote $message 200]] |"
         }
         lappend lines ""
     }
