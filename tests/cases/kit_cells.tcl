@@ -1,6 +1,6 @@
 # Kit cells beyond the locked eight that CI extracts in every run. Written by
 # tests/tools/kit_cells.tcl from the kit CDL and the classes found by
-# bin/jadel extract -kit at commit 59434a9. The rule: for each failure class of
+# bin/jadel extract -kit at commit c4d533a. The rule: for each failure class of
 # that survey, the cell with the fewest devices that showed it; and for each
 # function family (drive strength, inverted inputs and output sense set aside)
 # with three or more transistors of one kind in series, and no member among the

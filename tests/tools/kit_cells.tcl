@@ -1,7 +1,7 @@
 set auto_path [linsert $auto_path 0 [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]]
 package require jadel
 
-# Cells that stopped in bin/jadel extract -kit at commit 59434a9 (2026-12-20),
+# Cells that stopped in bin/jadel extract -kit at commit c4d533a (2026-12-20),
 # grouped by the first message's failure class.
 set classes {
     "netgen device count differs" {a21boi_2 a21oi_2 a31o_4 a211oi_4 a2111oi_2 ha_4 o211a_4 o211ai_4 o2111a_4}
@@ -112,7 +112,7 @@ foreach name [lsort $deep] {
 
 puts "# Kit cells beyond the locked eight that CI extracts in every run. Written by"
 puts "# tests/tools/kit_cells.tcl from the kit CDL and the classes found by"
-puts "# bin/jadel extract -kit at commit 59434a9. The rule: for each failure class of"
+puts "# bin/jadel extract -kit at commit c4d533a. The rule: for each failure class of"
 puts "# that survey, the cell with the fewest devices that showed it; and for each"
 puts "# function family (drive strength, inverted inputs and output sense set aside)"
 puts "# with three or more transistors of one kind in series, and no member among the"

@@ -20,7 +20,7 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 The rules serve any cell of the kit, not only the eight we characterise. `bin/jadel extract -kit` extracts every combinational cell of sky130_fd_sc_hd, which is every LEF macro with no pin of `USE CLOCK`, less the taps, fills, decaps, diodes, the tie cell conb, the probes and the lpflow cells. Each cell runs in a tclsh of its own, so one failure never stops the others, and `doc/reports/extraction-kit.md` gives the count and each failing cell's first message. A cell that fails must stand on `signoff/pending` as `build:extract:CELL`, and the command exits 1 when a failing cell has no such row or a listed cell extracts.
 
-The first survey, at 59434a9 on 2026-12-20, extracted 245 of 317 cells and stopped 72 in seven ways. Each was fixed in the rule it came from, as the subsections below describe, and the survey in `doc/reports/extraction-kit.md`, run after the fixes on the same day, extracts all 317. None of the fixes changed a netlist of the eight locked cells, compared byte for byte before and after each.
+The first survey, `bin/jadel extract -kit` at c4d533a on 2026-12-20, extracted 245 of 317 cells and stopped 72 in seven ways. Each was fixed in the rule it came from, as the subsections below describe, and the survey in `doc/reports/extraction-kit.md`, run after the fixes on the same day, extracts all 317. None of the fixes changed a netlist of the eight locked cells, compared byte for byte before and after each.
 
 | Failure | Cells | Smallest case | Cause | Fix |
 |---|---|---|---|---|
