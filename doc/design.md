@@ -446,31 +446,33 @@ Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty`
 
 ## Budgets
 
-CI runs every step below on a clean clone. The figures come from `.ci/run` at commit d30bc0e on a clean clone with an empty HOME, held to 2 cores with `taskset`, on 2026-12-20.
+CI runs every step below on a clean clone. The figures come from `.ci/run` at commit 59e0a03 on a clean clone with an empty HOME, held to 2 cores with `taskset`, on 2026-12-20.
 
 | CI step | Time on 2 cores |
 |---|---|
-| unit tests (`make test`) | 146 s |
-| extraction, eight cells | 10 s |
-| drawn stages: drawing, DRC, extraction, netgen, comparison with `tests/cases` | 22 s |
-| characterisation, eight cells, with the receiver decks | 1186 s |
-| unseen points, eight cells | 162 s |
-| OpenSTA and Yosys read every Liberty | 2 s |
-| three reductions of every stage net, OpenSTA reads every SPEF | 3 s |
-| awe against the unreduced networks in ngspice | 15 s |
-| stages against ngspice and OpenSTA, SDF read back | 156 s |
-| Yosys maps `tests/cases/adder4.v`, OpenSTA times it | 4 s |
-| ebufn_4 Z tables against ngspice on and between grid points | 305 s |
-| `signoff run signoff/jadel.toml`, with the three faults (553 s of it) | 573 s |
-| kit median of the cells left out, and the per-cell gate | 8 s |
-| whole | 2592 s |
+| unit tests (`make test`) | 108 s |
+| extraction, eight cells | 8 s |
+| extraction, the 27 kit cells of `tests/cases/kit_cells.tcl` | 16 s |
+| drawn stages: drawing, DRC, extraction, netgen, comparison with `tests/cases` | 17 s |
+| characterisation, eight cells, with the receiver decks | 613 s |
+| unseen points, eight cells | 76 s |
+| OpenSTA and Yosys read every Liberty | 1 s |
+| three reductions of every stage net, OpenSTA reads every SPEF | 2 s |
+| awe against the unreduced networks in ngspice | 8 s |
+| stages against ngspice and OpenSTA, SDF read back | 78 s |
+| Yosys maps `tests/cases/adder4.v`, OpenSTA times it | 2 s |
+| ebufn_4 Z tables against ngspice on and between grid points | 112 s |
+| `signoff run signoff/jadel.toml`, with the three faults (264 s of it) | 276 s |
+| kit median of the cells left out, and the per-cell gate | 5 s |
+| whole | 1323 s |
 
-Characterisation took 718 s in the run at 561be78; since then the step has added the receiver decks, one per input pin with a copy per slew. The Z table check took 179 s, 212 s and 370 s in earlier runs, so it varies by about a factor of two between runs.
+The run at d30bc0e took 2592 s for the same decks, with characterisation at 1186 s, the Z table check at 305 s and signoff at 573 s. We have not found the cause of the difference, so budgets are planned on the larger figures.
 
 | Other run | Figure | Run |
 |---|---|---|
-| `make library`, eight cells | 6 min 3 s on 8 jobs, 34 core-minutes | `make library JOBS=8`, 2026-12-20 |
+| `make library`, eight cells | 3 min 44 s on 8 jobs, 21 core-minutes, on a fresh clone whose Liberty came out byte for byte as committed | `make library JOBS=8` at 59e0a03 with an empty HOME, 2026-12-20 |
 | the same with one settle tail a row and a 5 ps step ceiling | 13 min 8 s on 8 jobs, 85 core-minutes | `make library JOBS=8`, 2026-12-19 |
 | grid study, inv_1, nand2_1, a2bb2o_1, mux2i_2 and fa_1 | 67 min on 3 jobs, with a 5 ps step ceiling, on a machine shared with other runs | `bin/jadel grid -cells {inv_1 nand2_1 a2bb2o_1 mux2i_2 fa_1} -corner typical -jobs 3`, 2026-12-19 |
 | grid study, buf_8, nor3_1 and ebufn_4 | 401 s on 5 jobs | `bin/jadel grid -cells {buf_8 nor3_1 ebufn_4} -corner typical -jobs 5`, 2026-12-19 |
+| extraction of every combinational cell of the kit, 317 cells | 38 s on 8 jobs | `bin/jadel extract -kit -jobs 8`, 2026-12-20 |
 | extraction study, seven cells at the kit grid | 17 to 24 min a step on 3 jobs | `tclsh tests/tools/extraction_study.tcl STEP CELLS 3`, 2026-12-19 |

@@ -64,7 +64,7 @@ The check passes. Its worst value is buf_8 A->X cell_rise at 3.98945 ns, 0.00141
 | ebufn_4 | left out | A->Z | combinational | `!TE_B` | cell_rise | 0.202392 | 0.00093923 | 0.1607 | 0.1579 | -2.77 | -1.72% | 0.34 |
 | ebufn_4 | left out | A->Z | combinational | `!TE_B` | fall_transition | 0.202392 | 0.00093923 | 0.0287 | 0.0295 | 0.80 | 2.79% | 0.40 |
 | ebufn_4 | left out | A->Z | combinational | `!TE_B` | rise_transition | 1.24399 | 0.00093923 | 0.0632 | 0.0627 | -0.43 | -0.68% | 0.14 |
-| ebufn_4 | left out | TE_B->Z | three_state_disable | `!A` | cell_rise | 0.202392 | 0.00714152 | 0.1036 | 0.1018 | -1.84 | -1.77% | 0.35 |
+| ebufn_4 | left out | TE_B->Z | three_state_disable | `!A` | cell_rise | 0.202392 | 0.00093923 | 0.1036 | 0.1018 | -1.84 | -1.77% | 0.35 |
 | ebufn_4 | left out | TE_B->Z | three_state_disable | `A` | cell_fall | 0.202392 | 0.149714 | 0.0217 | 0.0221 | 0.45 | 2.07% | 0.22 |
 | ebufn_4 | left out | TE_B->Z | three_state_enable | `!A` | cell_fall | 0.202392 | 0.00093923 | 0.1712 | 0.1685 | -2.67 | -1.56% | 0.31 |
 | ebufn_4 | left out | TE_B->Z | three_state_enable | `!A` | fall_transition | 1.24399 | 0.00714152 | 0.0551 | 0.0546 | -0.53 | -0.95% | 0.19 |
