@@ -709,7 +709,7 @@ proc jadel::extract::cdl_as_subcircuits {text} {
 proc jadel::extract::cdl_instance {line} {
     set words [lsearch -all -inline -exact -not [regexp -all -inline {\S+} $line] /]
     if {[llength $words] < 3 || [string first = $line] >= 0} {
-        jadel::fail "CDL instance not understood: $line"
+        jadel::fail "CDL instance not understood: [jadel::quote $line]"
     }
     set instance [string range [lindex $words 0] 1 end]
     set cell [lindex $words end]

@@ -339,7 +339,7 @@ proc jadel::extract::read_ext {text} {
                 if {[lindex $words 1] eq "rsubckt"} {
                     set index [lsearch -start 7 -regexp $words {^"}]
                     if {$index < 0 || [llength $words] < $index + 2} {
-                        jadel::fail "extraction file resistor not understood: $line"
+                        jadel::fail "extraction file resistor not understood: [jadel::quote $line]"
                     }
                     lappend bodies [string trim [lindex $words $index+1] \"]
                 }
