@@ -20,7 +20,7 @@ The header gives units, thresholds, `slew_derate_from_library`, operating condit
 
 The rules serve any cell of the kit, not only the eight we characterise. `bin/jadel extract -kit` extracts every combinational cell of sky130_fd_sc_hd, which is every LEF macro with no pin of `USE CLOCK`, less the taps, fills, decaps, diodes, the tie cell conb, the probes and the lpflow cells. Each cell runs in a tclsh of its own, so one failure never stops the others, and `doc/reports/extraction-kit.md` gives the count and each failing cell's first message. A cell that fails must stand on `signoff/pending` as `build:extract:CELL`, and the command exits 1 when a failing cell has no such row or a listed cell extracts.
 
-The first survey, `bin/jadel extract -kit` at c4d533a on 2026-12-20, extracted 245 of 317 cells and stopped 72 in seven ways. Each was fixed in the rule it came from, as the subsections below describe, and the survey in `doc/reports/extraction-kit.md`, run after the fixes on the same day, extracts all 317. None of the fixes changed a netlist of the eight locked cells, compared byte for byte before and after each.
+The first survey, `bin/jadel extract -kit` at c4d533a on 2026-12-20, extracted 245 of 317 cells and stopped 72 in seven ways. Each was fixed in the rule it came from, as the subsections below describe, and the survey in `doc/reports/extraction-kit.md`, run after the fixes on the same day, extracts all 317. None of the fixes changed a netlist of the eight locked cells, compared byte for byte before and after each. The figures quoted for single cells in the subsections below are read from those cells' extraction files in the runs of `jadel::extract` behind each fix, on 2026-12-20.
 
 | Failure | Cells | Smallest case | Cause | Fix |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ Magic writes widths in micrometres (`w=0.65`), which the models read through the
 
 ### Repeatable runs
 
-Magic walks some of its hash tables in address order, so two extractions of one layout used to differ in the sixth digit. Three extractions of fa_1 gave three netlists, and `make library` on a fresh clone moved 14 Liberty lines. Rounding would not help, since a value near a rounding boundary still flips. Every Magic run therefore goes through `setarch -R`, which turns off address-space randomisation, and stops when that cannot be had. That alone left the addresses depending on the length of every path and environment string in the process. fa_1 extracted under two build folders of different path length differed in three capacitors. So Magic runs in its job's folder with relative names only. `run.tcl` holds the script's own text rather than a path to it, a layout from outside the kit is copied in and loaded by its name, and the environment is fixed (`PATH`, `PDK_ROOT`, `HOME` and `LC_ALL`). A test extracts fa_1 three times and requires identical netlists. Capacitors are also sorted and renumbered, so the order of Magic's output never reaches the netlist.
+Magic walks some of its hash tables in address order, so two extractions of one layout used to differ in the sixth digit. In the probe that opened this work (2026-12-20), three extractions of fa_1 gave three netlists, and `make library` on a fresh clone moved 14 Liberty lines. Rounding would not help, since a value near a rounding boundary still flips. Every Magic run therefore goes through `setarch -R`, which turns off address-space randomisation, and stops when that cannot be had. That alone left the addresses depending on the length of every path and environment string in the process. Under `setarch -R`, `jadel::extract -cell fa_1` with the build folder set to three paths of different length gave netlists that differed in three capacitors (2026-12-20). So Magic runs in its job's folder with relative names only. `run.tcl` holds the script's own text rather than a path to it, a layout from outside the kit is copied in and loaded by its name, and the environment is fixed (`PATH`, `PDK_ROOT`, `HOME` and `LC_ALL`). A test extracts fa_1 three times and requires identical netlists. Capacitors are also sorted and renumbered, so the order of Magic's output never reaches the netlist.
 
 ## Logic and arcs
 
