@@ -91,7 +91,7 @@ Magic writes widths in micrometres (`w=0.65`), which the models read through the
 
 ### Repeatable runs
 
-Magic walks some of its hash tables in address order, so two extractions of one layout used to differ in the sixth digit. In the probe that opened this work (2026-12-20), three extractions of fa_1 gave three netlists, and `make library` on a fresh clone moved 14 Liberty lines. Rounding would not help, since a value near a rounding boundary still flips. Every Magic run therefore goes through `setarch -R`, which turns off address-space randomisation, and stops when that cannot be had. That alone left the addresses depending on the length of every path and environment string in the process. Under `setarch -R`, `jadel::extract -cell fa_1` with the build folder set to three paths of different length gave netlists that differed in three capacitors (2026-12-20). So Magic runs in its job's folder with relative names only. `run.tcl` holds the script's own text rather than a path to it, a layout from outside the kit is copied in and loaded by its name, and the environment is fixed (`PATH`, `PDK_ROOT`, `HOME` and `LC_ALL`). A test extracts fa_1 three times and requires identical netlists. Capacitors are also sorted and renumbered, so the order of Magic's output never reaches the netlist.
+Magic walks some of its hash tables in address order, so two extractions of one layout used to differ in the sixth digit. In the probe that opened this work (2026-12-20), three extractions of fa_1 gave three netlists, and `make library` on a fresh clone moved 14 Liberty lines. Rounding would not help, since a value near a rounding boundary still flips. Every Magic run therefore goes through `setarch -R`, which turns off address-space randomisation, and stops when that cannot be had. That alone left the addresses depending on the length of every path and environment string in the process. Under `setarch -R`, `jadel::extract -cell fa_1` with the build folder set to three paths of different length gave netlists that differed in their last digits (2026-12-20). So Magic runs in its job's folder with relative names only. `run.tcl` holds the script's own text rather than a path to it, a layout from outside the kit is copied in and loaded by its name, and the environment is fixed (`PATH`, `PDK_ROOT`, `HOME` and `LC_ALL`). A test extracts fa_1 three times and requires identical netlists. Capacitors are also sorted and renumbered, so the order of Magic's output never reaches the netlist.
 
 ## Logic and arcs
 
