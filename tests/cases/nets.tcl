@@ -207,3 +207,61 @@ stage fanout {
         {x 4.11 y 13.19}
     }
 }
+
+# Long minimum-width lines behind buf_8, where the far charge sits behind most
+# of the wire's resistance. The line runs over each receiver on it, so that
+# stretch folds into the receiver's pin, and it ends at the far receiver.
+stage long_m1 {
+    pitch 10
+    groups {
+        {x 0 y 0 cells {tap d1}}
+        {x 100 y 0 cells {r1 tap}}
+        {x 1300 y 0 cells {r2 tap}}
+        {x 2400 y 0 cells {r3 tap}}
+    }
+    instances {
+        d1 {cell buf_8 pins {A d1_A X long_m1}}
+        r1 {cell inv_1 pins {A long_m1 Y r1_Y}}
+        r2 {cell buf_8 pins {A long_m1 X r2_X}}
+        r3 {cell nand2_1 pins {A long_m1 B r3_B Y r3_Y}}
+    }
+    wires {
+        {net long_m1 layer met1 points {{4.835 1.19} {2401.145 1.19}}}
+    }
+    contacts {
+        {pin d1:X x 4.835 y 1.19}
+        {pin r1:A x 100.445 y 1.19}
+        {pin r2:A x 1300.235 y 1.19}
+        {pin r3:A x 2401.145 y 1.19}
+    }
+}
+
+stage long_m2 {
+    pitch 10
+    groups {
+        {x 0 y 0 cells {tap d1}}
+        {x 50 y 0 cells {r1 tap}}
+        {x 2800 y 0 cells {r2 tap}}
+    }
+    instances {
+        d1 {cell buf_8 pins {A d1_A X long_m2}}
+        r1 {cell nand2_1 pins {A long_m2 B r1_B Y r1_Y}}
+        r2 {cell nor3_1 pins {A r2_A B r2_B C long_m2 Y r2_Y}}
+    }
+    wires {
+        {net long_m2 layer met1 points {{4.835 1.19} {6.3 1.19}}}
+        {net long_m2 layer met2 points {{6.3 1.19} {2799.7 1.19}}}
+        {net long_m2 layer met1 points {{49.8 1.19} {51.145 1.19}}}
+        {net long_m2 layer met1 points {{2799.7 1.19} {2800.235 1.19}}}
+    }
+    contacts {
+        {pin d1:X x 4.835 y 1.19}
+        {pin r1:A x 51.145 y 1.19}
+        {pin r2:C x 2800.235 y 1.19}
+    }
+    vias {
+        {x 6.3 y 1.19}
+        {x 49.8 y 1.19}
+        {x 2799.7 y 1.19}
+    }
+}

@@ -19,3 +19,7 @@ case carry_b net carry instance d1 arc {A COUT} when B&!CIN
 case carry_cin net carry instance d1 arc {A COUT} when !B&CIN
 
 case fanout net fanout instance d1 arc {A Y}
+
+# Long lines that shield most of their capacitance from the driver
+case long_m1 net long_m1 instance d1 arc {A X}
+case long_m2 net long_m2 instance d1 arc {A X}
