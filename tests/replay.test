@@ -11,15 +11,6 @@ proc failure {script} {
 }
 
 # Extracted netlists of the cells named, extracting those that are missing.
-proc extracted {args} {
-    foreach cell $args {
-        set cell [jadel::kit::cell_name $cell]
-        if {![file exists [jadel::build_path extract $cell.spice]]} {
-            jadel::extract -cell $cell
-        }
-    }
-}
-
 # A folder of empty netlists, enough for the deck to be written but not run.
 proc dummy_netlists {name args} {
     set folder [scratch $name]

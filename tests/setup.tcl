@@ -30,6 +30,16 @@ proc scratch {name} {
     return $folder
 }
 
+# Characterised netlists of kit cells, extracted where the test build lacks them
+proc extracted {args} {
+    foreach cell $args {
+        set cell [jadel::kit::cell_name $cell]
+        if {![file exists [jadel::build_path extract $cell.spice]]} {
+            jadel::extract -cell $cell
+        }
+    }
+}
+
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }

@@ -26,7 +26,7 @@ proc small_setup {delays transitions} {
 # A prepared stage on made-up tables, with every key evaluate reads.
 proc made_up_stage {setup pi args} {
     return [dict merge $setup [dict create net n design d driver d1:X pi $pi fits {} ranges {} \
-        levels $::levels model awe source thevenin corner typical holders {} network {} related A pin X \
+        levels $::levels model awe source thevenin form pi corner typical holders {} network {} related A pin X \
         input_edge rise when {} sdf_cond {} instance d1 loads {}] $args]
 }
 
@@ -283,6 +283,58 @@ test stage-32 {an output current sweep that is short or garbled fails} -body {
 
 # Ceff
 
+# The pi of stage-11 as a net: 10 fF at the driver pin, 2 kohm, 40 fF at the sink.
+proc pi_network {} {
+    set parasitics [dict create design d nets [dict create n [dict create \
+        pins {{node d1:X direction O cell c} {node r1:A direction I cell c}} nodes {} \
+        caps {{d1:X 10.0} {r1:A 40.0}} couplings {} resistors {{d1:X r1:A 2000}}]]]
+    return [jadel::rcnet::network $parasitics n]
+}
+
+# A constant 0.1 mA, fully on at t0, charges the pin to v(t) = I t / C + I R (C2 / C)^2
+# (1 - exp(-t / tau)) with C = 50 fF and tau = R C1 C2 / C = 16 ps. The pin reaches
+# 0.9 V at t = (0.9 - 0.128 (1 - exp(-t / tau))) / 2e9 = 386.0 ps, when the current
+# has delivered 38.60 fC, which 0.9 V holds on 42.89 fF.
+test stage-39 {Ceff of the network form against the closed form of a constant current into a pi} -body {
+    set curve {}
+    for {set k 0} {$k <= 200} {incr k} {
+        lappend curve [list [expr {$k / 200.0}] 1e-4]
+    }
+    set slew [expr {0.6 * 50e-15 * 1.8 / 1e-4 * 0.999999e9}]
+    set setup [small_setup {{0.05 0.20} {0.08 0.26}} [list [list $slew $slew] [list $slew $slew]]]
+    set prepared [made_up_stage $setup {c1 10.0 r 2000.0 c2 40.0} source current form network own 0.0 \
+        network [pi_network] current [dict create vdd 1.8 curve $curve]]
+    set stage [jadel::stage::evaluate $prepared 40e-12]
+    set t 386e-12
+    for {set i 0} {$i < 50} {incr i} {
+        set t [expr {(0.9 - 0.128 * (1.0 - exp(-$t / 16e-12))) / 2e9}]
+    }
+    list [format %.2f [expr {$t * 1e12}]] [format %.2f [expr {1e-4 * $t / 0.9 * 1e15}]] \
+        [format %.2f [dict get $stage ceff]] [format %.4f [dict get $stage current scale]]
+} -result {386.00 42.89 42.89 1.0000}
+
+test stage-40 {with the output's own capacitance, a lumped net gives the table back and Ceff leaves it out} -body {
+    set setup [small_setup {{0.05 0.20} {0.08 0.26}} {{0.03 0.25} {0.06 0.30}}]
+    set parasitics [dict create design d nets [dict create n [dict create \
+        pins {{node d1:X direction O cell c}} nodes {} caps {{d1:X 37.5}} couplings {} resistors {}]]]
+    set prepared [made_up_stage $setup {c1 37.5 r 0.0 c2 0.0} source current form network own 12e-15 \
+        network [jadel::rcnet::network $parasitics n] current [linear_current 2e-4]]
+    set stage [jadel::stage::evaluate $prepared 40e-12]
+    lassign [jadel::stage::table_point $prepared delay 40e-12 37.5e-15] delay
+    lassign [jadel::stage::table_point $prepared transition 40e-12 37.5e-15] transition
+    list [expr {abs([dict get $stage delay] - $delay) < 0.01e-12}] \
+        [expr {abs([dict get $stage transition] - $transition) < 0.02e-12}] \
+        [format %.2f [dict get $stage ceff]] [format %.1f [dict get $stage current own]] \
+        [expr {abs([dict get $stage waveform 0.5] - [dict get $stage delay]) < 1e-18}]
+} -result {1 1 37.50 12.0 1}
+
+test stage-41 {the network form without a reduced network fails} -body {
+    set setup [small_setup {{0.05 0.20} {0.08 0.26}} {{0.03 0.25} {0.06 0.30}}]
+    set prepared [made_up_stage $setup {c1 37.5 r 0.0 c2 0.0} source current form network own 0.0 \
+        current [linear_current 2e-4]]
+    jadel::stage::evaluate $prepared 40e-12
+} -returnCodes error -result {jadel: stage: net n has no reduced network to integrate}
+
 test stage-10 {Ceff on a purely capacitive load equals the load, for both sources} -body {
     set setup [small_setup {{0.05 0.20} {0.08 0.26}} {{0.03 0.25} {0.06 0.30}}]
     set thevenin [made_up_stage $setup {c1 37.5 r 0.0 c2 0.0}]
@@ -385,6 +437,15 @@ test stage-35 {an unknown source fails} -body {
     jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net straight_m1 -source norton
 } -returnCodes error -result {jadel: stage: unknown source 'norton'; use current, thevenin}
 
+test stage-42 {an unknown form, and the network form on another model than awe, fail} -body {
+    list [failure {jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net straight_m1 -form star}] \
+        [failure {jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net straight_m1 -model pi3 -form network}]
+} -result {{jadel: stage: unknown form 'star'; use network, pi} {jadel: stage: the network form takes the awe model, not pi3}}
+
+test stage-43 {an output charge with no characterised netlist fails} -body {
+    jadel::stage::output_charge typical sky130_fd_sc_hd__nokit_1 Y {A 1}
+} -returnCodes error -match glob -result {jadel: stage: no characterised netlist */sky130_fd_sc_hd__nokit_1.spice for the output charge of sky130_fd_sc_hd__nokit_1}
+
 test stage-36 {an output current with no characterised netlist fails} -body {
     jadel::stage::sweep typical sky130_fd_sc_hd__nokit_1 Y {A 1} 0.0 1.8
 } -returnCodes error -match glob -result {jadel: stage: no characterised netlist */sky130_fd_sc_hd__nokit_1.spice for the output current of sky130_fd_sc_hd__nokit_1}
@@ -397,14 +458,32 @@ test stage-25 {a net that no drawn stage holds fails} -body {
     jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net nowire -liberty $library
 } -returnCodes error -result {jadel: stage: no drawn stage holds net nowire}
 
-proc extracted {args} {
-    foreach cell $args {
-        set cell [jadel::kit::cell_name $cell]
-        if {![file exists [jadel::build_path extract $cell.spice]]} {
-            jadel::extract -cell $cell
+# ngspice's small-signal capacitance at the output, held at a quarter, half and
+# three quarters of VDD with the inputs in the arc's final state, averages the
+# same charge over the swing as the triangle: within 10% on both edges of buf_8,
+# whose edges hold 15 and 10 fF.
+test stage-44 {buf_8's output charge on both edges, against an AC analysis at three levels} -setup {
+    extracted buf_8
+} -body {
+    set cell sky130_fd_sc_hd__buf_8
+    set result {}
+    foreach state {{A 0} {A 1}} {
+        set ports [jadel::deck::ports [jadel::kit::cdl_ports $cell] \
+            [dict merge [jadel::deck::side_nodes $state] [dict create X out]] ""]
+        set sum 0.0
+        foreach level {0.45 0.9 1.35} {
+            set lines [list "* stage test: output capacitance by AC" [jadel::spice::header typical] \
+                ".include [jadel::build_path extract $cell.spice]" "vhigh high 0 1.8" "vlow low 0 0" \
+                "xdut $ports $cell" "vout out 0 dc $level ac 1" ".ac lin 1 100meg 100meg" \
+                ".control" "run" "let cout = -imag(i(vout)) / (2 * pi * 100e6)" "print cout" ".endc" ".end"]
+            set values [run_deck ac_[join $state _]_$level [join $lines \n] {cout}]
+            set sum [expr {$sum + [dict get $values cout]}]
         }
+        set triangle [jadel::stage::output_charge typical $cell X $state]
+        lappend result [expr {abs($triangle / ($sum / 3.0) - 1.0) < 0.1}]
     }
-}
+    set result
+} -result {1 1}
 
 test stage-26 {buf_8 into straight_m2: every model and both sources give a driver and a sink} -setup {
     extracted buf_8

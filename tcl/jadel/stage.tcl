@@ -1,6 +1,7 @@
 namespace eval jadel::stage {
     variable models {awe pi3 lumped}
     variable sources {current thevenin}
+    variable forms {network pi}
     variable receiver_passes 12
 
     # Steps a transition of the lumped-load table's slew at the fit load.
@@ -14,12 +15,15 @@ namespace eval jadel::stage {
     variable rd_load_step 0.25
 
     variable liberty_cache [dict create]
+
+    # Each half of the output charge deck's triangle
+    variable charge_ramp 1e-9
 }
 
 proc jadel::stage {args} {
     set options [jadel::reduce::options stage $args [dict create -driver "" -arc "" -slew "" -net "" \
-        -when "" -instance "" -model awe -source current -spef "" -liberty "" -corner typical -tol 0.05 \
-        -fmax 10e9 -sdf ""]]
+        -when "" -instance "" -model awe -source current -form "" -spef "" -liberty "" -corner typical -tol 0.01 \
+        -fmax 100e9 -sdf ""]]
     dict with options {}
     foreach name {-driver -arc -slew -net} {
         if {[dict get $options $name] eq ""} {
@@ -32,6 +36,7 @@ proc jadel::stage {args} {
     if {${-source} ni $jadel::stage::sources} {
         jadel::fail "stage: unknown source '${-source}'; use [join $jadel::stage::sources {, }]"
     }
+    jadel::stage::form ${-model} ${-form}
     if {[llength ${-arc}] != 3 || [lindex ${-arc} 2] ni {rise fall}} {
         jadel::fail "stage: -arc is {RELATED PIN EDGE} with the output edge rise or fall, not '${-arc}'"
     }
@@ -46,7 +51,7 @@ proc jadel::stage {args} {
     set parasitics [jadel::rcnet::read_spef [jadel::read_file ${-spef}] ${-spef}]
     set result [jadel::stage::timed [dict create -liberty ${-liberty} -corner ${-corner} -parasitics $parasitics \
         -net ${-net} -cell [jadel::kit::cell_name ${-driver}] -instance ${-instance} -arc ${-arc} \
-        -when ${-when} -model ${-model} -source ${-source} -tol ${-tol} -fmax ${-fmax}] $slew]
+        -when ${-when} -model ${-model} -source ${-source} -form ${-form} -tol ${-tol} -fmax ${-fmax}] $slew]
     if {${-sdf} ne ""} {
         jadel::sdf::write ${-sdf} [dict get $parasitics design] [list $result]
     }
@@ -655,10 +660,30 @@ proc jadel::stage::charge_gap {prepared slew ceff} {
     return [expr {$charge / [dict get $levels middle] - $ceff}]
 }
 
+# How the current drives the net: the awe model integrates its reduced network
+# with the output's own capacitance at the driver pin, and pi3 and lumped drive
+# their pi model with the current alone, which awe can do as well for a
+# comparison.
+proc jadel::stage::form {model form} {
+    variable forms
+    if {$form eq ""} {
+        return [expr {$model eq "awe" ? "network" : "pi"}]
+    }
+    if {$form ni $forms} {
+        jadel::fail "stage: unknown form '$form'; use [join $forms {, }]"
+    }
+    if {$form eq "network" && $model ne "awe"} {
+        jadel::fail "stage: the network form takes the awe model, not $model"
+    }
+    return $form
+}
+
 proc jadel::stage::prepare {args} {
     set options [jadel::reduce::options stage $args [dict create -liberty "" -corner typical -parasitics "" \
-        -net "" -cell "" -instance "" -arc "" -when "" -model awe -source current -receivers {} -tol 0.05 -fmax 10e9]]
+        -net "" -cell "" -instance "" -arc "" -when "" -model awe -source current -form "" -receivers {} \
+        -tol 0.01 -fmax 100e9]]
     dict with options {}
+    set form [jadel::stage::form ${-model} ${-form}]
     lassign ${-arc} related pin edge
     set cell_model [jadel::stage::cell_model ${-liberty} ${-cell}]
     set setup [jadel::stage::timing $cell_model ${-cell} $related $pin $edge ${-when}]
@@ -697,7 +722,7 @@ proc jadel::stage::prepare {args} {
         }
     }
     return [dict merge $setup [dict create net ${-net} design [dict get ${-parasitics} design] \
-        driver $driver instance [lindex [split $driver :] 0] cell ${-cell} model ${-model} source ${-source} \
+        driver $driver instance [lindex [split $driver :] 0] cell ${-cell} model ${-model} source ${-source} form $form \
         corner ${-corner} loads $loads pi [dict get $model pi] fits [dict get $model sinks] \
         network $network holders $holders levels [jadel::stage::levels $thresholds $edge] ranges $ranges]]
 }
@@ -889,8 +914,7 @@ proc jadel::stage::result {prepared slew ceff total figures arrivals outside not
 # of the share x of the output edge done, from an ngspice sweep of the output
 # voltage across the characterised netlist.
 proc jadel::stage::output_current {prepared} {
-    set state [dict get $prepared side]
-    dict set state [dict get $prepared related] [expr {[dict get $prepared input_edge] eq "rise" ? 1 : 0}]
+    set state [jadel::stage::final_state $prepared]
     set vdd [dict get [jadel::kit::corner [dict get $prepared corner]] vdd]
     set edge [dict get $prepared edge]
     set sweep [jadel::stage::sweep [dict get $prepared corner] [dict get $prepared cell] [dict get $prepared pin] \
@@ -904,6 +928,13 @@ proc jadel::stage::output_current {prepared} {
         }
     }
     return [dict create vdd $vdd curve [lsort -real -index 0 $curve]]
+}
+
+# The arc's inputs once the related pin has switched
+proc jadel::stage::final_state {prepared} {
+    set state [dict get $prepared side]
+    dict set state [dict get $prepared related] [expr {[dict get $prepared input_edge] eq "rise" ? 1 : 0}]
+    return $state
 }
 
 # Current into the output node against its voltage, {voltage current ...},
@@ -940,6 +971,45 @@ proc jadel::stage::sweep {corner cell pin state start stop} {
     }
     set sweep_cache($key) $points
     return $points
+}
+
+# Charge the output node holds besides the load, as one capacitance in farads:
+# a triangle of 1 ns up and 1 ns down on the output pin, with the inputs in the
+# state given. The channel current is the same at each voltage going up and
+# coming down, so half the difference of the two integrals is the stored
+# charge, and over VDD the capacitance. Runs are cached like any deck, and in
+# memory within a run.
+proc jadel::stage::output_charge {corner cell pin state} {
+    variable charge_cache
+    variable charge_ramp
+    set key [list $corner $cell $pin $state]
+    if {[info exists charge_cache($key)]} {
+        return $charge_cache($key)
+    }
+    set netlist [jadel::build_path extract $cell.spice]
+    if {![file readable $netlist]} {
+        jadel::fail "stage: no characterised netlist $netlist for the output charge of $cell"
+    }
+    set vdd [dict get [jadel::kit::corner $corner] vdd]
+    set nodes [jadel::deck::ports [jadel::kit::cdl_ports $cell] \
+        [dict merge [jadel::deck::side_nodes $state] [dict create $pin out]] ""]
+    set text [jadel::deck::fill [jadel::deck::template output_charge] [dict create \
+        CELL $cell PIN $pin STATE [jadel::logic::when $state] HEADER [jadel::spice::header $corner] \
+        NETLIST $netlist VDD [jadel::deck::number $vdd] PORTS $nodes \
+        RAMP [jadel::deck::number $charge_ramp] END [jadel::deck::number [expr {2.0 * $charge_ramp}]] \
+        STEP [jadel::deck::number $jadel::deck::step] \
+        TMAX [jadel::deck::number [jadel::deck::internal_step $charge_ramp]]]]
+    set name charge/$corner/$cell/${pin}_[join [lmap {port value} $state {string cat $port $value}] _]
+    set runs [jadel::spice::run_decks [list [dict create name $name text $text values {up down}]]]
+    set values [jadel::spice::values [dict get $runs $name log] {up down}]
+
+    # i(vout) flows into the source, so the charge into the cell is negative.
+    set charge [expr {-0.5 * ([dict get $values up] - [dict get $values down])}]
+    if {$charge <= 0} {
+        jadel::fail "stage: the output of $cell $pin holds no charge ([format %.4g $charge] C) when [jadel::logic::when $state]"
+    }
+    set charge_cache($key) [expr {$charge / $vdd}]
+    return $charge_cache($key)
 }
 
 # F(x), the integral of VDD over the current from 0 to x, in seconds per farad:
@@ -1010,6 +1080,20 @@ proc jadel::stage::gate_time {tau target} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Mean of the gate over the step from t, so that a gate opening inside a step
+# lets through the charge of the part after it.
+proc jadel::stage::gate_share {t step t0 tau} {
+    set end [expr {$t + $step}]
+    if {$end <= $t0} {
+        return 0.0
+    }
+    set start [expr {max($t, $t0)}]
+    if {$tau <= 0} {
+        return [expr {($end - $start) / $step}]
+    }
+    return [expr {($end - $start - $tau * (exp(-($start - $t0) / $tau) - exp(-($end - $t0) / $tau))) / $step}]
+}
+
 # Gate start and time constant that give the table's delay and slew on a lumped
 # load. Where the current at once fully on is already slower than the table's
 # slew, the gate opens at a step and the current is scaled up until it is not.
@@ -1070,19 +1154,14 @@ proc jadel::stage::simulate {pi integral source fits step} {
         set m22 [expr {1.0 + 0.5 * $step * $b}]
         set det [expr {$m11 * $m22 - $m12 * $m21}]
     }
-    set sinks [dict keys $fits]
-    set poles [lmap sink $sinks {dict get $fits $sink poles}]
-    set residues [lmap sink $sinks {dict get $fits $sink residues}]
-    set decays [lmap list $poles {lmap p $list {expr {exp($p * $step)}}}]
-    set states [lmap list $poles {lrepeat [llength $list] 0.0}]
+    set sinks [jadel::stage::sink_poles $fits $step]
     set t [expr {min($t0, 0.0)}]
     set near 0.0
     set far 0.0
     set charge 0.0
     set samples [list [list $t 0.0 0.0 {*}[lrepeat [llength $sinks] 0.0]]]
     for {set count 0} {$count < $step_limit} {incr count} {
-        set mid [expr {$t + 0.5 * $step}]
-        set gate [expr {$mid <= $t0 ? 0.0 : ($tau > 0 ? 1.0 - exp(-($mid - $t0) / $tau) : 1.0)}]
+        set gate [jadel::stage::gate_share $t $step $t0 $tau]
         if {$lumped} {
             set slope [expr {$gate * $drive * [jadel::stage::interpolate $xs $is [expr {min($near, 0.985)}]] / $c1}]
             set guess [expr {min($near + 0.5 * $step * $slope, 0.985)}]
@@ -1099,21 +1178,7 @@ proc jadel::stage::simulate {pi integral source fits step} {
             set next [expr {($right1 * $m22 - $m12 * $right2) / $det}]
             set next_far [expr {($m11 * $right2 - $m21 * $right1) / $det}]
         }
-        set values {}
-        set updated {}
-        foreach state $states list $poles keys $residues decay $decays {
-            set new {}
-            set sum 0.0
-            foreach value $state p $list k $keys e $decay {
-                set value [expr {$value * $e + $k * ($near * ($e - 1.0) / $p
-                    + ($next - $near) / $step * ($e - 1.0 - $p * $step) / ($p * $p))}]
-                lappend new $value
-                set sum [expr {$sum + $value}]
-            }
-            lappend updated $new
-            lappend values $sum
-        }
-        set states $updated
+        lassign [jadel::stage::sink_step $sinks $near $next $step] sinks values
         set near $next
         set far $next_far
         set charge [expr {$charge + $delivered}]
@@ -1124,6 +1189,39 @@ proc jadel::stage::simulate {pi integral source fits step} {
         }
     }
     jadel::fail "stage: the waveforms did not pass 0.9 of the edge in $step_limit steps"
+}
+
+# Each sink's poles, residues and decays over one step, and its states.
+proc jadel::stage::sink_poles {fits step} {
+    set result {}
+    foreach sink [dict keys $fits] {
+        set poles [dict get $fits $sink poles]
+        lappend result [list $poles [dict get $fits $sink residues] \
+            [lmap p $poles {expr {exp($p * $step)}}] [lrepeat [llength $poles] 0.0]]
+    }
+    return $result
+}
+
+# One step of every sink behind its poles, driven by the driver pin's share of
+# the edge going straight from near to next over the step, which is exact for
+# that input. Returns the sinks with their new states, and each sink's share.
+proc jadel::stage::sink_step {sinks near next step} {
+    set updated {}
+    set values {}
+    foreach sink $sinks {
+        lassign $sink poles residues decays states
+        set new {}
+        set sum 0.0
+        foreach value $states p $poles k $residues e $decays {
+            set value [expr {$value * $e + $k * ($near * ($e - 1.0) / $p
+                + ($next - $near) / $step * ($e - 1.0 - $p * $step) / ($p * $p))}]
+            lappend new $value
+            set sum [expr {$sum + $value}]
+        }
+        lappend updated [list $poles $residues $decays $new]
+        lappend values $sum
+    }
+    return [list $updated $values]
 }
 
 # A sampled column at a time, by linear interpolation.
@@ -1209,10 +1307,24 @@ proc jadel::stage::network_simulate {prepared integral source step} {
         }
     }
     set factors [jadel::stage::lu_factor $left]
+    set terms [lmap row $right {
+        set pairs {}
+        foreach a $row j [lsearch -all $row *] {
+            if {$a != 0} {
+                lappend pairs $j $a
+            }
+        }
+        set pairs
+    }]
 
-    # Sources and measured nodes
+    # Sources and measured nodes. Sinks follow the driver pin through their
+    # poles and residues, except on a coupled net, whose sinks also answer to
+    # the held neighbours and so are read from the network.
     set driver [dict get $network index [dict get $prepared driver]]
+    set coupled [expr {[llength $holds] > 0}]
     set sinks [lmap sink [dict keys [dict get $prepared fits]] {dict get $network index $sink}]
+    set poles [expr {$coupled ? {} : [jadel::stage::sink_poles [dict get $prepared fits] $step]}]
+    set done 0.0
     set start [expr {$rising ? 0.0 : $vdd}]
     set voltages [lmap owner [dict get $network member] {expr {$owner eq $net ? $start : 0.0}}]
     set previous $voltages
@@ -1221,8 +1333,7 @@ proc jadel::stage::network_simulate {prepared integral source step} {
     set charge 0.0
     set samples [list [list $t 0.0 0.0 {*}[lrepeat [llength $sinks] 0.0]]]
     for {set count 0} {$count < $step_limit} {incr count} {
-        set mid [expr {$t + 0.5 * $step}]
-        set gate [expr {$mid <= $t0 ? 0.0 : ($tau > 0 ? 1.0 - exp(-($mid - $t0) / $tau) : 1.0)}]
+        set gate [jadel::stage::gate_share $t $step $t0 $tau]
         set guess [lmap v $voltages p $previous {expr {1.5 * $v - 0.5 * $p}}]
         set currents [lrepeat $size 0.0]
         set x [expr {min(max([{*}$share $rising $vdd [lindex $guess $driver]], 0.0), 0.985)}]
@@ -1235,8 +1346,8 @@ proc jadel::stage::network_simulate {prepared integral source step} {
         set vector {}
         for {set i 0} {$i < $size} {incr i} {
             set sum [expr {2.0 * [lindex $currents $i]}]
-            foreach a [lindex $right $i] v $voltages {
-                set sum [expr {$sum + $a * $v}]
+            foreach {j a} [lindex $terms $i] {
+                set sum [expr {$sum + $a * [lindex $voltages $j]}]
             }
             lappend vector $sum
         }
@@ -1244,8 +1355,13 @@ proc jadel::stage::network_simulate {prepared integral source step} {
         set voltages [jadel::stage::lu_solve $factors $vector]
         set charge [expr {$charge + $step * abs($injected) / $vdd}]
         set t [expr {$t + $step}]
+        set near $done
         set done [{*}$share $rising $vdd [lindex $voltages $driver]]
-        set values [lmap node $sinks {{*}$share $rising $vdd [lindex $voltages $node]}]
+        if {$coupled} {
+            set values [lmap node $sinks {{*}$share $rising $vdd [lindex $voltages $node]}]
+        } else {
+            lassign [jadel::stage::sink_step $poles $near $done $step] poles values
+        }
         lappend samples [list $t $done $charge {*}$values]
         if {$done > 0.9 && [tcl::mathfunc::min 1.0 {*}$values] > 0.9} {
             return $samples
@@ -1254,7 +1370,9 @@ proc jadel::stage::network_simulate {prepared integral source step} {
     jadel::fail "stage: the waveforms did not pass 0.9 of the edge in $step_limit steps"
 }
 
-# Dense LU with partial pivoting, for the few nodes of a reduced network.
+# Dense LU with partial pivoting, for the few nodes of a reduced network. The
+# factors also keep each row's nonzero entries, which the solve walks, since a
+# reduced tree fills in little.
 proc jadel::stage::lu_factor {matrix} {
     set size [llength $matrix]
     set order {}
@@ -1283,30 +1401,49 @@ proc jadel::stage::lu_factor {matrix} {
         for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
             set factor [expr {double([lindex $matrix $i $k]) / $pivot}]
             lset matrix $i $k $factor
+            if {$factor == 0} {
+                continue
+            }
             for {set j [expr {$k + 1}]} {$j < $size} {incr j} {
                 lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
             }
         }
     }
-    return [list $matrix $order]
+    set lower {}
+    set upper {}
+    for {set i 0} {$i < $size} {incr i} {
+        set below {}
+        set above {}
+        for {set j 0} {$j < $size} {incr j} {
+            set value [lindex $matrix $i $j]
+            if {$j < $i && $value != 0} {
+                lappend below $j $value
+            } elseif {$j > $i && $value != 0} {
+                lappend above $j $value
+            }
+        }
+        lappend lower $below
+        lappend upper $above
+    }
+    return [list $matrix $order $lower $upper]
 }
 
 proc jadel::stage::lu_solve {factors vector} {
-    lassign $factors matrix order
+    lassign $factors matrix order lower upper
     set size [llength $matrix]
     set y {}
     for {set i 0} {$i < $size} {incr i} {
         set sum [lindex $vector [lindex $order $i]]
-        for {set j 0} {$j < $i} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $y $j]}]
+        foreach {j value} [lindex $lower $i] {
+            set sum [expr {$sum - $value * [lindex $y $j]}]
         }
         lappend y $sum
     }
     set x [lrepeat $size 0.0]
     for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
         set sum [lindex $y $i]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $x $j]}]
+        foreach {j value} [lindex $upper $i] {
+            set sum [expr {$sum - $value * [lindex $x $j]}]
         }
         lset x $i [expr {double($sum) / [lindex $matrix $i $i]}]
     }
@@ -1341,32 +1478,56 @@ proc jadel::stage::sample_measure {samples column levels} {
 
 # The gate is fitted at the net's whole capacitance, where a lumped net gives
 # the table back exactly; a current source needs no effective capacitance,
-# since the pi model takes its current. Ceff is reported as the capacitance
-# that holds the pi model's charge at the driver's delay.
+# since the net model takes its current. In the network form the output's own
+# capacitance stands at the driver pin in the fit and in the integration, since
+# the table's load is all outside the cell. Ceff is reported as the capacitance
+# outside the cell that holds the delivered charge at the driver's delay.
 proc jadel::stage::evaluate_current {prepared slew} {
     variable steps_per_slew
     set pi [dict get $prepared pi]
     set levels [dict get $prepared levels]
+    set form [dict get $prepared form]
     set total [expr {([dict get $pi c1] + [dict get $pi c2]) * 1e-15}]
     if {[dict exists $prepared current]} {
         set current [dict get $prepared current]
     } else {
         set current [jadel::stage::output_current $prepared]
     }
+    set own 0.0
+    if {$form eq "network"} {
+        if {[dict exists $prepared own]} {
+            set own [dict get $prepared own]
+        } else {
+            set own [jadel::stage::output_charge [dict get $prepared corner] [dict get $prepared cell] \
+                [dict get $prepared pin] [jadel::stage::final_state $prepared]]
+        }
+    }
     set integral [jadel::stage::charge_integral $current]
     lassign [jadel::stage::table_point $prepared delay $slew $total] table_delay flag
     set outside $flag
     lassign [jadel::stage::table_point $prepared transition $slew $total] table_transition flag
     lappend outside {*}$flag
-    set source [jadel::stage::gate_fit $integral $total $table_delay $table_transition $levels]
+    set source [jadel::stage::gate_fit $integral [expr {$total + $own}] $table_delay $table_transition $levels]
     set step [expr {$table_transition * [dict get $levels derate] / $steps_per_slew}]
-    if {[dict size [dict get $prepared holders]]} {
+    if {$form eq "network" || [dict size [dict get $prepared holders]]} {
+        set network [dict get $prepared network]
+        if {$network eq ""} {
+            jadel::fail "stage: net [dict get $prepared net] has no reduced network to integrate"
+        }
+        set driver [dict get $network index [dict get $prepared driver]]
+        set caps [dict get $network cap]
+        lset caps $driver [expr {[lindex $caps $driver] + $own * 1e15}]
+        dict set prepared network cap $caps
         set samples [jadel::stage::network_simulate $prepared $integral $source $step]
     } else {
         set samples [jadel::stage::simulate $pi $integral $source [dict get $prepared fits] $step]
     }
     set figures [jadel::stage::sample_measure $samples 1 $levels]
-    set ceff [expr {[jadel::stage::sample_value $samples 2 [lindex $figures 0]] / [dict get $levels middle]}]
+    set ceff [expr {[jadel::stage::sample_value $samples 2 [lindex $figures 0]] / [dict get $levels middle] - $own}]
+    set waveform [dict create]
+    foreach share {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9} {
+        dict set waveform $share [jadel::stage::sample_crossing $samples 1 $share]
+    }
 
     set arrivals [dict create]
     set column 3
@@ -1379,8 +1540,8 @@ proc jadel::stage::evaluate_current {prepared slew} {
         lappend notes [format "output current scaled by %.3f to reach the table's slew" [dict get $source scale]]
     }
     return [jadel::stage::result $prepared $slew $ceff $total $figures $arrivals $outside $notes \
-        [dict create current [dict create t0 [dict get $source t0] tau [dict get $source tau] \
-            scale [dict get $source scale] step $step steps [llength $samples]]]]
+        [dict create waveform $waveform current [dict create t0 [dict get $source t0] tau [dict get $source tau] \
+            scale [dict get $source scale] own [expr {$own * 1e15}] step $step steps [llength $samples]]]]
 }
 
 # Receiver capacitance

@@ -1,10 +1,10 @@
 namespace eval jadel::check {
     variable stage_columns {
         case net driver cell arc when slew_ns edge model node kind class
-        spice_ps value_ps error_ps error_pct allowed_ps ratio flags
+        spice_ps value_ps error_ps error_pct allowed_ps ratio ceff_ff total_ff flags
     }
     variable replay_columns {case slew_ns edge node delay_ps slew_ps wire_ps}
-    variable stage_models {awe pi3 lumped dmp}
+    variable stage_models {awe awe_pi pi3 lumped dmp}
     variable sta_models {sta_default sta_arnoldi}
     variable histogram_edges {-2 -1 -0.5 0 0.5 1 2}
 }
@@ -137,6 +137,9 @@ proc jadel::check::stage_rows {case slew edge model values spice} {
             lappend flags {*}[dict get $values $key]
         }
     }
+    # OpenSTA reports no effective capacitance through the graph.
+    set ceff [expr {[dict exists $values ceff] ? [dict get $values ceff] : ""}]
+    set total [expr {[dict exists $values total] ? [dict get $values total] : ""}]
     set figures [list [list [dict get $case driver] delay "cell $edge" [dict get $values delay] [dict get $spice driver delay] {}] \
         [list [dict get $case driver] slew "cell $edge" [dict get $values transition] [dict get $spice driver slew] {}]]
     foreach sink [dict get $case sinks] {
@@ -162,6 +165,7 @@ proc jadel::check::stage_rows {case slew edge model values spice} {
             spice_ps [expr {$reference * 1e12}] value_ps [expr {$value * 1e12}] error_ps [expr {$error * 1e12}] \
             error_pct [expr {$reference == 0 ? Inf : 100.0 * $error / abs($reference)}] \
             allowed_ps [expr {$allowed * 1e12}] ratio [expr {abs($error) / $allowed}] \
+            ceff_ff $ceff total_ff $total \
             flags [join [lsort -unique [concat $flags $own]] {; }]]]
     }
     return $rows
@@ -268,6 +272,19 @@ proc jadel::check::read_replays {file cases} {
 
 # Stage check
 
+# Stage options of each model the check times. dmp is the awe net driven by the
+# Thevenin source of Dartu, Menezes and Pileggi. awe_pi is awe's pi model under
+# the current alone, reduced at the 5% and 10 GHz the stage used before the
+# network form.
+proc jadel::check::model_options {model} {
+    switch -- $model {
+        awe - pi3 - lumped {return [list -model $model -source current]}
+        awe_pi {return {-model awe -source current -form pi -tol 0.05 -fmax 10e9}}
+        dmp {return {-model awe -source thevenin}}
+    }
+    jadel::fail "check: no stage model '$model'"
+}
+
 proc jadel::check::stage_run {options} {
     variable stage_models
     variable sta_models
@@ -312,12 +329,10 @@ proc jadel::check::stage_run {options} {
     dict for {name case} $cases {
         foreach edge {rise fall} {
             foreach model $stage_models {
-                # dmp is the awe net driven by the Thevenin source of Dartu, Menezes and Pileggi.
-                set arguments [dict create -liberty $folder -corner $corner \
+                set arguments [dict merge [dict create -liberty $folder -corner $corner \
                     -parasitics [dict get $case parasitics] -net [dict get $case net] -cell [dict get $case cell] \
                     -instance [dict get $case instance] -arc [list [dict get $case related] [dict get $case pin] $edge] \
-                    -when [dict get $case when] -model [expr {$model eq "dmp" ? "awe" : $model}] \
-                    -source [expr {$model eq "dmp" ? "thevenin" : "current"}]]
+                    -when [dict get $case when]] [model_options $model]]
                 foreach slew $slews {
                     set key [list $name [slew_key $slew]]
                     if {![dict exists $replays $key $edge]} {
@@ -511,7 +526,8 @@ proc jadel::check::write_stage_csv {file rows} {
         set fields {}
         foreach column $stage_columns {
             set value [dict get $row $column]
-            if {$column in {spice_ps value_ps error_ps error_pct allowed_ps ratio}} {
+            if {$column in {spice_ps value_ps error_ps error_pct allowed_ps ratio}
+                    || ($column in {ceff_ff total_ff} && $value ne "")} {
                 set value [format %.4f $value]
             }
             lappend fields $value
@@ -558,10 +574,11 @@ proc jadel::check::write_stage_report {file corner rows worst options} {
     set models [lsort -unique [lmap row $rows {dict get $row model}]]
     set models [concat [lmap model [concat $stage_models $sta_models] {expr {$model in $models ? $model : [continue]}}]]
     set verdict [expr {[dict get $worst ratio] > 1 ? "fails" : "passes"}]
+    set totals [dict create]
     set lines [list "# Stage delays, $corner corner" ""]
     lappend lines "Run: `[dict get $options -command]`, on $date. Every value is in `[relative [dict get $options -csv]]`." ""
-    lappend lines "Each case in `tests/cases/stages.tcl` is a driver arc on a drawn net, timed at three input slews that lie off every index of the driver's tables and at both output edges. The reference is ngspice on each cell's characterised netlist joined by the net's unreduced SPEF, with the header's driver waveform on the driver input and every side input tied. The stage drives the pi model of the loaded net with the cell's own output current, gated so that a lumped load of the net's capacitance gives the table back, and each sink through that net model's poles and residues; a net coupled to others is integrated as its reduced network, its neighbours held by their drivers' own output current. OpenSTA reads the same Liberty, netlist and SPEF." ""
-    lappend lines "The awe gate $verdict: its worst figure is [stage_describe $worst], [format %.2f [dict get $worst ratio]] times the allowance of 5% or 2 ps. pi3, lumped, dmp (the awe net behind the Thevenin source of Dartu, Menezes and Pileggi) and OpenSTA are reported and not gated." ""
+    lappend lines "Each case in `tests/cases/stages.tcl` is a driver arc on a drawn net, timed at three input slews that lie off every index of the driver's tables and at both output edges. The reference is ngspice on each cell's characterised netlist joined by the net's unreduced SPEF, with the header's driver waveform on the driver input and every side input tied. The awe stage drives the reduced network of the loaded net with the cell's own output current and the output's own capacitance, gated so that a lumped load of the net's capacitance gives the table back. Neighbours of a coupled net are held by their drivers' own output current. OpenSTA reads the same Liberty, netlist and SPEF." ""
+    lappend lines "The awe gate $verdict: its worst figure is [stage_describe $worst], [format %.2f [dict get $worst ratio]] times the allowance of 5% or 2 ps. The other models are reported and not gated. awe_pi is the form the stage had before the long lines, awe's driving-point pi model under the current alone with each sink through its poles and residues. pi3 and lumped drive their own pi models that way, and dmp is the awe net behind the Thevenin source of Dartu, Menezes and Pileggi." ""
 
     # Histograms per class
     lappend lines "## Error histograms" ""
@@ -583,6 +600,37 @@ proc jadel::check::write_stage_report {file corner rows worst options} {
         foreach label [bin_labels] index [lsearch -all [bin_labels] *] {
             lappend lines "| $label | [join [lmap column $columns {lindex $column $index}] { | }] |"
         }
+    }
+
+    # Effective capacitance
+    lappend lines "" "## Effective capacitance" ""
+    lappend lines "awe's Ceff over the net's whole capacitance, receiver pins included, least and greatest over the input slews. Ceff holds the charge delivered to the net by the driver's delay, and the driver's own output capacitance is not part of it." ""
+    lappend lines "| case | total (fF) | rise | fall |" "|---|---|---|---|"
+    set shares [dict create]
+    foreach row $rows {
+        if {[dict get $row model] ne "awe" || [dict get $row kind] ne "delay" || [dict get $row node] ne [dict get $row driver]} {
+            continue
+        }
+        dict lappend shares [list [dict get $row case] [dict get $row edge]] [expr {[dict get $row ceff_ff] / [dict get $row total_ff]}]
+        dict set totals [dict get $row case] [dict get $row total_ff]
+    }
+    foreach name [lsort [dict keys $totals]] {
+        set cells {}
+        foreach edge {rise fall} {
+            if {![dict exists $shares [list $name $edge]]} {
+                lappend cells ""
+                continue
+            }
+            set values [dict get $shares [list $name $edge]]
+            set least [format %.2f [tcl::mathfunc::min {*}$values]]
+            set most [format %.2f [tcl::mathfunc::max {*}$values]]
+            if {$least eq $most} {
+                lappend cells $least
+            } else {
+                lappend cells "$least to $most"
+            }
+        }
+        lappend lines [format "| %s | %.2f | %s | %s |" $name [dict get $totals $name] {*}$cells]
     }
 
     # Worst per model
