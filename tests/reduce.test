@@ -63,6 +63,19 @@ test reduce-4 {an -fmax that keeps every node removes nothing} -body {
     list [dict get $result nets w before] [dict get $result nets w after] [dict get $result nets w removed]
 } -result {{50 50} {50 50} 0.0}
 
+# 64 segments of 10 ohm and 1 fF. A pass that takes every other node doubles the
+# segments, and an inner node between segments of 2^k R and 2^k C has a time
+# constant of 4^k R C / 2: 5, 20 and 80 fs for three passes, 320 fs after them.
+# Under a 100 fs limit the chain keeps 8 resistors, where eliminating along it
+# in one sweep left three of 210 ohm and one of 10 ohm.
+test reduce-45 {a uniform chain coarsens evenly until its time constants reach the limit} -body {
+    set line [dict create design line nets [dict create w [uniform_line w d:X s:A 64 10.0 1.0]]]
+    set fmax [expr {1.0 / (2.0 * acos(-1) * 100e-15)}]
+    set result [jadel::reduce::awe $line 1.0 $fmax {}]
+    set values [lmap resistor [dict get $result parasitics nets w resistors] {format %.0f [lindex $resistor 2]}]
+    list [dict get $result nets w after] [lsort -unique $values]
+} -result {{8 9} 80}
+
 test reduce-5 {awe keeps the first three moments within -tol at every port} -body {
     set line [dict create design line nets [dict create w [uniform_line w d:X s:A 80 4.0 0.6]]]
     set result [jadel::reduce::awe $line 0.05 10e9 {s:A 3.0}]

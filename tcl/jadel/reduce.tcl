@@ -10,7 +10,7 @@ namespace eval jadel::reduce {
 
 proc jadel::reduce {args} {
     set options [jadel::reduce::options reduce $args [dict create -spef "" -tol 0.05 -model awe \
-        -fmax 10e9 -out "" -loads {} -quiet 0]]
+        -fmax 100e9 -out "" -loads {} -quiet 0]]
     dict with options {}
     if {${-spef} eq ""} {
         jadel::fail "reduce: -spef is required"
@@ -378,9 +378,16 @@ proc jadel::reduce::awe {parasitics tol fmax loads} {
             while 1 {
                 set saved $state
                 set eliminated {}
+                set touched [dict create]
                 foreach node $batch {
+                    if {[dict exists $touched $node]} {
+                        continue
+                    }
                     if {[jadel::reduce::time_constant $state $node] < $limit
                             && [jadel::reduce::can_eliminate $state $node $treeOnly]} {
+                        foreach neighbour [dict keys [dict get $state conductance $node]] {
+                            dict set touched $neighbour 1
+                        }
                         jadel::reduce::eliminate state $node
                         lappend eliminated $node
                     }
@@ -1003,7 +1010,7 @@ proc jadel::reduce::pi3_chain {parasitics net driver sink model} {
 
 proc jadel::reduce::compare {args} {
     set options [jadel::reduce::options "reduce compare" $args [dict create -spef {} -liberty {} -tol 0.05 \
-        -fmax 10e9 -slew 40e-12 -corner typical -jobs "" -csv "" -report "" -command "" -date ""]]
+        -fmax 100e9 -slew 40e-12 -corner typical -jobs "" -csv "" -report "" -command "" -date ""]]
     dict with options {}
     if {![llength ${-spef}] || ![llength ${-liberty}]} {
         jadel::fail "reduce compare: -spef and -liberty name the files to read"
@@ -1253,7 +1260,7 @@ proc jadel::reduce::write_report {file rows counts worst options} {
 # Front end of the second simulation, as bin/jadel and CI call it.
 proc jadel::reduce::against {args} {
     set options [jadel::reduce::options "reduce -against" $args [dict create -against "" -spef {} -liberty {} \
-        -tol 0.05 -fmax 10e9 -corner typical -jobs "" -csv "" -report ""]]
+        -tol 0.05 -fmax 100e9 -corner typical -jobs "" -csv "" -report ""]]
     dict with options {}
     if {${-against} ne "spice"} {
         jadel::fail "reduce: only -against spice is built"

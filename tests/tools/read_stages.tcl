@@ -26,7 +26,7 @@ foreach name [dict keys [jadel::nets::stages]] {
             if {[dict get $result parasitics] ne ""} {
                 set file [file join $out $name.$model.spef]
                 jadel::spef::write [dict get $result parasitics] $file [list \
-                    "$model reduction of tests/cases/$name.spef by jadel::reduce, -tol 0.05 -fmax 10e9"]
+                    "$model reduction of tests/cases/$name.spef by jadel::reduce, -tol 0.05 -fmax 100e9"]
                 lappend files $model $file
             }
         }

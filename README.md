@@ -29,7 +29,7 @@ The project also needs `signoff`, the sign-off command installed on this machine
 | `bin/jadel grid -cells "buf_8 nor3_1" -corner typical -points unseen` | the unseen points alone, from the kit index and the added values, with no simulation |
 | `bin/jadel check -against spice -points unseen -corner typical ?-cells "buf_8 nor3_1"? ?-jobs N?` | `build/check/unseen-typical.csv`, `doc/reports/unseen-typical.md`; exits 1 when a point misses |
 | `bin/jadel nets ?-nets "tree3 coupled"? ?-update \| -check?` | draws, checks and extracts the test stages into `build/nets/NET.mag`, `NET.v` and `NET.spef`; `-update` copies the changed ones to `tests/cases/`, `-check` fails when a committed one differs |
-| `bin/jadel reduce -spef tests/cases/tree3.spef -tol 0.05 -model awe\|pi3\|lumped ?-fmax 10e9? ?-out FILE?` | prints, per net, the resistors and capacitors before and after and the share removed; `-out` writes the reduced SPEF (awe always, pi3 where every net has one driver and one sink) |
+| `bin/jadel reduce -spef tests/cases/tree3.spef -tol 0.05 -model awe\|pi3\|lumped ?-fmax 100e9? ?-out FILE?` | prints, per net, the resistors and capacitors before and after and the share removed; `-out` writes the reduced SPEF (awe always, pi3 where every net has one driver and one sink) |
 | `bin/jadel reduce -against spice -spef "tests/cases/*.spef" -liberty build/lib/typical` | replays every net unreduced and reduced in ngspice, writes `build/check/reduce-typical.csv` and `doc/reports/reduce-typical.md`, and exits 1 when an awe delay or slew misses `-tol` |
 | `bin/jadel stage -driver buf_8 -arc "A X rise" -slew 40p -net tree3 ?-when STATE? ?-model awe\|pi3\|lumped? ?-source current\|thevenin? ?-sdf FILE?` | prints the stage's Ceff, the driver's delay and transition and each sink's, from `build/lib/typical` and the net's committed SPEF; `-sdf` writes it as SDF 3.0 |
 | `bin/jadel check -against "spice sta" -stages all ?-liberty DIR? ?-jobs N?` | times every case of `tests/cases/stages.tcl` with awe, pi3, lumped and the dmp Thevenin source, replays it in ngspice and OpenSTA, writes and reads back its SDF, writes `build/check/stages-typical.csv` and `doc/reports/stages-typical.md`, prints each awe miss, and exits 1 when one misses 5% or 2 ps |
