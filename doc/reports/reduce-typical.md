@@ -1,23 +1,23 @@
 # Net reduction, typical corner
 
-Run: `bin/jadel reduce -against spice -spef {tests/cases/bus2.spef tests/cases/carry.spef tests/cases/coupled.spef tests/cases/fanout.spef tests/cases/straight_m1.spef tests/cases/straight_m2.spef tests/cases/tree3.spef} -liberty {build/lib/typical} -tol 0.05`, on 2026-12-20, reading `tests/cases/bus2.spef`, `tests/cases/carry.spef`, `tests/cases/coupled.spef`, `tests/cases/fanout.spef`, `tests/cases/straight_m1.spef`, `tests/cases/straight_m2.spef`, `tests/cases/tree3.spef`, `build/lib/typical/sky130_fd_sc_hd__buf_8.lib`, `build/lib/typical/left_out/sky130_fd_sc_hd__ebufn_4.lib`, `build/lib/typical/sky130_fd_sc_hd__fa_1.lib`, `build/lib/typical/sky130_fd_sc_hd__inv_1.lib`, `build/lib/typical/sky130_fd_sc_hd__nand2_1.lib`.
+Run: `bin/jadel reduce -against spice -spef {tests/cases/bus2.spef tests/cases/carry.spef tests/cases/coupled.spef tests/cases/fanout.spef tests/cases/long_m1.spef tests/cases/long_m2.spef tests/cases/straight_m1.spef tests/cases/straight_m2.spef tests/cases/tree3.spef} -liberty {build/lib/typical} -tol 0.05`, on 2026-12-20, reading `tests/cases/bus2.spef`, `tests/cases/carry.spef`, `tests/cases/coupled.spef`, `tests/cases/fanout.spef`, `tests/cases/long_m1.spef`, `tests/cases/long_m2.spef`, `tests/cases/straight_m1.spef`, `tests/cases/straight_m2.spef`, `tests/cases/tree3.spef`, `build/lib/typical/sky130_fd_sc_hd__buf_8.lib`, `build/lib/typical/left_out/sky130_fd_sc_hd__ebufn_4.lib`, `build/lib/typical/sky130_fd_sc_hd__fa_1.lib`, `build/lib/typical/sky130_fd_sc_hd__inv_1.lib`, `build/lib/typical/sky130_fd_sc_hd__nand2_1.lib`, `build/lib/typical/sky130_fd_sc_hd__nor3_1.lib`.
 
-Each drawn net is reduced by `jadel::reduce` with `-tol 0.05 -fmax 10e9` (awe), and by pi3 and lumped. ngspice then drives the unreduced SPEF network and the awe network from each driver pin with the same ideal ramp (40 ps from 20% to 80%), for a rising and a falling edge, with every receiver and three-state pin loaded by its capacitance from our Liberty for that edge. Drivers of other nets in the file are held at 0 V, so coupling capacitance loads the driven net as it would behind a quiet aggressor. Delay is from 50% at the driver pin to 50% at the sink, slew from 20% to 80% at the sink. pi3 is replayed the same way, one network per sink where the net has several. The lumped figure, 0.9 R C, is compared with the time from 10% at the driver pin to 90% at the sink in a replay of the unreduced network behind a 1 ps ramp, since it estimates a step response. The awe poles and residues of each sink, fitted with the loads on, give the sink's response to the same 40 ps ramp in closed form, and its delay and slew are compared with the unreduced replay. Only the awe network is gated, within 5% of the unreduced replay for every delay and slew.
+Each drawn net is reduced by `jadel::reduce` with `-tol 0.05 -fmax 100e9` (awe), and by pi3 and lumped. ngspice then drives the unreduced SPEF network and the awe network from each driver pin with the same ideal ramp (40 ps from 20% to 80%), for a rising and a falling edge, with every receiver and three-state pin loaded by its capacitance from our Liberty for that edge. Drivers of other nets in the file are held at 0 V, so coupling capacitance loads the driven net as it would behind a quiet aggressor. Delay is from 50% at the driver pin to 50% at the sink, slew from 20% to 80% at the sink. pi3 is replayed the same way, one network per sink where the net has several. The lumped figure, 0.9 R C, is compared with the time from 10% at the driver pin to 90% at the sink in a replay of the unreduced network behind a 1 ps ramp, since it estimates a step response. The awe poles and residues of each sink, fitted with the loads on, give the sink's response to the same 40 ps ramp in closed form, and its delay and slew are compared with the unreduced replay. Only the awe network is gated, within 5% of the unreduced replay for every delay and slew.
 
-The awe check passes. Its worst figure is the slew at r2:A of coupled (aggressor driven from d2:X, fall), +2.40% against the unreduced network.
+The awe check passes. Its worst figure is the delay at r1:A of long_m1 (long_m1 driven from d1:X, rise), +1.31% against the unreduced network.
 
 ## Elements
 
 | file | net | model | R before | C before | R after | C after | removed |
 |---|---|---|---|---|---|---|---|
-| bus2 | bus2 | awe | 25 | 23 | 5 | 6 | 77.1% |
+| bus2 | bus2 | awe | 25 | 23 | 4 | 5 | 81.2% |
 | bus2 | bus2 | pi3 | 25 | 23 | 12 | 16 | 41.7% |
 | bus2 | bus2 | lumped | 25 | 23 | 0 | 1 | 97.9% |
 | carry | carry | awe | 23 | 22 | 3 | 4 | 84.4% |
 | carry | carry | pi3 | 23 | 22 | 3 | 4 | 84.4% |
 | carry | carry | lumped | 23 | 22 | 0 | 1 | 97.8% |
-| coupled | victim | awe | 63 | 126 | 5 | 22 | 85.7% |
-| coupled | aggressor | awe | 65 | 128 | 3 | 20 | 88.1% |
+| coupled | victim | awe | 63 | 126 | 4 | 18 | 88.4% |
+| coupled | aggressor | awe | 65 | 128 | 4 | 18 | 88.6% |
 | coupled | victim | pi3 | 63 | 126 | 3 | 8 | 94.2% |
 | coupled | aggressor | pi3 | 65 | 128 | 3 | 8 | 94.3% |
 | coupled | victim | lumped | 63 | 126 | 0 | 2 | 98.9% |
@@ -25,10 +25,16 @@ The awe check passes. Its worst figure is the slew at r2:A of coupled (aggressor
 | fanout | fanout | awe | 19 | 15 | 7 | 7 | 58.8% |
 | fanout | fanout | pi3 | 19 | 15 | 12 | 16 | 17.6% |
 | fanout | fanout | lumped | 19 | 15 | 0 | 1 | 97.1% |
-| straight_m1 | straight_m1 | awe | 43 | 42 | 4 | 5 | 89.4% |
+| long_m1 | long_m1 | awe | 248 | 245 | 9 | 10 | 96.1% |
+| long_m1 | long_m1 | pi3 | 248 | 245 | 9 | 12 | 95.7% |
+| long_m1 | long_m1 | lumped | 248 | 245 | 0 | 1 | 99.8% |
+| long_m2 | long_m2 | awe | 287 | 285 | 11 | 11 | 96.2% |
+| long_m2 | long_m2 | pi3 | 287 | 285 | 6 | 8 | 97.6% |
+| long_m2 | long_m2 | lumped | 287 | 285 | 0 | 1 | 99.8% |
+| straight_m1 | straight_m1 | awe | 43 | 42 | 3 | 4 | 91.8% |
 | straight_m1 | straight_m1 | pi3 | 43 | 42 | 3 | 4 | 91.8% |
 | straight_m1 | straight_m1 | lumped | 43 | 42 | 0 | 1 | 98.8% |
-| straight_m2 | straight_m2 | awe | 153 | 152 | 4 | 5 | 97.0% |
+| straight_m2 | straight_m2 | awe | 153 | 152 | 5 | 6 | 96.4% |
 | straight_m2 | straight_m2 | pi3 | 153 | 152 | 3 | 4 | 97.7% |
 | straight_m2 | straight_m2 | lumped | 153 | 152 | 0 | 1 | 99.7% |
 | tree3 | tree3 | awe | 45 | 42 | 5 | 5 | 88.5% |
@@ -51,10 +57,10 @@ pi3 counts three resistors and four capacitors for each driver and sink, and fou
 | bus2 | bus2 | d2:Z | fall | r1:A | 2.45 | 2.254 | 40.001 | +0.00% | +0.00% | +38.54% | +0.01% | +2.61% | 2 | -0.00% | +0.00% |
 | carry | carry | d1:COUT | rise | r1:A | 2.45 | 2.190 | 40.000 | +0.00% | +0.00% | +0.17% | +0.00% | -28.36% | 2 | -0.00% | +0.00% |
 | carry | carry | d1:COUT | fall | r1:A | 2.45 | 2.190 | 40.000 | +0.00% | +0.00% | +0.17% | +0.00% | -28.37% | 2 | +0.00% | +0.00% |
-| coupled | victim | d1:Y | rise | r1:A | 2.50 | 23.007 | 52.795 | +0.49% | -0.11% | -0.85% | +0.71% | -29.04% | 2 | +0.79% | +1.09% |
-| coupled | victim | d1:Y | fall | r1:A | 2.50 | 23.007 | 52.795 | +0.49% | -0.11% | -0.85% | +0.71% | -29.04% | 2 | +0.79% | +1.09% |
-| coupled | aggressor | d2:X | rise | r2:A | 2.45 | 23.048 | 52.796 | -0.57% | +2.40% | -1.03% | +0.71% | -29.06% | 2 | -0.37% | +2.48% |
-| coupled | aggressor | d2:X | fall | r2:A | 2.45 | 23.049 | 52.796 | -0.57% | +2.40% | -1.03% | +0.71% | -29.06% | 2 | -0.37% | +2.48% |
+| coupled | victim | d1:Y | rise | r1:A | 2.50 | 23.007 | 52.795 | -0.14% | +0.54% | -0.85% | +0.71% | -29.04% | 2 | +0.36% | +1.31% |
+| coupled | victim | d1:Y | fall | r1:A | 2.50 | 23.007 | 52.795 | -0.14% | +0.54% | -0.85% | +0.71% | -29.04% | 2 | +0.36% | +1.31% |
+| coupled | aggressor | d2:X | rise | r2:A | 2.45 | 23.048 | 52.796 | -0.11% | +0.47% | -1.03% | +0.71% | -29.06% | 2 | +0.42% | +1.29% |
+| coupled | aggressor | d2:X | fall | r2:A | 2.45 | 23.049 | 52.796 | -0.11% | +0.47% | -1.03% | +0.71% | -29.06% | 2 | +0.42% | +1.29% |
 | fanout | fanout | d1:Y | rise | r1:A | 7.34 | 0.185 | 40.000 | +0.00% | +0.00% | +38.02% | +0.00% | -63.37% | 2 | -0.00% | -0.00% |
 | fanout | fanout | d1:Y | rise | r2:A | 7.34 | 0.018 | 40.000 | +0.00% | +0.00% | -14.50% | +0.00% | -97.31% | 2 | +0.00% | -0.00% |
 | fanout | fanout | d1:Y | rise | r3:A | 7.34 | 0.211 | 40.000 | +0.00% | +0.00% | +20.42% | +0.00% | -64.81% | 1 | -0.00% | -0.00% |
@@ -63,10 +69,20 @@ pi3 counts three resistors and four capacitors for each driver and sink, and fou
 | fanout | fanout | d1:Y | fall | r2:A | 7.34 | 0.018 | 40.000 | +0.00% | +0.00% | -14.50% | +0.00% | -97.31% | 2 | +0.00% | -0.00% |
 | fanout | fanout | d1:Y | fall | r3:A | 7.34 | 0.211 | 40.000 | +0.00% | +0.00% | +20.42% | +0.00% | -64.81% | 1 | +0.00% | -0.00% |
 | fanout | fanout | d1:Y | fall | r4:A | 7.34 | 0.238 | 40.000 | +0.00% | +0.00% | +34.79% | +0.00% | -57.07% | 2 | -0.00% | -0.00% |
-| straight_m1 | straight_m1 | d1:X | rise | r1:A | 2.45 | 7.878 | 40.312 | -0.01% | +0.03% | -0.11% | +0.06% | -19.76% | 2 | -0.01% | +0.02% |
-| straight_m1 | straight_m1 | d1:X | fall | r1:A | 2.45 | 7.879 | 40.312 | -0.01% | +0.03% | -0.11% | +0.06% | -19.76% | 2 | -0.01% | +0.02% |
-| straight_m2 | straight_m2 | d1:X | rise | r1:A | 2.50 | 68.928 | 102.991 | -0.06% | +1.36% | -0.46% | +2.76% | -14.60% | 2 | -0.11% | +1.50% |
-| straight_m2 | straight_m2 | d1:X | fall | r1:A | 2.50 | 68.928 | 102.992 | -0.06% | +1.36% | -0.46% | +2.76% | -14.60% | 2 | -0.11% | +1.50% |
+| long_m1 | long_m1 | d1:X | rise | r1:A | 2.45 | 6.128 | 43.718 | +1.31% | -0.14% | +72.63% | -6.70% | -27.51% | 2 | +2.82% | -1.83% |
+| long_m1 | long_m1 | d1:X | rise | r2:A | 7.34 | 141.229 | 288.850 | -0.16% | +0.25% | -20.20% | -40.03% | -47.14% | 1 | +3.71% | +0.80% |
+| long_m1 | long_m1 | d1:X | rise | r3:A | 2.50 | 201.985 | 301.165 | -0.03% | +0.39% | +0.38% | +3.60% | -13.11% | 2 | +0.06% | +0.95% |
+| long_m1 | long_m1 | d1:X | fall | r1:A | 2.45 | 6.128 | 43.718 | +1.31% | -0.14% | +72.63% | -6.70% | -27.51% | 2 | +2.82% | -1.83% |
+| long_m1 | long_m1 | d1:X | fall | r2:A | 7.34 | 141.228 | 288.849 | -0.16% | +0.25% | -20.20% | -40.03% | -47.14% | 1 | +3.71% | +0.80% |
+| long_m1 | long_m1 | d1:X | fall | r3:A | 2.50 | 201.984 | 301.164 | -0.03% | +0.39% | +0.38% | +3.60% | -13.11% | 2 | +0.06% | +0.95% |
+| long_m2 | long_m2 | d1:X | rise | r1:A | 2.50 | 2.936 | 41.765 | +1.18% | -0.06% | +103.66% | -3.92% | +65.38% | 2 | +4.19% | -1.16% |
+| long_m2 | long_m2 | d1:X | rise | r2:C | 2.52 | 225.702 | 336.217 | -0.03% | +0.32% | +0.74% | +4.10% | -12.76% | 2 | +0.08% | +0.89% |
+| long_m2 | long_m2 | d1:X | fall | r1:A | 2.50 | 2.936 | 41.765 | +1.18% | -0.06% | +103.66% | -3.92% | +65.38% | 2 | +4.19% | -1.16% |
+| long_m2 | long_m2 | d1:X | fall | r2:C | 2.52 | 225.705 | 336.222 | -0.03% | +0.32% | +0.74% | +4.10% | -12.76% | 2 | +0.08% | +0.89% |
+| straight_m1 | straight_m1 | d1:X | rise | r1:A | 2.45 | 7.878 | 40.312 | -0.02% | +0.05% | -0.11% | +0.06% | -19.76% | 2 | -0.02% | +0.05% |
+| straight_m1 | straight_m1 | d1:X | fall | r1:A | 2.45 | 7.879 | 40.312 | -0.02% | +0.05% | -0.11% | +0.06% | -19.76% | 2 | -0.02% | +0.05% |
+| straight_m2 | straight_m2 | d1:X | rise | r1:A | 2.50 | 68.928 | 102.991 | -0.19% | +1.16% | -0.46% | +2.76% | -14.60% | 2 | -0.22% | +1.30% |
+| straight_m2 | straight_m2 | d1:X | fall | r1:A | 2.50 | 68.928 | 102.992 | -0.19% | +1.16% | -0.46% | +2.76% | -14.60% | 2 | -0.22% | +1.30% |
 | tree3 | tree3 | d1:X | rise | r1:A | 2.50 | 3.613 | 40.189 | -0.02% | +0.02% | -25.08% | -0.46% | -56.14% | 2 | -0.02% | +0.02% |
 | tree3 | tree3 | d1:X | rise | r2:A | 2.50 | 6.023 | 40.230 | -0.02% | +0.04% | -17.45% | -0.42% | -39.64% | 1 | -0.02% | +0.06% |
 | tree3 | tree3 | d1:X | rise | r3:A | 7.34 | 7.154 | 40.235 | -0.02% | +0.05% | +1.78% | +0.10% | -26.46% | 2 | -0.02% | +0.05% |
