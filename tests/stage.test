@@ -328,6 +328,25 @@ test stage-40 {with the output's own capacitance, a lumped net gives the table b
         [expr {abs([dict get $stage waveform 0.5] - [dict get $stage delay]) < 1e-18}]
 } -result {1 1 37.50 12.0 1}
 
+# A three-state driver's index holds its own 8 fF of Liberty capacitance, which
+# the net carries at its pin: 29.5 fF of wire and the 8 fF make the 37.5 fF
+# index. The measured 12 fF take the 8 fF's place, so the gate is the one fitted
+# on 41.5 fF, and Ceff stays in index units.
+test stage-45 {a three-state driver's Liberty capacitance gives way to its own output capacitance} -body {
+    set setup [small_setup {{0.05 0.20} {0.08 0.26}} {{0.03 0.25} {0.06 0.30}}]
+    set parasitics [dict create design d nets [dict create n [dict create \
+        pins {{node d1:X direction O cell c}} nodes {} caps {{d1:X 29.5}} couplings {} resistors {}]]]
+    set prepared [made_up_stage $setup {c1 37.5 r 0.0 c2 0.0} source current form network own 12e-15 \
+        loads {d1:X 8.0} network [jadel::rcnet::network $parasitics n {d1:X 8.0}] current [linear_current 2e-4]]
+    set stage [jadel::stage::evaluate $prepared 40e-12]
+    lassign [jadel::stage::table_point $prepared delay 40e-12 37.5e-15] delay
+    lassign [jadel::stage::table_point $prepared transition 40e-12 37.5e-15] transition
+    set fit [jadel::stage::gate_fit [jadel::stage::charge_integral [linear_current 2e-4]] 41.5e-15 $delay $transition $levels]
+    list [expr {abs([dict get $stage delay] - $delay) < 0.01e-12}] \
+        [expr {abs([dict get $stage transition] - $transition) < 0.02e-12}] [format %.2f [dict get $stage ceff]] \
+        [expr {abs([dict get $stage current t0] - [dict get $fit t0]) < 1e-18 && abs([dict get $stage current tau] - [dict get $fit tau]) < 1e-18}]
+} -result {1 1 37.50 1}
+
 test stage-41 {the network form without a reduced network fails} -body {
     set setup [small_setup {{0.05 0.20} {0.08 0.26}} {{0.03 0.25} {0.06 0.30}}]
     set prepared [made_up_stage $setup {c1 37.5 r 0.0 c2 0.0} source current form network own 0.0 \

@@ -902,7 +902,7 @@ proc jadel::stage::result {prepared slew ceff total figures arrivals outside not
         driver [dict get $prepared driver] instance [dict get $prepared instance] cell [dict get $prepared cell] \
         related [dict get $prepared related] pin [dict get $prepared pin] edge [dict get $prepared edge] \
         input_edge [dict get $prepared input_edge] when [dict get $prepared when] sdf_cond [dict get $prepared sdf_cond] \
-        slew $slew model [dict get $prepared model] source [dict get $prepared source] \
+        slew $slew model [dict get $prepared model] source [dict get $prepared source] form [dict get $prepared form] \
         ceff [expr {$ceff * 1e15}] total [expr {$total * 1e15}] pi [dict get $prepared pi] \
         delay $delay transition $transition low $low high $high sinks $sinks \
         extrapolated [expr {[llength $outside] > 0}] outside $outside notes $notes] $extra]
@@ -1479,9 +1479,11 @@ proc jadel::stage::sample_measure {samples column levels} {
 # The gate is fitted at the net's whole capacitance, where a lumped net gives
 # the table back exactly; a current source needs no effective capacitance,
 # since the net model takes its current. In the network form the output's own
-# capacitance stands at the driver pin in the fit and in the integration, since
-# the table's load is all outside the cell. Ceff is reported as the capacitance
-# outside the cell that holds the delivered charge at the driver's delay.
+# capacitance stands at the driver pin in the fit and in the integration. A
+# three-state driver's Liberty capacitance, which its load index holds, gives
+# way to it there, since both stand for the same charge. Ceff is the
+# capacitance, counted as the load index counts it, that holds the delivered
+# charge at the driver's delay.
 proc jadel::stage::evaluate_current {prepared slew} {
     variable steps_per_slew
     set pi [dict get $prepared pi]
@@ -1494,6 +1496,7 @@ proc jadel::stage::evaluate_current {prepared slew} {
         set current [jadel::stage::output_current $prepared]
     }
     set own 0.0
+    set indexed 0.0
     if {$form eq "network"} {
         if {[dict exists $prepared own]} {
             set own [dict get $prepared own]
@@ -1501,13 +1504,16 @@ proc jadel::stage::evaluate_current {prepared slew} {
             set own [jadel::stage::output_charge [dict get $prepared corner] [dict get $prepared cell] \
                 [dict get $prepared pin] [jadel::stage::final_state $prepared]]
         }
+        if {[dict exists $prepared loads [dict get $prepared driver]]} {
+            set indexed [expr {[dict get $prepared loads [dict get $prepared driver]] * 1e-15}]
+        }
     }
     set integral [jadel::stage::charge_integral $current]
     lassign [jadel::stage::table_point $prepared delay $slew $total] table_delay flag
     set outside $flag
     lassign [jadel::stage::table_point $prepared transition $slew $total] table_transition flag
     lappend outside {*}$flag
-    set source [jadel::stage::gate_fit $integral [expr {$total + $own}] $table_delay $table_transition $levels]
+    set source [jadel::stage::gate_fit $integral [expr {$total - $indexed + $own}] $table_delay $table_transition $levels]
     set step [expr {$table_transition * [dict get $levels derate] / $steps_per_slew}]
     if {$form eq "network" || [dict size [dict get $prepared holders]]} {
         set network [dict get $prepared network]
@@ -1516,14 +1522,14 @@ proc jadel::stage::evaluate_current {prepared slew} {
         }
         set driver [dict get $network index [dict get $prepared driver]]
         set caps [dict get $network cap]
-        lset caps $driver [expr {[lindex $caps $driver] + $own * 1e15}]
+        lset caps $driver [expr {[lindex $caps $driver] + ($own - $indexed) * 1e15}]
         dict set prepared network cap $caps
         set samples [jadel::stage::network_simulate $prepared $integral $source $step]
     } else {
         set samples [jadel::stage::simulate $pi $integral $source [dict get $prepared fits] $step]
     }
     set figures [jadel::stage::sample_measure $samples 1 $levels]
-    set ceff [expr {[jadel::stage::sample_value $samples 2 [lindex $figures 0]] / [dict get $levels middle] - $own}]
+    set ceff [expr {[jadel::stage::sample_value $samples 2 [lindex $figures 0]] / [dict get $levels middle] - $own + $indexed}]
     set waveform [dict create]
     foreach share {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9} {
         dict set waveform $share [jadel::stage::sample_crossing $samples 1 $share]
