@@ -39,7 +39,7 @@ Findings
      - Sink responses left out the receivers' pin capacitance.
      - serious
      - ``jadel::stage`` attaches every receiver's rise or fall capacitance, and every three-state output's capacitance, before the awe reduction, the Pade fit and the pi model.
-     - The tree3 case of ``bin/jadel check -against spice -stages`` (every sink within 1.1% of ngspice in delay and 2.6% in slew), and the Elmore fault caught at r3:A's slew.
+     - The tree3 case of ``bin/jadel check -against spice -stages`` (every sink within 1.1% of ngspice in delay and 2.6% in slew). The Elmore fault was caught at r3:A's slew until T4, and is now caught at straight_m2's sink.
    * - R6
      - The full grid does not fit CI.
      - serious
@@ -53,7 +53,7 @@ Findings
    * - R8
      - Fault copies and extra runs were not budgeted.
      - serious
-     - The slew-threshold fault's build characterises buf_8 alone, and the merged library keeps the other cells. The unseen points run as row decks of their own. The two stage faults run only the stage check of tree3 or of the victim, whose replays the copied build already holds.
+     - The slew-threshold fault's build characterises buf_8 alone, and the merged library keeps the other cells. The unseen points run as row decks of their own. The two stage faults run only the stage check of straight_m2 or of the victim, whose replays the copied build already holds.
      - signoff's ``faults`` check, and the budget table of ``doc/design.md``.
    * - R9
      - One Ceff and a ramp miss the stage bound on a resistive net.
@@ -140,11 +140,16 @@ Findings
      - serious
      - Our Liberty gives every input pin receiver_capacitance1 and receiver_capacitance2 over its slew index, and the stage times each receiver on the first until its input's threshold and on the second after it, repeating the lookup until the slews settle.
      - ``receiver-*`` tests, and the fanout case of the stage check (worst 0.90).
+   * - T4
+     - Two long minimum-width lines behind buf_8, long_m1 and long_m2, shield three quarters of their capacitance on the falling edge, and there the pi form gave the falling slew 7 to 8% fast at the driver and 10 to 11% fast at the near sink, with no note.
+     - serious
+     - The pi model gave the far charge back too soon, and the DC current left out the output's own capacitance, which worked the other way. The awe stage now integrates the reduced network, with the output's own capacitance from a triangle deck at the driver pin and in the fit, and fits its sinks at 1%. The reduction's passes eliminate no two neighbours, which makes ``-fmax`` hold on a chain, and its default is 100 GHz. The Elmore fault moved to straight_m2, since tree3's driver no longer takes moments. The probes are in ``doc/design.md`` (Stage check, Long lines).
+     - ``stage_check-16`` (the pi form misses long_m2's falling slews, the network form holds them), ``stage-39`` (Ceff against a closed form), ``stage-40`` and ``stage-45`` (the table given back with the own capacitance, and a three-state driver's exchange), ``stage-44`` (the output charge against an AC analysis), ``reduce-45`` (an even chain), ``stage_check-15`` (Ceff over the total in the report), and both long lines in the stage check (worst 0.68 and 0.82).
 
 Third round
 -----------
 
-The third round numbers its findings T1 to T8, apart from the rows T1 to T3 above. The rows here are those of the third round that the extraction work concerns. The others belong to parts not built yet and stand on ``signoff/pending``.
+The third round numbers its findings T1 to T8, apart from the rows T1 to T4 above. The rows here are those of the third round that the extraction work concerns. The others belong to parts not built yet and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -456,10 +456,11 @@ test stage-35 {an unknown source fails} -body {
     jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net straight_m1 -source norton
 } -returnCodes error -result {jadel: stage: unknown source 'norton'; use current, thevenin}
 
-test stage-42 {an unknown form, and the network form on another model than awe, fail} -body {
+test stage-42 {an unknown form, and the network form on another model than awe or behind the Thevenin source, fail} -body {
     list [failure {jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net straight_m1 -form star}] \
-        [failure {jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net straight_m1 -model pi3 -form network}]
-} -result {{jadel: stage: unknown form 'star'; use network, pi} {jadel: stage: the network form takes the awe model, not pi3}}
+        [failure {jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net straight_m1 -model pi3 -form network}] \
+        [failure {jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net straight_m1 -source thevenin -form network}]
+} -result {{jadel: stage: unknown form 'star'; use network, pi} {jadel: stage: the network form takes the awe model, not pi3} {jadel: stage: the network form takes the current source, not thevenin}}
 
 test stage-43 {an output charge with no characterised netlist fails} -body {
     jadel::stage::output_charge typical sky130_fd_sc_hd__nokit_1 Y {A 1}

@@ -36,7 +36,7 @@ proc jadel::stage {args} {
     if {${-source} ni $jadel::stage::sources} {
         jadel::fail "stage: unknown source '${-source}'; use [join $jadel::stage::sources {, }]"
     }
-    jadel::stage::form ${-model} ${-form}
+    jadel::stage::form ${-model} ${-form} ${-source}
     if {[llength ${-arc}] != 3 || [lindex ${-arc} 2] ni {rise fall}} {
         jadel::fail "stage: -arc is {RELATED PIN EDGE} with the output edge rise or fall, not '${-arc}'"
     }
@@ -660,20 +660,23 @@ proc jadel::stage::charge_gap {prepared slew ceff} {
     return [expr {$charge / [dict get $levels middle] - $ceff}]
 }
 
-# How the current drives the net: the awe model integrates its reduced network
-# with the output's own capacitance at the driver pin, and pi3 and lumped drive
-# their pi model with the current alone, which awe can do as well for a
-# comparison.
-proc jadel::stage::form {model form} {
+# How the source drives the net: the current integrates awe's reduced network
+# with the output's own capacitance at the driver pin, and drives the pi model
+# of pi3 and lumped alone, which it can do for awe as well for a comparison.
+# The Thevenin source always drives the pi model.
+proc jadel::stage::form {model form source} {
     variable forms
-    if {$form eq ""} {
-        return [expr {$model eq "awe" ? "network" : "pi"}]
-    }
-    if {$form ni $forms} {
+    if {$form ne "" && $form ni $forms} {
         jadel::fail "stage: unknown form '$form'; use [join $forms {, }]"
     }
     if {$form eq "network" && $model ne "awe"} {
         jadel::fail "stage: the network form takes the awe model, not $model"
+    }
+    if {$form eq "network" && $source ne "current"} {
+        jadel::fail "stage: the network form takes the current source, not $source"
+    }
+    if {$form eq ""} {
+        return [expr {$model eq "awe" && $source eq "current" ? "network" : "pi"}]
     }
     return $form
 }
@@ -683,7 +686,7 @@ proc jadel::stage::prepare {args} {
         -net "" -cell "" -instance "" -arc "" -when "" -model awe -source current -form "" -receivers {} \
         -tol 0.01 -fmax 100e9]]
     dict with options {}
-    set form [jadel::stage::form ${-model} ${-form}]
+    set form [jadel::stage::form ${-model} ${-form} ${-source}]
     lassign ${-arc} related pin edge
     set cell_model [jadel::stage::cell_model ${-liberty} ${-cell}]
     set setup [jadel::stage::timing $cell_model ${-cell} $related $pin $edge ${-when}]

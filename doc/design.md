@@ -199,7 +199,7 @@ Its `rise_capacitance` and `fall_capacitance` in the same run are 7.34 fF.
 
 ## Test nets
 
-Seven stages, each a kit driver, a drawn wire and kit receivers, give the nets for reduction and the stage checks. `tests/cases/nets.tcl` holds each stage once as data: the cell placement, which pin sits on which net, the wire centre lines, contacts and vias. `magic/draw_nets.tcl` draws the layout from it, and `jadel::nets` writes the netgen reference and the Verilog netlist from the same entries.
+Nine stages, each a kit driver, a drawn wire and kit receivers, give the nets for reduction and the stage checks. `tests/cases/nets.tcl` holds each stage once as data: the cell placement, which pin sits on which net, the wire centre lines, contacts and vias. `magic/draw_nets.tcl` draws the layout from it, and `jadel::nets` writes the netgen reference and the Verilog netlist from the same entries.
 
 | Stage | Wire | Driver | Receivers |
 |---|---|---|---|
@@ -210,8 +210,10 @@ Seven stages, each a kit driver, a drawn wire and kit receivers, give the nets f
 | bus2 | 200 um of met1 from two drivers that abut | two ebufn_4 | inv_1 |
 | carry | 200 um of met1 | fa_1, pin COUT | inv_1 |
 | fanout | a 12 um met2 spine and 2.6 um of met1 | inv_1 | four buf_8 in rows 4 um apart, 5.2, 1.2, 5.2 and 9.2 um from the driver |
+| long_m1 | 2396 um of met1 | buf_8 | inv_1, buf_8 and nand2_1, 96, 1295 and 2396 um from the driver |
+| long_m2 | 2793 um of met2, with met1 to the pins | buf_8 | nand2_1 46 um from the driver, and nor3_1, pin C, at the far end |
 
-The arc from A to COUT of carry's fa_1 has two `when` states in our Liberty, B&!CIN and !B&CIN, and the stage is timed in each. On fanout the four buf_8 inputs hold about fifteen times the wire's capacitance.
+The arc from A to COUT of carry's fa_1 has two `when` states in our Liberty, B&!CIN and !B&CIN, and the stage is timed in each. On fanout the four buf_8 inputs hold about fifteen times the wire's capacitance. The two long lines shield most of their capacitance from the driver, so that on the falling edge the stage's Ceff is a quarter of the total (the stage report gives the share for every case). Each runs over the receivers on it, whose stretch folds into their pins, and long_m2 reaches its near sink through a via and a short met1 jog.
 
 Wires are drawn at minimum width. A contact is an mcon on the cell's li1 pin under a met1 pad, and via1 joins met1 to met2. The cells sit in rows whose met1 rails join their supplies, and the four rows of tree3 and of fanout are joined by met2 straps. The spine of fanout runs over a column of tap cells, since the cut would fold any stretch over a receiver into that receiver's pin. Every group of cells holds a tap cell, since Magic's full DRC reports well-tap faults around a lone cell. The kit's `.magicrc` selects the fast DRC style, so the drawing switches to `drc(full)` and checks the whole hierarchy, and any error fails it. Magic lists one violation once at each of the two shapes.
 
@@ -246,8 +248,10 @@ A net's grounded capacitance in the SPEF is its total in the flat `.ext` (substr
 | bus2 | 25 | 23 | 20.66 | | 23.61 | 183.9 from d1, 178.7 from d2 |
 | carry | 23 | 22 | 19.68 | | 20.36 | 178.5 |
 | fanout | 19 | 15 | 1.90 | | 5.50 | 13.2, 0.8, 13.2, 16.6 |
+| long_m1 | 248 | 245 | 235.18 | | 238.55 | 85.3, 1156.4, 2139.3 |
+| long_m2 | 287 | 285 | 232.11 | | 234.72 | 49.9, 2504.3 |
 
-The rows of the first five stages come from `bin/jadel nets -update` on 2026-12-20, which took 17 s for the five stages, about 2 s of drawing and DRC, 0.8 s of extraction and 0.05 s of netgen each. The last two come from `bin/jadel nets -nets "carry fanout" -update` on the same day, and a `bin/jadel nets -check` of all seven stages then took 19 s.
+The rows of the first five stages come from `bin/jadel nets -update` on 2026-12-20, which took 17 s for the five stages, about 2 s of drawing and DRC, 0.8 s of extraction and 0.05 s of netgen each. carry and fanout come from `bin/jadel nets -nets "carry fanout" -update` on the same day, and a `bin/jadel nets -check` of all seven stages then took 19 s. The long lines come from `bin/jadel nets -nets "long_m1 long_m2" -update` on 2026-12-20, about 2.5 s each.
 
 ### Files
 
@@ -269,9 +273,11 @@ Moments are those of the transfer function from a voltage step at a driver pin, 
 
 ### awe
 
-The reduction in that same section has two independent controls, an error tolerance and a signal frequency, and it never decouples coupling capacitance. Ours are `-tol` and `-fmax`. A node that is not a pin is a candidate when its time constant, its capacitance over the sum of the conductances to its neighbours, is below 1/(2 pi fmax), which is 15.9 ps at the default 10 GHz. Eliminating a node is the star-mesh transform. Its neighbours are joined pairwise by g_i g_j over the sum of g, and its grounded and coupling capacitance moves to them in proportion to g_i. A coupling capacitor therefore moves along its own net and stays a coupling capacitor, and the coupling of a pair is the same before and after.
+The reduction in that same section has two independent controls, an error tolerance and a signal frequency, and it never decouples coupling capacitance. Ours are `-tol` and `-fmax`. A node that is not a pin is a candidate when its time constant, its capacitance over the sum of the conductances to its neighbours, is below 1/(2 pi fmax), which is 1.59 ps at the default 100 GHz. Eliminating a node is the star-mesh transform. Its neighbours are joined pairwise by g_i g_j over the sum of g, and its grounded and coupling capacitance moves to them in proportion to g_i. A coupling capacitor therefore moves along its own net and stays a coupling capacitor, and the coupling of a pair is the same before and after.
 
-We eliminate a node only where its fill-in adds no resistor. Nodes of degree one and two go first, so that a net stays a tree while it is large and path tracing serves the checks, and then the others. Candidates go in order of time constant, in passes. After each pass, the moments m1 to m3 at every pin from every driver and y1 to y3 at every driver are compared with those of the net as read. If any moved by more than `-tol`, the pass is undone and tried again with the first half of its candidates, and a single node that fails is kept.
+We eliminate a node only where its fill-in adds no resistor. Nodes of degree one and two go first, so that a net stays a tree while it is large and path tracing serves the checks, and then the others. Candidates go in order of time constant, in passes, and a pass eliminates no two neighbours, so that a chain coarsens evenly and each time constant is judged on resistors that are already merged. After each pass, the moments m1 to m3 at every pin from every driver and y1 to y3 at every driver are compared with those of the net as read. If any moved by more than `-tol`, the pass is undone and tried again with the first half of its candidates, and a single node that fails is kept.
+
+Both rules came from long_m1. When a pass eliminated along a chain one node after the other, each next node looked quick through the one short resistor it still had, and at 10 GHz and at 100 GHz alike the 1.1 mm from r2 to r3 folded into one resistor. The ngspice replay below then put the near sink r1:A 5.96% late. With the pass rule, 10 GHz still left four resistors and r1:A 5.97% late, 30 GHz 5.76% and 100 GHz nine resistors and 1.31%, in `bin/jadel reduce -against spice` runs on 2026-12-20. r1:A's wire delay is 6.1 ps, so the time constants that may go are those of about a picosecond. `reduce-45` coarsens a uniform chain under a 100 fs limit to the eight resistors the doubling rule gives, where the old sweep left four of unequal length.
 
 Each sink's transfer function is then fitted by Pade approximation, with the moments scaled by the Elmore delay first so that the Hankel system stays well conditioned. The order starts at one and rises until the fit's prediction of the next moment m2q agrees with the real one within `-tol`, or the order reaches four. A denominator root that is complex, zero or in the right half plane makes the order unstable, and the order below is kept. The roots come from Durand-Kerner iteration with a fixed count of 500 sweeps, and one that does not settle counts as unstable.
 
@@ -287,7 +293,7 @@ The lumped figure is 0.9 R C, with the same R and with C the net's capacitance a
 
 ## Stage
 
-`jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net tree3 ?-when STATE? ?-instance d1? ?-model awe|pi3|lumped? ?-source current|thevenin? ?-sdf FILE?` times one stage, a driver arc on one drawn net, from our Liberty (`build/lib/typical`, the left-out cells included) and the net's committed SPEF. The arc names the related pin, the output pin and the output edge. `-when` picks one timing group where the arc has several side states, and the stage fails, listing the states, when it is missing. That group's `when` gives the side inputs' values and its `timing_sense` the input edge. The stage, the ngspice replay and OpenSTA all use that group and those values, so a difference between states or edges never shows up as delay-model error.
+`jadel::stage -driver buf_8 -arc {A X rise} -slew 40p -net tree3 ?-when STATE? ?-instance d1? ?-model awe|pi3|lumped? ?-source current|thevenin? ?-form network|pi? ?-tol 0.01? ?-fmax 100e9? ?-sdf FILE?` times one stage, a driver arc on one drawn net, from our Liberty (`build/lib/typical`, the left-out cells included) and the net's committed SPEF. The arc names the related pin, the output pin and the output edge. `-when` picks one timing group where the arc has several side states, and the stage fails, listing the states, when it is missing. That group's `when` gives the side inputs' values and its `timing_sense` the input edge. The stage, the ngspice replay and OpenSTA all use that group and those values, so a difference between states or edges never shows up as delay-model error.
 
 ### Loads and net models
 
@@ -297,19 +303,23 @@ A receiver whose pin has receiver_capacitance tables takes the first until its i
 
 | Model | Driving point | Each sink |
 |---|---|---|
-| awe | pi model from y1 to y3 of the reduced network | the Pade poles and residues of `jadel::reduce::awe` with the loads on |
+| awe | the reduced network itself, with the driver's own output capacitance at its pin | the Pade poles and residues of `jadel::reduce::awe` with the loads on, driven by the driver pin |
 | pi3 | pi model of the pi3 network, or of the chain of the sink with the most path resistance where the net has several sinks | Pade fit of its chain |
 | lumped | the net's whole capacitance | one pole with time constant 0.9 R C / ln 10, so that a step reaches 90% at 0.9 R C |
 
-The pi model is C2 = y2^2/y3, R = -y3^2/y2^3 and C1 = y1 - C2. A C1 below zero is held at 1e-6 of the total, which keeps the form proper and holds no charge. A net coupled to the driven one is held at 0 V at its driver pins, as in the reduction.
+The stage takes `-tol 0.01`, where `reduce` takes 0.05. At 100 GHz the long lines reduce to the same networks at both, ten nodes for long_m1 and eleven for long_m2, and the tolerance then sets the order of each sink's Pade fit. long_m2's near sink r1:A takes order 3 at 1% and order 2 at 5%, and with order 2 its falling slew at 0.25 ns came out 5.31% fast in the stage check, in a probe of 2026-12-20 described under Long lines.
+
+`-form pi` drives the pi model of the awe network instead, under the current alone, the form that pi3 and lumped take and that awe had before the long lines. The Thevenin source always drives the pi model. The pi model is C2 = y2^2/y3, R = -y3^2/y2^3 and C1 = y1 - C2. A C1 below zero is held at 1e-6 of the total, which keeps the form proper and holds no charge. A net coupled to the driven one is held at 0 V at its driver pins, as in the reduction.
 
 ### Driver
 
-The driver is the cell's own output current, gated in time. An ngspice sweep of the output voltage across the characterised netlist, with the inputs at the arc's final state, gives the current I(x) that the output stage delivers when the edge is the share x done. A gate g(t) = 1 - exp(-(t - t0)/tau) opens it, so the output node takes g(t) I(x). On a lumped load C this reaches x at the time where the gate's integral equals C F(x), with F(x) the integral of VDD over I, so t0 and tau that give the table's delay and transition at C follow in closed form and by bisection. They are fitted at the net's whole capacitance, where a lumped net gives the table back exactly. Where the current, fully on at once, is already slower than the table's transition, the gate opens at a step and the current is scaled up until it is not; ebufn_4's rising edge needs this, by 1.09 in every bus2 case of the run named under Results, since its stacked output delivers charge from inside the cell that its DC current does not show. The result says when the current was scaled.
+The driver is the cell's own output current, gated in time. An ngspice sweep of the output voltage across the characterised netlist, with the inputs at the arc's final state, gives the current I(x) that the output stage delivers when the edge is the share x done. A gate g(t) = 1 - exp(-(t - t0)/tau) opens it, so the output node takes g(t) I(x). On a lumped load C this reaches x at the time where the gate's integral equals C F(x), with F(x) the integral of VDD over I, so t0 and tau that give the table's delay and transition at C follow in closed form and by bisection. The DC current leaves out the charge that the output node holds inside the cell, its drain junctions and the gate-drain overlap of the output stage, which the transistors must move along with the load. A second deck measures it: with the inputs at the arc's final state, a source takes the output pin from 0 to VDD in 1 ns and back in 1 ns (`templates/output_charge.sp`). The channel current is the same at each voltage on the way up and down, so half the difference of the two integrals of the source current is the charge held, and over VDD it is the output's own capacitance. buf_8's output holds 14.9 fF at the falling edge's final state and 10.1 fF at the rising edge's, and the test `stage-44` finds the same within 10% from ngspice's small-signal capacitance at a quarter, half and three quarters of VDD.
 
-The gated current then drives the pi model. Its near and far nodes are integrated by the trapezoidal rule, the current taken at mid-step, in 400 steps a table transition, and each sink's poles and residues are driven by the near node exactly for a near node straight over each step. The driver's delay and transition and each sink's are read from the samples at the header's thresholds. Ceff is reported as the capacitance that holds the charge the current has delivered by the driver's delay.
+In the network form t0 and tau are fitted at the net's whole capacitance plus the output's own, and the gated current then drives the reduced network with the own capacitance at the driver pin. A lumped net gives the table back exactly, as before. A three-state driver's table is indexed by the whole net's capacitance, its own Liberty pin capacitance included, and the net carries that capacitance at the pin. The measured capacitance stands for the same charge, so it takes that capacitance's place in the fit and at the pin. Where the current, fully on at once, is already slower than the table's transition, the gate opens at a step and the current is scaled up until it is not, and the result says so. With the pi form ebufn_4's rising edge needed a scale of 1.09 in every bus2 case, and with its own capacitance in place 1.011 to 1.012. buf_8 rising into the long lines and straight_m2 needs 1.001 to 1.002, in the run named under Results.
 
-A net that is coupled to others is integrated as its reduced network instead, every node in volts, since its neighbours are held by their own drivers, and those are far from a resistor once the neighbour is pushed past its rail. Each holding driver's output current comes from the same kind of sweep, from -VDD/2 to VDD with its inputs in the state that holds its net low, and enters its pin as a current, its slope at ground kept in the matrix so that a pin with no capacitance of its own does not ring. Holding the victim's pin at 0 V instead made the aggressor's slews 26 to 41% slow, and a resistor of inv_1's rd made them 9 to 15% fast. An ngspice replay with inv_1 replaced by a behavioural source of its DC current gave the aggressor's figures within 0.5% of the transistors', which is what this rule rests on. These three come from scripts on 2026-12-20, described under Results.
+Both forms integrate by the trapezoidal rule, the current taken at mid-step, in 400 steps a table transition. The gate is averaged over each step, so that a gate that opens inside a step lets through only the charge after it. The network is integrated with every node in volts, its matrix factored once and each step solved through the factors' nonzero entries. Each sink's poles and residues are driven by the driver pin exactly for a pin straight over each step. The driver's delay and transition and each sink's are read from the samples at the header's thresholds, and the driver pin's time at each tenth of the edge is kept in the result. Ceff is the capacitance, counted as the load index counts it, that holds the charge delivered to the net by the driver's delay, the charge into the output's own capacitance left out.
+
+A net that is coupled to others is integrated as its reduced network in either form, and its sinks are read from the network, since its neighbours are held by their own drivers, and those are far from a resistor once the neighbour is pushed past its rail. Each holding driver's output current comes from the same kind of sweep, from -VDD/2 to VDD with its inputs in the state that holds its net low, and enters its pin as a current, its slope at ground kept in the matrix so that a pin with no capacitance of its own does not ring. Holding the victim's pin at 0 V instead made the aggressor's slews 26 to 41% slow, and a resistor of inv_1's rd made them 9 to 15% fast. An ngspice replay with inv_1 replaced by a behavioural source of its DC current gave the aggressor's figures within 0.5% of the transistors', which is what this rule rests on. These three come from scripts on 2026-12-20, described under Results.
 
 The Thevenin form of Dartu, Menezes and Pileggi ("Performance Computation for Precharacterized CMOS Gates with RC Loads", 1996) is built as well and reported as the model `dmp` (`-source thevenin`). A ramp from t0 over dt behind a resistance rd is fitted on a lumped Ceff so that it gives the table's delay and transition at Ceff. rd is the slope of the table's transition against load over ln((1 - low)/(1 - high)), taken between Ceff and 1.25 Ceff, held just below the value that alone would make the edge slower than the table's. Ceff takes from the source the charge that the pi model takes up to the moment the source on Ceff crosses the output threshold, found by the Illinois form of regula falsi between C1 and the total. The pin's response is in closed form, two real poles, and each sink's is its product with the sink's poles. On straight_m2 this form leaves the driver slew 9 to 11% slow, because the source's tail after its ramp ends is slower than the transistor's; this is why the current source drives the gated stage.
 
@@ -320,16 +330,17 @@ A table lookup beyond the grid is flagged, and so is a sink slew outside the sle
 | `delay`, `transition` | the driver's, from the input threshold, in seconds |
 | `sinks` | per sink pin: `delay` from the input threshold, `wire` from the driver pin, `transition`, `outside_grid` |
 | `ceff`, `total`, `pi` | fF, and the pi model in fF and ohm |
-| `current` or `thevenin` | the source: `t0`, `tau`, `scale`, `step`; or `t0`, `dt`, `rd`, `rd_limited` |
+| `current` or `thevenin` | the source: `t0`, `tau`, `scale`, `own` (the output's own capacitance in fF, 0 in the pi form), `step`, `steps`; or `t0`, `dt`, `rd`, `rd_limited` |
+| `waveform` | the current source's driver pin: the time from the input threshold at which each tenth of the edge is done |
 | `notes` | a current scaled up, or an rd held below the table's slew |
 | `extrapolated`, `outside` | the flag and the lookups it came from |
-| `net`, `driver`, `cell`, `related`, `pin`, `edge`, `input_edge`, `when`, `sdf_cond`, `slew`, `model`, `iterations` | what was timed |
+| `net`, `driver`, `cell`, `related`, `pin`, `edge`, `input_edge`, `when`, `sdf_cond`, `slew`, `model`, `source`, `form`, `iterations` | what was timed |
 
 `-sdf FILE` writes the stage as SDF (below).
 
 ## Stage check
 
-`bin/jadel check -against spice|sta|"spice sta" -stages all|{CASE ...}` times the cases of `tests/cases/stages.tcl` at each of its input slews (0.035, 0.1 and 0.25 ns, off every index of every driver's tables, which the check verifies) and at both output edges, with every model, and compares each with ngspice and, with `sta`, with OpenSTA. The cases are every drawn net's driver (straight_m1, straight_m2, tree3, the coupled pair's victim and aggressor), both ebufn_4 of bus2 in turn with the other in Z, carry's fa_1 A to COUT in both of its side states, and fanout's inv_1 with four buf_8 receivers. The side inputs of every other cell are tied as well: a receiver's to the state of its first arc from that pin, another three-state driver of the net to Z, and the driver of a coupled net so that it holds its net low.
+`bin/jadel check -against spice|sta|"spice sta" -stages all|{CASE ...}` times the cases of `tests/cases/stages.tcl` at each of its input slews (0.035, 0.1 and 0.25 ns, off every index of every driver's tables, which the check verifies) and at both output edges, with every model, and compares each with ngspice and, with `sta`, with OpenSTA. The cases are every drawn net's driver (straight_m1, straight_m2, tree3, the coupled pair's victim and aggressor), both ebufn_4 of bus2 in turn with the other in Z, carry's fa_1 A to COUT in both of its side states, fanout's inv_1 with four buf_8 receivers, and buf_8 into each long line. The models are awe, awe_pi (awe's pi form at the 5% and 10 GHz that awe used before the long lines), pi3, lumped and dmp. The side inputs of every other cell are tied as well: a receiver's to the state of its first arc from that pin, another three-state driver of the net to Z, and the driver of a coupled net so that it holds its net low.
 
 ### Replay in ngspice
 
@@ -401,34 +412,64 @@ The check writes each case's awe stages at the middle slew, both edges, as `buil
 
 ### Gate and report
 
-Every figure is a row of `build/check/stages-typical.csv`: case, slew, edge, model, node, kind (delay from the input threshold, wire delay from the driver pin, slew), arc class (cell rise, cell fall, wire, coupled), the ngspice and model values, the error and the allowance, 5% of the ngspice value or 2 ps, whichever is larger. The gate takes awe's delay and slew at the driver and every sink and fails when the worst exceeds its allowance. pi3, lumped, dmp and OpenSTA are reported and never gated. `doc/reports/stages-typical.md` gives the histograms per arc class and model, the worst figure of each model, and awe against OpenSTA at the driver and the latest sink of every stage. `-against sta` alone compares OpenSTA with the replay results of an earlier `-against spice` run, kept in `build/check/stages-typical-spice.csv`.
+Every figure is a row of `build/check/stages-typical.csv`: case, slew, edge, model, node, kind (delay from the input threshold, wire delay from the driver pin, slew), arc class (cell rise, cell fall, wire, coupled), the ngspice and model values, the error and the allowance, 5% of the ngspice value or 2 ps, whichever is larger. Each row also carries the stage's Ceff and the net's whole capacitance (empty for OpenSTA). The gate takes awe's delay and slew at the driver and every sink and fails when the worst exceeds its allowance. awe_pi, pi3, lumped, dmp and OpenSTA are reported and never gated. `doc/reports/stages-typical.md` gives the histograms per arc class and model, awe's Ceff over the total for every case and edge, the worst figure of each model, and awe against OpenSTA at the driver and the latest sink of every stage. `-against sta` alone compares OpenSTA with the replay results of an earlier `-against spice` run, kept in `build/check/stages-typical-spice.csv`.
 
-Two planted faults are `[[fault]]` entries of `signoff/jadel.toml`, each a patch whose command runs only the stage check it needs. `tests/faults/elmore_total.patch` charges every resistor with the tree's total capacitance in path tracing, and the check of tree3 fails at every pin, r3:A's slew among them, since the pi model and the sink poles both come from the wrong moments (the driver's rising slew 1051 ps against 75.6 ps). `tests/faults/coupling_lost.patch` drops the coupling capacitors from the reduced network, and the check of the victim fails at r1:A (its falling slew 170 ps against 489 ps). The check prints each miss as a line that starts with `miss:` and the pin and figure, which is what each `[[fault]]` entry's `says` expects.
+Two planted faults are `[[fault]]` entries of `signoff/jadel.toml`, each a patch whose command runs only the stage check it needs. `tests/faults/elmore_total.patch` charges every resistor with the tree's total capacitance in path tracing. The awe network no longer takes its driver pin from moments, but the reduction checks its passes by them and each sink follows its poles, so the check of straight_m2 fails at the driver and at r1:A (its falling slew at 0.035 ns 270.31 ps against 146.59 ps). On tree3, whose sinks lie 3 to 7 ps of wire from the driver, the fault now moves no figure past its allowance (the worst, r3:A's rising delay, at 0.95 of it), so the entry runs straight_m2. `tests/faults/coupling_lost.patch` drops the coupling capacitors from the reduced network, and the check of the victim fails at r1:A (its falling slew 170 ps against 489 ps). The check prints each miss as a line that starts with `miss:` and the pin and figure, which is what each `[[fault]]` entry's `says` expects.
 
 ### Results
 
-In the run of `bin/jadel check -against "spice sta" -stages all` on 2026-12-20 at commit d30bc0e, with the library of that day's `make library` in `build/lib/typical`, every awe figure met the bound, as it did in the CI run at the same commit. The table gives each model's worst case, as a share of its allowance; `doc/reports/stages-typical.md` has the rest.
+In the run of `bin/jadel check -against "spice sta" -stages all` on 2026-12-20 at commit e3999e0, with the library of that day's `make library` in `build/lib/typical`, every awe figure met the bound. The table gives each model's worst case, as a share of its allowance; `doc/reports/stages-typical.md` has the rest.
 
-| Case | awe | pi3 | lumped | dmp | OpenSTA default | OpenSTA arnoldi |
-|---|---|---|---|---|---|---|
-| straight_m1 | 0.24 | 0.24 | 0.97 | 0.98 | 1.33 | 2.05 |
-| straight_m2 | 0.69 | 0.52 | 6.55 | 2.24 | 2.92 | 8.39 |
-| tree3 | 0.36 | 0.45 | 1.23 | 1.05 | 1.18 | 2.31 |
-| victim | 0.09 | 0.10 | 1.90 | 0.77 | 1.05 | 1.60 |
-| aggressor | 0.59 | 0.63 | 7.21 | 8.35 | 6.31 | 11.31 |
-| bus2_d1, bus2_d2 | 0.91 | 0.91 | 1.05 | 0.88 | 1.32 | 1.04 |
-| carry_b, carry_cin | 0.22 | 0.22 | 0.28 | 0.31 | 0.58 | 0.29 |
-| fanout | 0.91 | 0.91 | 0.92 | 0.48 | 4.20 | 4.22 |
+| Case | awe | awe_pi | pi3 | lumped | dmp | OpenSTA default | OpenSTA arnoldi |
+|---|---|---|---|---|---|---|---|
+| straight_m1 | 0.31 | 0.23 | 0.24 | 0.97 | 0.97 | 1.33 | 2.05 |
+| straight_m2 | 0.62 | 0.54 | 0.52 | 6.55 | 2.58 | 2.92 | 8.39 |
+| tree3 | 0.49 | 0.36 | 0.45 | 1.23 | 1.07 | 1.18 | 2.31 |
+| victim | 0.08 | 0.10 | 0.10 | 1.90 | 0.80 | 1.05 | 1.60 |
+| aggressor | 0.48 | 0.66 | 0.63 | 7.21 | 8.50 | 6.31 | 11.31 |
+| bus2_d1, bus2_d2 | 0.91 | 0.91 | 0.91 | 1.05 | 0.88 | 1.32 | 1.04 |
+| carry_b, carry_cin | 0.23 | 0.22 | 0.22 | 0.28 | 0.31 | 0.58 | 0.29 |
+| fanout | 0.89 | 0.91 | 0.91 | 0.92 | 0.48 | 4.20 | 4.22 |
+| long_m1 | 0.68 | 1.02 | 6.83 | 16.36 | 6.80 | 5.24 | 12.13 |
+| long_m2 | 0.82 | 2.19 | 3.82 | 18.56 | 4.91 | 5.59 | 12.04 |
 
-Three cases needed more than the design first gave the stage, and each fix came from a replay probe, not from the bound.
+awe_pi differs from the stage as it stood before the long lines only in the reduction's pass rule. That earlier stage gave long_m2's falling slews 7.4 to 7.7% fast at the driver and 10.4 to 10.6% fast at r1:A, where awe_pi now gives 8.6 to 8.9% and 10.8 to 11.0%, and it gave long_m1's falling driver slew 4.8 to 5.0% fast, at 0.99 of its allowance, in a `bin/jadel check -against "spice sta" -stages "long_m1 long_m2"` run on 2026-12-20 with the stage code of commit 74a5196 and the drawings of 53a94a6.
+
+Four cases needed more than the design first gave the stage, and each fix came from a replay probe, not from the bound.
 
 | Case | With the first stage | Cause | Fix |
 |---|---|---|---|
 | straight_m2 | driver slew 9 to 11% slow with the Thevenin source | the source's tail after its ramp ends is slower than the transistor's | the cell's own output current as the driver |
 | aggressor | slews 26 to 41% slow with the victim's pin at 0 V | inv_1 lets the victim follow the aggressor | the victim held by inv_1's own output current on the reduced network |
 | fanout | inv_1's fall delay 12 to 21% late | buf_8's input takes less charge than its pin capacitance before its threshold and more after | receiver_capacitance1 and receiver_capacitance2, with the slews they are looked up at repeated until they settle |
+| long_m1, long_m2 | falling slews 7 to 11% fast at the driver and the near sink with the pi model | the pi model gives the far charge back too soon, and the DC current leaves out the output's own capacitance, an error the other way that the fit at the whole capacitance hides | the reduced network driven with the output's own capacitance, below |
 
 Neither the replay nor the net model was the cause. A driver on a lumped load finds its own table within 0.3%, and the same source into the pi and into the unreduced network of straight_m2 gave the same crossings within 1 ps. Before the current source, these probes of the driver did not meet the bound on every case. Each was a script on 2026-12-20 that overrode the stage's procedures and compared with the replays of `bin/jadel check -against spice -stages all`; the scripts are not kept: rd from the delay slope with 20% and 50% matched along a ramp (OpenSTA's form), every mix of that with ours, rd scaled, a lower resistance once the ramp ends, an exponential source, a current source taken from the delay table alone, and the same gated current fitted at Ceff instead of the net's capacitance (straight_m2 fall slew 5 to 8% slow, tree3 fall slew 5.6% slow). Holding the victim through a resistor instead of the current, each edge of the aggressor wanted its own value (about 2 kohm rising and 800 ohm falling against inv_1's 1.5 kohm at ground), and an ngspice replay with inv_1 replaced by a behavioural source of its DC current gave the aggressor's figures within 0.5% of the transistors'.
+
+### Long lines
+
+long_m1 and long_m2 were drawn after two lines of the same kind outside the project had missed the bound, and on the falling edge their Ceff is 0.23 to 0.25 of the total. With the pi form, buf_8's falling slew came out fast at the driver and at the near sink, at every input slew, and no note was printed. Every other figure held. The probes below found two errors of opposite sign. Each compares with the replay of the stage check at 0.1 ns unless it says otherwise.
+
+The driver pin's whole edge, in `tclsh tests/tools/driver_waveform.tcl long_m2 0.1 fall` at commit e3999e0, against ngspice, times from the input threshold:
+
+| Share of the edge | ngspice, ps | awe less ngspice, ps | awe_pi less ngspice, ps |
+|---|---|---|---|
+| 0.1 | 123.72 | +3.96 | -3.15 |
+| 0.2 | 134.72 | +2.70 | -2.55 |
+| 0.5 | 165.72 | +0.46 | -2.94 |
+| 0.7 | 191.92 | -0.38 | -5.25 |
+| 0.8 | 218.12 | -0.81 | -9.85 |
+| 0.9 | 323.42 | -0.71 | -6.75 |
+
+The pi form runs ahead from the start and most of all late in the edge, where the far charge flows back. long_m1 looks the same (-8.18 ps at 0.8 of the edge). The network form stays within 1 ps from the middle of the edge on and is late only at its start.
+
+The pi model was the first cause. In ngspice, the gated current of the stage, fitted at long_m2's whole 237 fF and built as a behavioural source, gave a falling driver slew of 88.1 ps into the unreduced network, 87.5 ps into awe's eleven-node network and 75.6 ps into its pi model, 14% faster. The pi holds the far capacitance behind one resistor and gives it back too soon. On straight_m2 the two had agreed within 1 ps, as said above.
+
+The DC current was the second, and it worked the other way. Into the unreduced network the same source was 5.5% slow against the transistors (88.1 ps against 83.5 ps), and its delay 5% early. On lumped loads the source fitted at 232 fF gave buf_8's falling transition 60% fast at 2.3 fF, 13% at 23 fF and 2.5% at 50 fF, at an input slew of 0.079 ns against the table's own points. With 16 fF of the output's own capacitance in the fit and on the load, every transition from 2.3 fF to 500 fF came within 1.7% of the table, and the delays within 1.4% from 50 fF up. A triangle on buf_8's output at the falling edge's final state then measured 9 to 17 fF over the swing, 14.9 fF on average, the same with 1 ns and 4 ns ramps. The fit at the whole capacitance was not a cause of its own: once the own capacitance is in, the fit holds at the loads the driver sees. On the earlier nets, whose Ceff is 0.4 to 1 of the total, the two errors stayed within the bound together.
+
+Each error alone was not enough to fix. With the stage's procedures overridden in scripts, on all twelve cases before the reduction's pass rule: the network without the own capacitance left long_m2's falling driver slew 5.4% slow and r1:A's delay 5.5% early, and the own capacitance on the pi model left long_m1's falling r1:A slew 10.3% fast and straight_m2's falling driver slew 5.5% fast. Both together met the bound at 1% and missed once at 5%. After the pass rule, at 100 GHz, 5% missed at long_m2's r1:A (the Pade order above) and 1% met the bound. These probes ran on 2026-12-20 and their scripts are not kept, apart from the driver waveform tool.
+
+`stage_check-16` keeps the case: the pi form misses long_m2's falling slew at the driver and at r1:A, fast, and the network form holds both.
 
 ## Sign-off
 

@@ -4,7 +4,7 @@ Run: `bin/jadel check -against "spice sta" -stages all -corner typical`, on 2026
 
 Each case in `tests/cases/stages.tcl` is a driver arc on a drawn net, timed at three input slews that lie off every index of the driver's tables and at both output edges. The reference is ngspice on each cell's characterised netlist joined by the net's unreduced SPEF, with the header's driver waveform on the driver input and every side input tied. The awe stage drives the reduced network of the loaded net with the cell's own output current and the output's own capacitance, gated so that a lumped load of the net's capacitance gives the table back. Neighbours of a coupled net are held by their drivers' own output current. OpenSTA reads the same Liberty, netlist and SPEF.
 
-The awe gate passes: its worst figure is bus2_d1 ebufn_4 A->Z when !TE_B at 0.035 ns, output fall, d1:Z delay: 197.93 ps against 189.20 ps (+4.62%, 9.46 ps allowed), 0.92 times the allowance of 5% or 2 ps. The other models are reported and not gated. awe_pi is the form the stage had before the long lines, awe's driving-point pi model under the current alone with each sink through its poles and residues. pi3 and lumped drive their own pi models that way, and dmp is the awe net behind the Thevenin source of Dartu, Menezes and Pileggi.
+The awe gate passes: its worst figure is bus2_d1 ebufn_4 A->Z when !TE_B at 0.035 ns, output fall, d1:Z delay: 197.76 ps against 189.20 ps (+4.53%, 9.46 ps allowed), 0.91 times the allowance of 5% or 2 ps. The other models are reported and not gated. awe_pi is the form the stage had before the long lines, awe's driving-point pi model under the current alone with each sink through its poles and residues. pi3 and lumped drive their own pi models that way, and dmp is the awe net behind the Thevenin source of Dartu, Menezes and Pileggi.
 
 ## Error histograms
 
@@ -30,8 +30,8 @@ Counts of errors against ngspice in units of each figure's allowance, signed, so
 | up to -2 | 0 | 0 | 0 | 0 | 0 | 8 | 0 |
 | -2 to -1 | 0 | 5 | 6 | 0 | 0 | 1 | 0 |
 | -1 to -0.5 | 10 | 8 | 6 | 11 | 7 | 0 | 0 |
-| -0.5 to 0 | 41 | 39 | 40 | 22 | 27 | 11 | 7 |
-| 0 to 0.5 | 15 | 14 | 16 | 6 | 17 | 27 | 28 |
+| -0.5 to 0 | 40 | 39 | 40 | 22 | 27 | 11 | 7 |
+| 0 to 0.5 | 16 | 14 | 16 | 6 | 17 | 27 | 28 |
 | 0.5 to 1 | 6 | 6 | 4 | 6 | 11 | 12 | 6 |
 | 1 to 2 | 0 | 0 | 0 | 3 | 2 | 5 | 9 |
 | above 2 | 0 | 0 | 0 | 24 | 8 | 8 | 22 |
@@ -85,7 +85,7 @@ awe's Ceff over the net's whole capacitance, receiver pins included, least and g
 
 | model | worst | of allowance |
 |---|---|---|
-| awe | bus2_d1 ebufn_4 A->Z when !TE_B at 0.035 ns, output fall, d1:Z delay: 197.93 ps against 189.20 ps (+4.62%, 9.46 ps allowed) | 0.92 |
+| awe | bus2_d1 ebufn_4 A->Z when !TE_B at 0.035 ns, output fall, d1:Z delay: 197.76 ps against 189.20 ps (+4.53%, 9.46 ps allowed) | 0.91 |
 | awe_pi | long_m2 buf_8 A->X at 0.25 ns, output fall, r1:A slew: 85.71 ps against 96.27 ps (-10.96%, 4.81 ps allowed) | 2.19 |
 | pi3 | long_m1 buf_8 A->X at 0.035 ns, output fall, r2:A slew: 241.70 ps against 367.13 ps (-34.17%, 18.36 ps allowed) | 6.83 |
 | lumped | long_m2 buf_8 A->X at 0.035 ns, output rise, d1:X delay: 298.60 ps against 154.88 ps (+92.80%, 7.74 ps allowed) | 18.56 |
@@ -103,14 +103,14 @@ Delays in ps from the input threshold at the middle slew, at the driver pin and 
 | aggressor | 0.1 | fall | r2:A | 180.36 | 180.33 | 201.17 | 203.85 | -20.84 | -23.52 |
 | aggressor | 0.1 | rise | d2:X | 149.69 | 150.15 | 181.02 | 177.88 | -30.87 | -27.73 |
 | aggressor | 0.1 | rise | r2:A | 170.39 | 170.70 | 208.55 | 208.50 | -37.85 | -37.80 |
-| bus2_d1 | 0.1 | fall | d1:Z | 217.49 | 226.29 | 226.91 | 227.38 | -0.63 | -1.09 |
-| bus2_d1 | 0.1 | fall | r1:A | 219.88 | 228.63 | 229.33 | 229.84 | -0.70 | -1.21 |
-| bus2_d1 | 0.1 | rise | d1:Z | 265.29 | 261.19 | 261.63 | 262.21 | -0.45 | -1.02 |
-| bus2_d1 | 0.1 | rise | r1:A | 267.84 | 263.58 | 264.05 | 264.64 | -0.47 | -1.06 |
-| bus2_d2 | 0.1 | fall | d2:Z | 217.59 | 226.37 | 227.01 | 227.42 | -0.64 | -1.05 |
-| bus2_d2 | 0.1 | fall | r1:A | 219.83 | 228.55 | 229.26 | 229.70 | -0.71 | -1.16 |
-| bus2_d2 | 0.1 | rise | d2:Z | 265.43 | 261.27 | 261.74 | 262.25 | -0.47 | -0.97 |
-| bus2_d2 | 0.1 | rise | r1:A | 267.80 | 263.50 | 263.99 | 264.51 | -0.49 | -1.01 |
+| bus2_d1 | 0.1 | fall | d1:Z | 217.49 | 226.12 | 226.91 | 227.38 | -0.80 | -1.27 |
+| bus2_d1 | 0.1 | fall | r1:A | 219.88 | 228.45 | 229.33 | 229.84 | -0.88 | -1.38 |
+| bus2_d1 | 0.1 | rise | d1:Z | 265.29 | 261.01 | 261.63 | 262.21 | -0.62 | -1.20 |
+| bus2_d1 | 0.1 | rise | r1:A | 267.84 | 263.41 | 264.05 | 264.64 | -0.64 | -1.23 |
+| bus2_d2 | 0.1 | fall | d2:Z | 217.59 | 226.22 | 227.01 | 227.42 | -0.79 | -1.20 |
+| bus2_d2 | 0.1 | fall | r1:A | 219.83 | 228.39 | 229.26 | 229.70 | -0.87 | -1.31 |
+| bus2_d2 | 0.1 | rise | d2:Z | 265.43 | 261.12 | 261.74 | 262.25 | -0.62 | -1.12 |
+| bus2_d2 | 0.1 | rise | r1:A | 267.80 | 263.35 | 263.99 | 264.51 | -0.64 | -1.16 |
 | carry_b | 0.1 | fall | d1:COUT | 583.96 | 580.75 | 583.29 | 584.09 | -2.54 | -3.34 |
 | carry_b | 0.1 | fall | r1:A | 586.13 | 582.85 | 585.48 | 586.29 | -2.63 | -3.44 |
 | carry_b | 0.1 | rise | d1:COUT | 309.01 | 308.91 | 309.93 | 309.72 | -1.01 | -0.81 |
