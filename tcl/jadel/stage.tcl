@@ -940,6 +940,21 @@ proc jadel::stage::final_state {prepared} {
     return $state
 }
 
+# A deck of the cell alone with its output pin on node out and its inputs in
+# the state given, from a template of the output's own decks.
+proc jadel::stage::output_deck {template corner cell pin state what mapping} {
+    set netlist [jadel::build_path extract $cell.spice]
+    if {![file readable $netlist]} {
+        jadel::fail "stage: no characterised netlist $netlist for the $what of $cell"
+    }
+    set vdd [dict get [jadel::kit::corner $corner] vdd]
+    set nodes [jadel::deck::ports [jadel::kit::cdl_ports $cell] \
+        [dict merge [jadel::deck::side_nodes $state] [dict create $pin out]] ""]
+    return [jadel::deck::fill [jadel::deck::template $template] [dict merge [dict create \
+        CELL $cell PIN $pin STATE [jadel::logic::when $state] HEADER [jadel::spice::header $corner] \
+        NETLIST $netlist VDD [jadel::deck::number $vdd] PORTS $nodes] $mapping]]
+}
+
 # Current into the output node against its voltage, {voltage current ...},
 # with the inputs in the state given, in 200 steps from start to stop. Runs are
 # cached like any deck, and in memory within a run.
@@ -949,16 +964,7 @@ proc jadel::stage::sweep {corner cell pin state start stop} {
     if {[info exists sweep_cache($key)]} {
         return $sweep_cache($key)
     }
-    set netlist [jadel::build_path extract $cell.spice]
-    if {![file readable $netlist]} {
-        jadel::fail "stage: no characterised netlist $netlist for the output current of $cell"
-    }
-    set vdd [dict get [jadel::kit::corner $corner] vdd]
-    set nodes [jadel::deck::ports [jadel::kit::cdl_ports $cell] \
-        [dict merge [jadel::deck::side_nodes $state] [dict create $pin out]] ""]
-    set text [jadel::deck::fill [jadel::deck::template current] [dict create \
-        CELL $cell PIN $pin STATE [jadel::logic::when $state] HEADER [jadel::spice::header $corner] \
-        NETLIST $netlist VDD [jadel::deck::number $vdd] PORTS $nodes \
+    set text [jadel::stage::output_deck current $corner $cell $pin $state "output current" [dict create \
         START [jadel::deck::number $start] STOP [jadel::deck::number $stop] \
         STEP [jadel::deck::number [expr {($stop - $start) / 200.0}]]]]
     set name current/$corner/$cell/${pin}_[join [lmap {port value} $state {string cat $port $value}] _]_[format %.3g $start]
@@ -989,19 +995,11 @@ proc jadel::stage::output_charge {corner cell pin state} {
     if {[info exists charge_cache($key)]} {
         return $charge_cache($key)
     }
-    set netlist [jadel::build_path extract $cell.spice]
-    if {![file readable $netlist]} {
-        jadel::fail "stage: no characterised netlist $netlist for the output charge of $cell"
-    }
-    set vdd [dict get [jadel::kit::corner $corner] vdd]
-    set nodes [jadel::deck::ports [jadel::kit::cdl_ports $cell] \
-        [dict merge [jadel::deck::side_nodes $state] [dict create $pin out]] ""]
-    set text [jadel::deck::fill [jadel::deck::template output_charge] [dict create \
-        CELL $cell PIN $pin STATE [jadel::logic::when $state] HEADER [jadel::spice::header $corner] \
-        NETLIST $netlist VDD [jadel::deck::number $vdd] PORTS $nodes \
+    set text [jadel::stage::output_deck output_charge $corner $cell $pin $state "output charge" [dict create \
         RAMP [jadel::deck::number $charge_ramp] END [jadel::deck::number [expr {2.0 * $charge_ramp}]] \
         STEP [jadel::deck::number $jadel::deck::step] \
         TMAX [jadel::deck::number [jadel::deck::internal_step $charge_ramp]]]]
+    set vdd [dict get [jadel::kit::corner $corner] vdd]
     set name charge/$corner/$cell/${pin}_[join [lmap {port value} $state {string cat $port $value}] _]
     set runs [jadel::spice::run_decks [list [dict create name $name text $text values {up down}]]]
     set values [jadel::spice::values [dict get $runs $name log] {up down}]
