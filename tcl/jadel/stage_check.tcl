@@ -578,7 +578,7 @@ proc jadel::check::write_stage_report {file corner rows worst options} {
     set lines [list "# Stage delays, $corner corner" ""]
     lappend lines "Run: `[dict get $options -command]`, on $date. Every value is in `[relative [dict get $options -csv]]`." ""
     lappend lines "Each case in `tests/cases/stages.tcl` is a driver arc on a drawn net, timed at three input slews that lie off every index of the driver's tables and at both output edges. The reference is ngspice on each cell's characterised netlist joined by the net's unreduced SPEF, with the header's driver waveform on the driver input and every side input tied. The awe stage drives the reduced network of the loaded net with the cell's own output current and the output's own capacitance, gated so that a lumped load of the net's capacitance gives the table back. Neighbours of a coupled net are held by their drivers' own output current. OpenSTA reads the same Liberty, netlist and SPEF." ""
-    lappend lines "The awe gate $verdict: its worst figure is [stage_describe $worst], [format %.2f [dict get $worst ratio]] times the allowance of 5% or 2 ps. The other models are reported and not gated. awe_pi is the form the stage had before the long lines, awe's driving-point pi model under the current alone with each sink through its poles and residues. pi3 and lumped drive their own pi models that way, and dmp is the awe net behind the Thevenin source of Dartu, Menezes and Pileggi." ""
+    lappend lines "The awe gate $verdict: its worst figure is [stage_describe $worst], [format %.2f [dict get $worst ratio]] times the allowance of 5% or 2 ps. The other models are reported and not gated. awe_pi is awe's driving-point pi model under the current alone, with each sink through its poles and residues, reduced at the 5% and 10 GHz of the stage before the long lines. pi3 and lumped drive their own pi models that way, and dmp is the awe net behind the Thevenin source of Dartu, Menezes and Pileggi." ""
 
     # Histograms per class
     lappend lines "## Error histograms" ""
@@ -604,7 +604,7 @@ proc jadel::check::write_stage_report {file corner rows worst options} {
 
     # Effective capacitance
     lappend lines "" "## Effective capacitance" ""
-    lappend lines "awe's Ceff over the net's whole capacitance, receiver pins included, least and greatest over the input slews. Ceff holds the charge delivered to the net by the driver's delay, and the driver's own output capacitance is not part of it." ""
+    lappend lines "awe's Ceff over the net's whole capacitance, receiver pins included, least and greatest over the input slews. Ceff holds the charge delivered to the net by the driver's delay, counted as the driver's load index counts it: the driver's own output capacitance is left out, and a three-state driver's Liberty pin capacitance is in." ""
     lappend lines "| case | total (fF) | rise | fall |" "|---|---|---|---|"
     set shares [dict create]
     foreach row $rows {

@@ -4,7 +4,7 @@ Run: `bin/jadel check -against "spice sta" -stages all -corner typical`, on 2026
 
 Each case in `tests/cases/stages.tcl` is a driver arc on a drawn net, timed at three input slews that lie off every index of the driver's tables and at both output edges. The reference is ngspice on each cell's characterised netlist joined by the net's unreduced SPEF, with the header's driver waveform on the driver input and every side input tied. The awe stage drives the reduced network of the loaded net with the cell's own output current and the output's own capacitance, gated so that a lumped load of the net's capacitance gives the table back. Neighbours of a coupled net are held by their drivers' own output current. OpenSTA reads the same Liberty, netlist and SPEF.
 
-The awe gate passes: its worst figure is bus2_d1 ebufn_4 A->Z when !TE_B at 0.035 ns, output fall, d1:Z delay: 197.76 ps against 189.20 ps (+4.53%, 9.46 ps allowed), 0.91 times the allowance of 5% or 2 ps. The other models are reported and not gated. awe_pi is the form the stage had before the long lines, awe's driving-point pi model under the current alone with each sink through its poles and residues. pi3 and lumped drive their own pi models that way, and dmp is the awe net behind the Thevenin source of Dartu, Menezes and Pileggi.
+The awe gate passes: its worst figure is bus2_d1 ebufn_4 A->Z when !TE_B at 0.035 ns, output fall, d1:Z delay: 197.76 ps against 189.20 ps (+4.53%, 9.46 ps allowed), 0.91 times the allowance of 5% or 2 ps. The other models are reported and not gated. awe_pi is awe's driving-point pi model under the current alone, with each sink through its poles and residues, reduced at the 5% and 10 GHz of the stage before the long lines. pi3 and lumped drive their own pi models that way, and dmp is the awe net behind the Thevenin source of Dartu, Menezes and Pileggi.
 
 ## Error histograms
 
@@ -64,7 +64,7 @@ Counts of errors against ngspice in units of each figure's allowance, signed, so
 
 ## Effective capacitance
 
-awe's Ceff over the net's whole capacitance, receiver pins included, least and greatest over the input slews. Ceff holds the charge delivered to the net by the driver's delay, and the driver's own output capacitance is not part of it.
+awe's Ceff over the net's whole capacitance, receiver pins included, least and greatest over the input slews. Ceff holds the charge delivered to the net by the driver's delay, counted as the driver's load index counts it: the driver's own output capacitance is left out, and a three-state driver's Liberty pin capacitance is in.
 
 | case | total (fF) | rise | fall |
 |---|---|---|---|
