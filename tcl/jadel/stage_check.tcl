@@ -406,17 +406,21 @@ proc jadel::check::lumped_checks {cases folder corner} {
     }
 }
 
+# The ngspice replay deck of one stage case at one input slew
+proc jadel::check::replay_deck {case slew corner title} {
+    return [jadel::replay::deck [dict create corner $corner \
+        parasitics [dict get $case parasitics] instances [dict get $case data instances] \
+        driven [dict get $case driven] values [dict get $case values] slew $slew \
+        driver [dict get $case driver] sinks [dict get $case sinks] sense [dict get $case sense] title $title]]
+}
+
 proc jadel::check::replay_stages {cases slews corner pool} {
     set keys {}
     set decks {}
     dict for {name case} $cases {
         foreach slew $slews {
             lappend keys [list $name [slew_key $slew]]
-            lappend decks [jadel::replay::deck [dict create corner $corner \
-                parasitics [dict get $case parasitics] instances [dict get $case data instances] \
-                driven [dict get $case driven] values [dict get $case values] slew $slew \
-                driver [dict get $case driver] sinks [dict get $case sinks] sense [dict get $case sense] \
-                title "stage $corner $name [format %.4g [expr {$slew * 1e12}]] ps"]]
+            lappend decks [replay_deck $case $slew $corner "stage $corner $name [format %.4g [expr {$slew * 1e12}]] ps"]
         }
     }
     set replays [dict create]

@@ -19,10 +19,8 @@ if {![dict exists $data cases $name]} {
     exit 1
 }
 set case [jadel::check::stage_case $name [dict get $data cases $name] $liberty]
-set deck [jadel::replay::deck [dict create corner typical parasitics [dict get $case parasitics] \
-    instances [dict get $case data instances] driven [dict get $case driven] values [dict get $case values] \
-    slew $slew driver [dict get $case driver] sinks [dict get $case sinks] sense [dict get $case sense] \
-    title "driver waveform $name [format %.4g [expr {$slew * 1e12}]] ps $edge"]]
+set deck [jadel::check::replay_deck $case $slew typical \
+    "driver waveform $name [format %.4g [expr {$slew * 1e12}]] ps $edge"]
 set half [expr {[dict get $deck out1] eq $edge ? 1 : 2}]
 set start [expr {$jadel::deck::start + ($half - 1) * [dict get $deck half]}]
 set node [dict get [jadel::reduce::spice_names [dict get $case parasitics]] [dict get $case driver]]
