@@ -141,7 +141,7 @@ Findings
      - Our Liberty gives every input pin receiver_capacitance1 and receiver_capacitance2 over its slew index, and the stage times each receiver on the first until its input's threshold and on the second after it, repeating the lookup until the slews settle.
      - ``receiver-*`` tests, and the fanout case of the stage check (worst 0.90).
    * - T4
-     - Two long minimum-width lines behind buf_8, long_m1 and long_m2, shield three quarters of their capacitance on the falling edge, and there the pi form gave the falling slew 7 to 8% fast at the driver and 10 to 11% fast at the near sink, with no note.
+     - Two long minimum-width lines behind buf_8, long_m1 and long_m2, shield three quarters of their capacitance on the falling edge, and there the pi form gave the falling slew 7 to 8% fast at the driver and 10 to 11% fast at the near sink, with no note (the run named in ``doc/design.md``, Stage check, Results).
      - serious
      - The pi model gave the far charge back too soon, and the DC current left out the output's own capacitance, which worked the other way. The awe stage now integrates the reduced network, with the output's own capacitance from a triangle deck at the driver pin and in the fit, and fits its sinks at 1%. The reduction's passes eliminate no two neighbours, which makes ``-fmax`` hold on a chain, and its default is 100 GHz. The Elmore fault moved to straight_m2, since tree3's driver no longer takes moments. The probes are in ``doc/design.md`` (Stage check, Long lines).
      - ``stage_check-16`` (the pi form misses long_m2's falling slews, the network form holds them), ``stage-39`` (Ceff against a closed form), ``stage-40`` and ``stage-45`` (the table given back with the own capacitance, and a three-state driver's exchange), ``stage-44`` (the output charge against an AC analysis), ``reduce-45`` (an even chain), ``stage_check-15`` (Ceff over the total in the report), and both long lines in the stage check (worst 0.68 and 0.82).

@@ -313,9 +313,9 @@ The stage takes `-tol 0.01`, where `reduce` takes 0.05. At 100 GHz the long line
 
 ### Driver
 
-The driver is the cell's own output current, gated in time. An ngspice sweep of the output voltage across the characterised netlist, with the inputs at the arc's final state, gives the current I(x) that the output stage delivers when the edge is the share x done. A gate g(t) = 1 - exp(-(t - t0)/tau) opens it, so the output node takes g(t) I(x). On a lumped load C this reaches x at the time where the gate's integral equals C F(x), with F(x) the integral of VDD over I, so t0 and tau that give the table's delay and transition at C follow in closed form and by bisection. The DC current leaves out the charge that the output node holds inside the cell, its drain junctions and the gate-drain overlap of the output stage, which the transistors must move along with the load. A second deck measures it: with the inputs at the arc's final state, a source takes the output pin from 0 to VDD in 1 ns and back in 1 ns (`templates/output_charge.sp`). The channel current is the same at each voltage on the way up and down, so half the difference of the two integrals of the source current is the charge held, and over VDD it is the output's own capacitance. buf_8's output holds 14.9 fF at the falling edge's final state and 10.1 fF at the rising edge's, and the test `stage-44` finds the same within 10% from ngspice's small-signal capacitance at a quarter, half and three quarters of VDD.
+The driver is the cell's own output current, gated in time. An ngspice sweep of the output voltage across the characterised netlist, with the inputs at the arc's final state, gives the current I(x) that the output stage delivers when the edge is the share x done. A gate g(t) = 1 - exp(-(t - t0)/tau) opens it, so the output node takes g(t) I(x). On a lumped load C this reaches x at the time where the gate's integral equals C F(x), with F(x) the integral of VDD over I, so t0 and tau that give the table's delay and transition at C follow in closed form and by bisection. The DC current leaves out the charge that the output node holds inside the cell, its drain junctions and the gate-drain overlap of the output stage, which the transistors must move along with the load. A second deck measures it: with the inputs at the arc's final state, a source takes the output pin from 0 to VDD in 1 ns and back in 1 ns (`templates/output_charge.sp`). The channel current is the same at each voltage on the way up and down, so half the difference of the two integrals of the source current is the charge held, and over VDD it is the output's own capacitance. buf_8's output holds 14.9 fF at the falling edge's final state and 10.1 fF at the rising edge's, from `jadel::stage::output_charge` in a script on 2026-12-20 that is not kept, and the test `stage-44` finds the same within 10% from ngspice's small-signal capacitance at a quarter, half and three quarters of VDD.
 
-In the network form t0 and tau are fitted at the net's whole capacitance plus the output's own, and the gated current then drives the reduced network with the own capacitance at the driver pin. A lumped net gives the table back exactly, as before. A three-state driver's table is indexed by the whole net's capacitance, its own Liberty pin capacitance included, and the net carries that capacitance at the pin. The measured capacitance stands for the same charge, so it takes that capacitance's place in the fit and at the pin. Where the current, fully on at once, is already slower than the table's transition, the gate opens at a step and the current is scaled up until it is not, and the result says so. With the pi form ebufn_4's rising edge needed a scale of 1.09 in every bus2 case, and with its own capacitance in place 1.011 to 1.012. buf_8 rising into the long lines and straight_m2 needs 1.001 to 1.002, in the run named under Results.
+In the network form t0 and tau are fitted at the net's whole capacitance plus the output's own, and the gated current then drives the reduced network with the own capacitance at the driver pin. A lumped net gives the table back exactly, as before. A three-state driver's table is indexed by the whole net's capacitance, its own Liberty pin capacitance included, and the net carries that capacitance at the pin. The measured capacitance stands for the same charge, so it takes that capacitance's place in the fit and at the pin. Where the current, fully on at once, is already slower than the table's transition, the gate opens at a step and the current is scaled up until it is not, and the result says so. With the pi form ebufn_4's rising edge needed a scale of 1.09 in every bus2 case, and with its own capacitance in place 1.011 to 1.012. buf_8 and inv_1 need at most 1.002, on the rising edge into the long lines, straight_m2 and the aggressor and on both edges of fanout and the victim, in the run named under Results.
 
 Both forms integrate by the trapezoidal rule, the current taken at mid-step, in 400 steps a table transition. The gate is averaged over each step, so that a gate that opens inside a step lets through only the charge after it. The network is integrated with every node in volts, its matrix factored once and each step solved through the factors' nonzero entries. Each sink's poles and residues are driven by the driver pin exactly for a pin straight over each step. The driver's delay and transition and each sink's are read from the samples at the header's thresholds, and the driver pin's time at each tenth of the edge is kept in the result. Ceff is the capacitance, counted as the load index counts it, that holds the charge delivered to the net by the driver's delay, the charge into the output's own capacitance left out.
 
@@ -414,7 +414,7 @@ The check writes each case's awe stages at the middle slew, both edges, as `buil
 
 Every figure is a row of `build/check/stages-typical.csv`: case, slew, edge, model, node, kind (delay from the input threshold, wire delay from the driver pin, slew), arc class (cell rise, cell fall, wire, coupled), the ngspice and model values, the error and the allowance, 5% of the ngspice value or 2 ps, whichever is larger. Each row also carries the stage's Ceff and the net's whole capacitance (empty for OpenSTA). The gate takes awe's delay and slew at the driver and every sink and fails when the worst exceeds its allowance. awe_pi, pi3, lumped, dmp and OpenSTA are reported and never gated. `doc/reports/stages-typical.md` gives the histograms per arc class and model, awe's Ceff over the total for every case and edge, the worst figure of each model, and awe against OpenSTA at the driver and the latest sink of every stage. `-against sta` alone compares OpenSTA with the replay results of an earlier `-against spice` run, kept in `build/check/stages-typical-spice.csv`.
 
-Two planted faults are `[[fault]]` entries of `signoff/jadel.toml`, each a patch whose command runs only the stage check it needs. `tests/faults/elmore_total.patch` charges every resistor with the tree's total capacitance in path tracing. The awe network no longer takes its driver pin from moments, but the reduction checks its passes by them and each sink follows its poles, so the check of straight_m2 fails at the driver and at r1:A (its falling slew at 0.035 ns 270.31 ps against 146.59 ps). On tree3, whose sinks lie 3 to 7 ps of wire from the driver, the fault now moves no figure past its allowance (the worst, r3:A's rising delay, at 0.95 of it), so the entry runs straight_m2. `tests/faults/coupling_lost.patch` drops the coupling capacitors from the reduced network, and the check of the victim fails at r1:A (its falling slew 170 ps against 489 ps). The check prints each miss as a line that starts with `miss:` and the pin and figure, which is what each `[[fault]]` entry's `says` expects.
+Two planted faults are `[[fault]]` entries of `signoff/jadel.toml`, each a patch whose command runs only the stage check it needs. `tests/faults/elmore_total.patch` charges every resistor with the tree's total capacitance in path tracing. The awe network no longer takes its driver pin from moments, but the reduction checks its passes by them and each sink follows its poles, so the check of straight_m2 fails at the driver and at r1:A (its falling slew at 0.035 ns 270.31 ps against 146.59 ps). On tree3, whose sinks lie 3 to 7 ps of wire from the driver, the fault now moves no figure past its allowance (the worst, r3:A's rising delay, at 0.95 of it), so the entry runs straight_m2. Both figures come from `bin/jadel check -against spice -stages straight_m2` and `-stages tree3` in a patched copy on 2026-12-20. `tests/faults/coupling_lost.patch` drops the coupling capacitors from the reduced network, and the check of the victim fails at r1:A (its falling slew 170 ps against 489 ps). The check prints each miss as a line that starts with `miss:` and the pin and figure, which is what each `[[fault]]` entry's `says` expects.
 
 ### Results
 
@@ -461,13 +461,13 @@ The driver pin's whole edge, in `tclsh tests/tools/driver_waveform.tcl long_m2 0
 | 0.8 | 218.12 | -0.81 | -9.85 |
 | 0.9 | 323.42 | -0.71 | -6.75 |
 
-The pi form runs ahead from the start and most of all late in the edge, where the far charge flows back. long_m1 looks the same (-8.18 ps at 0.8 of the edge). The network form stays within 1 ps from the middle of the edge on and is late only at its start.
+The pi form runs ahead from the start and most of all late in the edge, where the far charge flows back. long_m1 looks the same (-8.18 ps at 0.8 of the edge, in `tclsh tests/tools/driver_waveform.tcl long_m1 0.1 fall` at the same commit). The network form stays within 1 ps from the middle of the edge on and is late only at its start.
 
-The pi model was the first cause. In ngspice, the gated current of the stage, fitted at long_m2's whole 237 fF and built as a behavioural source, gave a falling driver slew of 88.1 ps into the unreduced network, 87.5 ps into awe's eleven-node network and 75.6 ps into its pi model, 14% faster. The pi holds the far capacitance behind one resistor and gives it back too soon. On straight_m2 the two had agreed within 1 ps, as said above.
+The pi model was the first cause. In ngspice, in a script on 2026-12-20 that is not kept, the gated current of the stage, fitted at long_m2's whole 237 fF and built as a behavioural source, gave a falling driver slew of 88.1 ps into the unreduced network, 87.5 ps into awe's eleven-node network and 75.6 ps into its pi model, 14% faster. The pi holds the far capacitance behind one resistor and gives it back too soon. On straight_m2 the two had agreed within 1 ps, as said above.
 
-The DC current was the second, and it worked the other way. Into the unreduced network the same source was 5.5% slow against the transistors (88.1 ps against 83.5 ps), and its delay 5% early. On lumped loads the source fitted at 232 fF gave buf_8's falling transition 60% fast at 2.3 fF, 13% at 23 fF and 2.5% at 50 fF, at an input slew of 0.079 ns against the table's own points. With 16 fF of the output's own capacitance in the fit and on the load, every transition from 2.3 fF to 500 fF came within 1.7% of the table, and the delays within 1.4% from 50 fF up. A triangle on buf_8's output at the falling edge's final state then measured 9 to 17 fF over the swing, 14.9 fF on average, the same with 1 ns and 4 ns ramps. The fit at the whole capacitance was not a cause of its own: once the own capacitance is in, the fit holds at the loads the driver sees. On the earlier nets, whose Ceff is 0.4 to 1 of the total, the two errors stayed within the bound together.
+The DC current was the second, and it worked the other way. Into the unreduced network the same source was 5.5% slow against the transistors (88.1 ps against 83.5 ps), and its delay 5% early. In another such script, on lumped loads, the source fitted at 232 fF gave buf_8's falling transition 60% fast at 2.3 fF, 13% at 23 fF and 2.5% at 50 fF, at an input slew of 0.079 ns against the table's own points. With 16 fF of the output's own capacitance in the fit and on the load, every transition from 2.3 fF to 500 fF came within 1.7% of the table, and the delays within 1.4% from 50 fF up. A third script put a triangle on buf_8's output at the falling edge's final state and measured 9 to 17 fF over the swing, 14.9 fF on average, the same with 1 ns and 4 ns ramps. The fit at the whole capacitance was not a cause of its own: once the own capacitance is in, the fit holds at the loads the driver sees. On the earlier nets, whose Ceff is 0.4 to 1 of the total, the two errors stayed within the bound together.
 
-Each error alone was not enough to fix. With the stage's procedures overridden in scripts, on all twelve cases before the reduction's pass rule: the network without the own capacitance left long_m2's falling driver slew 5.4% slow and r1:A's delay 5.5% early, and the own capacitance on the pi model left long_m1's falling r1:A slew 10.3% fast and straight_m2's falling driver slew 5.5% fast. Both together met the bound at 1% and missed once at 5%. After the pass rule, at 100 GHz, 5% missed at long_m2's r1:A (the Pade order above) and 1% met the bound. These probes ran on 2026-12-20 and their scripts are not kept, apart from the driver waveform tool.
+Each error alone was not enough to fix. With the stage's procedures overridden in scripts, on all twelve cases before the reduction's pass rule: the network without the own capacitance left long_m2's falling driver slew 5.4% slow and r1:A's delay 5.5% early, and the own capacitance on the pi model left long_m1's falling r1:A slew 10.3% fast and straight_m2's falling driver slew 5.5% fast. Both together met the bound at 1% and missed once at 5%. After the pass rule, at 100 GHz, 5% missed at long_m2's r1:A (the Pade order above) and 1% met the bound. These probes ran on 2026-12-20 and their scripts are not kept.
 
 `stage_check-16` keeps the case: the pi form misses long_m2's falling slew at the driver and at r1:A, fast, and the network form holds both.
 
