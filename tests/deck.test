@@ -225,7 +225,6 @@ test deck-12 {a garbled or missing q1 fails} -body {
         [catch {jadel::deck::capacitance_results $deck [results_log $rest]} missing] $missing
 } -result {1 {jadel: garbled value for q1: q1                  =  -4.5e-15x} 1 {jadel: no value for q1 in the ngspice log}}
 
-
 # Driver waveform interpolation in slew, on a table whose corners all differ
 set made_up_waveform [dict create slews {1.0 2.0 4.0} voltages {0.0 0.5 1.0} time_unit 1e-9 \
     times {{0.05 0.3 0.9} {0.1 0.7 1.5} {0.2 1.6 3.3}}]

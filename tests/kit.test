@@ -66,7 +66,6 @@ test kit-11 {area comes from the LEF size} -body {
     format %.4f [jadel::kit::area nor3_1]
 } -result 5.0048
 
-
 test kit-12 {the package loads inside OpenSTA's Tcl} -body {
     set script [jadel::write_file [file join [scratch sta_package] load.tcl] [string map [list @TCL@ [file join [file dirname $tests_dir] tcl]] {
         set auto_path [linsert $auto_path 0 {@TCL@}]

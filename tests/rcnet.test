@@ -1,12 +1,5 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no failure"
-    }
-    return $message
-}
-
 proc net_of {pins caps resistors {couplings {}}} {
     return [dict create pins $pins nodes {} caps $caps couplings $couplings resistors $resistors]
 }

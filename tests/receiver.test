@@ -7,13 +7,6 @@ set kit_levels [jadel::kit::thresholds [jadel::kit::header_text $corner]]
 set waveform [jadel::characterise::waveform $corner]
 set folder [scratch receiver]
 
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no failure"
-    }
-    return $message
-}
-
 proc levels {input_rise input_fall slew_rise slew_fall} {
     return [dict create \
         input_threshold_pct_rise $input_rise input_threshold_pct_fall $input_fall \

@@ -3,13 +3,6 @@ source [file join [file dirname [info script]] setup.tcl]
 set corner typical
 set vdd [dict get [jadel::kit::corner $corner] vdd]
 
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no failure"
-    }
-    return $message
-}
-
 # Extracted netlists of the cells named, extracting those that are missing.
 # A folder of empty netlists, enough for the deck to be written but not run.
 proc dummy_netlists {name args} {

@@ -62,7 +62,6 @@ test report-8 {a missing run folder fails} -body {
         -command x -date y
 } -returnCodes error -match glob -result {*cannot read*report.json*}
 
-
 proc run_folder {name figure csv} {
     set folder [scratch $name]
     jadel::write_file [file join $folder report.json] "{\"figures\": {\"kit_median_error_typical_extracted_pct\": $figure}}"
@@ -142,7 +141,7 @@ test report-13 {a left-out cell whose listed error is 0.6 points off fails, eith
         lappend problems {*}[dict get $result problems]
     }
     set problems
-} -result {{sky130_fd_sc_hd__nor3_1: the pending list gives 17.7%, signoff measures 18.30%} {sky130_fd_sc_hd__nor3_1: the pending list gives 17.7%, signoff measures 17.10%}}
+} -result {{sky130_fd_sc_hd__nor3_1: the pending list gives 17.7%, the run measures 18.30%} {sky130_fd_sc_hd__nor3_1: the pending list gives 17.7%, the run measures 17.10%}}
 
 test report-14 {a left-out cell whose listed error is 0.4 points off passes, either way} -body {
     set problems {}
@@ -228,5 +227,58 @@ test report-25 {a study step whose figure disagrees with its CSV fails, naming t
     jadel::report::extraction_study -runs [list first [run_folder study_bad 9.0 $three_entries] x] \
         -out [file join $jadel::build report_out bad.md] -date y
 } -returnCodes error -match glob -result {*step first: the median of the CSV entries is 10.000%*}
+
+# Three-state cells at equal external load
+
+proc liberty_three_state {name cells three_state} {
+    set text "library (x) \{\n"
+    foreach cell $cells {
+        append text "    cell (\"$cell\") \{\n        pin (\"Z\") \{\n"
+        if {$cell in $three_state} {
+            append text "            three_state : \"(TE_B)\";\n"
+        }
+        append text "        \}\n    \}\n"
+    }
+    return [jadel::write_file [file join [scratch $name] $name.lib] "$text\}\n"]
+}
+
+test report-26 {a three-state cell is judged at equal external load, just inside and just past 10%} -body {
+    set result {}
+    foreach external {9.9 10.1} {
+        set gate [jadel::report::cell_gate -library [run_with lib_run {a 5.0 t 16.5}] \
+            -liberty [liberty_three_state lib {a t} t] -pending [gate_pending $no_rows] \
+            -external_load [run_with external_run [list t $external]] -external_liberty [liberty_with copies t]]
+        lappend result [lmap row [dict get $gate rows] {format "%s %.1f %s" [lindex $row 0] [lindex $row 2] [lindex $row 4]}] \
+            [dict get $gate problems]
+    }
+    set result
+} -result {{{a 5.0 equal index} {t 9.9 equal external load}} {} {{a 5.0 equal index} {t 10.1 equal external load}} {{t misses the kit median on its own: 10.10% against 10.0%}}}
+
+test report-27 {a left-out three-state cell is listed with its error at equal external load} -body {
+    set gate [jadel::report::cell_gate -library [run_with lib_run {a 5.0}] -liberty [liberty_with lib a] \
+        -left_out [run_with left_run {sky130_fd_sc_hd__ebufn_4 16.5}] \
+        -left_liberty [liberty_three_state left sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__ebufn_4] \
+        -external_load [run_with external_run {sky130_fd_sc_hd__ebufn_4 12.0}] \
+        -external_liberty [liberty_with copies sky130_fd_sc_hd__ebufn_4] -pending [gate_pending [list [left_row ebufn_4 16.5]]]]
+    dict get $gate problems
+} -result {{sky130_fd_sc_hd__ebufn_4: the pending list gives 16.5%, the run measures 12.00%}}
+
+test report-28 {a three-state cell without a run at equal external load, or copies of other cells, fail} -body {
+    list [failure {jadel::report::cell_gate -library [run_with lib_run {t 5.0}] -liberty [liberty_three_state lib t t] \
+            -pending [gate_pending $no_rows]}] \
+        [failure {jadel::report::cell_gate -library [run_with lib_run {t 5.0}] -liberty [liberty_three_state lib t t] \
+            -pending [gate_pending $no_rows] -external_load [run_with external_run {u 5.0}] \
+            -external_liberty [liberty_with copies u]}]
+} -result {{jadel: t have three-state outputs but no signoff run at equal external load is given} {jadel: the copies at equal external load hold u, not the three-state cells t}}
+
+test report-29 {the two computations of the per-table medians agree within 0.2 points, either way} -body {
+    set signoff [dict create {combinational cell_rise} 5.0 {combinational cell_fall} 3.0]
+    set result {}
+    foreach other {5.19 4.81 5.21 4.79} {
+        lappend result [llength [jadel::report::compare_medians $signoff \
+            [dict create {combinational cell_rise} $other {combinational cell_fall} 3.0] ebufn_4]]
+    }
+    lappend result [jadel::report::compare_medians $signoff [dict create {combinational cell_rise} 5.0] ebufn_4]
+} -result {0 0 1 1 {{ebufn_4: combinational cell_fall is in one computation only}}}
 
 cleanupTests

@@ -23,6 +23,14 @@ proc fixture {args} {
     return [file join $::tests_dir fixtures {*}$args]
 }
 
+# The message of a script that must fail
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no failure"
+    }
+    return $message
+}
+
 proc scratch {name} {
     set folder [file join $jadel::build scratch $name]
     file delete -force $folder

@@ -42,13 +42,6 @@ proc cache_entries {text} {
     return $found
 }
 
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no failure"
-    }
-    return $message
-}
-
 set netlist [rc_netlist [file join [scratch spice] rc.spice] 1k]
 
 # Measure parser

@@ -3,13 +3,6 @@ source [file join [file dirname [info script]] setup.tcl]
 set library [file join [file dirname $tests_dir] liberty typical]
 set levels [dict create middle 0.5 low 0.2 high 0.8 derate 1.0]
 
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no failure"
-    }
-    return $message
-}
-
 proc ps {seconds} {
     return [format %.3f [expr {$seconds * 1e12}]]
 }

@@ -2,13 +2,6 @@ source [file join [file dirname [info script]] setup.tcl]
 
 set library [file join [file dirname $tests_dir] liberty typical]
 
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no failure"
-    }
-    return $message
-}
-
 proc cases_file {name text} {
     return [jadel::write_file [file join [scratch stage_cases_$name] stages.tcl] $text]
 }

@@ -22,13 +22,6 @@ proc find_arc {type when} {
     error "no $type arc when $when"
 }
 
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no failure"
-    }
-    return $message
-}
-
 proc results_log {values} {
     set log "  Measurements for Transient Analysis\n\n"
     foreach {name value} $values {
@@ -361,5 +354,86 @@ test three_state-25 {report_dcalc for ebufn_4 at set_load 0.0005 matches ngspice
     }
     set result
 } -result {{rise delay within 2 ps} {rise slew within 2 ps} {fall delay within 2 ps} {fall slew within 2 ps}}
+
+# Kit comparison at equal external load
+
+# A made-up three-state cell x whose kit twin is the same cell with the kit's
+# own Z capacitance: both tables hold f(slew, external load) at the same
+# external loads, so only the index differs.
+set twin_slews {0.01 0.1 0.5}
+set twin_loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
+proc twin_value {slew load} {
+    return [expr {0.01 + 0.5 * $slew + 5.0 * $load}]
+}
+proc twin_table {capacitance} {
+    set index_2 [lmap load $::twin_loads {expr {$load + $capacitance}}]
+    set values [lmap slew $::twin_slews {lmap load $::twin_loads {twin_value $slew $load}}]
+    return [list $::twin_slews $index_2 $values]
+}
+proc twin_liberty {capacitance} {
+    lassign [twin_table $capacitance] index_1 index_2 values
+    set rows [join [lmap row $values {string cat \" [join [lmap v $row {jadel::liberty::number $v}] {, }] \"}] ", \\\n"]
+    return [join [list "library (\"x\") \{" \
+        "    cell (\"x\") \{" \
+        "        pin (\"A\") \{" "            direction : \"input\";" "            capacitance : 0.002;" "        \}" \
+        "        pin (\"Z\") \{" "            direction : \"output\";" "            capacitance : $capacitance;" \
+        "            three_state : \"(TE_B)\";" "            timing () \{" "                related_pin : \"A\";" \
+        "                cell_rise (\"delay_3x7\") \{" \
+        "                    index_1 (\"[join [lmap v $index_1 {jadel::liberty::number $v}] {, }]\");" \
+        "                    index_2 (\"[join [lmap v $index_2 {jadel::liberty::number $v}] {, }]\");" \
+        "                    values ($rows);" "                \}" "            \}" "        \}" "    \}" "\}"] \n]
+}
+
+# The median error of a Liberty text's Z table against the kit twin, the twin
+# looked up at the text's index as signoff's reference does.
+proc twin_median {text} {
+    regexp {index_2 \("([^"]*)"\)} $text - index
+    set index [lmap value [split $index ,] {string trim $value}]
+    lassign [twin_table 0.005] kit_1 kit_2 kit_values
+    set errors {}
+    foreach slew $::twin_slews row [lindex [twin_table 0.009] 2] {
+        foreach load $index own $row {
+            set kit [dict get [jadel::table::lookup $kit_1 $kit_2 $kit_values $slew $load] value]
+            lappend errors [expr {100.0 * abs($own - $kit) / $kit}]
+        }
+    }
+    return [jadel::report::median $errors]
+}
+
+test three_state-26 {a twin at a shifted index meets 10% only with the shift, and a wrong sign fails} -body {
+    set ours [twin_liberty 0.009]
+    set shifted [jadel::three_state::external_load_text $ours {x {Z 0.005}}]
+    set wrong [jadel::three_state::external_load_text $ours {x {Z 0.013}}]
+    lmap text [list $ours $shifted $wrong] {
+        expr {[twin_median $text] <= 10.0 ? "meets" : "misses"}
+    }
+} -result {misses meets misses}
+
+test three_state-27 {the copy moves only the three-state pin's load index} -body {
+    set ours [twin_liberty 0.009]
+    set shifted [jadel::three_state::external_load_text $ours {x {Z 0.005}}]
+    set changed {}
+    foreach old [split $ours \n] new [split $shifted \n] {
+        if {$old ne $new} {
+            lappend changed [string trim $new]
+        }
+    }
+    set changed
+} -result {{index_2 ("0.0055000000, 0.0060000000, 0.0070000000, 0.0090000000, 0.0130000000, 0.0210000000, 0.0370000000");}}
+
+test three_state-28 {no three-state pin, no own capacitance, a missing kit figure or a negative load fail} -body {
+    set ours [twin_liberty 0.009]
+    list [failure {jadel::three_state::external_load_text [string map {three_state other} $ours] {x {Z 0.005}}}] \
+        [failure {jadel::three_state::external_load_text [string map {"capacitance : 0.009;" ""} $ours] {x {Z 0.005}}}] \
+        [failure {jadel::three_state::external_load_text $ours {y {Z 0.005}}}] \
+        [failure {jadel::three_state::external_load_text [string map {"capacitance : 0.009;" "capacitance : 0.02;"} $ours] {x {Z 0.005}}}]
+} -result {{jadel: the Liberty text has no three-state output} {jadel: x pin Z is three-state but has no capacitance to take from its index} {jadel: no kit capacitance is given for x pin Z} {jadel: x pin Z: the load index at the kit's own capacitance starts at -0.0055 pF}}
+
+test three_state-29 {OpenSTA gives the committed ebufn_4 every per-table median, and fails on a cell with no three-state output} -body {
+    set committed [file join [file dirname $tests_dir] liberty typical]
+    set medians [jadel::three_state::sta_kit_medians typical ebufn_4 [file join $committed sky130_fd_sc_hd__ebufn_4.lib]]
+    list [lsort [dict keys $medians]] \
+        [failure {jadel::three_state::sta_kit_medians typical inv_1 [file join $committed sky130_fd_sc_hd__inv_1.lib]}]
+} -match glob -result {{{combinational cell_fall} {combinational cell_rise} {combinational fall_transition} {combinational rise_transition} {three_state_enable cell_fall} {three_state_enable cell_rise} {three_state_enable fall_transition} {three_state_enable rise_transition}} {jadel: inv_1 in */sky130_fd_sc_hd__inv_1.lib has no three-state output}}
 
 cleanupTests

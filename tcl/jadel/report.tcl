@@ -109,7 +109,7 @@ proc jadel::report::table_lines {rows} {
 
 # The kit median report from a signoff run on the library and one on the cells left out of it.
 proc jadel::report::kit_median {args} {
-    set options [dict merge [dict create -corner typical -left_out ""] $args]
+    set options [dict merge [dict create -corner typical -left_out "" -external_load "" -folder ""] $args]
     foreach key {-library -command -date -out} {
         if {![dict exists $options $key]} {
             jadel::fail "kit_median needs $key"
@@ -137,7 +137,39 @@ proc jadel::report::kit_median {args} {
         lappend lines "The same figure for the cells that are characterised but left out is [format %.2f $outside]%, measured by signoff with `-D library=left_out/jadel_${corner}_left_out --only reference`. They stand on signoff/pending until they meet the bound." ""
         lappend lines {*}[table_lines [medians $entries]]
     }
+    set external [dict get $options -external_load]
+    if {$external ne ""} {
+        lappend lines {*}[external_lines $external [dict get $options -folder] $corner]
+    }
     return [jadel::write_file [dict get $options -out] [join $lines \n]\n]
+}
+
+# The three-state cells at equal external load, per table, from signoff's run
+# on the copies and from OpenSTA.
+proc jadel::report::external_lines {run folder corner} {
+    set figure kit_median_error_${corner}_extracted_pct
+    set headline [figure [file join $run report.json] $figure]
+    set entries [reference_entries [file join $run models reference.$corner.csv]]
+    agree $entries $headline "cells at equal external load"
+    set lines [list "" "## Three-state outputs at equal external load" ""]
+    lappend lines "A three-state output's load index counts the pin's own capacitance, and ours is larger than the kit's. The per-cell gate therefore compares such a cell at equal external load. signoff's `reference` runs on a copy whose load index counts the kit's own capacitance in place of ours (`-D library=external_load/jadel_${corner}_external_load --only reference`), so each of our values meets the kit's at the same external load. OpenSTA computes the same medians a second time, with each library on a one-cell netlist at `set_load` of each of the kit's external loads. signoff's figure on the copies is [format %.2f $headline]% over [llength $entries] entries." ""
+    lappend lines "| cell | timing type | table | signoff on the copy | OpenSTA |" "|---|---|---|---|---|"
+    foreach row [medians $entries] {
+        set cell [lindex $row 0]
+        set file [jadel::check::liberty_file $folder $cell]
+        set sta [jadel::three_state::sta_kit_medians $corner $cell [lindex $file 1]]
+        set signoff [table_medians $run $corner $cell]
+        set problems [compare_medians $signoff $sta $cell]
+        if {[llength $problems]} {
+            jadel::fail [join $problems "; "]
+        }
+        lappend lines [format "| %s | all | all | %.1f%% | |" [jadel::kit::short_name $cell] [lindex $row 1]]
+        foreach key [lsort [dict keys $signoff]] {
+            lappend lines [format "| %s | %s | %s | %.1f%% | %.1f%% |" [jadel::kit::short_name $cell] {*}$key \
+                [dict get $signoff $key] [dict get $sta $key]]
+        }
+    }
+    return $lines
 }
 
 # The extraction study: signoff's kit median per cell and table kind after each
@@ -238,13 +270,34 @@ proc jadel::report::run_medians {run corner what} {
     return $medians
 }
 
+# Cells of a Liberty file with a three-state output
+proc jadel::report::three_state_cells {file} {
+    if {$file eq "" || ![file exists $file]} {
+        return {}
+    }
+    set cells {}
+    set cell ""
+    foreach line [split [jadel::read_file $file] \n] {
+        if {[regexp {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} $line - cell]} {
+            continue
+        }
+        if {$cell ne "" && [regexp {^\s*three_state\s*:} $line] && $cell ni $cells} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
 # Every cell of the library meets the bound on its own, every left-out cell still
 # misses it, and the pending list gives each left-out cell's error within 0.5 points.
-# Returns the rows {cell place median listed} and the problems found.
+# A cell with a three-state output is measured at equal external load, from the
+# signoff run on the copies of jadel::three_state::external_load_library.
+# Returns the rows {cell place median listed rule} and the problems found.
 proc jadel::report::cell_gate {args} {
     variable bound
     variable listed_tolerance
-    set options [dict merge [dict create -corner typical -left_out "" -left_liberty ""] $args]
+    set options [dict merge [dict create -corner typical -left_out "" -left_liberty "" \
+        -external_load "" -external_liberty ""] $args]
     foreach key {-library -liberty -pending} {
         if {![dict exists $options $key]} {
             jadel::fail "cell_gate needs $key"
@@ -253,6 +306,31 @@ proc jadel::report::cell_gate {args} {
     set corner [dict get $options -corner]
     set problems {}
     set rows {}
+
+    # Three-state cells at equal external load
+    set three_state [lsort -unique [concat [three_state_cells [dict get $options -liberty]] \
+        [three_state_cells [dict get $options -left_liberty]]]]
+    set external [dict create]
+    if {[llength $three_state]} {
+        if {[dict get $options -external_load] eq ""} {
+            jadel::fail "[join $three_state {, }] have three-state outputs but no signoff run at equal external load is given"
+        }
+        set copies [liberty_cells [dict get $options -external_liberty]]
+        if {[lsort $copies] ne $three_state} {
+            jadel::fail "the copies at equal external load hold [join [lsort $copies] {, }], not the three-state cells [join $three_state {, }]"
+        }
+        set external [run_medians [dict get $options -external_load] $corner "cells at equal external load"]
+        foreach cell [dict keys $external] {
+            if {$cell ni $three_state} {
+                lappend problems "$cell is in the CSV of the run at equal external load but has no three-state output"
+            }
+        }
+        foreach cell $three_state {
+            if {![dict exists $external $cell]} {
+                lappend problems "$cell has no entries in the run at equal external load"
+            }
+        }
+    }
 
     # Library
     set library [liberty_cells [dict get $options -liberty]]
@@ -271,7 +349,15 @@ proc jadel::report::cell_gate {args} {
             continue
         }
         set median [dict get $medians $cell]
-        lappend rows [list $cell library $median ""]
+        set rule "equal index"
+        if {$cell in $three_state} {
+            if {![dict exists $external $cell]} {
+                continue
+            }
+            set median [dict get $external $cell]
+            set rule "equal external load"
+        }
+        lappend rows [list $cell library $median "" $rule]
         if {$median > $bound} {
             lappend problems "$cell misses the kit median on its own: [format %.2f $median]% against $bound%"
         }
@@ -304,7 +390,15 @@ proc jadel::report::cell_gate {args} {
             continue
         }
         set median [dict get $medians $cell]
-        lappend rows [list $cell left_out $median $listed]
+        set rule "equal index"
+        if {$cell in $three_state} {
+            if {![dict exists $external $cell]} {
+                continue
+            }
+            set median [dict get $external $cell]
+            set rule "equal external load"
+        }
+        lappend rows [list $cell left_out $median $listed $rule]
         if {$median <= $bound} {
             lappend problems "$cell is left out but meets the kit median: [format %.2f $median]%; take its row off the pending list"
         }
@@ -313,7 +407,7 @@ proc jadel::report::cell_gate {args} {
         } elseif {$listed eq ""} {
             lappend problems "$cell: its pending row gives no 'measures its kit median error at N%'"
         } elseif {abs($listed - $median) > $listed_tolerance + 1e-9} {
-            lappend problems "$cell: the pending list gives $listed%, signoff measures [format %.2f $median]%"
+            lappend problems "$cell: the pending list gives $listed%, the run measures [format %.2f $median]%"
         }
     }
     dict for {cell reason} $pending {
@@ -322,4 +416,41 @@ proc jadel::report::cell_gate {args} {
         }
     }
     return [dict create rows $rows problems $problems]
+}
+
+# Median error per timing type and table of one cell in one signoff run.
+proc jadel::report::table_medians {run corner cell} {
+    set entries [reference_entries [file join $run models reference.$corner.csv]]
+    set errors [dict create]
+    foreach entry $entries {
+        if {[dict get $entry cell] eq $cell} {
+            dict lappend errors [list [dict get $entry timing_type] [dict get $entry table]] [dict get $entry error]
+        }
+    }
+    if {![dict size $errors]} {
+        jadel::fail "[file join $run models reference.$corner.csv] has no entries of $cell"
+    }
+    set medians [dict create]
+    dict for {key values} $errors {
+        dict set medians $key [median $values]
+    }
+    return $medians
+}
+
+# Two computations of the same per-table medians agree within 0.2 points on
+# every table, and neither has a table the other lacks.
+proc jadel::report::compare_medians {first second what} {
+    set problems {}
+    foreach key [lsort -unique [concat [dict keys $first] [dict keys $second]]] {
+        if {![dict exists $first $key] || ![dict exists $second $key]} {
+            lappend problems "$what: [join $key { }] is in one computation only"
+            continue
+        }
+        set difference [expr {abs([dict get $first $key] - [dict get $second $key])}]
+        if {$difference > 0.2 + 1e-9} {
+            lappend problems [format "%s: %s is %.2f%% in signoff's run and %.2f%% in OpenSTA" \
+                $what [join $key { }] [dict get $first $key] [dict get $second $key]]
+        }
+    }
+    return $problems
 }

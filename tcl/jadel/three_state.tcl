@@ -660,3 +660,283 @@ proc jadel::three_state::sta_dcalc {args} {
     }
     return $result
 }
+
+# Kit comparison at equal external load
+
+# A copy of our Liberty text in which every three-state output's load index
+# counts the kit's own pin capacitance in place of ours. Compared with the kit
+# at that index, each of our values meets the kit's value at the same external
+# load, which is where the two libraries meet in STA. Kit gives the kit's
+# capacitance in pF by cell and pin.
+proc jadel::three_state::external_load_text {text kit} {
+    set lines [split $text \n]
+
+    # Three-state pins and their own capacitance
+    set cell ""
+    set pin ""
+    set depth 0
+    set pins [dict create]
+    foreach line $lines {
+        if {[regexp {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{} $line - cell]} {
+            set pin ""
+        } elseif {$cell ne "" && [regexp {^\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{} $line - pin]} {
+            set depth 0
+        }
+        if {$pin ne ""} {
+            if {[regexp {^\s*three_state\s*:} $line]} {
+                dict set pins $cell $pin three_state 1
+            } elseif {$depth == 1 && [regexp {^\s*capacitance\s*:\s*([^;\s]+)\s*;} $line - value]} {
+                dict set pins $cell $pin capacitance $value
+            }
+            incr depth [expr {[regexp -all \{ $line] - [regexp -all \} $line]}]
+            if {$depth <= 0} {
+                set pin ""
+            }
+        }
+    }
+    set shifts [dict create]
+    dict for {cell entries} $pins {
+        dict for {name entry} $entries {
+            if {![dict exists $entry three_state]} {
+                continue
+            }
+            if {![dict exists $entry capacitance] || ![jadel::table::is_number [dict get $entry capacitance]]} {
+                jadel::fail "$cell pin $name is three-state but has no capacitance to take from its index"
+            }
+            if {![dict exists $kit $cell $name]} {
+                jadel::fail "no kit capacitance is given for $cell pin $name"
+            }
+            dict set shifts $cell $name [expr {[dict get $kit $cell $name] - [dict get $entry capacitance]}]
+        }
+    }
+    if {![dict size $shifts]} {
+        jadel::fail "the Liberty text has no three-state output"
+    }
+
+    # Shifted load indices
+    set result {}
+    set cell ""
+    set pin ""
+    set shifted 0
+    foreach line $lines {
+        if {[regexp {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{} $line - cell]} {
+            set pin ""
+        } elseif {$cell ne "" && [regexp {^\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{} $line - name]} {
+            set pin [expr {[dict exists $shifts $cell $name] ? $name : ""}]
+            set depth 0
+        }
+        if {$pin ne ""} {
+            if {[regexp {^(\s*index_2\s*\(\s*")([^"]*)("\s*\)\s*;\s*)$} $line - before values after]} {
+                set index [lmap value [split $values ,] {string trim $value}]
+                set moved [lmap value $index {expr {$value + [dict get $shifts $cell $pin]}}]
+                jadel::table::check_index $moved "$cell pin $pin load index at the kit's own capacitance"
+                if {!([lindex $moved 0] > 0)} {
+                    jadel::fail "$cell pin $pin: the load index at the kit's own capacitance starts at [lindex $moved 0] pF"
+                }
+                set line "$before[join [lmap value $moved {jadel::liberty::number $value}] {, }]$after"
+                incr shifted
+            }
+            incr depth [expr {[regexp -all \{ $line] - [regexp -all \} $line]}]
+            if {$depth <= 0} {
+                set pin ""
+            }
+        }
+        lappend result $line
+    }
+    if {!$shifted} {
+        jadel::fail "no load index of a three-state output was found to shift"
+    }
+    return [join $result \n]
+}
+
+# Every three-state cell of a library folder and its left_out folder, as copies
+# at the kit's own capacitance merged into FOLDER/external_load. Returns the
+# merged file, or "" when the folder holds no three-state cell.
+proc jadel::three_state::external_load_library {folder corner} {
+    set out [file join $folder external_load]
+    jadel::delete -force $out
+    set copies {}
+    foreach file [jadel::mapping::per_cell_files $folder $corner] {
+        set text [jadel::read_file $file]
+        if {![regexp -line {^\s*three_state\s*:} $text]} {
+            continue
+        }
+        set cell [file rootname [file tail $file]]
+        set kit [dict create]
+        foreach pin [three_state_pins $text] {
+            dict set kit $cell $pin [kit_capacitance $corner $cell $pin]
+        }
+        lappend copies [jadel::write_file [file join $out [file tail $file]] [external_load_text $text $kit]]
+    }
+    if {![llength $copies]} {
+        return ""
+    }
+    return [jadel::liberty::merge [file join $out jadel_${corner}_external_load.lib] \
+        jadel_${corner}_external_load $corner $copies]
+}
+
+proc jadel::three_state::three_state_pins {text} {
+    set pins {}
+    set pin ""
+    foreach line [split $text \n] {
+        regexp {^\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{} $line - pin
+        if {$pin ne "" && [regexp {^\s*three_state\s*:} $line]} {
+            lappend pins $pin
+        }
+    }
+    return [lsort -unique $pins]
+}
+
+# The same comparison in OpenSTA: one run per library on a one-cell netlist,
+# at our table's slews and at each of the kit's external loads, which OpenSTA
+# adds to each library's own pin capacitance. Returns the median error in
+# percent per timing type and table, over every three-state output's tables
+# of timing types combinational and three_state_enable.
+proc jadel::three_state::sta_kit_medians {corner cell liberty} {
+    set cell [jadel::kit::cell_name $cell]
+    set model [dict get [jadel::check::read_liberty $liberty] $cell]
+    set pins [lmap pin [dict keys [dict get $model pins]] {
+        expr {[dict exists $model pins $pin three_state] ? $pin : [continue]}
+    }]
+    if {![llength $pins]} {
+        jadel::fail "[jadel::kit::short_name $cell] in $liberty has no three-state output"
+    }
+    set errors [dict create]
+    foreach pin $pins {
+        set own [dict get $model pins $pin capacitance]
+        set slews ""
+        set related {}
+        foreach group [dict get $model timing] {
+            if {[dict get $group pin] ne $pin || [dict get $group timing_type] ni {combinational three_state_enable}} {
+                continue
+            }
+            lappend related [dict get $group related_pin]
+            dict for {kind table} [dict get $group tables] {
+                set slews [dict get $table index_1]
+                set loads [lmap value [dict get $table index_2] {expr {$value - $own}}]
+            }
+        }
+        if {$slews eq ""} {
+            jadel::fail "[jadel::kit::short_name $cell] $pin has no table to compare"
+        }
+        set kit_loads [external_loads [kit_index $corner $cell $pin] [kit_capacitance $corner $cell $pin]]
+        foreach load $loads kit_load $kit_loads {
+            if {abs($load - $kit_load) > 1e-9} {
+                jadel::fail [format "%s %s: our external load %.7g pF is not the kit's %.7g pF" \
+                    [jadel::kit::short_name $cell] $pin $load $kit_load]
+            }
+        }
+        set ours [sta_grid $liberty $cell $pin [lsort -unique $related] $slews $kit_loads ours]
+        set theirs [sta_grid [jadel::kit::path liberty $corner] $cell $pin [lsort -unique $related] $slews $kit_loads kit]
+        dict for {key value} $ours {
+            if {![dict exists $theirs $key]} {
+                jadel::fail "OpenSTA gives the kit's [jadel::kit::short_name $cell] no value for [join $key { }]"
+            }
+            set kit_value [dict get $theirs $key]
+            if {$kit_value == 0} {
+                jadel::fail "OpenSTA gives the kit's [jadel::kit::short_name $cell] zero for [join $key { }]"
+            }
+            dict lappend errors [lrange $key 0 1] [expr {100.0 * abs($value - $kit_value) / abs($kit_value)}]
+        }
+    }
+    set medians [dict create]
+    dict for {key values} $errors {
+        dict set medians $key [jadel::report::median $values]
+    }
+    return $medians
+}
+
+# The kit's load index of an output pin, the same in every table of the pin.
+proc jadel::three_state::kit_index {corner cell pin} {
+    set index ""
+    foreach group [jadel::kit::timing_indices $corner $cell] {
+        if {[dict get $group pin] ne $pin} {
+            continue
+        }
+        dict for {table axes} [dict get $group tables] {
+            if {$index eq ""} {
+                set index [lindex $axes 1]
+            } elseif {[lindex $axes 1] ne $index} {
+                jadel::fail "the kit's [jadel::kit::short_name $cell] $pin tables differ in their load index"
+            }
+        }
+    }
+    if {$index eq ""} {
+        jadel::fail "the kit's [jadel::kit::short_name $cell] has no table on $pin"
+    }
+    return $index
+}
+
+# Delay and slew of every combinational and enable arc into PIN at each slew and
+# external load, keyed by {timing_type table slew load}, in ns.
+proc jadel::three_state::sta_grid {liberty cell pin related slews loads name} {
+    set sta [jadel::require_tool sta]
+    set ports [lmap port [jadel::kit::cdl_ports $cell] {expr {$port in [jadel::kit::supply_ports] ? [continue] : $port}}]
+    set folder [jadel::build_path dcalc [jadel::kit::short_name $cell]_$name]
+    jadel::make_folder $folder
+    set inputs [lmap port $ports {expr {$port eq $pin ? [continue] : [string tolower $port]}}]
+    set outputs [lmap port $ports {expr {$port eq $pin ? [string tolower $port] : [continue]}}]
+    set connections [join [lmap port $ports {string cat .$port ( [string tolower $port] )}] ", "]
+    jadel::write_file [file join $folder top.v] [join [list \
+        "module top ([join [concat $inputs $outputs] {, }]);" \
+        "  input [join $inputs {, }];" \
+        "  output [join $outputs {, }];" \
+        "  $cell u1 ($connections);" \
+        "endmodule"] \n]\n
+    set lines [list "read_liberty {[file normalize $liberty]}" "read_verilog {[file join $folder top.v]}" "link_design top"]
+    foreach load $loads {
+        lappend lines "set_load $load \[get_ports [string tolower $pin]\]"
+        foreach slew $slews {
+            lappend lines "set_input_transition $slew \[all_inputs\]" "puts \"point $slew $load\""
+            foreach from $related {
+                lappend lines "report_dcalc -from \[get_pins u1/$from\] -to \[get_pins u1/$pin\] -digits 6"
+            }
+        }
+    }
+    set script [jadel::write_file [file join $folder grid.tcl] "[join $lines \n]\n"]
+    if {[catch {exec $sta -no_init -no_splash -exit $script 2>@1} output]} {
+        jadel::fail "OpenSTA failed on $liberty: [string range $output 0 400]"
+    }
+    jadel::write_file [file join $folder grid.log] $output
+    if {[regexp -line {^.*(?:Warning|Error).*$} $output problem]} {
+        jadel::fail "OpenSTA: $problem (log in $folder)"
+    }
+    set result [dict create]
+    set point ""
+    set type ""
+    set edge ""
+    foreach line [split $output \n] {
+        if {[regexp {^point (\S+) (\S+)$} $line - slew load]} {
+            set point [list $slew $load]
+        } elseif {[regexp {^Arc type: (.+)$} $line - kind]} {
+            set type [dict get {combinational combinational {tristate enable} three_state_enable
+                {tristate disable} three_state_disable} [string trim $kind]]
+        } elseif {[regexp {^(\S+) ([\^v]) -> (\S+) (\S+)$} $line - from - to level]} {
+            set edge [dict get {^ rise v fall Z1 rise Z0 fall 0Z "" 1Z ""} $level]
+            if {$to ne $pin || $type eq "three_state_disable"} {
+                set edge ""
+            }
+        } elseif {$edge ne "" && $point ne "" && [regexp {^(Delay|Slew) = (\S+)$} $line - measure value]} {
+            set table [expr {$measure eq "Delay" ? "cell_$edge" : "${edge}_transition"}]
+            set key [list $type $table {*}$point]
+            if {[dict exists $result $key]} {
+                jadel::fail "OpenSTA gives two values for [join $key { }] (log in $folder)"
+            }
+            dict set result $key $value
+        }
+    }
+    set expected [expr {[llength $slews] * [llength $loads]}]
+    set counts [dict create]
+    dict for {key value} $result {
+        dict incr counts [lrange $key 0 1]
+    }
+    if {![dict size $counts]} {
+        jadel::fail "OpenSTA reported no arc into $pin of [jadel::kit::short_name $cell] (log in $folder)"
+    }
+    dict for {table count} $counts {
+        if {$count != $expected} {
+            jadel::fail "OpenSTA gives [join $table { }] at $count points, not $expected (log in $folder)"
+        }
+    }
+    return $result
+}
