@@ -265,3 +265,65 @@ stage long_m2 {
         {x 2799.7 y 1.19}
     }
 }
+
+# A path of five stages in one row, from port c1_A1_N to port c6_Y, where
+# chain5 runs on through r1 and r2 to c6, the last of its three receivers.
+# a2bb2o_1 has X at its left edge, so chain1 climbs to met2 over the tap beside
+# it and crosses the cell on met2. Its via stands 0.45 um from the contact,
+# since closer pads leave a met1 notch under the 0.14 um spacing. The wire into
+# mux2i_2 passes 0.155 um above the met1 strap that the cell carries at 0.735
+# to 0.965 um.
+stage chain {
+    pitch 10
+    groups {
+        {x 0 y 0 cells {tap c1}}
+        {x 200.5 y 0 cells {c2 tap}}
+        {x 351.4 y 0 cells {c3 tap}}
+        {x 953.7 y 0 cells {c4 tap}}
+        {x 1254.695 y 0 cells {c5 tap}}
+        {x 1378.89 y 0 cells {r1 tap}}
+        {x 1508.625 y 0 cells {r2 tap}}
+        {x 1654.675 y 0 cells {c6 tap}}
+    }
+    instances {
+        c1 {cell a2bb2o_1 pins {A1_N c1_A1_N A2_N c1_A2_N B1 c1_B1 B2 c1_B2 X chain1}}
+        c2 {cell inv_1 pins {A chain1 Y chain2}}
+        c3 {cell nand2_1 pins {A c3_A B chain2 Y chain3}}
+        c4 {cell nor3_1 pins {A c4_A B c4_B C chain3 Y chain4}}
+        c5 {cell buf_8 pins {A chain4 X chain5}}
+        r1 {cell nand2_1 pins {A r1_A B chain5 Y r1_Y}}
+        r2 {cell inv_1 pins {A chain5 Y r2_Y}}
+        c6 {cell mux2i_2 pins {A0 c6_A0 A1 chain5 S c6_S Y c6_Y}}
+    }
+    wires {
+        {net chain1 layer met1 points {{0.63 1.19} {0.18 1.19}}}
+        {net chain1 layer met2 points {{0.18 1.19} {200 1.19}}}
+        {net chain1 layer met1 points {{200 1.19} {200.945 1.19}}}
+        {net chain2 layer met1 points {{201.405 1.19} {351.58 1.19}}}
+        {net chain3 layer met1 points {{352.085 1.19} {353.7 1.19}}}
+        {net chain3 layer met2 points {{353.7 1.19} {953.2 1.19}}}
+        {net chain3 layer met1 points {{953.2 1.19} {953.875 1.19}}}
+        {net chain4 layer met1 points {{954.93 1.19} {1254.93 1.19}}}
+        {net chain5 layer met1 points {{1259.07 1.19} {1659.07 1.19}}}
+    }
+    contacts {
+        {pin c1:X x 0.63 y 1.19}
+        {pin c2:A x 200.945 y 1.19}
+        {pin c2:Y x 201.405 y 1.19}
+        {pin c3:B x 351.58 y 1.19}
+        {pin c3:Y x 352.085 y 1.19}
+        {pin c4:C x 953.875 y 1.19}
+        {pin c4:Y x 954.93 y 1.19}
+        {pin c5:A x 1254.93 y 1.19}
+        {pin c5:X x 1259.07 y 1.19}
+        {pin r1:B x 1379.07 y 1.19}
+        {pin r2:A x 1509.07 y 1.19}
+        {pin c6:A1 x 1659.07 y 1.19}
+    }
+    vias {
+        {x 0.18 y 1.19}
+        {x 200 y 1.19}
+        {x 353.7 y 1.19}
+        {x 953.2 y 1.19}
+    }
+}
