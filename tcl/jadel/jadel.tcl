@@ -233,7 +233,7 @@ proc jadel::release_build {args} {
     unset locked
 }
 
-foreach part {kit table spice extract terminals survey logic deck three_state characterise liberty grid gate report check mapping spef rcnet reduce nets stage replay sta sdf stage_check} {
+foreach part {kit table spice extract terminals survey logic deck three_state characterise liberty grid gate report check mapping spef rcnet reduce nets stage replay sta sdf stage_check paths} {
     if {[file exists [file join $jadel::here $part.tcl]]} {
         source [file join $jadel::here $part.tcl]
     }

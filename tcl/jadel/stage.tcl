@@ -16,6 +16,9 @@ namespace eval jadel::stage {
 
     variable liberty_cache [dict create]
 
+    # Shares of the edge at which a waveform's tail is kept
+    variable tail_shares {0.6 0.7 0.8 0.85 0.9 0.93 0.95 0.97 0.98 0.99}
+
     # Each half of the output charge deck's triangle
     variable charge_ramp 1e-9
 }
@@ -684,7 +687,7 @@ proc jadel::stage::form {model form source} {
 proc jadel::stage::prepare {args} {
     set options [jadel::reduce::options stage $args [dict create -liberty "" -corner typical -parasitics "" \
         -net "" -cell "" -instance "" -arc "" -when "" -model awe -source current -form "" -receivers {} \
-        -tol 0.01 -fmax 100e9]]
+        -tol 0.01 -fmax 100e9 -until 0.9]]
     dict with options {}
     set form [jadel::stage::form ${-model} ${-form} ${-source}]
     lassign ${-arc} related pin edge
@@ -727,7 +730,18 @@ proc jadel::stage::prepare {args} {
     return [dict merge $setup [dict create net ${-net} design [dict get ${-parasitics} design] \
         driver $driver instance [lindex [split $driver :] 0] cell ${-cell} model ${-model} source ${-source} form $form \
         corner ${-corner} loads $loads pi [dict get $model pi] fits [dict get $model sinks] \
-        network $network holders $holders levels [jadel::stage::levels $thresholds $edge] ranges $ranges]]
+        network $network holders $holders levels [jadel::stage::levels $thresholds $edge] ranges $ranges \
+        until [jadel::stage::until ${-until}]]]
+}
+
+# The share of the edge that every waveform must pass before the integration
+# stops. The figures need 0.9; a waveform's tail, which the next stage of a
+# path sees, needs more.
+proc jadel::stage::until {share} {
+    if {![string is double -strict $share] || $share < 0.9 || $share > 0.99} {
+        jadel::fail "stage: -until is a share of the edge from 0.9 to 0.99, not '$share'"
+    }
+    return $share
 }
 
 # Receivers take their first capacitance until their own input crosses its
@@ -799,6 +813,9 @@ proc jadel::stage::compose {early late levels} {
     set high [expr {[dict get $early delay] + [dict get $late high] - [dict get $late delay]}]
     dict set result high $high
     dict set result transition [expr {($high - [dict get $early low]) / $derate}]
+    if {[dict exists $late tails]} {
+        dict set result tails [dict get $late tails]
+    }
     dict for {sink entry} [dict get $early sinks] {
         set other [dict get $late sinks $sink]
         set high [expr {[dict get $entry delay] + [dict get $other high] - [dict get $other delay]}]
@@ -1133,7 +1150,7 @@ proc jadel::stage::gate_fit {integral load delay slew levels} {
 # Returns samples {t near charge sink ...}, with the edge's share done at each
 # node and the charge the current has delivered over VDD; stops once every
 # waveform is past 0.9 of the edge.
-proc jadel::stage::simulate {pi integral source fits step} {
+proc jadel::stage::simulate {pi integral source fits step {until 0.9}} {
     variable step_limit
     set c1 [expr {[dict get $pi c1] * 1e-15}]
     set c2 [expr {[dict get $pi c2] * 1e-15}]
@@ -1185,11 +1202,11 @@ proc jadel::stage::simulate {pi integral source fits step} {
         set charge [expr {$charge + $delivered}]
         set t [expr {$t + $step}]
         lappend samples [list $t $near $charge {*}$values]
-        if {$near > 0.9 && [tcl::mathfunc::min 1.0 {*}$values] > 0.9} {
+        if {$near > $until && [tcl::mathfunc::min 1.0 {*}$values] > $until} {
             return $samples
         }
     }
-    jadel::fail "stage: the waveforms did not pass 0.9 of the edge in $step_limit steps"
+    jadel::fail "stage: the waveforms did not pass $until of the edge in $step_limit steps"
 }
 
 # Each sink's poles, residues and decays over one step, and its states.
@@ -1249,6 +1266,7 @@ proc jadel::stage::sample_value {samples column time} {
 # edge's share done at the driver and each sink, as simulate does.
 proc jadel::stage::network_simulate {prepared integral source step} {
     variable step_limit
+    set until [expr {[dict exists $prepared until] ? [dict get $prepared until] : 0.9}]
     set network [dict get $prepared network]
     set net [dict get $prepared net]
     set names [dict get $network names]
@@ -1364,11 +1382,11 @@ proc jadel::stage::network_simulate {prepared integral source step} {
             lassign [jadel::stage::sink_step $poles $near $done $step] poles values
         }
         lappend samples [list $t $done $charge {*}$values]
-        if {$done > 0.9 && [tcl::mathfunc::min 1.0 {*}$values] > 0.9} {
+        if {$done > $until && [tcl::mathfunc::min 1.0 {*}$values] > $until} {
             return $samples
         }
     }
-    jadel::fail "stage: the waveforms did not pass 0.9 of the edge in $step_limit steps"
+    jadel::fail "stage: the waveforms did not pass $until of the edge in $step_limit steps"
 }
 
 # Dense LU with partial pivoting, for the few nodes of a reduced network. The
@@ -1527,7 +1545,8 @@ proc jadel::stage::evaluate_current {prepared slew} {
         dict set prepared network cap $caps
         set samples [jadel::stage::network_simulate $prepared $integral $source $step]
     } else {
-        set samples [jadel::stage::simulate $pi $integral $source [dict get $prepared fits] $step]
+        set samples [jadel::stage::simulate $pi $integral $source [dict get $prepared fits] $step \
+            [expr {[dict exists $prepared until] ? [dict get $prepared until] : 0.9}]]
     }
     set figures [jadel::stage::sample_measure $samples 1 $levels]
     set ceff [expr {[jadel::stage::sample_value $samples 2 [lindex $figures 0]] / [dict get $levels middle] - $own + $indexed}]
@@ -1542,13 +1561,37 @@ proc jadel::stage::evaluate_current {prepared slew} {
         dict set arrivals $sink [jadel::stage::sample_measure $samples $column $levels]
         incr column
     }
+    set tails [jadel::stage::tails $prepared $samples $levels]
+
     set notes {}
     if {[dict get $source scale] > 1.0} {
         lappend notes [format "output current scaled by %.3f to reach the table's slew" [dict get $source scale]]
     }
     return [jadel::stage::result $prepared $slew $ceff $total $figures $arrivals $outside $notes \
-        [dict create waveform $waveform current [dict create t0 [dict get $source t0] tau [dict get $source tau] \
+        [dict create waveform $waveform tails $tails current [dict create t0 [dict get $source t0] tau [dict get $source tau] \
             scale [dict get $source scale] own [expr {$own * 1e15}] step $step steps [llength $samples]]]]
+}
+
+# Each waveform past its threshold, as the share of the edge done against the
+# time from the threshold crossing, up to the share that the integration ran to.
+proc jadel::stage::tails {prepared samples levels} {
+    variable tail_shares
+    set until [expr {[dict exists $prepared until] ? [dict get $prepared until] : 0.9}]
+    set middle [dict get $levels middle]
+    set tails [dict create]
+    set column 1
+    foreach node [concat [list [dict get $prepared driver]] [dict keys [dict get $prepared fits]]] {
+        set crossing [jadel::stage::sample_crossing $samples $column $middle]
+        set points [list $middle 0.0]
+        foreach share $tail_shares {
+            if {$share > $middle && $share <= $until} {
+                lappend points $share [expr {[jadel::stage::sample_crossing $samples $column $share] - $crossing}]
+            }
+        }
+        dict set tails $node $points
+        incr column [expr {$column == 1 ? 2 : 1}]
+    }
+    return $tails
 }
 
 # Receiver capacitance
