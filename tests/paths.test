@@ -227,4 +227,57 @@ test paths-12 {a garbled tail or window fails} -body {
         [failure {jadel::paths::equal_area_slew [driver_tail 80e-12] 0 $::waveform}]
 } -result {{jadel: a waveform tail needs at least two {share time} points, not '0.5 0.0'} {jadel: a waveform tail must rise in share and time: '0.5 0.0 0.6 -1e-12'} {jadel: a waveform tail starts at its threshold crossing, not at 1e-12 s} {jadel: equal_area_slew: the window 0 s is not positive}}
 
+# The chain's second stage takes the slew at which the driver waveform, from its
+# 50% point, encloses the area of the first stage's sink waveform up to the
+# second stage's output crossing. Here both areas are integrated on a 0.05 ps
+# grid, and the delay is the sum of two calls of jadel::stage.
+test paths-13 {a two-stage chain is the sum of two jadel::stage calls, the second at a slew of equal area} -body {
+    extracted nand2_1 inv_1
+    set netlist [jadel::paths::read_netlist [netlist_file two $two_stage_netlist] two]
+    set nets [jadel::paths::connectivity $netlist $committed]
+    lassign [jadel::paths::wireless_spef two $netlist $nets {}] text names
+    set spef [jadel::write_file [file join [scratch two_spef] two.spef] $text]
+    set context [dict create liberty $committed corner typical netlist $netlist drawn_nets {} drawn "" \
+        wireless [jadel::rcnet::read_spef $text two] wireless_names $names]
+    set path [dict create design two input in1 edge rise output out output_edge rise stages [list \
+        [dict create instance u1 cell sky130_fd_sc_hd__nand2_1 from A to Y edge fall when B] \
+        [dict create instance u2 cell sky130_fd_sc_hd__inv_1 from A to Y edge rise when ""]]]
+    set chain [jadel::paths::stage_chain $path $context]
+    set slew [dict get [lindex [dict get $chain stages] 1] input_slew]
+
+    set first [jadel::stage -driver nand2_1 -arc {A Y fall} -slew 0.1n -net [dict get $names n1] -spef $spef \
+        -when B -instance u1 -liberty $committed]
+    set second [jadel::stage -driver inv_1 -arc {A Y rise} -slew $slew -net [dict get $names out] -spef $spef \
+        -instance u2 -liberty $committed]
+    set sum [expr {[dict get $first sinks u2:A delay] + [dict get $second delay]}]
+
+    # Areas from the 50% point to the inverter's output crossing
+    set tail [dict get [jadel::stage::timed [dict create -liberty $committed -corner typical \
+        -parasitics [dict get $context wireless] -net [dict get $names n1] -cell sky130_fd_sc_hd__nand2_1 \
+        -instance u1 -arc {A Y fall} -when B -until 0.99] 1e-10] tails u2:A]
+    set window [dict get $second delay]
+    set unit [dict get $::waveform time_unit]
+    set times [jadel::deck::waveform_times $::waveform [expr {$slew / $unit}]]
+    set half [expr {([lindex $times end] - [lindex $times 1]) * $unit}]
+    set actual 0.0
+    set ramp 0.0
+    set step 0.05e-12
+    for {set t [expr {$step / 2}]} {$t < $window} {set t [expr {$t + $step}]} {
+        set ramp [expr {$ramp + $step * min(1.0, 0.5 + 0.5 * $t / $half)}]
+        foreach {s0 t0} [lrange $tail 0 end-2] {s1 t1} [lrange $tail 2 end] {
+            if {$t <= $t1 || $t1 eq [lindex $tail end]} {
+                set actual [expr {$actual + $step * min(1.0, $s0 + ($s1 - $s0) * ($t - $t0) / ($t1 - $t0))}]
+                break
+            }
+        }
+    }
+    list [expr {abs($sum - [dict get $chain delay]) < 0.05e-12}] [expr {abs($ramp - $actual) / $actual < 0.002}] \
+        [expr {$slew > [dict get [lindex [dict get $chain stages] 0] slew]}]
+} -result {1 1 1}
+
+test paths-14 {the integration runs to a share from 0.9 to 0.99 and no further} -body {
+    list [jadel::stage::until 0.9] [jadel::stage::until 0.99] [failure {jadel::stage::until 0.89}] \
+        [failure {jadel::stage::until 0.995}] [failure {jadel::stage::until most}]
+} -result {0.9 0.99 {jadel: stage: -until is a share of the edge from 0.9 to 0.99, not '0.89'} {jadel: stage: -until is a share of the edge from 0.9 to 0.99, not '0.995'} {jadel: stage: -until is a share of the edge from 0.9 to 0.99, not 'most'}}
+
 cleanupTests
