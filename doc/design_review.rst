@@ -33,8 +33,8 @@ Findings
    * - R4
      - ABC cannot map without an inverter and a two-input gate.
      - serious
-     - inv_1 and nand2_1 are on the cell list, characterised in CI and in the library. ``tests/tools/map.tcl`` maps ``tests/cases/adder4.v`` on the merged library and on each per-cell file with theirs, and OpenSTA times each result. ABC skips three-state cells, so ebufn_4's case is inv_1 with nand2_1 alone, which ABC refuses; that case runs as a listed miss.
-     - ``mapping-*`` tests (the cases, the pending rows both ways, a missing library, a Liberty without an inverter, an OpenSTA warning, no path, a listed miss), and the CI step. ``build:yosys_mapping_ebufn_4`` in ``signoff/pending``.
+     - inv_1 and nand2_1 are on the cell list, characterised in CI and in the library. ``tests/tools/map.tcl`` maps ``tests/cases/adder4.v`` on the merged library and on each per-cell file with theirs, and OpenSTA times each result. ABC skips three-state cells, so a three-state cell maps ``tests/cases/bus4.v`` through a techmap of ``$_TBUF_`` onto it, and Yosys proves every mapped netlist equal to its design.
+     - ``mapping-*`` tests (the cases, the pending rows both ways, a missing library, a Liberty without an inverter, an OpenSTA warning, no path, a listed miss, the bus case, a techmap with TE_B's sense swapped), and the CI step.
    * - R5
      - Sink responses left out the receivers' pin capacitance.
      - serious
@@ -145,11 +145,16 @@ Findings
      - serious
      - The pi model gave the far charge back too soon, and the DC current left out the output's own capacitance, which worked the other way. The awe stage now integrates the reduced network, with the output's own capacitance from a triangle deck at the driver pin and in the fit, and fits its sinks at 1%. The reduction's passes eliminate no two neighbours, which makes ``-fmax`` hold on a chain, and its default is 100 GHz. The Elmore fault moved to straight_m2, since tree3's driver no longer takes moments. The probes are in ``doc/design.md`` (Stage check, Long lines).
      - ``stage_check-16`` (the pi form misses long_m2's falling slews, the network form holds them), ``stage-39`` (Ceff against a closed form), ``stage-40`` and ``stage-45`` (the table given back with the own capacitance, and a three-state driver's exchange), ``stage-44`` (the output charge against an AC analysis), ``reduce-45`` (an even chain), ``stage_check-15`` (Ceff over the total in the report), and both long lines in the stage check (worst 0.68 and 0.82).
+   * - T5
+     - Chained on adder4's paths, each stage's sink slew passed on as the next input slew, jadel's stages came out 9.2 to 10.0% fast against a whole-path ngspice run, while each stage alone met ngspice. A gate's output ends in a long tail that a straight ramp of the same 20 to 80% slew does not have (``doc/design.md``, Timed paths).
+     - serious
+     - Every stage after the first takes the slew at which the driver waveform, from its 50% point, encloses the area of the waveform that the stage before gave its input, up to the moment the stage's own output crosses. The stage gives its sinks' waveforms to 99% of the swing for that.
+     - ``paths-13`` (a two-stage chain against two ``jadel::stage`` calls and areas integrated in the test), ``paths-11`` and ``paths-12``, and the CI step "whole timed paths" (worst -3.3%).
 
 Third round
 -----------
 
-The third round numbers its findings T1 to T8, apart from the rows T1 to T4 above. The rows here are those of the third round that the extraction work concerns. The others belong to parts not built yet and stand on ``signoff/pending``.
+The third round numbers its findings T1 to T8, apart from the rows T1 to T5 above. The rows here are those of the third round that the extraction work and the timed paths concern. The others belong to parts not built yet and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +165,16 @@ The third round numbers its findings T1 to T8, apart from the rows T1 to T4 abov
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - T2
+     - OpenSTA carries one slew per pin, the worst over the cell's inputs, while the deck holds the side inputs still, so a slow side input would have failed a correct library on OpenSTA's path delay.
+     - serious
+     - OpenSTA times each path with every side input of a path cell tied by ``set_case_analysis`` to the deck's state. OpenSTA 3.1.0 still took a disabled side arc's slew at the cell output, so each side arc is also disabled with ``set_disable_timing``. The report gives the path as the design stands beside it, and marks an output slew that comes from another input.
+     - ``paths-10`` (nand2_1 with a 0.28 ns slew on its side input, timed with and without the case analysis), and the CI step "whole timed paths".
+   * - T3
+     - A cell left out at a corner would have stopped the path gate on every run, since OpenSTA could not link a netlist mapped with it.
+     - serious
+     - The mapped netlists are committed beside ``tests/cases/paths.tcl``, OpenSTA also reads the left-out file to link, and a path through a left-out cell is reported as not timed under that cell's pending row. Once the row is gone the path is timed again, and a run with no path timed fails.
+     - ``paths-5`` (a path through a listed cell is not timed, and is timed once its row is gone).
    * - T6
      - Rounding would not have made extraction repeatable, since a value near a rounding boundary still flips. Three extractions of fa_1 gave three netlists.
      - minor

@@ -31,6 +31,20 @@ proc failure {script} {
     return $message
 }
 
+# The committed library, with a fixture ebufn_4 of made-up tables while the
+# library leaves ebufn_4 out
+proc committed_libraries {} {
+    set library [file join [file dirname $::tests_dir] liberty typical jadel_typical.lib]
+    if {"sky130_fd_sc_hd__ebufn_4" in [jadel::report::liberty_cells $library]} {
+        return [list $library]
+    }
+    source [fixture liberty cells.tcl]
+    set model [liberty_fixture::ebufn]
+    dict set model name sky130_fd_sc_hd__ebufn_4
+    set file [jadel::liberty::write [file join [scratch committed_ebufn] ebufn_4.lib] jadel_test_ebufn_4 typical [list $model]]
+    return [list $library $file]
+}
+
 proc scratch {name} {
     set folder [file join $jadel::build scratch $name]
     file delete -force $folder

@@ -1,24 +1,11 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set cases [file join [file dirname $tests_dir] tests cases]
-set typical [file join [file dirname $tests_dir] liberty typical jadel_typical.lib]
 
-# ebufn_4 is left out of the committed library, so bus2 reads made-up tables
-# of the Liberty writer's test cell under ebufn_4's name, as nets-44 does.
-proc made_up_ebufn {} {
-    source [fixture liberty cells.tcl]
-    set model [liberty_fixture::ebufn]
-    dict set model name sky130_fd_sc_hd__ebufn_4
-    return [jadel::liberty::write [file join [scratch sta_ebufn] ebufn_4.lib] jadel_test_ebufn_4 typical [list $model]]
-}
 
 proc stage_request {name args} {
-    set libraries [list $::typical]
-    set pin X
-    if {$name eq "bus2"} {
-        lappend libraries [made_up_ebufn]
-        set pin Z
-    }
+    set libraries [committed_libraries]
+    set pin [expr {$name eq "bus2" ? "Z" : "X"}]
     return [dict merge [dict create libraries $libraries verilog [file join $::cases $name.v] \
         spef [file join $::cases $name.spef] top $name driver d1 related A pin $pin port d1_A slew 4e-11 \
         values {} sinks r1:A folder [scratch dcalc_$name]] [dict create {*}$args]]
@@ -153,7 +140,7 @@ test sta-13 {straight_m2 with the receiver's side input tied to 1 gives positive
         [expr {[dict get $result default] ne [dict get $result arnoldi]}]
 } -result {16 1 1}
 
-test sta-14 {bus2, driven by d1 with d2 off, gives positive times on made-up ebufn_4 tables} -body {
+test sta-14 {bus2, driven by d1 with d2 off, gives positive times} -body {
     set result [jadel::sta::dcalc [stage_request bus2 values {d1_TE_B 0 d2_TE_B 1 d2_A 0}]]
     list [llength [times $result]] [all_positive [times $result]] \
         [expr {[dict get $result default] ne [dict get $result arnoldi]}]

@@ -2,7 +2,7 @@
 
 jadel characterises sky130_fd_sc_hd cells from their layout. It extracts each cell with Magic (R and C), checks the extraction against the kit CDL with netgen, finds the cell's logic and arcs from ngspice, runs one ngspice deck per arc, side state and input slew, and writes NLDM Liberty. Every number in the Liberty comes from our own ngspice runs. From the kit's shipped Liberty we read only the header (units, thresholds, driver waveform, operating conditions) and the index values of each cell's tables.
 
-For the wires, it draws nine test stages in Magic (a kit driver, met1 and met2 wires, kit receivers), writes the part of each net outside the cells as SPEF, and reduces those nets with awe, pi3 or a lumped estimate, checking awe against ngspice runs of the unreduced networks. It times each stage with the driver cell's own output current on a reduced model of the net, and replays it in ngspice and in OpenSTA. `jadel::replay` simulates a whole stage in ngspice, each cell's characterised netlist joined by the net's unreduced SPEF, as the reference for stage delays.
+For the wires, it draws ten test stages in Magic (a kit driver, met1 and met2 wires, kit receivers, and one five-stage path), writes the part of each net outside the cells as SPEF, and reduces those nets with awe, pi3 or a lumped estimate, checking awe against ngspice runs of the unreduced networks. It times each stage with the driver cell's own output current on a reduced model of the net, and replays it in ngspice and in OpenSTA. `jadel::replay` simulates a whole stage in ngspice, each cell's characterised netlist joined by the net's unreduced SPEF, as the reference for stage delays. Whole timed paths of two mapped designs and the drawn path are timed in OpenSTA and in jadel's chained stages, each against one ngspice run of the whole path.
 
 It is a Tcl package. `package require jadel` works in tclsh and inside OpenSTA's `sta` once `tcl/` is on `auto_path`, and `bin/jadel` is a small front end over the same procedures.
 
@@ -33,6 +33,8 @@ The project also needs `signoff`, the sign-off command installed on this machine
 | `bin/jadel reduce -against spice -spef "tests/cases/*.spef" -liberty build/lib/typical` | replays every net unreduced and reduced in ngspice, writes `build/check/reduce-typical.csv` and `doc/reports/reduce-typical.md`, and exits 1 when an awe delay or slew misses `-tol` |
 | `bin/jadel stage -driver buf_8 -arc "A X rise" -slew 40p -net tree3 ?-when STATE? ?-model awe\|pi3\|lumped? ?-source current\|thevenin? ?-form network\|pi? ?-sdf FILE?` | prints the stage's Ceff, the driver's delay and transition and each sink's, from `build/lib/typical` and the net's committed SPEF; `-sdf` writes it as SDF 3.0 |
 | `bin/jadel check -against "spice sta" -stages all ?-liberty DIR? ?-jobs N?` | times every case of `tests/cases/stages.tcl` with awe, its older pi form awe_pi, pi3, lumped and the dmp Thevenin source, replays it in ngspice and OpenSTA, writes and reads back its SDF, writes `build/check/stages-typical.csv` and `doc/reports/stages-typical.md`, prints each awe miss, and exits 1 when one misses 5% or 2 ps |
+| `bin/jadel paths ?-design D? ?-corner typical? ?-liberty DIR? ?-jobs N?` | times every path of `tests/cases/paths.tcl` in ngspice, in OpenSTA with the side states held and in jadel's chained stages, writes `build/check/paths-typical.csv` and `doc/reports/paths-typical.md`, prints each miss, and exits 1 when OpenSTA or the stages miss 10% on a path |
+| `bin/jadel paths -update` | maps adder4 and compare8 on `build/lib/typical` into `tests/cases/*_mapped.v` and writes the three longest paths of each design at each input edge, with their side states, to `tests/cases/paths.tcl` |
 | `tclsh tests/tools/driver_waveform.tcl long_m2 0.1 fall` | prints the driver pin's time at each tenth of the edge in the ngspice replay, with awe and awe_pi, for one stage case, input slew in ns and output edge |
 
 `make library CELLS="buf_8 nor3_1" JOBS=8` sets the cell set (default: all eight) and the number of ngspice processes (default: the core count). Runs are cached under `build/cache/`, so a second run of an unchanged deck is free. One `bin/jadel` run at a time may use a build folder, and a second one stops at once naming the first's process id.

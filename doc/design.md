@@ -138,12 +138,13 @@ Liberty and OpenSTA take a three-state output's load index as the total net capa
 
 signoff's `arcs` check places the index itself on Z as external load, so it counts Z's capacitance twice and its items on Z's tables stand on `signoff/pending` as 'tool:' rows. `jadel::three_state::check`, run in CI as `tclsh tests/tools/three_state_check.tcl LIBERTY ebufn_4`, stands in. It reads Z's capacitance and tables from the written Liberty, simulates every group afresh (the cache is not read) at every grid point and at the geometric midpoints of both axes, with the external load taken as the index less the written capacitance, and fails when any table value is off by more than both 5% and 2 ps. Scalar disable transitions are a chosen value and are not compared.
 
-signoff's `reference` check interpolates the kit's tables at our index values. On Z that sets our value at one external load against the kit's at 4.2 fF more, the difference of the two Z capacitances. ebufn_4 misses the 10% bound by that measure (16.5% after the extraction rules, in the run below), so it is written under `left_out/` and stands on `signoff/pending` with its measured error.
+signoff's `reference` check interpolates the kit's tables at our index values. On Z that sets our value at one external load against the kit's at 4.2 fF more, the difference of the two Z capacitances. In STA the two libraries meet at the same external load, since OpenSTA adds each library's own Z capacitance to `set_load`. The per-cell kit median therefore compares a three-state output at equal external load, our value at index x against the kit's at x less our Z capacitance plus the kit's. `tests/tools/external_load.tcl` writes a copy of each three-state cell whose Z index is moved that way (`jadel::three_state::external_load_library`, under `build/lib/typical/external_load/`), and signoff's `reference` runs on the copy with `-D library=external_load/jadel_typical_external_load --only reference`. signoff's own interpolation thus gives the kit's value, and we read no kit table ourselves. OpenSTA gives the second computation (`jadel::three_state::sta_kit_medians`), with each library on a one-cell netlist at our slews and at `set_load` of each of the kit's external loads, and the two must agree within 0.2 points on every table. Neither compares the disable tables, which signoff's `reference` leaves out. signoff's pooled figure for the library keeps its own definition, and we report it as signoff prints it. By the rule at equal external load ebufn_4 meets the bound and is in the library.
 
 | Figure | Value | Run |
 |---|---|---|
 | Z capacitance, driver off | 9.39 fF, the larger of the two states of A, so the written index runs from 9.89 to 229.13 fF | `make library JOBS=8` on 2026-12-20 |
-| kit median error | 16.5% (cell_rise 17.7%, rise_transition 29.1%, fall_transition 16.3%) | `signoff run signoff/jadel.toml -D library=left_out/jadel_typical_left_out --only reference` on that library, 2026-12-20 |
+| kit median error at equal index | 16.5% over 384 entries (cell_rise 17.7%, rise_transition 29.1%, fall_transition 16.3%) | `signoff run signoff/jadel.toml -D library=left_out/jadel_typical_left_out --only reference` on that library, 2026-12-20 |
+| kit median error at equal external load | 6.15% over 448 entries. Per table the highest are A to Z rise_transition at 14.9% and the enable's rise_transition and cell_rise at 13.9% and 11.7%. OpenSTA gives every per-table median within 0.01 points | `tclsh tests/tools/external_load.tcl build/lib/typical`, then `signoff run signoff/jadel.toml -D library=external_load/jadel_typical_external_load --only reference` and `tests/tools/cell_median.tcl`, on the same library, 2026-12-20 |
 | grid study | 13 midpoints missed, slew 0.988 ns added | `bin/jadel grid -cells {buf_8 nor3_1 ebufn_4} -corner typical -jobs 5` on 2026-12-19 |
 | stand-in check | 1950 samples over the five groups, none missed; the worst, TE_B disable with A low, cell_rise at 0.429 ns between grid points, is 3.35 ps off against 6.53 ps allowed | the CI step "ebufn_4 Z tables against ngspice on and between grid points", in `.ci/run` on 2 cores, 2026-12-20 |
 | the same check with Z's written capacitance replaced by the kit's 5.204 fF, before the extraction rules | fails, 1409 of 2470 samples missed, the worst A to Z rise_transition at 0.01 ns and 10.63 fF, 30.5 ps off | `tclsh tests/tools/three_state_check.tcl` on that edited copy, 2026-12-19 |
@@ -199,7 +200,7 @@ Its `rise_capacitance` and `fall_capacitance` in the same run are 7.34 fF.
 
 ## Test nets
 
-Nine stages, each a kit driver, a drawn wire and kit receivers, give the nets for reduction and the stage checks. `tests/cases/nets.tcl` holds each stage once as data: the cell placement, which pin sits on which net, the wire centre lines, contacts and vias. `magic/draw_nets.tcl` draws the layout from it, and `jadel::nets` writes the netgen reference and the Verilog netlist from the same entries.
+Ten stages, each a kit driver, a drawn wire and kit receivers, give the nets for reduction, the stage checks and one of the timed paths. `tests/cases/nets.tcl` holds each stage once as data: the cell placement, which pin sits on which net, the wire centre lines, contacts and vias. `magic/draw_nets.tcl` draws the layout from it, and `jadel::nets` writes the netgen reference and the Verilog netlist from the same entries.
 
 | Stage | Wire | Driver | Receivers |
 |---|---|---|---|
@@ -212,8 +213,11 @@ Nine stages, each a kit driver, a drawn wire and kit receivers, give the nets fo
 | fanout | a 12 um met2 spine and 2.6 um of met1 | inv_1 | four buf_8 in rows 4 um apart, 5.2, 1.2, 5.2 and 9.2 um from the driver |
 | long_m1 | 2396 um of met1 | buf_8 | inv_1, buf_8 and nand2_1, 96, 1295 and 2396 um from the driver |
 | long_m2 | 2793 um of met2, with met1 to the pins | buf_8 | nand2_1 46 um from the driver, and nor3_1, pin C, at the far end |
+| chain | five nets in one row: 201 um of met2, 150 um of met1, 602 um of met2, 300 um and 400 um of met1, with met1 to the pins of the met2 nets | a2bb2o_1, inv_1, nand2_1, nor3_1 and buf_8, one on each net | the next cell of the path, and on chain5 nand2_1 and inv_1 at 120 and 250 um and mux2i_2, pin A1, at 400 um |
 
 The arc from A to COUT of carry's fa_1 has two `when` states in our Liberty, B&!CIN and !B&CIN, and the stage is timed in each. On fanout the four buf_8 inputs hold about fifteen times the wire's capacitance. The two long lines shield most of their capacitance from the driver, so that on the falling edge the stage's Ceff is a quarter of the total (the stage report gives the share for every case). Each runs over the receivers on it, whose stretch folds into their pins, and long_m2 reaches its near sink through a via and a short met1 jog.
+
+chain is a path of five stages from port c1_A1_N to port c6_Y for the timed paths. Each net arrives at its receiver's input from the left and leaves the cell's output to the right. a2bb2o_1 has X at its left edge, so chain1 climbs to met2 over the tap beside it and crosses the cell on met2. chain5 runs on through r1 and r2, whose outputs are ports, to A1 of mux2i_2. That wire passes 0.155 um above the met1 strap inside mux2i_2, which lies too close to A0 for a contact there.
 
 Wires are drawn at minimum width. A contact is an mcon on the cell's li1 pin under a met1 pad, and via1 joins met1 to met2. The cells sit in rows whose met1 rails join their supplies, and the four rows of tree3 and of fanout are joined by met2 straps. The spine of fanout runs over a column of tap cells, since the cut would fold any stretch over a receiver into that receiver's pin. Every group of cells holds a tap cell, since Magic's full DRC reports well-tap faults around a lone cell. The kit's `.magicrc` selects the fast DRC style, so the drawing switches to `drc(full)` and checks the whole hierarchy, and any error fails it. Magic lists one violation once at each of the two shapes.
 
@@ -238,6 +242,8 @@ The SPEF keeps each drawn net outside the cell outlines, which come from the dra
 
 A net's grounded capacitance in the SPEF is its total in the flat `.ext` (substrate capacitance and coupling to every net that is not drawn) less the capacitance that each cell's own extraction holds on the pin the net reaches. The ngspice replay of a stage joins those cell netlists to the SPEF, so the two together carry the flat extraction's capacitance. The rest is spread over the net's outside fragments in the proportions `extresist` gives them. We do not take the fragments' own shares of the flat total instead, because `extresist` weighs fragments by area, and a narrow wire carries more capacitance for its area than the wide li1 inside a cell. Those shares came out 2.1% low on straight_m1 and 6.2% low on bus2, whose two ebufn_4 outputs hold much li1, in `bin/jadel nets` on 2026-12-20 before this rule. Coupling to supplies and to nets inside cells becomes capacitance to ground. Coupling between two drawn nets stays coupling. Each of the two nets spreads half of Magic's value over its outside fragments and ties every share to the nearest outside node of the other net.
 
+Nets that meet at a cell couple through it, 4.5 to 119 aF on chain, mostly through the cell's own pin-to-pin capacitance (47.6 aF from A to Y in inv_1, 94.0 aF from C to Y in nor3_1), which the cell netlist already holds. Kept as coupling, it would be counted twice in a replay and would tie the path into one coupled network. We therefore ground a drawn pair's coupling on both nets when it is under 1% of the smaller net's flat total. chain's pairs come to 0.01 to 0.50%, and coupled's to 67%. Each net's total stays as it was, and no other committed SPEF changed.
+
 | Net | R | C | Wire capacitance, fF | of which coupling | Magic's flat total, fF | Driver to sink, Ohm |
 |---|---|---|---|---|---|---|
 | straight_m1 | 43 | 42 | 39.27 | | 41.50 | 357.0 |
@@ -250,8 +256,13 @@ A net's grounded capacitance in the SPEF is its total in the flat `.ext` (substr
 | fanout | 19 | 15 | 1.90 | | 5.50 | 13.2, 0.8, 13.2, 16.6 |
 | long_m1 | 248 | 245 | 235.18 | | 238.55 | 85.3, 1156.4, 2139.3 |
 | long_m2 | 287 | 285 | 232.11 | | 234.72 | 49.9, 2504.3 |
+| chain1 | 24 | 23 | 17.03 | | 17.70 | 188.2 |
+| chain2 | 19 | 18 | 14.83 | | 15.58 | 134.0 |
+| chain3 | 64 | 63 | 50.14 | | 51.06 | 545.9 |
+| chain4 | 34 | 33 | 29.51 | | 31.15 | 267.8 |
+| chain5 | 49 | 46 | 39.69 | | 42.78 | 107.0, 223.0, 356.8 |
 
-The rows of the first five stages come from `bin/jadel nets -update` on 2026-12-20, which took 17 s for the five stages, about 2 s of drawing and DRC, 0.8 s of extraction and 0.05 s of netgen each. carry and fanout come from `bin/jadel nets -nets "carry fanout" -update` on the same day, and a `bin/jadel nets -check` of all seven stages then took 19 s. The long lines come from `bin/jadel nets -nets "long_m1 long_m2" -update` on 2026-12-20, about 2.5 s each.
+The rows of the first five stages come from `bin/jadel nets -update` on 2026-12-20, which took 17 s for the five stages, about 2 s of drawing and DRC, 0.8 s of extraction and 0.05 s of netgen each. carry and fanout come from `bin/jadel nets -nets "carry fanout" -update` on the same day, and a `bin/jadel nets -check` of all seven stages then took 19 s. The long lines come from `bin/jadel nets -nets "long_m1 long_m2" -update` on 2026-12-20, about 2.5 s each. chain comes from `bin/jadel nets -nets chain -update` on 2026-12-20, 2.9 s with 1.2 s of drawing and DRC, and a `bin/jadel nets -check` of all ten stages then took 17.5 s.
 
 ### Files
 
@@ -471,19 +482,74 @@ Each error alone was not enough to fix. With the stage's procedures overridden i
 
 `stage_check-16` keeps the case: the pi form misses long_m2's falling slew at the driver and at r1:A, fast, and the network form holds both.
 
+## Timed paths
+
+A timed path runs from a primary input to a primary output through a series of stages. `bin/jadel paths` times every path of `tests/cases/paths.tcl` in ngspice, in OpenSTA and in jadel's chained stages, and gates OpenSTA's path delay and the chained stages' at 10% of the ngspice delay on every path. Each design's paths are the three longest from a rising input and the three longest from a falling one.
+
+| Design | Netlist | Nets |
+|---|---|---|
+| adder4 | `tests/cases/adder4.v` mapped on the merged library into `adder4_mapped.v`, 50 cells of inv_1 and nand2_1 | no wires |
+| compare8 | `tests/cases/compare8.v` mapped into `compare8_mapped.v`, 95 cells of inv_1, nand2_1 and nor3_1. An 8-bit comparator whose result, with a select, picks the larger or the smaller operand, so that the comparison fans out to every bit of the mux and meets the operands again there | no wires |
+| chain | the drawn stage chain (Test nets) | its SPEF |
+
+### Path list
+
+`bin/jadel paths -update` maps the two designs with Yosys on the merged library and writes them with hidden internal names, so that the netlist holds no assign between a port and a named wire. OpenSTA then reports the longest paths with `report_checks -rise_from [all_inputs] -group_path_count 3 -endpoint_path_count 3 -unique_paths_to_endpoint` and the same from falling inputs, with a 0.1 ns input transition on every input and each output loaded by inv_1's pin capacitance. For each stage we take the timing group that OpenSTA took. That is the arc of largest delay among those with the stage's input and output edges, read from `get_timing_edges`, and its delay must be the stage delay of the path report within 0.3 ps. The stage is written with that group's `when`. The mapped netlists and the list are committed, so no run maps a design or chooses its paths again.
+
+### Reference
+
+Each path and input edge is one ngspice deck, `templates/path.sp`, built by `jadel::paths::deck`.
+
+| Part | In the deck |
+|---|---|
+| path cells | their characterised netlists, with every side input tied to the rail of the path's state |
+| other pins on a path net | a copy of their cell, its other inputs in the state its pin capacitance is measured in and its outputs open |
+| outputs | one inv_1 copy each |
+| drawn path nets | their unreduced SPEF, coupling to a net off the path grounded |
+| input | the header's driver waveform at 0.1 ns |
+| measures | the 50% delay from input to output, and the output's transition |
+
+The deck fails when the output does not start at the rail it leaves, when it has not settled within 1% at the end, and when it crosses its threshold more than once. The other pins on the input net are left out, since the ideal source does not see them.
+
+### OpenSTA
+
+OpenSTA reads the merged library (and the left-out file, so that a netlist with a left-out cell still links), the netlist and the SPEF, with the constraints of the list. It reports each path with `report_checks` from the input through every stage output to the output, once as the design stands and once with every side input of a path cell tied to the deck's state by `set_case_analysis`. The second run is the gated one, and the report gives the first beside it.
+
+OpenSTA 3.1.0 disables a side arc for the path search under `set_case_analysis` but still takes its slew at the cell output. With nand2_1's B tied high and a 0.28 ns transition on it, the output kept B's 62.0 ps slew where A's own arc gives 33.5 ps, before and after the case analysis, in OpenSTA scripts on the committed library on 2026-12-20 that are not kept. We therefore also disable every side arc with `set_disable_timing -from SIDE -to OUTPUT`, and then the output takes A's slew and the inverter after it is 12 ps faster. Test `paths-10` times that two-stage path both ways.
+
+### Chained stages
+
+jadel times each stage with `jadel::stage`'s awe model. A net with no drawn wire is given to it as a star of 1 mOhm resistors from the driver to every pin, each output carrying its inv_1. The first stage takes the header's driver waveform at 0.1 ns.
+
+We first passed each stage's sink slew on as the next stage's input slew. That put the chained stages 9.2 to 10.0% fast on every adder4 path, in a run of `jadel::paths` before the change on 2026-12-20. Stage by stage, the first stage agreed with ngspice (85.6 ps against 85.9 ps), and every later one was fast, the second by 12%. Driven alone by the driver waveform at the slew jadel gave its input, that second nand2_1 came out at 84.8 ps in ngspice as in jadel. Driven by the waveform that the path's first stage gave it, measured in the path deck and imposed as a PWL source, it came out at 97.4 ps, against 96.5 ps in the whole path. The two inputs have the same 20 to 80% slew, 65 ps, but a gate's output ends in a long tail (from 90% to 98% of the swing took 60 ps), where the driver waveform is a straight ramp, and the nand2_1's pull-up keeps responding to the tail until its own output crosses. These probes were scripts on 2026-12-20 that are not kept.
+
+Each later stage therefore takes an equivalent slew: the slew at which the driver waveform, aligned at its 50% point, encloses the same area as the waveform the stage before gave this input, from that point to the moment the stage's own output crosses its threshold. The stage gives its sinks' waveforms up to 99% of the swing (`-until 0.99`), and the slew and the stage's delay are found together, repeating the stage until the slew moves by less than 0.5%. The second nand2_1 then comes out at 92.7 ps, and the chained stages' worst error on a path fell from -9.96% to -3.29% (the run named in `doc/reports/paths-typical.md`). OpenSTA, which passes the measured slew on, lands near ngspice on adder4 for another reason: it loads each stage with the receivers' whole pin capacitance, which makes every stage slower and its slew larger than the transistors give.
+
+### Side states
+
+A side state that the circuit cannot reach is still replayed as OpenSTA assumes it, and the report marks it. `jadel::paths::reachable` simulates the mapped netlist on every vector of the other inputs at once, one bit per vector in each net's value, from the Liberty functions, with the path input low and then high. A path is reachable when some vector holds every side input at its state in both. Every adder4 and compare8 path is unreachable, since each XOR of nand2_1 gates takes the path input on both sides. The chain's side inputs are ports, so its paths are reachable.
+
+### Gate and report
+
+`build/check/paths-typical.csv` holds each path's delays, errors and output slews, and `doc/reports/paths-typical.md` gives them per path with the cells, the OpenSTA slew without the case analysis (marked where it differs) and the side state. Output slews are not gated. A path through a cell that `signoff/pending` leaves out at the corner is reported as not timed under that cell's row, and it is timed again once the row is gone. A check with no path timed fails.
+
 ## Sign-off
 
-`signoff/jadel.toml` includes the locked `signoff/jadel.limits.toml`, reads `build/lib/typical/jadel_typical.lib`, and sets `netlist = "build/extract/{cell}.spice"`, so signoff simulates the netlist we characterised. We write none of the checks signoff makes. CI runs it whole on the library it has just built, and `[[rebuilt]]` compares that library with `liberty/typical/`. CI then runs signoff's `reference` check alone on the cells left out, to keep their measured error current in `build/reports/kit-median-typical.md`.
+`signoff/jadel.toml` includes the locked `signoff/jadel.limits.toml`, reads `build/lib/typical/jadel_typical.lib`, and sets `netlist = "build/extract/{cell}.spice"`, so signoff simulates the netlist we characterised. We write none of the checks signoff makes. CI runs it whole on the library it has just built, and `[[rebuilt]]` compares that library with `liberty/typical/`. CI then runs signoff's `reference` check alone on the cells left out, when there are any, and on the copies of the three-state cells at equal external load, and writes both into `build/reports/kit-median-typical.md`.
 
 The slew-threshold fault, `tests/faults/slew_levels.patch`, measures each output transition from the 50% delay threshold instead of the 20% slew threshold. Its build characterises buf_8 alone, and the merged file keeps the other cells. In the CI run of 2026-12-20 listed under Budgets, signoff caught it at `arcs:sky130_fd_sc_hd__buf_8/typical/slew/A-X/rise`, where the faulty table gave 46.44 ps against 82.04 ps from ngspice at a 10 ps slew and 50 fF.
 
 The two stage faults are described under Stage check. Our own gates for CI are small. Every written Liberty must be read by OpenSTA and by Yosys without a warning, and no pending row may name an accuracy gate (signoff's `arcs` and `reference`, or our own `unseen`, `stages` and `paths`) unless its reason starts with `tool:`.
 
-From signoff's `reference.typical.csv`, `tests/tools/cell_median.tcl` takes the median error of each cell with the same median that reproduces signoff's pooled figure. It fails when a library cell misses 10% on its own, when a left-out cell meets it, and when a left-out cell's pending row gives an error ('measures its kit median error at N%') more than 0.5 points from the measured one.
+From signoff's `reference.typical.csv`, `tests/tools/cell_median.tcl` takes the median error of each cell with the same median that reproduces signoff's pooled figure. A cell with a three-state output takes its median from the run on its copy at equal external load, and OpenSTA's second computation of its per-table medians must agree with that run within 0.2 points. The tool fails when a library cell misses 10% on its own, when a left-out cell meets it, and when a left-out cell's pending row gives an error ('measures its kit median error at N%') more than 0.5 points from the measured one.
 
 `tests/tools/map.tcl` maps `tests/cases/adder4.v` with Yosys (`synth`, then `abc -liberty`) on the merged library and on each per-cell file together with inv_1's and nand2_1's, wherever they were written. OpenSTA then reads the netlist with the same files, drives each input from inv_1, loads each output with inv_1's input, and reports the longest path against a virtual clock. A Yosys or OpenSTA warning, a failed run or a missing path fails the case. While inv_1 or nand2_1 is left out, the merged case is skipped under the pending row `build:yosys_mapping_merged`, which must name the cell, and that row must go once both are in.
 
-Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty` files to ABC one by one, and ABC refuses a library of one cell, so ABC reads one file merged from the case's per-cell files while Yosys and OpenSTA read the files themselves. ABC's default mapper `&nf` crashes on a library without a buffer (nor3_1 with inv_1 and nand2_1 is one), so our script ends with `map` instead. ABC refuses inv_1 with nand2_1 alone, as one gate class besides the inverter, so those two make no case of their own and are in every other one. Finally, `map` still maps a library that has no inverter and only warns, so that warning fails the case. ABC also skips three-state cells, so ebufn_4's case is inv_1 with nand2_1 alone, which ABC refuses. A per-cell case that stands on `signoff/pending` as `build:yosys_mapping_CELL` still runs in every CI run, as a listed miss that does not fail CI, and a listed case that maps fails until its row goes. ebufn_4's case stands there.
+A cell with a three-state output maps `tests/cases/bus4.v` instead, a 4-bit bus with two sources under enables that never turn on together. Yosys runs `tribuf` before `synth`, so that each mux onto 'z' stays a `$_TBUF_` cell, and the techmap `tests/cases/tbuf_ebufn_4.v` places ebufn_4 with an inverter on TE_B, which is active low. ABC maps the rest on the merged library. Yosys and OpenSTA read the cell's own file only while the merged library lacks the cell. The longest path must pass through the cell. Yosys's warnings about a net with several drivers pass only when every driver is a three-state buffer.
+
+In every case Yosys then proves the mapped netlist equal to the design (`miter -equiv`, `sat`), with each cell acting as its Liberty `function` and `three_state` say. Outputs are left free where the design is undefined, as on a floating bus, and `tribuf -formal` asserts that no two buffers drive a net at once. A techmap with TE_B's sense swapped (`tests/faults/tbuf_te_b_sense.patch`, applied by a test to a copy) fails this check.
+
+Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty` files to ABC one by one, and ABC refuses a library of one cell, so ABC reads one file merged from the case's per-cell files while Yosys and OpenSTA read the files themselves. ABC's default mapper `&nf` crashes on a library without a buffer (nor3_1 with inv_1 and nand2_1 is one), so our script ends with `map` instead. ABC refuses inv_1 with nand2_1 alone, as one gate class besides the inverter, so those two make no case of their own and are in every other one. Finally, `map` still maps a library that has no inverter and only warns, so that warning fails the case. ABC also skips three-state cells, which is why they map the bus design through a techmap. A per-cell case that stands on `signoff/pending` as `build:yosys_mapping_CELL` still runs in every CI run, as a listed miss that does not fail CI, and a listed case that maps fails until its row goes.
 
 ## Budgets
 
