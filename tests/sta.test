@@ -2,7 +2,6 @@ source [file join [file dirname [info script]] setup.tcl]
 
 set cases [file join [file dirname $tests_dir] tests cases]
 
-
 proc stage_request {name args} {
     set libraries [committed_libraries]
     set pin [expr {$name eq "bus2" ? "Z" : "X"}]
