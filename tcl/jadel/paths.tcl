@@ -1139,7 +1139,7 @@ proc jadel::paths::bitwise {function entry values mask} {
 proc jadel::paths {args} {
     set options [jadel::reduce::options paths $args [dict create -design "" -corner typical \
         -liberty "" -list [jadel::paths::list_file] -pending [jadel::path signoff pending] -jobs "" \
-        -csv "" -report [jadel::path doc reports paths-typical.md] -input_slews {} -command "" -date ""]]
+        -csv "" -report "" -command "" -date ""]]
     dict with options {}
     jadel::kit::corner ${-corner}
     if {${-liberty} eq ""} {
@@ -1147,6 +1147,9 @@ proc jadel::paths {args} {
     }
     if {${-csv} eq ""} {
         set -csv [jadel::build_path check paths-${-corner}.csv]
+    }
+    if {${-report} eq ""} {
+        set -report [jadel::path doc reports paths-${-corner}.md]
     }
     set listed [jadel::paths::read_list ${-list}]
     set cases [file dirname ${-list}]
@@ -1186,7 +1189,7 @@ proc jadel::paths {args} {
             extract [jadel::build_path extract]]
         set paths [dict filter $timed script {name path} {expr {[dict get $path design] eq $design}}]
         set sta [jadel::paths::sta_time $libraries ${-liberty} $netlist_file [dict get $entry top] $spef $load $paths \
-            [jadel::build_path paths sta $design] ${-input_slews}]
+            [jadel::build_path paths sta $design]]
         dict for {name path} $paths {
             set deck [jadel::paths::deck $name $path $context]
             lappend decks $deck
