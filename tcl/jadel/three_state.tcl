@@ -602,6 +602,21 @@ proc jadel::three_state::find_group {groups arc what} {
 
 # OpenSTA
 
+# FOLDER/top.v: one instance u1 of the cell, every signal pin on a port of its
+# name in lower case, the given pin the only output.
+proc jadel::three_state::one_cell_netlist {cell pin folder} {
+    set ports [lmap port [jadel::kit::cdl_ports $cell] {expr {$port in [jadel::kit::supply_ports] ? [continue] : $port}}]
+    jadel::make_folder $folder
+    set inputs [lmap port $ports {expr {$port eq $pin ? [continue] : [string tolower $port]}}]
+    set connections [join [lmap port $ports {string cat .$port ( [string tolower $port] )}] ", "]
+    return [jadel::write_file [file join $folder top.v] [join [list \
+        "module top ([join [concat $inputs [string tolower $pin]] {, }]);" \
+        "  input [join $inputs {, }];" \
+        "  output [string tolower $pin];" \
+        "  $cell u1 ($connections);" \
+        "endmodule"] \n]\n]
+}
+
 # Delay and slew of each output edge of one arc as OpenSTA's report_dcalc gives
 # them, in ns, with the input transition and the pin load set as given.
 proc jadel::three_state::sta_dcalc {args} {
@@ -613,17 +628,8 @@ proc jadel::three_state::sta_dcalc {args} {
     dict with args {}
     set sta [jadel::require_tool sta]
     set cell [jadel::kit::cell_name ${-cell}]
-    set ports [lmap port [jadel::kit::cdl_ports $cell] {expr {$port in [jadel::kit::supply_ports] ? [continue] : $port}}]
     set folder [jadel::build_path dcalc [jadel::kit::short_name $cell]]
-    jadel::make_folder $folder
-    set inputs [lmap port $ports {expr {$port eq ${-pin} ? [continue] : [string tolower $port]}}]
-    set connections [join [lmap port $ports {string cat .$port ( [string tolower $port] )}] ", "]
-    jadel::write_file [file join $folder top.v] [join [list \
-        "module top ([join [concat $inputs [string tolower ${-pin}]] {, }]);" \
-        "  input [join $inputs {, }];" \
-        "  output [string tolower ${-pin}];" \
-        "  $cell u1 ($connections);" \
-        "endmodule"] \n]\n
+    one_cell_netlist $cell ${-pin} $folder
     set script [jadel::write_file [file join $folder dcalc.tcl] [join [list \
         "read_liberty {[file normalize ${-liberty}]}" \
         "read_verilog {[file join $folder top.v]}" \
@@ -871,18 +877,8 @@ proc jadel::three_state::kit_index {corner cell pin} {
 # external load, keyed by {timing_type table slew load}, in ns.
 proc jadel::three_state::sta_grid {liberty cell pin related slews loads name} {
     set sta [jadel::require_tool sta]
-    set ports [lmap port [jadel::kit::cdl_ports $cell] {expr {$port in [jadel::kit::supply_ports] ? [continue] : $port}}]
     set folder [jadel::build_path dcalc [jadel::kit::short_name $cell]_$name]
-    jadel::make_folder $folder
-    set inputs [lmap port $ports {expr {$port eq $pin ? [continue] : [string tolower $port]}}]
-    set outputs [lmap port $ports {expr {$port eq $pin ? [string tolower $port] : [continue]}}]
-    set connections [join [lmap port $ports {string cat .$port ( [string tolower $port] )}] ", "]
-    jadel::write_file [file join $folder top.v] [join [list \
-        "module top ([join [concat $inputs $outputs] {, }]);" \
-        "  input [join $inputs {, }];" \
-        "  output [join $outputs {, }];" \
-        "  $cell u1 ($connections);" \
-        "endmodule"] \n]\n
+    one_cell_netlist $cell $pin $folder
     set lines [list "read_liberty {[file normalize $liberty]}" "read_verilog {[file join $folder top.v]}" "link_design top"]
     foreach load $loads {
         lappend lines "set_load $load \[get_ports [string tolower $pin]\]"
