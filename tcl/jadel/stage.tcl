@@ -744,6 +744,11 @@ proc jadel::stage::until {share} {
     return $share
 }
 
+# A stage prepared without -until runs to 0.9.
+proc jadel::stage::until_share {prepared} {
+    return [expr {[dict exists $prepared until] ? [dict get $prepared until] : 0.9}]
+}
+
 # Receivers take their first capacitance until their own input crosses its
 # threshold and their second after it, as Liberty's receiver_capacitance1 and
 # receiver_capacitance2 say. The stage is timed once on the pin capacitances
@@ -1149,7 +1154,7 @@ proc jadel::stage::gate_fit {integral load delay slew levels} {
 # driven by the near node, exactly for a near node straight over each step.
 # Returns samples {t near charge sink ...}, with the edge's share done at each
 # node and the charge the current has delivered over VDD; stops once every
-# waveform is past 0.9 of the edge.
+# waveform is past the share until, 0.9 unless a path asks for its tails.
 proc jadel::stage::simulate {pi integral source fits step {until 0.9}} {
     variable step_limit
     set c1 [expr {[dict get $pi c1] * 1e-15}]
@@ -1266,7 +1271,7 @@ proc jadel::stage::sample_value {samples column time} {
 # edge's share done at the driver and each sink, as simulate does.
 proc jadel::stage::network_simulate {prepared integral source step} {
     variable step_limit
-    set until [expr {[dict exists $prepared until] ? [dict get $prepared until] : 0.9}]
+    set until [jadel::stage::until_share $prepared]
     set network [dict get $prepared network]
     set net [dict get $prepared net]
     set names [dict get $network names]
@@ -1546,7 +1551,7 @@ proc jadel::stage::evaluate_current {prepared slew} {
         set samples [jadel::stage::network_simulate $prepared $integral $source $step]
     } else {
         set samples [jadel::stage::simulate $pi $integral $source [dict get $prepared fits] $step \
-            [expr {[dict exists $prepared until] ? [dict get $prepared until] : 0.9}]]
+            [jadel::stage::until_share $prepared]]
     }
     set figures [jadel::stage::sample_measure $samples 1 $levels]
     set ceff [expr {[jadel::stage::sample_value $samples 2 [lindex $figures 0]] / [dict get $levels middle] - $own + $indexed}]
@@ -1576,7 +1581,7 @@ proc jadel::stage::evaluate_current {prepared slew} {
 # time from the threshold crossing, up to the share that the integration ran to.
 proc jadel::stage::tails {prepared samples levels} {
     variable tail_shares
-    set until [expr {[dict exists $prepared until] ? [dict get $prepared until] : 0.9}]
+    set until [jadel::stage::until_share $prepared]
     set middle [dict get $levels middle]
     set tails [dict create]
     set column 1
