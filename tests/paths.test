@@ -280,4 +280,29 @@ test paths-14 {the integration runs to a share from 0.9 to 0.99 and no further} 
         [failure {jadel::stage::until 0.995}] [failure {jadel::stage::until most}]
 } -result {0.9 0.99 {jadel: stage: -until is a share of the edge from 0.9 to 0.99, not '0.89'} {jadel: stage: -until is a share of the edge from 0.9 to 0.99, not '0.995'} {jadel: stage: -until is a share of the edge from 0.9 to 0.99, not 'most'}}
 
+set path_report {Startpoint: in1 (input port clocked by virtual)
+Endpoint: out (output port clocked by virtual)
+
+     Slew     Delay      Time   Description
+----------------------------------------------------------------------
+             0.0000    0.0000 ^ input external delay
+   0.0530    0.0000    0.0000 ^ in1 (in)
+   0.0530    0.0000    0.0000 ^ u1/A (sky130_fd_sc_hd__nand2_1)
+   0.0335    0.0482    0.0482 v u1/Y (sky130_fd_sc_hd__nand2_1)
+   0.0335    0.0000    0.0482 v u2/A (sky130_fd_sc_hd__inv_1)
+   0.0363    0.0454    0.0936 ^ u2/Y (sky130_fd_sc_hd__inv_1)
+   0.0363    0.0000    0.0936 ^ out (out)
+                       0.0936   data arrival time
+}
+
+test paths-15 {a path report reads into stages, and a cut or unpaired one fails} -body {
+    set paths [jadel::paths::parse_paths $path_report report]
+    set stages [jadel::paths::stages_of [dict get [lindex $paths 0] pins] report]
+    set cut [string range $path_report 0 [string first "   0.0363    0.0000" $path_report]-1]
+    set unpaired [regsub -line {^.*u2/A.*\n} $path_report ""]
+    list [dict get [lindex $paths 0] arrival] [lmap stage $stages {list [dict get $stage instance] [dict get $stage edge] [format %.4f [dict get $stage delay]]}] \
+        [failure {jadel::paths::parse_paths $cut report}] \
+        [failure {jadel::paths::stages_of [dict get [lindex [jadel::paths::parse_paths $unpaired report] 0] pins] report}]
+} -result {0.0936 {{u1 fall 0.0482} {u2 rise 0.0454}} {jadel: report: a path report ends without its data arrival time} {jadel: report: the path's cell pins do not come in pairs}}
+
 cleanupTests

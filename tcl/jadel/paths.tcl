@@ -269,8 +269,8 @@ proc jadel::paths::connectivity {netlist liberty} {
                 jadel::fail "[dict get $entry cell] has no pin $pin, which instance $instance connects"
             }
             if {[dict get $model pins $pin direction] eq "output"} {
-                if {[dict exists $nets $net driver] && ![dict exists $model pins $pin three_state]} {
-                    jadel::fail "net $net has two drivers, [dict get $nets $net driver] and $instance:$pin"
+                if {[dict exists $nets $net driver]} {
+                    jadel::fail "net $net has two drivers, [dict get $nets $net driver] and $instance:$pin; a path design has one a net"
                 }
                 dict set nets $net driver $instance:$pin
             } else {
