@@ -6,22 +6,31 @@ Run: `bin/jadel characterise -cells {a2bb2o_1 mux2i_2 fa_1 ebufn_4 nor3_1 buf_8 
 
 ## Library
 
-signoff's kit_median_error_typical_extracted_pct for the written library is 4.65% (bound 10%), over 12664 entries. The median of the CSV's entries, computed again here, agrees with it within 0.05 points.
+signoff's kit_median_error_typical_extracted_pct for the written library is 4.75% (bound 10%), over 13048 entries. The median of the CSV's entries, computed again here, agrees with it within 0.05 points.
 
 | cell | median | entries | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__a2bb2o_1 | 2.6% | 3024 | 1.5% | 4.6% | 2.4% | 5.3% |
 | sky130_fd_sc_hd__buf_8 | 6.9% | 440 | 7.7% | 3.2% | 9.9% | 8.5% |
+| sky130_fd_sc_hd__ebufn_4 | 16.5% | 384 | 17.7% | 2.0% | 29.1% | 16.3% |
 | sky130_fd_sc_hd__fa_1 | 4.1% | 4536 | 3.6% | 5.6% | 3.1% | 7.3% |
 | sky130_fd_sc_hd__inv_1 | 6.9% | 484 | 10.6% | 3.7% | 11.5% | 2.0% |
 | sky130_fd_sc_hd__mux2i_2 | 8.2% | 2376 | 14.3% | 4.0% | 15.1% | 3.7% |
 | sky130_fd_sc_hd__nand2_1 | 7.4% | 880 | 7.9% | 7.7% | 9.4% | 6.0% |
 | sky130_fd_sc_hd__nor3_1 | 4.5% | 924 | 3.7% | 5.9% | 6.4% | 2.0% |
 
-## Cells left out of the library
+## Three-state outputs at equal external load
 
-The same figure for the cells that are characterised but left out is 16.52%, measured by signoff with `-D library=left_out/jadel_typical_left_out --only reference`. They stand on signoff/pending until they meet the bound.
+A three-state output's load index counts the pin's own capacitance, and ours is larger than the kit's. The per-cell gate therefore compares such a cell at equal external load. signoff's `reference` runs on a copy whose load index counts the kit's own capacitance in place of ours (`-D library=external_load/jadel_typical_external_load --only reference`), so each of our values meets the kit's at the same external load. OpenSTA computes the same medians a second time, with each library on a one-cell netlist at `set_load` of each of the kit's external loads. signoff's figure on the copies is 6.15% over 448 entries.
 
-| cell | median | entries | cell_rise | cell_fall | rise_transition | fall_transition |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__ebufn_4 | 16.5% | 384 | 17.7% | 2.0% | 29.1% | 16.3% |
+| cell | timing type | table | signoff on the copy | OpenSTA |
+|---|---|---|---|---|
+| ebufn_4 | all | all | 6.1% | |
+| ebufn_4 | combinational | cell_fall | 2.9% | 2.9% |
+| ebufn_4 | combinational | cell_rise | 5.3% | 5.3% |
+| ebufn_4 | combinational | fall_transition | 4.8% | 4.8% |
+| ebufn_4 | combinational | rise_transition | 14.9% | 14.9% |
+| ebufn_4 | three_state_enable | cell_fall | 5.0% | 5.0% |
+| ebufn_4 | three_state_enable | cell_rise | 11.7% | 11.7% |
+| ebufn_4 | three_state_enable | fall_transition | 5.5% | 5.5% |
+| ebufn_4 | three_state_enable | rise_transition | 13.9% | 13.9% |

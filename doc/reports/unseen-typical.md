@@ -1,6 +1,6 @@
 # Unseen points, typical corner
 
-Run: `bin/jadel check -against spice -points unseen -corner typical -cells {a2bb2o_1 mux2i_2 fa_1 ebufn_4 nor3_1 buf_8 inv_1 nand2_1}`, on 2026-12-20, reading `build/lib/typical/sky130_fd_sc_hd__a2bb2o_1.lib`, `build/lib/typical/sky130_fd_sc_hd__buf_8.lib`, `build/lib/typical/left_out/sky130_fd_sc_hd__ebufn_4.lib`, `build/lib/typical/sky130_fd_sc_hd__fa_1.lib`, `build/lib/typical/sky130_fd_sc_hd__inv_1.lib`, `build/lib/typical/sky130_fd_sc_hd__mux2i_2.lib`, `build/lib/typical/sky130_fd_sc_hd__nand2_1.lib`, `build/lib/typical/sky130_fd_sc_hd__nor3_1.lib`.
+Run: `bin/jadel check -against spice -points unseen -corner typical -cells {a2bb2o_1 mux2i_2 fa_1 ebufn_4 nor3_1 buf_8 inv_1 nand2_1}`, on 2026-12-20, reading `build/lib/typical/sky130_fd_sc_hd__a2bb2o_1.lib`, `build/lib/typical/sky130_fd_sc_hd__buf_8.lib`, `build/lib/typical/sky130_fd_sc_hd__ebufn_4.lib`, `build/lib/typical/sky130_fd_sc_hd__fa_1.lib`, `build/lib/typical/sky130_fd_sc_hd__inv_1.lib`, `build/lib/typical/sky130_fd_sc_hd__mux2i_2.lib`, `build/lib/typical/sky130_fd_sc_hd__nand2_1.lib`, `build/lib/typical/sky130_fd_sc_hd__nor3_1.lib`.
 
 Each arc has a fixed list of off-grid (slew, load) points in `grids/typical.tcl`, halfway along the first, middle and last interval of each axis, every slew with every load. The check simulates them in row decks of their own and looks the written tables up at the same points, as OpenSTA does: bilinear inside the grid and linear beyond it, at the load plus the output pin's own Liberty capacitance. A value passes within 5% of the simulated one or 2 ps, whichever is larger.
 
@@ -60,16 +60,16 @@ The check passes. Its worst value is buf_8 A->X cell_rise at 3.98945 ns, 0.00141
 | buf_8 | library | A->X | combinational | always | cell_rise | 3.98945 | 0.0014104 | 0.1306 | 0.1260 | -4.58 | -3.50% | 0.70 |
 | buf_8 | library | A->X | combinational | always | fall_transition | 3.98945 | 0.0788608 | 0.1427 | 0.1407 | -2.00 | -1.40% | 0.28 |
 | buf_8 | library | A->X | combinational | always | rise_transition | 3.98945 | 0.0014104 | 0.0814 | 0.0809 | -0.48 | -0.59% | 0.12 |
-| ebufn_4 | left out | A->Z | combinational | `!TE_B` | cell_fall | 1.24399 | 0.00714152 | 0.5358 | 0.5320 | -3.79 | -0.71% | 0.14 |
-| ebufn_4 | left out | A->Z | combinational | `!TE_B` | cell_rise | 0.202392 | 0.00093923 | 0.1607 | 0.1579 | -2.77 | -1.72% | 0.34 |
-| ebufn_4 | left out | A->Z | combinational | `!TE_B` | fall_transition | 0.202392 | 0.00093923 | 0.0287 | 0.0295 | 0.80 | 2.79% | 0.40 |
-| ebufn_4 | left out | A->Z | combinational | `!TE_B` | rise_transition | 1.24399 | 0.00093923 | 0.0632 | 0.0627 | -0.43 | -0.68% | 0.14 |
-| ebufn_4 | left out | TE_B->Z | three_state_disable | `!A` | cell_rise | 0.202392 | 0.00093923 | 0.1036 | 0.1018 | -1.84 | -1.77% | 0.35 |
-| ebufn_4 | left out | TE_B->Z | three_state_disable | `A` | cell_fall | 0.202392 | 0.149714 | 0.0217 | 0.0221 | 0.45 | 2.07% | 0.22 |
-| ebufn_4 | left out | TE_B->Z | three_state_enable | `!A` | cell_fall | 0.202392 | 0.00093923 | 0.1712 | 0.1685 | -2.67 | -1.56% | 0.31 |
-| ebufn_4 | left out | TE_B->Z | three_state_enable | `!A` | fall_transition | 1.24399 | 0.00714152 | 0.0551 | 0.0546 | -0.53 | -0.95% | 0.19 |
-| ebufn_4 | left out | TE_B->Z | three_state_enable | `A` | cell_rise | 1.24399 | 0.00714152 | 0.3653 | 0.3598 | -5.48 | -1.50% | 0.30 |
-| ebufn_4 | left out | TE_B->Z | three_state_enable | `A` | rise_transition | 1.24399 | 0.149714 | 0.8987 | 0.9135 | 14.82 | 1.65% | 0.33 |
+| ebufn_4 | library | A->Z | combinational | `!TE_B` | cell_fall | 1.24399 | 0.00714152 | 0.5358 | 0.5320 | -3.79 | -0.71% | 0.14 |
+| ebufn_4 | library | A->Z | combinational | `!TE_B` | cell_rise | 0.202392 | 0.00093923 | 0.1607 | 0.1579 | -2.77 | -1.72% | 0.34 |
+| ebufn_4 | library | A->Z | combinational | `!TE_B` | fall_transition | 0.202392 | 0.00093923 | 0.0287 | 0.0295 | 0.80 | 2.79% | 0.40 |
+| ebufn_4 | library | A->Z | combinational | `!TE_B` | rise_transition | 1.24399 | 0.00093923 | 0.0632 | 0.0627 | -0.43 | -0.68% | 0.14 |
+| ebufn_4 | library | TE_B->Z | three_state_disable | `!A` | cell_rise | 0.202392 | 0.00093923 | 0.1036 | 0.1018 | -1.84 | -1.77% | 0.35 |
+| ebufn_4 | library | TE_B->Z | three_state_disable | `A` | cell_fall | 0.202392 | 0.149714 | 0.0217 | 0.0221 | 0.45 | 2.07% | 0.22 |
+| ebufn_4 | library | TE_B->Z | three_state_enable | `!A` | cell_fall | 0.202392 | 0.00093923 | 0.1712 | 0.1685 | -2.67 | -1.56% | 0.31 |
+| ebufn_4 | library | TE_B->Z | three_state_enable | `!A` | fall_transition | 1.24399 | 0.00714152 | 0.0551 | 0.0546 | -0.53 | -0.95% | 0.19 |
+| ebufn_4 | library | TE_B->Z | three_state_enable | `A` | cell_rise | 1.24399 | 0.00714152 | 0.3653 | 0.3598 | -5.48 | -1.50% | 0.30 |
+| ebufn_4 | library | TE_B->Z | three_state_enable | `A` | rise_transition | 1.24399 | 0.149714 | 0.8987 | 0.9135 | 14.82 | 1.65% | 0.33 |
 | fa_1 | library | A->COUT | combinational | `!B&CIN` | cell_fall | 0.0165253 | 0.00612152 | 0.4678 | 0.4654 | -2.42 | -0.52% | 0.10 |
 | fa_1 | library | A->COUT | combinational | `!B&CIN` | cell_rise | 1.24399 | 0.00612152 | 0.3842 | 0.3801 | -4.08 | -1.06% | 0.21 |
 | fa_1 | library | A->COUT | combinational | `!B&CIN` | fall_transition | 1.24399 | 0.00612152 | 0.1072 | 0.1060 | -1.25 | -1.17% | 0.23 |
