@@ -553,25 +553,26 @@ Four habits of ABC in Yosys 0.69 shape the cases. Yosys hands several `-liberty`
 
 ## Budgets
 
-CI runs every step below on a clean clone. The figures come from `.ci/run` at commit f0dd437 on a clean clone with an empty HOME, held to 2 cores with `taskset`, on 2026-12-20.
+CI runs every step below on a clean clone. The figures come from `.ci/run` at commit 91d6679 on a clean clone with an empty HOME, held to 2 cores with `taskset`, on 2026-12-20. That run stopped at the Liberty reads, whose file list still named the empty left_out folder, and the steps from there on ran in the same clone at 09661a1, which changed that list and nothing that the later steps run.
 
 | CI step | Time on 2 cores |
 |---|---|
-| unit tests (`make test`) | 143 s |
-| extraction, eight cells | 8 s |
-| extraction, the 27 kit cells of `tests/cases/kit_cells.tcl` | 16 s |
-| drawn stages: drawing, DRC, extraction, netgen, comparison with `tests/cases` | 21 s |
-| characterisation, eight cells, with the receiver decks | 620 s |
-| unseen points, eight cells | 91 s |
-| OpenSTA and Yosys read every Liberty | 1 s |
-| three reductions of every stage net, OpenSTA reads every SPEF | 3 s |
-| awe against the unreduced networks in ngspice | 33 s |
-| stages against ngspice and OpenSTA, SDF read back | 147 s |
-| Yosys maps `tests/cases/adder4.v`, OpenSTA times it | 2 s |
-| ebufn_4 Z tables against ngspice on and between grid points | 110 s |
-| `signoff run signoff/jadel.toml`, with the three faults (251 s of it) | 260 s |
-| kit median of the cells left out, and the per-cell gate | 4 s |
-| whole | 1459 s |
+| unit tests (`make test`) | 120 s |
+| extraction, eight cells | 6 s |
+| extraction, the 27 kit cells of `tests/cases/kit_cells.tcl` | 12 s |
+| drawn stages: drawing, DRC, extraction, netgen, comparison with `tests/cases` | 18 s |
+| characterisation, eight cells, with the receiver decks | 654 s |
+| unseen points, eight cells | 101 s |
+| OpenSTA and Yosys read every Liberty | 2 s |
+| three reductions of every stage net, OpenSTA reads every SPEF | 4 s |
+| awe against the unreduced networks in ngspice | 43 s |
+| stages against ngspice and OpenSTA, SDF read back | 177 s |
+| whole timed paths, with the chained stages in one Tcl process | 400 s |
+| Yosys maps `tests/cases/adder4.v` and `tests/cases/bus4.v`, OpenSTA times them, Yosys proves them | 3 s |
+| ebufn_4 Z tables against ngspice on and between grid points | 118 s |
+| `signoff run signoff/jadel.toml`, with the three faults (321 s of it) | 335 s |
+| kit median of the library, per cell, and at equal external load | 7 s |
+| whole | 2001 s |
 
 The stage step took 78 s at commit 59e0a03, before the long lines, the awe_pi model and the network form. The run at d30bc0e took 2592 s with the same characterisation decks, characterisation at 1186 s, the Z table check at 305 s and signoff at 573 s. We have not found the cause of the difference, so budgets are planned on the larger figures.
 
