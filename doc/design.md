@@ -492,6 +492,8 @@ A timed path runs from a primary input to a primary output through a series of s
 | compare8 | `tests/cases/compare8.v` mapped into `compare8_mapped.v`, 95 cells of inv_1, nand2_1 and nor3_1. An 8-bit comparator whose result, with a select, picks the larger or the smaller operand, so that the comparison fans out to every bit of the mux and meets the operands again there | no wires |
 | chain | the drawn stage chain (Test nets) | its SPEF |
 
+The cell counts are those of the netlists that `bin/jadel paths -update` wrote on 2026-12-20.
+
 ### Path list
 
 `bin/jadel paths -update` maps the two designs with Yosys on the merged library and writes them with hidden internal names, so that the netlist holds no assign between a port and a named wire. OpenSTA then reports the longest paths with `report_checks -rise_from [all_inputs] -group_path_count 3 -endpoint_path_count 3 -unique_paths_to_endpoint` and the same from falling inputs, with a 0.1 ns input transition on every input and each output loaded by inv_1's pin capacitance. For each stage we take the timing group that OpenSTA took. That is the arc of largest delay among those with the stage's input and output edges, read from `get_timing_edges`, and its delay must be the stage delay of the path report within 0.3 ps. The stage is written with that group's `when`. The mapped netlists and the list are committed, so no run maps a design or chooses its paths again.
@@ -523,7 +525,7 @@ jadel times each stage with `jadel::stage`'s awe model. A net with no drawn wire
 
 We first passed each stage's sink slew on as the next stage's input slew. That put the chained stages 9.2 to 10.0% fast on every adder4 path, in a run of `jadel::paths` before the change on 2026-12-20. Stage by stage, the first stage agreed with ngspice (85.6 ps against 85.9 ps), and every later one was fast, the second by 12%. Driven alone by the driver waveform at the slew jadel gave its input, that second nand2_1 came out at 84.8 ps in ngspice as in jadel. Driven by the waveform that the path's first stage gave it, measured in the path deck and imposed as a PWL source, it came out at 97.4 ps, against 96.5 ps in the whole path. The two inputs have the same 20 to 80% slew, 65 ps, but a gate's output ends in a long tail (from 90% to 98% of the swing took 60 ps), where the driver waveform is a straight ramp, and the nand2_1's pull-up keeps responding to the tail until its own output crosses. These probes were scripts on 2026-12-20 that are not kept.
 
-Each later stage therefore takes an equivalent slew: the slew at which the driver waveform, aligned at its 50% point, encloses the same area as the waveform the stage before gave this input, from that point to the moment the stage's own output crosses its threshold. The stage gives its sinks' waveforms up to 99% of the swing (`-until 0.99`), and the slew and the stage's delay are found together, repeating the stage until the slew moves by less than 0.5%. The second nand2_1 then comes out at 92.7 ps, and the chained stages' worst error on a path fell from -9.96% to -3.29% (the run named in `doc/reports/paths-typical.md`). OpenSTA, which passes the measured slew on, lands near ngspice on adder4 for another reason: it loads each stage with the receivers' whole pin capacitance, which makes every stage slower and its slew larger than the transistors give.
+Each later stage therefore takes an equivalent slew: the slew at which the driver waveform, aligned at its 50% point, encloses the same area as the waveform the stage before gave this input, from that point to the moment the stage's own output crosses its threshold. The stage gives its sinks' waveforms up to 99% of the swing (`-until 0.99`), and the slew and the stage's delay are found together, repeating the stage until the slew moves by less than 0.5%. The second nand2_1 then came out at 92.7 ps, in a script on 2026-12-20 that is not kept, and the chained stages' worst error on a path fell from -9.96% to -3.29% (the run named in `doc/reports/paths-typical.md`). OpenSTA, which passes the measured slew on, lands near ngspice on adder4 for another reason: it loads each stage with the receivers' whole pin capacitance, which makes every stage slower and its slew larger than the transistors give.
 
 ### Side states
 
